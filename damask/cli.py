@@ -1,0 +1,102 @@
+"""Cell generator command"""
+
+import argparse
+import shutil
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+from . import layout as cell_layout
+from . import lef, magic, netlist, outline, recipe
+from .template import TEMPLATE, TemplateError
+
+VIEWS = {"mag": ".mag", "gds": ".gds", "lef": ".lef"}
+
+
+class BuildError(RuntimeError):
+    pass
+
+
+def directions(schematic):
+    """Input for a port on gates only, output for one on diffusion"""
+    found = {}
+    for port in schematic.ports:
+        on_gate = any(d.gate == port for d in schematic.devices.values())
+        on_diffusion = any(port in (d.drain, d.source) for d in schematic.devices.values())
+        found[port] = "output" if on_diffusion else "input" if on_gate else "inout"
+    return found
+
+
+def build_cell(name, cells, out, template):
+    """Generate one cell's views, all or none"""
+    views = {view: Path(out) / view / f"{name}{suffix}" for view, suffix in VIEWS.items()}
+    try:
+        schematic = netlist.read(Path(cells) / f"{name}.spice")
+        if schematic.name != name:
+            raise BuildError(f"{name}.spice defines {schematic.name}")
+        plan = recipe.read(Path(cells) / f"{name}.toml")
+        drawn = cell_layout.build(schematic, plan, template)
+        tcl = magic.script(drawn, template, directions(schematic))
+        (Path(out) / "tmp").mkdir(parents=True, exist_ok=True)
+        with tempfile.TemporaryDirectory(prefix=f"{name}.", dir=Path(out) / "tmp") as work:
+            work = Path(work)
+            magic.run(tcl, work, template.kit)
+            outline.finish(work / f"{name}.gds", work / f"{name}.final.gds", name, drawn.width, drawn.height)
+            made = {"mag": work / f"{name}.mag", "gds": work / f"{name}.final.gds", "lef": work / f"{name}.lef"}
+            for view, path in made.items():
+                if not path.is_file():
+                    raise BuildError(f"{name}: Magic wrote no {view} view")
+            for view, path in made.items():
+                views[view].parent.mkdir(parents=True, exist_ok=True)
+                shutil.move(str(path), views[view])
+    except (netlist.NetlistError, recipe.RecipeError, cell_layout.LayoutError, magic.MagicError,
+            outline.OutlineError, TemplateError, BuildError) as error:
+        for path in views.values():
+            path.unlink(missing_ok=True)
+        raise BuildError(f"{name}: {error}") from None
+    return name
+
+
+def cell_names(cells):
+    return sorted(p.stem for p in Path(cells).glob("*.spice"))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="damask", description="damask-rows cell generator")
+    sub = parser.add_subparsers(dest="command", required=True)
+    make = sub.add_parser("cells", help="generate .mag, GDS and LEF of the cells")
+    make.add_argument("names", nargs="*", help="cells to build (default: every schematic in --cells)")
+    make.add_argument("--cells", default="cells")
+    make.add_argument("--out", default="build")
+    make.add_argument("--kit", default=TEMPLATE.kit)
+    make.add_argument("--jobs", type=int, default=1)
+    args = parser.parse_args(argv)
+
+    template = replace(TEMPLATE, kit=args.kit)
+    names = args.names or cell_names(args.cells)
+    if not names:
+        print(f"damask: no schematics in {args.cells}", file=sys.stderr)
+        return 1
+    failures = []
+    with ProcessPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        futures = {name: pool.submit(build_cell, name, args.cells, args.out, template) for name in names}
+        for name, future in futures.items():
+            try:
+                future.result()
+                print(f"damask: built {name}", flush=True)
+            except BuildError as error:
+                failures.append(str(error))
+                print(f"damask: FAILED {error}", file=sys.stderr, flush=True)
+    if failures:
+        Path(args.out, "lef", "damask.lef").unlink(missing_ok=True)
+        return 1
+    library = lef.library(cell_names(args.cells), Path(args.out) / "lef", template)
+    Path(args.out, "lef", "damask.lef").write_text(library)
+    print(f"damask: wrote {Path(args.out, 'lef', 'damask.lef')}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+"""Row template"""
+
+from dataclasses import dataclass, fields, replace
+
+GRID = 0.005
+
+
+class TemplateError(ValueError):
+    pass
+
+
+# Kit layout rules the template meets, in um (SG13G2 Layout Rules, sections 5 and 8.1)
+RULES = {
+    "Act.b": 0.21,
+    "Cnt.a": 0.16,
+    "Cnt.b": 0.18,
+    "Cnt.c.digibnd": 0.05,
+    "Cnt.e": 0.14,
+    "Cnt.f": 0.11,
+    "Gat.a3": 0.45,
+    "Gat.a4": 0.40,
+    "Gat.b1": 0.25,
+    "Gat.c": 0.18,
+    "M1.a": 0.16,
+    "M1.b": 0.18,
+    "M1.c1": 0.05,
+    "M1.e": 0.22,
+    "NW.c1.digibnd": 0.31,
+    "NW.d1.digibnd": 0.31,
+    "NW.e1.digibnd": 0.24,
+    "NW.f1.digibnd": 0.24,
+    "NW.a": 0.62,
+    "pSD.a": 0.31,
+    "pSD.c": 0.18,
+    "pSD.d": 0.18,
+    "pSD.d1": 0.03,
+    "pSD.i1": 0.40,
+    "pSD.l": 0.25,
+    "pSD.j1": 0.40,
+    "TGO.a": 0.27,
+    "V1.a": 0.19,
+    "V1.c": 0.01,
+    "V1.c1": 0.05,
+    "LU.a": 20.0,
+    "LU.b": 20.0,
+}
+
+# Routing pitches of the kit's technology LEF
+METAL1_PITCH = 0.42
+METAL2_PITCH = 0.48
+
+
+@dataclass(frozen=True)
+class Template:
+    kit: str = "ihp-sg13g2"
+    site: str = "damask_site"
+    height: float = 5.04
+    site_width: float = 0.48
+    rail_width: float = 0.44
+    metal2_track_offset: float = 0.24
+    column_pitch: float = 0.96
+    first_column: float = 0.24
+    nmos_length: float = 0.45
+    pmos_length: float = 0.40
+    nmos_bottom: float = 0.40
+    nmos_top_limit: float = 1.70
+    pmos_bottom_limit: float = 2.92
+    pmos_top: float = 4.64
+    nwell_bottom: float = 2.38
+    psd_bottom: float = 2.52
+    pad_y: float = 1.98
+    pad_width: float = 0.26
+    pad_height: float = 0.36
+    jog_y: float = 2.47
+    wire_width: float = 0.26
+    contact: float = 0.16
+    contact_space: float = 0.18
+    activ_enclosure: float = 0.05
+    tap_tie_width: float = 0.28
+    tap_substrate_tie: float = 0.50
+    tap_well_tie: float = 0.70
+    tap_width: float = 0.96
+    tap_pitch_limit: float = 40.0
+
+    @property
+    def activ_margin(self):
+        """Activ edge to the cell side, for the outermost contact column"""
+        return self.first_column - self.contact / 2 - self.activ_enclosure
+
+    def metal2_tracks(self, width):
+        """Metal2 track x positions inside a cell of this width"""
+        tracks = []
+        x = self.metal2_track_offset
+        while x < width - 1e-9:
+            tracks.append(round(x, 3))
+            x += self.site_width
+        return tracks
+
+    def column_x(self, index):
+        return round(self.first_column + index * self.column_pitch, 3)
+
+    def gate_x(self, index):
+        return round(self.first_column + (index + 0.5) * self.column_pitch, 3)
+
+    def cell_width(self, gates):
+        return round(gates * self.column_pitch + 2 * self.first_column, 3)
+
+    def check_width(self, width):
+        """Refuse a cell width off the site grid or wider than the tap pitch allows"""
+        sites = width / self.site_width
+        if abs(sites - round(sites)) > 1e-6:
+            raise TemplateError(f"cell width {width} um is not a multiple of the site width {self.site_width} um")
+        if width > self.tap_pitch_limit - self.tap_width:
+            raise TemplateError(f"cell width {width} um does not fit between taps {self.tap_pitch_limit} um apart (LU.a, LU.b)")
+
+    def validate(self):
+        """Check every number against the rule it records"""
+        rule = RULES
+        problems = []
+
+        def need(condition, text):
+            if not condition:
+                problems.append(text)
+
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if isinstance(value, float):
+                need(value > 0, f"{field.name} = {value} must be positive")
+                need(abs(value / GRID - round(value / GRID)) < 1e-6, f"{field.name} = {value} is off the {GRID} um grid")
+        if problems:
+            raise TemplateError("; ".join(problems))
+
+        tracks = self.height / METAL1_PITCH
+        need(abs(tracks - round(tracks)) < 1e-6, f"height {self.height} um is not a whole number of Metal1 tracks of {METAL1_PITCH} um")
+        need(abs(self.site_width - METAL2_PITCH) < 1e-9, f"site width {self.site_width} um differs from the Metal2 pitch {METAL2_PITCH} um")
+        steps = self.column_pitch / self.site_width
+        need(abs(steps - round(steps)) < 1e-6, f"column pitch {self.column_pitch} um is off the site grid")
+        need(self.rail_width >= rule["M1.a"], f"rail width {self.rail_width} um is under M1.a {rule['M1.a']} um")
+        rail_inner = self.rail_width / 2 + rule["M1.e"]
+        need(rail_inner < self.nmos_bottom + self.activ_enclosure + self.contact - rule["M1.c1"],
+             f"rail width {self.rail_width} um leaves no room for the first NMOS contact (M1.e)")
+        need(self.height - rail_inner > self.pmos_top - self.activ_enclosure - self.contact + rule["M1.c1"],
+             f"rail width {self.rail_width} um leaves no room for the last PMOS contact (M1.e)")
+        need(self.rail_width < self.height / 2, f"rail width {self.rail_width} um is wider than the height allows")
+        need(self.nmos_length >= rule["Gat.a3"], f"NMOS length {self.nmos_length} um is under Gat.a3")
+        need(self.pmos_length >= rule["Gat.a4"], f"PMOS length {self.pmos_length} um is under Gat.a4")
+        need(self.contact == rule["Cnt.a"], f"contact {self.contact} um differs from Cnt.a")
+        need(self.contact_space >= rule["Cnt.b"], f"contact space {self.contact_space} um is under Cnt.b")
+        need(self.activ_enclosure >= rule["Cnt.c.digibnd"], f"activ enclosure {self.activ_enclosure} um is under Cnt.c")
+        gate = max(self.nmos_length, self.pmos_length)
+        need(self.contact + 2 * rule["Cnt.f"] + gate <= self.column_pitch + 1e-9,
+             f"column pitch {self.column_pitch} um leaves under Cnt.f between contact and gate")
+        need(2 * self.activ_margin >= rule["Act.b"] - 1e-9,
+             f"activ {self.activ_margin} um from the cell side gives abutted activ under Act.b {rule['Act.b']} um")
+        need(self.nmos_bottom >= rule["TGO.a"], f"NMOS bottom {self.nmos_bottom} um is inside TGO.a of the band edge")
+        need(self.height - self.pmos_top >= rule["TGO.a"], f"PMOS top {self.pmos_top} um is inside TGO.a of the band edge")
+        need(self.height - self.pmos_top >= rule["NW.c1.digibnd"], f"PMOS top {self.pmos_top} um is inside NW.c1 of the well edge")
+        need(self.nwell_bottom - self.nmos_top_limit >= rule["NW.d1.digibnd"] - 1e-9, "NWell edge is inside NW.d1 of the NMOS region")
+        need(self.pmos_bottom_limit - self.nwell_bottom >= rule["NW.c1.digibnd"] - 1e-9, "NWell edge is inside NW.c1 of the PMOS region")
+        need(self.height - self.nwell_bottom >= rule["NW.a"], "NWell is under NW.a")
+        need(self.psd_bottom - self.nmos_top_limit >= rule["pSD.j1"] - 1e-9, "pSD edge is inside pSD.j1 of the NMOS gates")
+        need(self.pmos_bottom_limit - self.psd_bottom >= rule["pSD.i1"] - 1e-9, "pSD edge is inside pSD.i1 of the PMOS gates")
+        pad_bottom = self.pad_y - self.contact / 2
+        pad_top = self.pad_y + self.contact / 2
+        need(pad_bottom - self.nmos_top_limit >= rule["Cnt.e"] - 1e-9, "gate contact is inside Cnt.e of the NMOS region")
+        need(self.pmos_bottom_limit - pad_top >= rule["Cnt.e"] - 1e-9, "gate contact is inside Cnt.e of the PMOS region")
+        need(self.column_pitch / 2 - self.pad_width / 2 - self.wire_width / 2 >= rule["M1.b"] - 1e-9,
+             "gate pad is inside M1.b of the contact columns")
+        jog_bottom = self.jog_y - self.wire_width / 2
+        jog_top = self.jog_y + self.wire_width / 2
+        need(jog_bottom - (self.pad_y + self.pad_height / 2) >= rule["M1.b"] - 1e-9, "jog is inside M1.b of the gate pads")
+        need(self.pmos_bottom_limit + self.activ_enclosure - rule["M1.c1"] - jog_top >= rule["M1.b"] - 1e-9,
+             "jog is inside M1.b of the PMOS contacts")
+        via = rule["V1.a"] + 2 * rule["V1.c"]
+        need(self.pad_width >= via and self.wire_width >= via, f"pins narrower than a Via1 with its enclosure ({via} um)")
+        need(self.pad_height >= rule["V1.a"] + 2 * rule["V1.c1"], "gate pad shorter than a Via1 with its end enclosure")
+        need(self.tap_pitch_limit <= rule["LU.a"] + rule["LU.b"], "tap pitch is over twice the LU.a distance")
+        hole = (self.tap_tie_width + 2 * rule["pSD.d1"]) * (self.tap_well_tie + 2 * rule["pSD.d1"])
+        need(hole >= rule["pSD.l"] - 1e-9, f"pSD hole over the well tie, {hole:.3f} um2, is under pSD.l")
+        need((self.tap_width - self.tap_tie_width) / 2 - rule["pSD.d1"] >= rule["pSD.a"] - 1e-9,
+             "pSD beside the well tie is under pSD.a")
+        need(self.height - self.pmos_top - rule["pSD.d1"] >= rule["pSD.a"] - 1e-9, "pSD above the well tie is under pSD.a")
+        self.check_width(self.tap_width)
+        if problems:
+            raise TemplateError("; ".join(problems))
+        return self
+
+
+TEMPLATE = Template()
+
+
+def template(**changes):
+    """The template with some numbers changed, validated"""
+    return replace(TEMPLATE, **changes).validate()

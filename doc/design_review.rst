@@ -1,0 +1,286 @@
+Design review record
+====================
+
+This page is the project's own record of the design review. It lists each
+finding of *Design review of the architecture*, the fix that *Damask
+architecture* now carries, and the test or run that covers the finding. The
+half-swing clocking that both documents discuss follows Kojima, Tanaka and
+Sasaki, *Half-Swing Clocking Scheme for 75% Power Saving in Clocking
+Circuitry*.
+
+The figures in the failing cases come from the reviewers' hand calculations
+and concept ngspice decks of their own sizing. They show how each case
+fails. They are not project results.
+
+The mid-rail bands are those of the locked specification. The first-edge
+band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
+0.45 to 0.55 VDD over the last 100 clock cycles.
+
+What is built
+-------------
+
+The current issue builds the row template and three cells,
+``damask_inv_1``, ``damask_nand2_1`` and ``damask_tap_1``. No characteriser,
+bench, block, clock driver or latch exists yet. So no finding has a test
+that runs today, apart from the cell-width check of finding 4. The status
+column names the part whose issue brings each test. When you build one of
+these parts, you build its tests with it and update its rows here.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 6 25 22 20 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - 1
+     - Clock-pin charge depends on the stored bit.
+     - high
+     - With the clocked pair beside the storage node, a latch's CKN pin
+       draws 2.02 fF while it holds 1 and 1.03 fF while it holds 0. A
+       register of zeros then settles at 0.55 to 0.57 VDD and one of ones
+       at 0.44 to 0.47 VDD, both outside the settled band.
+     - Every clocked inverter has its clocked devices next to the rails.
+       The charge balance is stated for each whole line and for each
+       stored state.
+     - ``midrail`` with loads holding all zeros, all ones and toggling
+       data. A planted patch that moves the clocked pair inward must fail
+       the settled band.
+     - Not built yet. The bench comes with the mid-rail band bench, and
+       the planted patch with the C2MOS latch.
+   * - 2
+     - Body effect starves the lower-pair PMOS.
+     - high
+     - With its body on the VDD well and its source on HVDD, a lower-pair
+       PMOS at ss, 3.0 V and -40 C gives 3.75, 0.50 and 0.002 uA per um at
+       0.50, 0.45 and 0.40 VDD. At HVDD = 0.40 VDD the NMOS lines peak at
+       0.04 V and no flip-flop captures a 1. A wider PMOS adds drain load to
+       the NMOS lines and pulls the rail to 0.446 VDD.
+     - The lower-pair PMOS devices sit in an NWell island tied to HVDD,
+       with 1.80 um of PWell to any VDD well (NW.b1). They then give 30, 20
+       and 11.5 uA per um at the same three levels.
+     - The ``edges`` bench runs a shift register with HVDD forced to 0.40
+       and 0.60 VDD at ss -40 C and must show zero errors. A drive-current
+       bench measures the driver at the band edges.
+     - Not built yet. The drive-current bench comes with the driver and
+       capacitor slice, and the ``edges`` bench with the C2MOS latch.
+   * - 3
+     - The fixed point counts the driver's drains and the wire.
+     - high
+     - Rule 1 balanced only the latch pins. The driver alone settles at
+       0.36 to 0.39 VDD. Another 20 fF on each PMOS line moves it to 0.51
+       to 0.55 VDD, and 40 fF moves it to 0.62 to 0.67 VDD.
+     - Each whole line, drains and wire included, balances within 8%. The
+       driver pads its PMOS lines. The block reports the capacitance of the
+       four clock nets, and both the minimum and the rated load are
+       benched.
+     - ``midrail`` at the minimum and the rated load. A project test reads
+       the routed capacitance of the four clock nets.
+     - Not built yet. The bench comes with the mid-rail band bench, and the
+       capacitance test with the ``hsreg8`` block routing.
+   * - 4
+     - The balancing capacitors do not fit between taps.
+     - high
+     - The rated load of 16 flip-flops needs CA + CB of 0.56 to 1.9 pF.
+       That is 129 to 439 um² of gate, or 36 to 140 um of a 5.04 um row.
+       Taps stand at most 40 um apart, so the driver could not be
+       legalised and its middle would break LU.a and LU.b.
+     - The capacitors move to ``damask_hscap_1``, a tileable slice of at
+       most 20 um. The driver holds no capacitor.
+     - ``make block`` legalises ``hsreg8``. A unit test checks each cell's
+       width against the tap pitch and the slices' CA + CB against the
+       rated load.
+     - Partly. Cell width against the tap pitch is checked by the
+       generator, as a unit test for the three cells of this issue.
+       CA + CB against the rated load is not built yet and comes with the
+       driver and capacitor slice. The legalisation comes with the
+       ``hsreg8`` block routing.
+   * - 5
+     - Sign-off drives the half-swing pins rail to rail.
+     - high
+     - Without ``levels``, CKN to Q measures 226 ps against 468 ps at half
+       swing at tt 27 C. Without ``legal``, the state CKN = 1 with
+       CKPB = 1 never passes a 0. Left free at a DC operating point, HVDD
+       sits at 0.81 to 0.96 VDD.
+     - Every split-clock cell gets ``levels``, ``legal`` and ``bias``. The
+       characteriser uses the same levels and a fixed HVDD. Liberty
+       carries ``input_voltage`` and ``output_voltage``, and the datasheet
+       states the derate at the band edges.
+     - ``signoff run signoff/central.toml --only logic,liberty,arcs``. One
+       CKN to Q point is compared with a hand-set ngspice run.
+     - Not built yet. Comes with the C2MOS latch with Liberty arcs and
+       with the characteriser.
+   * - 6
+     - The mid-rail benches break the CI budget.
+     - high
+     - 300 cycles with 16 real flip-flops took 532 s at tt 27 C. At ss
+       -40 C each cycle took 14 s before the run stopped with "timestep
+       too small". Six corner points, repeated for the fault in two
+       configurations, need over 100 minutes on 2 cores.
+     - The bench runs about 130 cycles. Its loads are modelled by their
+       clocked devices, with one real flip-flop per phase. Each cell is
+       built and characterised once. Stages 1 and 2 are ``--only`` runs,
+       the benches run only in the whole run, and each bench's
+       ``minutes`` is set from measured time.
+     - Each CI stage is timed, and ``signoff sim`` of ``midrail`` is timed
+       at every corner.
+     - Not built yet. Comes with the mid-rail band bench.
+   * - 7
+     - A clock stop at 125 C loses stored states.
+     - high
+     - A net 0.8 nA into 2 pF raises the rail by 0.4 V per ms, to 0.68 VDD
+       at 2 ms and 0.91 VDD at 10 ms. CKP and CKPB reach VDD and every
+       clocked PMOS turns off, so a flip-flop holding 0 flips between 2
+       and 5 ms. A 4 ms stop also aborted ngspice.
+     - The driver gets a keeper of two long-channel diode-connected PMOS
+       devices. It holds the rail within 0.05 VDD against the leakage at
+       150 C and draws under 2% of the driver's current.
+     - The ``clockstop`` bench stops the clock low and high with
+       flip-flops holding 0 and 1, and every state must be kept. An
+       operating-point screen with node sets stands in where the transient
+       does not converge.
+     - Not built yet. Comes with the driver and capacitor slice.
+   * - 8
+     - The capacitor fault is too weak with MOS capacitors.
+     - medium
+     - MOS capacitors charge only above threshold. A 4:1 imbalance gives a
+       first-edge peak of 0.61 to 0.64 VDD, only 0.01 to 0.03 VDD over the
+       limit. A 2:1 imbalance gives 0.54 to 0.56 VDD and is not caught.
+     - The patch's imbalance is chosen from extracted runs with margin at
+       every corner, by removing CB or making CA eight times CB. The clock
+       starts at power-up, and the generator re-places the resized device
+       cleanly.
+     - ``signoff run --only faults``, with the margin above the first-edge
+       band at ss -40 C recorded.
+     - Not built yet. Comes with the mid-rail band bench and the
+       unbalanced-capacitor fault.
+   * - 9
+     - The ratio study counts the wrong capacitors.
+     - medium
+     - With CA and CB inside the driver, ideal 4 pF and 1 pF added predict
+       0.79 VDD where the circuit holds about 0.71 VDD, and the gap is
+       blamed on the paper's equation. First edges above 0.7 or below
+       0.43 VDD leave the driver's working range at ss -40 C.
+     - The driver holds no capacitor. The equation includes every
+       capacitance on HVDD and the keeper's conductance, and the ratios
+       stay in the working range.
+     - The ``ratio`` bench must match the equation at 1:1 with nothing
+       added, and differ from it by under 0.01 VDD at 4:1.
+     - Not built yet. Comes with the mid-rail equation study.
+   * - 10
+     - A row cell is missing from ``kojima16``.
+     - high
+     - ``routed`` needs every row cell in the block, and the plan's list
+       had no NAND2 and no latch.
+     - ``kojima16`` also uses a latch on the half-swing lines, NAND2, NOR2
+       and the capacitor slices.
+     - ``signoff run signoff/damask.toml --only routed`` lists no unused
+       row cell.
+     - Not built yet. Comes with the ``kojima16`` block of the core wave.
+   * - 11
+     - The characterisation budget is too small.
+     - medium
+     - Setup and hold tables of 7 x 7 points with 11 bisection steps need
+       2,156 transients per cell and corner, which is 9 to 50 core-minutes
+       for the flip-flop alone. The CI stages also characterised the latch
+       three times.
+     - Constraint tables are 4 x 4, and each search is seeded from its
+       neighbour. Each cell is characterised once per CI run, within
+       20 minutes on 2 cores.
+     - ``make lib`` on two cores, with the time of each deck logged.
+     - Not built yet. Comes with the characteriser.
+
+Cases from the second review of the plan
+----------------------------------------
+
+Three more cases were filed against the plan after the design review. Each
+names a way in which a check of the plan could pass while the circuit
+fails. Nothing in them was simulated by the project, because the latch, the
+driver, the clock-stop bench and the block do not exist yet. For each case
+the table states the rule that the issue of the named part must build.
+Until that issue closes the case, it stands as a row of the pending list,
+``signoff/pending``, under the key given in the status column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 30 14 17 22 14
+
+   * - No.
+     - Case
+     - Where in the plan
+     - What would show it
+     - Rule put into the plan's parts
+     - Status
+   * - 1
+     - The latch takes its feedback from the loaded Q pin, so a heavy load
+       can undo a capture that meets setup. With one inverter after the
+       storage node, the feedback inverter's input is Q. Take Q = 0,
+       CLK = 1 and 100 fF on Q, and let D rise just before CLK falls,
+       within the setup time found at light load. Q needs about 0.75 ns to
+       rise 1.5 V at 200 uA. The feedback inverter, a 1 um PMOS of about
+       30 uA, lifts the 5 fF storage node by the same 1.5 V in 0.25 ns, so
+       the old bit returns. Setup tables have no load axis, so Liberty and
+       its re-simulation agree while a block loses data. The flip-flop's
+       slave fails the same way after a short high clock pulse.
+     - *Damask architecture*, sections *Latch and flip-flop* and
+       *Characterisation*.
+     - A setup search of the latch with 100 fF on Q, and of the
+       flip-flop's slave with a short high clock pulse.
+     - The latch and the flip-flop's slave take their feedback from a
+       small internal inverter on the storage node, and Q comes from a
+       separate output inverter. The setup search also runs at the rated
+       load. The C2MOS latch with Liberty arcs builds this rule.
+     - Not built yet. Pending under
+       ``damask-central:review:case1_latch_feedback``.
+   * - 2
+     - The clock-stop bench can pass with a keeper that does not hold the
+       mid rail. Rule 4 promises that a stored state survives any stop at
+       150 C, but the bench's temperatures end at 125 C and its stop time
+       is only stated. With CA + CB = 2 pF, 100 pA of net leakage and no
+       working keeper, HVDD drifts at 50 V/s. A 10 us stop moves it by
+       0.5 mV and passes, while a 3 ms stop moves it by 0.05 VDD. A free
+       HVDD sits at 0.8 VDD or more at DC, and the other driver checks
+       force HVDD with ``bias``, so none of them can show the fault.
+     - *Damask architecture*, section *Mid rail* (rule 4), section
+       *Benches* (``clockstop``) and section *How sign-off sees the
+       half-swing pins*.
+     - A DC solution with HVDD unforced, for both clock levels and both
+       stored bits, at 150 C and the leakiest process corner, followed by
+       a restart of the clock from that state.
+     - The clock-stop figures include an operating point with HVDD
+       unforced at 150 C and the leakiest corner, for both clock levels
+       and both stored bits. HVDD must stay within the settled band there,
+       and the clock must restart from that state. The driver and
+       capacitor slice builds this rule.
+     - Not built yet. Pending under
+       ``damask-central:review:case2_keeper_unforced``.
+   * - 3
+     - Matching the total capacitance of the clock nets does not match the
+       charge that sets the mid rail. Rule 3 compares extracted
+       capacitance per net, but the mid rail follows the charge each line
+       switches. Take four clock nets of 150 fF each, gates included. CKN
+       and CKNB run side by side with 40 fF between them, while CKP and
+       CKPB couple only to quiet nets. CKN and CKNB move in opposite
+       directions, so their coupling counts up to twice. The rising NMOS
+       line then takes up to 190 fF worth of charge from HVDD while the
+       falling PMOS line returns 150 fF. The mid rail settles near
+       150/340 = 0.44 VDD, below the settled band, although rule 3 reports
+       a perfect match and a ``midrail`` bench of flip-flops alone passes.
+     - *Damask architecture*, section *Mid rail* (rule 3), and sections
+       *Blocks* and *Benches* (``midrail``).
+     - ``midrail`` run on the routed block's extracted clock network,
+       including the coupling between the four nets.
+     - Rule 3 is judged on the charge each line exchanges with HVDD per
+       edge. That charge is taken from the routed block's extracted clock
+       network with the coupling between the four nets, and ``midrail``
+       also runs on that network. The ``hsreg8`` block routing and the
+       mid-rail band bench build this rule.
+     - Not built yet. Pending under
+       ``damask-central:review:case3_switched_charge``.
