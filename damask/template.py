@@ -136,11 +136,11 @@ class Template:
         steps = self.column_pitch / self.site_width
         need(abs(steps - round(steps)) < 1e-6, f"column pitch {self.column_pitch} um is off the site grid")
         need(self.rail_width >= rule["M1.a"], f"rail width {self.rail_width} um is under M1.a {rule['M1.a']} um")
-        rail_inner = self.rail_width / 2 + rule["M1.e"]
-        need(rail_inner < self.nmos_bottom + self.activ_enclosure + self.contact - rule["M1.c1"],
-             f"rail width {self.rail_width} um leaves no room for the first NMOS contact (M1.e)")
-        need(self.height - rail_inner > self.pmos_top - self.activ_enclosure - self.contact + rule["M1.c1"],
-             f"rail width {self.rail_width} um leaves no room for the last PMOS contact (M1.e)")
+        rail_inner = self.rail_width / 2 + rule["M1.e"] + rule["M1.c1"]
+        need(rail_inner + self.contact + self.activ_enclosure <= self.nmos_top_limit + 1e-9,
+             f"rail width {self.rail_width} um leaves no room for an NMOS contact (M1.e)")
+        need(self.height - rail_inner - self.contact - self.activ_enclosure >= self.pmos_bottom_limit - 1e-9,
+             f"rail width {self.rail_width} um leaves no room for a PMOS contact (M1.e)")
         need(self.rail_width < self.height / 2, f"rail width {self.rail_width} um is wider than the height allows")
         need(self.nmos_length >= rule["Gat.a3"], f"NMOS length {self.nmos_length} um is under Gat.a3")
         need(self.pmos_length >= rule["Gat.a4"], f"PMOS length {self.pmos_length} um is under Gat.a4")
@@ -180,7 +180,10 @@ class Template:
         need((self.tap_width - self.tap_tie_width) / 2 - rule["pSD.d1"] >= rule["pSD.a"] - 1e-9,
              "pSD beside the well tie is under pSD.a")
         need(self.height - self.pmos_top - rule["pSD.d1"] >= rule["pSD.a"] - 1e-9, "pSD above the well tie is under pSD.a")
-        self.check_width(self.tap_width)
+        try:
+            self.check_width(self.tap_width)
+        except TemplateError as error:
+            problems.append(f"tap: {error}")
         if problems:
             raise TemplateError("; ".join(problems))
         return self

@@ -1,0 +1,166 @@
+"""Cell generator tests"""
+
+import shutil
+from dataclasses import replace
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from damask import cli, layout, netlist, outline, recipe
+from damask.template import TEMPLATE
+
+ROOT = Path(__file__).parent.parent
+CELLS = ROOT / "cells"
+CASES = Path(__file__).parent / "cases"
+
+
+def drawn(name, template=TEMPLATE, schematic=None):
+    schematic = schematic or netlist.read(CELLS / f"{name}.spice")
+    return layout.build(schematic, recipe.read(CELLS / f"{name}.toml"), template)
+
+
+def activ(cell, layer):
+    return [s[1:] for s in cell.shapes if s[0] == layer]
+
+
+@pytest.mark.parametrize("name, width", [("damask_inv_1", 1.44), ("damask_nand2_1", 2.40), ("damask_tap_1", 0.96)])
+def test_cells_fill_whole_sites(name, width):
+    cell = drawn(name)
+    print(f"{name} is {cell.width} um wide")
+    assert cell.width == width
+    TEMPLATE.check_width(cell.width)
+
+
+def test_schematic_size_moves_the_layout():
+    schematic = netlist.read(CELLS / "damask_inv_1.spice")
+    before = activ(drawn("damask_inv_1", schematic=schematic), "hvndiff")
+    schematic.devices["XMN"].w = 1.2
+    after = activ(drawn("damask_inv_1", schematic=schematic), "hvndiff")
+    assert before[0][3] == pytest.approx(0.40 + 0.80)
+    assert after[0][3] == pytest.approx(0.40 + 1.20)
+
+
+def test_device_wider_than_its_row_is_refused():
+    schematic = netlist.read(CELLS / "damask_inv_1.spice")
+    schematic.devices["XMN"].w = 1.305
+    with pytest.raises(layout.LayoutError, match="the row holds 1.3 um"):
+        drawn("damask_inv_1", schematic=schematic)
+    schematic.devices["XMN"].w = 1.30
+    drawn("damask_inv_1", schematic=schematic)
+
+
+def test_device_narrower_than_a_contact_row_is_refused():
+    least = layout.minimum_width(TEMPLATE)
+    schematic = netlist.read(CELLS / "damask_inv_1.spice")
+    schematic.devices["XMN"].w = least
+    drawn("damask_inv_1", schematic=schematic)
+    schematic.devices["XMN"].w = round(least - 0.005, 3)
+    with pytest.raises(layout.LayoutError, match="the least is"):
+        drawn("damask_inv_1", schematic=schematic)
+
+
+def test_length_other_than_the_template_is_refused():
+    schematic = netlist.read(CELLS / "damask_inv_1.spice")
+    schematic.devices["XMP"].l = 0.45
+    with pytest.raises(layout.LayoutError, match="draws l=0.4u"):
+        drawn("damask_inv_1", schematic=schematic)
+
+
+def test_recipe_naming_a_missing_device_is_refused():
+    schematic = netlist.read(CELLS / "damask_inv_1.spice")
+    plan = recipe.Recipe("logic", [("XMN", "XMQ")])
+    with pytest.raises(layout.LayoutError, match="XMQ, which the schematic lacks"):
+        layout.build(schematic, plan, TEMPLATE)
+
+
+def test_pins_off_every_metal2_track_are_refused():
+    shifted = replace(TEMPLATE, metal2_track_offset=0.48)
+    with pytest.raises(layout.LayoutError, match="misses every Metal2 track"):
+        drawn("damask_inv_1", template=shifted)
+
+
+def test_pin_access_at_the_via_enclosure():
+    x = TEMPLATE.metal2_track_offset
+    side = 0.19 / 2 + 0.01
+    cell = layout.Layout("probe", 0.48, 5.04, ["A", "VDD", "VSS"])
+    cell.pins["A"] = [(x - side, 1.8, x + side, 2.1)]
+    layout.check_pin_access(cell, TEMPLATE)
+    cell.pins["A"] = [(x - side + 0.005, 1.8, x + side, 2.1)]
+    with pytest.raises(layout.LayoutError, match="pin A misses"):
+        layout.check_pin_access(cell, TEMPLATE)
+    cell.pins["A"] = [(x - side, 1.8, x + side, 1.8 + 0.285)]
+    with pytest.raises(layout.LayoutError, match="pin A misses"):
+        layout.check_pin_access(cell, TEMPLATE)
+
+
+def test_garbled_recipe_fails():
+    with pytest.raises(recipe.RecipeError, match="kind must be"):
+        recipe.parse('kind = "analog"\n')
+    with pytest.raises(recipe.RecipeError, match="column 0"):
+        recipe.parse('kind = "logic"\ncolumns = [["XMN"]]\n')
+    with pytest.raises(recipe.RecipeError):
+        recipe.parse('kind = "logic"\ncolumns = [[\n')
+
+
+def seeded(tmp_path, name, schematic_text=None):
+    """A cells folder with one cell, and an out folder holding stale views of it"""
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    shutil.copy(CELLS / f"{name}.toml", cells)
+    (cells / f"{name}.spice").write_text(schematic_text or (CELLS / f"{name}.spice").read_text())
+    out = tmp_path / "build"
+    for view, suffix in cli.VIEWS.items():
+        (out / view).mkdir(parents=True)
+        (out / view / f"{name}{suffix}").write_text("stale")
+    return cells, out
+
+
+def no_views(out, name):
+    return not any((out / view / f"{name}{suffix}").exists() for view, suffix in cli.VIEWS.items())
+
+
+@pytest.mark.parametrize("case, words", [
+    ("garbled.spice", "cannot read length"),
+    ("truncated.spice", "no .ends"),
+    ("unknown_model.spice", "sg13_lv_nmos"),
+])
+def test_bad_schematic_leaves_no_view(tmp_path, case, words):
+    cells, out = seeded(tmp_path, "damask_inv_1", (CASES / case).read_text())
+    with pytest.raises(cli.BuildError, match=words):
+        cli.build_cell("damask_inv_1", cells, out, TEMPLATE)
+    assert no_views(out, "damask_inv_1")
+
+
+def test_unknown_kit_fails_and_leaves_no_view(tmp_path):
+    cells, out = seeded(tmp_path, "damask_inv_1")
+    with pytest.raises(cli.BuildError, match="kit nokit has no Magic set-up"):
+        cli.build_cell("damask_inv_1", cells, out, replace(TEMPLATE, kit="nokit"))
+    assert no_views(out, "damask_inv_1")
+
+
+def test_cell_builds_every_view(tmp_path):
+    cells, out = seeded(tmp_path, "damask_inv_1")
+    print("running Magic on damask_inv_1")
+    cli.build_cell("damask_inv_1", cells, out, TEMPLATE)
+    gds = db.Layout()
+    gds.read(str(out / "gds" / "damask_inv_1.gds"))
+    cell = gds.cell("damask_inv_1")
+    outline_box = db.Box(0, 0, 1440, 5040)
+    for layer in ((16, 0), (44, 0)):
+        region = db.Region(cell.shapes(gds.layer(*layer))).merged()
+        assert region.count() == 1 and (region ^ db.Region(outline_box)).is_empty(), layer
+    lef = (out / "lef" / "damask_inv_1.lef").read_text()
+    assert "SITE damask_site ;" in lef and "CLASS CORE ;" in lef and "USE GROUND ;" in lef
+
+
+def test_outline_refuses_a_wrong_boundary(tmp_path):
+    gds = db.Layout()
+    gds.dbu = 0.001
+    cell = gds.create_cell("probe")
+    cell.shapes(gds.layer(189, 4)).insert(db.Box(0, 0, 960, 5040))
+    gds.write(str(tmp_path / "probe.gds"))
+    with pytest.raises(outline.OutlineError, match="differs from the outline"):
+        outline.finish(tmp_path / "probe.gds", tmp_path / "out.gds", "probe", 1.44, 5.04)
+    with pytest.raises(outline.OutlineError, match="no cell other"):
+        outline.finish(tmp_path / "probe.gds", tmp_path / "out.gds", "other", 1.44, 5.04)

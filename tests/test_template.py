@@ -1,0 +1,72 @@
+"""Row template tests"""
+
+import pytest
+
+from damask.template import TEMPLATE, TemplateError, template
+
+
+def test_template_holds():
+    print("checking the recorded template")
+    assert TEMPLATE.validate() is TEMPLATE
+    assert TEMPLATE.height == 5.04
+    assert TEMPLATE.site_width == 0.48
+
+
+@pytest.mark.parametrize("changes, words", [
+    ({"rail_width": 2.6}, "wider than the height allows"),
+    ({"height": 5.00}, "Metal1 tracks"),
+    ({"site_width": 0.42}, "Metal2 pitch"),
+    ({"pmos_top": 4.735}, "NW.c1"),
+    ({"nmos_bottom": 0.265}, "TGO.a"),
+    ({"rail_width": 2.45}, "no room for an NMOS contact"),
+    ({"nwell_bottom": 2.005}, "NW.d1"),
+    ({"nwell_bottom": 2.615}, "NW.c1"),
+    ({"psd_bottom": 2.095}, "pSD.j1"),
+    ({"psd_bottom": 2.525}, "pSD.i1"),
+    ({"nmos_length": 0.445}, "Gat.a3"),
+    ({"pmos_length": 0.395}, "Gat.a4"),
+    ({"first_column": 0.23}, "Act.b"),
+    ({"jog_y": 2.465}, "M1.b of the gate pads"),
+    ({"pad_width": 0.205}, "Via1"),
+    ({"tap_well_tie": 0.675}, "pSD.l"),
+    ({"pmos_top": 4.705}, "pSD above the well tie"),
+    ({"tap_width": 1.00}, "site width"),
+    ({"tap_pitch_limit": 40.005}, "LU.a"),
+    ({"pad_y": 1.003}, "grid"),
+])
+def test_template_just_past_a_rule_is_refused(changes, words):
+    print(f"refusing {changes}")
+    with pytest.raises(TemplateError, match=words):
+        template(**changes)
+
+
+@pytest.mark.parametrize("changes", [
+    {"rail_width": 2.44},
+    {"pmos_top": 4.70},
+    {"nmos_bottom": 0.27},
+    {"nwell_bottom": 2.01},
+    {"psd_bottom": 2.10},
+    {"jog_y": 2.47},
+    {"pad_width": 0.21},
+    {"tap_well_tie": 0.68},
+    {"first_column": 0.235},
+])
+def test_template_at_a_rule_is_taken(changes):
+    print(f"taking {changes}")
+    template(**changes)
+
+
+def test_cell_width_off_the_site_grid_is_refused():
+    TEMPLATE.check_width(1.44)
+    with pytest.raises(TemplateError, match="multiple of the site width"):
+        TEMPLATE.check_width(1.45)
+
+
+def test_cell_wider_than_the_tap_pitch_is_refused():
+    TEMPLATE.check_width(38.88)
+    with pytest.raises(TemplateError, match="between taps"):
+        TEMPLATE.check_width(39.36)
+
+
+def test_metal2_tracks_sit_at_site_centres():
+    assert TEMPLATE.metal2_tracks(1.44) == [0.24, 0.72, 1.2]
