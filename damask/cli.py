@@ -42,7 +42,13 @@ def build_cell(name, cells, out, template):
         (Path(out) / "tmp").mkdir(parents=True, exist_ok=True)
         with tempfile.TemporaryDirectory(prefix=f"{name}.", dir=Path(out) / "tmp") as work:
             work = Path(work)
-            magic.run(tcl, work, template.kit)
+            kept = Path(out) / "log" / f"{name}.magic.log"
+            try:
+                magic.run(tcl, work, template.kit)
+            except magic.MagicError as error:
+                raise magic.MagicError(f"{error}; Magic's log is {kept}") from None
+            finally:
+                _keep_log(work / "magic.log", kept)
             outline.finish(work / f"{name}.gds", work / f"{name}.final.gds", name, drawn.width, drawn.height)
             made = {"mag": work / f"{name}.mag", "gds": work / f"{name}.final.gds", "lef": work / f"{name}.lef"}
             for view, path in made.items():
@@ -57,6 +63,13 @@ def build_cell(name, cells, out, template):
             path.unlink(missing_ok=True)
         raise BuildError(f"{name}: {error}") from None
     return name
+
+
+def _keep_log(log, kept):
+    """Keep Magic's log beside the views, since the work folder goes"""
+    if log.is_file():
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(log, kept)
 
 
 def cell_names(cells):

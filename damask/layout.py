@@ -109,9 +109,11 @@ def _strip_limits(template):
 
 
 def minimum_width(template):
-    low, _ = _strip_limits(template)
-    return _snap(max(low, template.nmos_bottom + template.activ_enclosure) + template.contact
-                 + template.activ_enclosure - template.nmos_bottom)
+    """Least finger width that still holds a contact, on the worse of the two rows"""
+    low, high = _strip_limits(template)
+    nmos = max(low, template.nmos_bottom + template.activ_enclosure) + template.contact + template.activ_enclosure - template.nmos_bottom
+    pmos = template.pmos_top - (min(high, template.pmos_top - template.activ_enclosure) - template.contact - template.activ_enclosure)
+    return _snap(max(nmos, pmos))
 
 
 def build(schematic, recipe, template):
@@ -215,7 +217,7 @@ def _build_logic(schematic, recipe, template):
         if indices != list(range(indices[0], indices[-1] + 1)):
             raise LayoutError(f"{schematic.name}: gate net {net} is split by another gate; the recipe needs its columns together")
         first, last = template.gate_x(indices[0]), template.gate_x(indices[-1])
-        poly_pad = template.contact / 2 + RULES["Cnt.e"] / 2
+        poly_pad = template.contact / 2 + RULES["Cnt.d"]
         if last > first:
             layout.add("poly", first, template.pad_y - poly_pad, last, template.pad_y + poly_pad)
         c = template.contact / 2
@@ -267,7 +269,9 @@ def _build_logic(schematic, recipe, template):
         if net in schematic.ports:
             layout.pins[net] = boxes
             x1, y1, x2, y2 = pad[1] if pad else boxes[0]
-            layout.labels.append(Label(net, "metal1", _snap((x1 + x2) / 2), _snap((y1 + y2) / 2)))
+            # keep a pad's label off its poly contact, where Magic would move it
+            y = (y2 + template.pad_y + template.contact / 2) / 2 if pad else (y1 + y2) / 2
+            layout.labels.append(Label(net, "metal1", _snap((x1 + x2) / 2), _snap(y)))
 
     missing = [p for p in schematic.ports if p not in layout.pins]
     if missing:
@@ -308,6 +312,8 @@ def _build_tap(schematic, template):
     bottom, top = template.nmos_bottom, template.nmos_bottom + template.tap_substrate_tie
     layout.add("hvpsd", x1, bottom, x2, top)
     cuts = _cuts(max(bottom + template.activ_enclosure, strip_low), top - template.activ_enclosure, template)
+    if not cuts:
+        raise LayoutError(f"{schematic.name}: no contact fits on the substrate tie")
     for y in cuts:
         layout.add("hvpsc", centre - c, y, centre + c, y + template.contact)
     layout.add("metal1", centre - wire, 0, centre + wire, cuts[-1] + template.contact + RULES["M1.c1"])
@@ -316,12 +322,14 @@ def _build_tap(schematic, template):
     n_bottom, n_top = template.pmos_top - template.tap_well_tie, template.pmos_top
     layout.add("hvnsd", x1, n_bottom, x2, n_top)
     cuts = _cuts(n_bottom + template.activ_enclosure, min(n_top - template.activ_enclosure, strip_high), template)
+    if not cuts:
+        raise LayoutError(f"{schematic.name}: no contact fits on the well tie")
     for y in cuts:
         layout.add("hvnsc", centre - c, y, centre + c, y + template.contact)
     layout.add("metal1", centre - wire, cuts[0] - RULES["M1.c1"], centre + wire, template.height)
 
     # pSD over the substrate tie, and the row band with a hole over the well tie
-    margin = 0.10
+    margin = template.tap_psd_margin
     gap = RULES["pSD.d1"]
     hole = (_snap(x1 - gap), _snap(n_bottom - gap), _snap(x2 + gap), _snap(n_top + gap))
     layout.hints["PSD"] = [
@@ -345,7 +353,9 @@ def check_pin_access(layout, template):
         reachable = False
         for x1, y1, x2, y2 in boxes:
             for x in tracks:
-                if x - side >= x1 - 1e-9 and x + side <= x2 + 1e-9 and y2 - y1 >= 2 * end - 1e-9:
-                    reachable = True
+                # either pair of opposite sides may take the end enclosure
+                for across, along in ((side, end), (end, side)):
+                    if x - across >= x1 - 1e-9 and x + across <= x2 + 1e-9 and y2 - y1 >= 2 * along - 1e-9:
+                        reachable = True
         if not reachable:
             raise LayoutError(f"{layout.name}: pin {pin} misses every Metal2 track ({', '.join(f'{t:g}' for t in tracks)})")

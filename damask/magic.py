@@ -1,6 +1,7 @@
 """Magic Tcl writer and batch runner"""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -9,6 +10,11 @@ PAINT_ORDER = ("nwell", "hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly",
 PORT_USE = {"VDD": ("inout", "power"), "VSS": ("inout", "ground")}
 DONE = "DAMASK-DONE"
 FAILED = "DAMASK-ERROR"
+START = 'Loading "run.tcl" from command line.'
+
+# Magic reports most command errors as text and carries on, so every other line after the start fails the run
+EXPECTED = re.compile(r"\s*$|\s*(microns|lambda|internal):|\s*width x height|Root cell box:|"
+                      r"Generating LEF output |Diagnostic: |\s*Generating output for cell |" + DONE + "$")
 
 
 class MagicError(RuntimeError):
@@ -92,16 +98,19 @@ def run(tcl, folder, kit, timeout=120):
     (folder / "run.tcl").write_text(tcl)
     command = ["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc(kit)), "run.tcl"]
     try:
-        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, capture_output=True,
-                                text=True, timeout=timeout)
+        result = subprocess.run(command, cwd=folder, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
+                                stderr=subprocess.STDOUT, text=True, timeout=timeout)
     except FileNotFoundError:
         raise MagicError("magic is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise MagicError(f"Magic ran over {timeout} s in {folder}") from None
-    log = result.stdout + result.stderr
+    log = result.stdout
     (folder / "magic.log").write_text(log)
     if FAILED in log:
-        raise MagicError(log[log.index(FAILED):].splitlines()[0] + f" (log in {folder / 'magic.log'})")
-    if result.returncode != 0 or DONE not in log:
-        raise MagicError(f"Magic stopped before the end (exit {result.returncode}); log in {folder / 'magic.log'}")
+        raise MagicError(log[log.index(FAILED):].splitlines()[0])
+    if result.returncode != 0 or DONE not in log or START not in log:
+        raise MagicError(f"Magic stopped before the end (exit {result.returncode})")
+    for line in log[log.index(START) + len(START):].splitlines():
+        if not EXPECTED.match(line):
+            raise MagicError(f"Magic said: {line.strip()}")
     return log

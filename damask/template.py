@@ -15,6 +15,7 @@ RULES = {
     "Cnt.a": 0.16,
     "Cnt.b": 0.18,
     "Cnt.c.digibnd": 0.05,
+    "Cnt.d": 0.07,
     "Cnt.e": 0.14,
     "Cnt.f": 0.11,
     "Gat.a3": 0.45,
@@ -38,6 +39,7 @@ RULES = {
     "pSD.l": 0.25,
     "pSD.j1": 0.40,
     "TGO.a": 0.27,
+    "TGO.c": 0.34,
     "V1.a": 0.19,
     "V1.c": 0.01,
     "V1.c1": 0.05,
@@ -79,6 +81,7 @@ class Template:
     tap_tie_width: float = 0.28
     tap_substrate_tie: float = 0.50
     tap_well_tie: float = 0.70
+    tap_psd_margin: float = 0.10
     tap_width: float = 0.96
     tap_pitch_limit: float = 40.0
 
@@ -152,8 +155,9 @@ class Template:
              f"column pitch {self.column_pitch} um leaves under Cnt.f between contact and gate")
         need(2 * self.activ_margin >= rule["Act.b"] - 1e-9,
              f"activ {self.activ_margin} um from the cell side gives abutted activ under Act.b {rule['Act.b']} um")
-        need(self.nmos_bottom >= rule["TGO.a"], f"NMOS bottom {self.nmos_bottom} um is inside TGO.a of the band edge")
-        need(self.height - self.pmos_top >= rule["TGO.a"], f"PMOS top {self.pmos_top} um is inside TGO.a of the band edge")
+        need(self.nmos_bottom >= rule["TGO.c"] - 1e-9, f"NMOS bottom {self.nmos_bottom} um is inside TGO.c of the band edge")
+        need(self.height - self.pmos_top >= rule["TGO.c"] - 1e-9, f"PMOS top {self.pmos_top} um is inside TGO.c of the band edge")
+        need(self.column_pitch - gate >= rule["Gat.b1"] - 1e-9, f"column pitch {self.column_pitch} um puts gates inside Gat.b1")
         need(self.height - self.pmos_top >= rule["NW.c1.digibnd"], f"PMOS top {self.pmos_top} um is inside NW.c1 of the well edge")
         need(self.nwell_bottom - self.nmos_top_limit >= rule["NW.d1.digibnd"] - 1e-9, "NWell edge is inside NW.d1 of the NMOS region")
         need(self.pmos_bottom_limit - self.nwell_bottom >= rule["NW.c1.digibnd"] - 1e-9, "NWell edge is inside NW.c1 of the PMOS region")
@@ -174,7 +178,18 @@ class Template:
         via = rule["V1.a"] + 2 * rule["V1.c"]
         need(self.pad_width >= via and self.wire_width >= via, f"pins narrower than a Via1 with its enclosure ({via} um)")
         need(self.pad_height >= rule["V1.a"] + 2 * rule["V1.c1"], "gate pad shorter than a Via1 with its end enclosure")
-        need(self.tap_pitch_limit <= rule["LU.a"] + rule["LU.b"], "tap pitch is over twice the LU.a distance")
+        need(self.tap_pitch_limit <= 2 * min(rule["LU.a"], rule["LU.b"]) + 1e-9, "tap pitch is over twice the LU.a or LU.b distance")
+        tie_side = (self.tap_width - self.tap_tie_width) / 2
+        need(self.pmos_top - self.tap_well_tie - self.nwell_bottom >= rule["NW.e1.digibnd"] - 1e-9, "well tie is inside NW.e1 of the well edge")
+        need(self.nwell_bottom - self.nmos_bottom - self.tap_substrate_tie >= rule["NW.f1.digibnd"] - 1e-9, "substrate tie is inside NW.f1 of the well")
+        need(tie_side - self.tap_psd_margin + self.activ_margin >= rule["pSD.d"] - 1e-9, "tap's pSD is inside pSD.d of a neighbour's NMOS")
+        need(self.nmos_bottom - self.tap_psd_margin >= 0, "tap's pSD crosses the cell's bottom edge")
+        tie_cut = self.contact + 2 * self.activ_enclosure
+        need(self.tap_tie_width >= tie_cut - 1e-9, "ties are narrower than a contact with its enclosure")
+        low = self.rail_width / 2 + rule["M1.e"] + rule["M1.c1"]
+        need(self.nmos_bottom + self.tap_substrate_tie - self.activ_enclosure - max(low, self.nmos_bottom + self.activ_enclosure) >= self.contact - 1e-9,
+             "substrate tie holds no contact")
+        need(self.tap_well_tie >= tie_cut - 1e-9, "well tie holds no contact")
         hole = (self.tap_tie_width + 2 * rule["pSD.d1"]) * (self.tap_well_tie + 2 * rule["pSD.d1"])
         need(hole >= rule["pSD.l"] - 1e-9, f"pSD hole over the well tie, {hole:.3f} um2, is under pSD.l")
         need((self.tap_width - self.tap_tie_width) / 2 - rule["pSD.d1"] >= rule["pSD.a"] - 1e-9,

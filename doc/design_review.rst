@@ -19,7 +19,7 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The current issue builds the row template and three cells,
+The library holds the row template and three cells so far,
 ``damask_inv_1``, ``damask_nand2_1`` and ``damask_tap_1``. No characteriser,
 bench, block, clock driver or latch exists yet. So no finding has a test
 that runs today, apart from the cell-width check of finding 4. The status
@@ -97,8 +97,8 @@ Findings of the design review
      - ``make block`` legalises ``hsreg8``. A unit test checks each cell's
        width against the tap pitch and the slices' CA + CB against the
        rated load.
-     - Partly. Cell width against the tap pitch is checked by the
-       generator, as a unit test for the three cells of this issue.
+     - Partly. The generator refuses any cell wider than the tap pitch
+       allows, and a unit test holds that check at its limit.
        CA + CB against the rated load is not built yet and comes with the
        driver and capacitor slice. The legalisation comes with the
        ``hsreg8`` block routing.
@@ -238,7 +238,7 @@ Until that issue closes the case, it stands as a row of the pending list,
        separate output inverter. The setup search also runs at the rated
        load. The C2MOS latch with Liberty arcs builds this rule.
      - Not built yet. Pending under
-       ``damask-central:review:case1_latch_feedback``.
+       ``damask:review:case1_latch_feedback``.
    * - 2
      - The clock-stop bench can pass with a keeper that does not hold the
        mid rail. Rule 4 promises that a stored state survives any stop at
@@ -260,7 +260,7 @@ Until that issue closes the case, it stands as a row of the pending list,
        and the clock must restart from that state. The driver and
        capacitor slice builds this rule.
      - Not built yet. Pending under
-       ``damask-central:review:case2_keeper_unforced``.
+       ``damask:review:case2_keeper_unforced``.
    * - 3
      - Matching the total capacitance of the clock nets does not match the
        charge that sets the mid rail. Rule 3 compares extracted
@@ -283,4 +283,4 @@ Until that issue closes the case, it stands as a row of the pending list,
        also runs on that network. The ``hsreg8`` block routing and the
        mid-rail band bench build this rule.
      - Not built yet. Pending under
-       ``damask-central:review:case3_switched_charge``.
+       ``damask:review:case3_switched_charge``.

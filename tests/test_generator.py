@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from damask import cli, layout, netlist, outline, recipe
+from damask import cli, layout, magic, netlist, outline, recipe
 from damask.template import TEMPLATE
 
 ROOT = Path(__file__).parent.parent
@@ -92,6 +92,12 @@ def test_pin_access_at_the_via_enclosure():
     cell.pins["A"] = [(x - side, 1.8, x + side, 1.8 + 0.285)]
     with pytest.raises(layout.LayoutError, match="pin A misses"):
         layout.check_pin_access(cell, TEMPLATE)
+    end = 0.19 / 2 + 0.05
+    cell.pins["A"] = [(x - end, 2.34, x + end, 2.60)]
+    layout.check_pin_access(cell, TEMPLATE)
+    cell.pins["A"] = [(x - end + 0.005, 2.34, x + end, 2.60)]
+    with pytest.raises(layout.LayoutError, match="pin A misses"):
+        layout.check_pin_access(cell, TEMPLATE)
 
 
 def test_garbled_recipe_fails():
@@ -152,6 +158,22 @@ def test_cell_builds_every_view(tmp_path):
         assert region.count() == 1 and (region ^ db.Region(outline_box)).is_empty(), layer
     lef = (out / "lef" / "damask_inv_1.lef").read_text()
     assert "SITE damask_site ;" in lef and "CLASS CORE ;" in lef and "USE GROUND ;" in lef
+
+
+def test_magic_tcl_error_fails_the_run(tmp_path):
+    tcl = 'if {[catch {error "no such cell"} message]} { puts "DAMASK-ERROR: $message"; quit -noprompt }\nquit -noprompt\n'
+    with pytest.raises(magic.MagicError, match="DAMASK-ERROR: no such cell"):
+        magic.run(tcl, tmp_path, TEMPLATE.kit)
+
+
+def test_magic_complaint_fails_the_run(tmp_path):
+    with pytest.raises(magic.MagicError, match="Magic said: Unrecognized layer: nosuchlayer"):
+        magic.run('paint nosuchlayer\nputs "DAMASK-DONE"\nquit -noprompt\n', tmp_path, TEMPLATE.kit)
+
+
+def test_magic_stopping_early_fails_the_run(tmp_path):
+    with pytest.raises(magic.MagicError, match="stopped before the end"):
+        magic.run("quit -noprompt\n", tmp_path, TEMPLATE.kit)
 
 
 def test_outline_refuses_a_wrong_boundary(tmp_path):

@@ -17,7 +17,13 @@ def test_template_holds():
     ({"height": 5.00}, "Metal1 tracks"),
     ({"site_width": 0.42}, "Metal2 pitch"),
     ({"pmos_top": 4.735}, "NW.c1"),
-    ({"nmos_bottom": 0.265}, "TGO.a"),
+    ({"nmos_bottom": 0.335}, "TGO.c"),
+    ({"pmos_top": 4.705}, "TGO.c|pSD above"),
+    ({"column_pitch": 0.48}, "Gat.b1|Cnt.f"),
+    ({"tap_substrate_tie": 0.25}, "substrate tie holds no contact"),
+    ({"tap_psd_margin": 0.275}, "pSD.d"),
+    ({"rail_width": 0.85}, "substrate tie holds no contact"),
+    ({"nwell_bottom": 1.135, "nmos_top_limit": 0.82, "psd_bottom": 1.26, "pad_y": 1.0}, "NW.f1"),
     ({"rail_width": 2.45}, "no room for an NMOS contact"),
     ({"nwell_bottom": 2.005}, "NW.d1"),
     ({"nwell_bottom": 2.615}, "NW.c1"),
@@ -31,7 +37,7 @@ def test_template_holds():
     ({"tap_well_tie": 0.675}, "pSD.l"),
     ({"pmos_top": 4.705}, "pSD above the well tie"),
     ({"tap_width": 1.00}, "site width"),
-    ({"tap_pitch_limit": 40.005}, "LU.a"),
+    ({"tap_pitch_limit": 40.005}, "LU.a or LU.b"),
     ({"pad_y": 1.003}, "grid"),
 ])
 def test_template_just_past_a_rule_is_refused(changes, words):
@@ -41,9 +47,10 @@ def test_template_just_past_a_rule_is_refused(changes, words):
 
 
 @pytest.mark.parametrize("changes", [
-    {"rail_width": 2.44},
+    {"rail_width": 0.84},
     {"pmos_top": 4.70},
-    {"nmos_bottom": 0.27},
+    {"nmos_bottom": 0.34},
+    {"tap_psd_margin": 0.27},
     {"nwell_bottom": 2.01},
     {"psd_bottom": 2.10},
     {"jog_y": 2.47},
