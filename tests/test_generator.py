@@ -186,3 +186,24 @@ def test_outline_refuses_a_wrong_boundary(tmp_path):
         outline.finish(tmp_path / "probe.gds", tmp_path / "out.gds", "probe", 1.44, 5.04)
     with pytest.raises(outline.OutlineError, match="no cell other"):
         outline.finish(tmp_path / "probe.gds", tmp_path / "out.gds", "other", 1.44, 5.04)
+
+
+@pytest.mark.parametrize("left, right", [(1.6, 0.8), (0.8, 1.6)])
+def test_shared_contact_column_fits_the_narrower_finger(left, right):
+    schematic = netlist.read(CELLS / "damask_nand2_1.spice")
+    schematic.devices["XMPB"].w = left
+    schematic.devices["XMPA"].w = right
+    cell = drawn("damask_nand2_1", schematic=schematic)
+    middle = TEMPLATE.column_x(1)
+    cuts = [s for s in activ(cell, "hvpdc") if s[0] < middle < s[2]]
+    narrow = min(left, right)
+    print(f"{len(cuts)} contacts in the shared column of {left} and {right} um fingers")
+    assert cuts and all(s[1] >= TEMPLATE.pmos_top - narrow + TEMPLATE.activ_enclosure - 1e-9 for s in cuts)
+    assert len(cuts) == 2
+
+
+@pytest.mark.parametrize("changes", [{"nmos_bottom": 0.34}, {"pmos_top": 4.70}])
+def test_least_width_takes_the_worse_row(changes):
+    print(f"least finger width with {changes}")
+    assert layout.minimum_width(replace(TEMPLATE, **changes)) == pytest.approx(0.36)
+    assert layout.minimum_width(TEMPLATE) == pytest.approx(0.30)
