@@ -197,11 +197,12 @@ Findings of the design review
      - ``make lib`` on two cores, with the time of each deck logged.
      - Not built yet. Comes with the characteriser.
 
-Cases from the second review of the plan
-----------------------------------------
+Findings 12 to 14, from the second review of the plan
+-----------------------------------------------------
 
-Three more cases were filed against the plan after the design review. Each
-names a way in which a check of the plan could pass while the circuit
+A second review of the same plan filed three more cases, which the review
+record numbers 12 to 14 and which were first filed here as cases 1 to 3.
+Each names a way in which a check of the plan could pass while the circuit
 fails. Nothing in them was simulated by the project, because the latch, the
 driver, the clock-stop bench and the block do not exist yet. For each case
 the table states the rule that the issue of the named part must build.
@@ -218,7 +219,7 @@ Until that issue closes the case, it stands as a row of the pending list,
      - What would show it
      - Rule put into the plan's parts
      - Status
-   * - 1
+   * - 12
      - The latch takes its feedback from the loaded Q pin, so a heavy load
        can undo a capture that meets setup. With one inverter after the
        storage node, the feedback inverter's input is Q. Take Q = 0,
@@ -239,7 +240,7 @@ Until that issue closes the case, it stands as a row of the pending list,
        load. The C2MOS latch with Liberty arcs builds this rule.
      - Not built yet. Pending under
        ``damask:review:case1_latch_feedback``.
-   * - 2
+   * - 13
      - The clock-stop bench can pass with a keeper that does not hold the
        mid rail. Rule 4 promises that a stored state survives any stop at
        150 C, but the bench's temperatures end at 125 C and its stop time
@@ -261,7 +262,7 @@ Until that issue closes the case, it stands as a row of the pending list,
        capacitor slice builds this rule.
      - Not built yet. Pending under
        ``damask:review:case2_keeper_unforced``.
-   * - 3
+   * - 14
      - Matching the total capacitance of the clock nets does not match the
        charge that sets the mid rail. Rule 3 compares extracted
        capacitance per net, but the mid rail follows the charge each line
@@ -284,3 +285,74 @@ Until that issue closes the case, it stands as a row of the pending list,
        mid-rail band bench build this rule.
      - Not built yet. Pending under
        ``damask:review:case3_switched_charge``.
+
+Findings 15 to 17, from the review of the changes
+-------------------------------------------------
+
+One more review read the plan as changed for findings 12 to 14. Its three
+findings below give the reviewer's figures from schematic decks of its own
+sizing. The project has simulated none of them, because the driver, its
+slices, the latch and the benches do not exist yet. Each stands as a row of
+``signoff/pending`` under the key in the status column until the issue that
+builds its part closes it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 6 25 22 20 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - 15
+     - The switched-charge figure cannot fail while HVDD runs free.
+     - high
+     - The driver makes HVDD itself, so HVDD comes back to the same level
+       every cycle and each PMOS line returns exactly the charge that its
+       partner takes. With 150 fF on each PMOS line, 110 fF on CKN and CKNB
+       and 40 fF between them, the free-running ratio is 1.000 per cycle.
+       With HVDD held at VDD/2 the same network gives 0.873, and the rail
+       settles at 0.466 VDD, as 0.873/1.873 predicts.
+     - Rule 3 is judged by a ``charge`` bench that holds HVDD at VDD/2
+       with an ideal source for three cycles. Each pair's charge per cycle
+       must match within 8%.
+     - The ``charge`` bench, with a planted case at 9% imbalance that must
+       fail, and its spec rows on the rated load and on the routed clock
+       network.
+     - Not built yet. Comes with the mid-rail band bench and the ``hsreg8``
+       block routing. Pending under
+       ``damask:review:finding15_charge_held_rail``.
+   * - 16
+     - The routed mid-rail case breaks the CI budget.
+     - high
+     - Sixteen real flip-flops took 2.0 to 12.9 s a cycle on one core, the
+       slowest at ss -40 C. 130 cycles at six corner points cost
+       75 core-minutes, and each ``[[fault]]`` on a mid-rail row runs the
+       bench again, so three passes cost 225 core-minutes.
+     - The routed case runs on modelled loads at the real pin positions.
+       Rule 3 comes from the three-cycle ``charge`` bench, and three passes
+       are budgeted.
+     - Each bench's time at every corner is logged in CI, and the bench's
+       ``minutes`` is set from it.
+     - Not built yet. Comes with the mid-rail band bench and the ``hsreg8``
+       block routing. Pending under
+       ``damask:review:finding16_routed_modelled_loads``.
+   * - 17
+     - The DC keeper check cannot reach the corner it names.
+     - medium
+     - Bench decks run only at the release corners tt and ss. At 150 C and
+       VDD/2, the off-current per um is 0.295 nA for NMOS and 0.512 nA for
+       PMOS at ff, against 0.019 nA and 0.047 nA at ss. With 8 um of PMOS
+       and 4 um of NMOS on HVDD the net leakage is 2.92 nA at ff and
+       0.30 nA at ss, and fs pulls the rail down. A keeper sized at ss
+       leaves eight times the offset at ff.
+     - The DC part of ``clockstop`` is a command bench with
+       ``no_corners``. It writes its own decks on the extracted netlists at
+       all five process corners at 150 C.
+     - The DC rows of ``clockstop`` at ff, sf, fs, tt and ss.
+     - Not built yet. Comes with the driver and capacitor slice and the
+       clock-stop bench. Pending under
+       ``damask:review:finding17_keeper_all_corners``.
