@@ -6,7 +6,7 @@ INSTALLED := $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG ?= signoff/central.toml
 
-.PHONY: cells extract test check views clean distclean
+.PHONY: cells extract lib verilog test check views clean distclean
 
 # Make the project environment
 # It is made again from nothing whenever pyproject.toml changes, and pip keeps
@@ -24,14 +24,22 @@ cells: $(INSTALLED)
 extract: cells
 	signoff extract $(CONFIG)
 
-test: $(INSTALLED)
+lib: extract
+	$(PYTHON) -m damask.cli lib --jobs $(JOBS)
+
+verilog: lib
+	$(PYTHON) -m damask.cli verilog
+
+test: extract
 	$(PYTHON) -m pytest -q
 
-check: cells test
+check: verilog test
 	signoff run $(CONFIG)
 
-views: cells
+views: verilog
 	cp build/lef/damask.lef lef/damask.lef
+	cp build/lib/damask_typ_3p30V_27C.lib build/lib/damask_slow_3p00V_125C.lib lib/
+	cp build/verilog/damask.v verilog/damask.v
 
 clean:
 	rm -rf build

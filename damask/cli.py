@@ -1,15 +1,17 @@
-"""Cell generator command"""
+"""damask command"""
 
 import argparse
+import os
 import shutil
 import sys
 import tempfile
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import replace
 from pathlib import Path
 
 from . import layout as cell_layout
-from . import lef, magic, netlist, outline, recipe
+from . import characterise, lef, liberty, magic, netlist, outline, recipe, verilog
 from .template import TEMPLATE, TemplateError
 
 VIEWS = {"mag": ".mag", "gds": ".gds", "lef": ".lef"}
@@ -77,7 +79,7 @@ def cell_names(cells):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="damask", description="damask-rows cell generator")
+    parser = argparse.ArgumentParser(prog="damask", description="damask-rows cell generator and characteriser")
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser("cells", help="generate .mag, GDS and LEF of the cells")
     make.add_argument("names", nargs="*", help="cells to build (default: every schematic in --cells)")
@@ -85,7 +87,21 @@ def main(argv=None):
     make.add_argument("--out", default="build")
     make.add_argument("--kit", default=TEMPLATE.kit)
     make.add_argument("--jobs", type=int, default=1)
+    lib = sub.add_parser("lib", help="characterise the cells and write Liberty at each corner")
+    lib.add_argument("names", nargs="*", help="cells to characterise (default: every recipe in --cells)")
+    lib.add_argument("--cells", default="cells")
+    lib.add_argument("--spec", default="signoff/damask.limits.toml")
+    lib.add_argument("--out", default="build")
+    lib.add_argument("--jobs", type=int, default=1)
+    models = sub.add_parser("verilog", help="write Verilog models with delays from the typical Liberty")
+    models.add_argument("--cells", default="cells")
+    models.add_argument("--typical", default="build/lib/damask_typ_3p30V_27C.lib")
+    models.add_argument("--out", default="build/verilog/damask.v")
     args = parser.parse_args(argv)
+    if args.command == "lib":
+        return write_liberty(args)
+    if args.command == "verilog":
+        return write_verilog(args)
 
     template = replace(TEMPLATE, kit=args.kit)
     names = args.names or cell_names(args.cells)
@@ -108,6 +124,53 @@ def main(argv=None):
     library = lef.library(cell_names(args.cells), Path(args.out) / "lef", template)
     Path(args.out, "lef", "damask.lef").write_text(library)
     print(f"damask: wrote {Path(args.out, 'lef', 'damask.lef')}", flush=True)
+    return 0
+
+
+def write_liberty(args):
+    """Characterise and write one Liberty file per corner"""
+    started = time.monotonic()
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root or not Path(pdk_root, "ihp-sg13g2").is_dir():
+        print("damask: PDK_ROOT holds no ihp-sg13g2", file=sys.stderr)
+        return 1
+    try:
+        names = args.names or cell_names(args.cells)
+        plans = {name: recipe.read(Path(args.cells) / f"{name}.toml") for name in names}
+        cells = [characterise.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", plans[name].function)
+                 for name in names if plans[name].kind == "logic"]
+        physical = [name for name in names if plans[name].kind != "logic"]
+        corners = characterise.read_corners(args.spec)
+        areas = liberty.lef_areas(Path(args.out) / "lef" / "damask.lef")
+        missing = [name for name in names if name not in areas]
+        if missing:
+            raise liberty.LibertyError(f"build/lef/damask.lef has no MACRO {', '.join(missing)}")
+        figures = characterise.characterise(cells, corners, Path(args.out) / "characterise", pdk_root,
+                                            jobs=args.jobs, report=lambda line: print(line, flush=True))
+    except (recipe.RecipeError, characterise.CharacteriseError, liberty.LibertyError) as error:
+        print(f"damask: FAILED {error}", file=sys.stderr)
+        return 1
+    folder = Path(args.out) / "lib"
+    folder.mkdir(parents=True, exist_ok=True)
+    for corner in corners:
+        path = folder / f"damask_{corner.name}.lib"
+        path.write_text(liberty.library(corner, figures[corner.name], physical, areas))
+        print(f"damask: wrote {path}", flush=True)
+    print(f"damask: characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
+          f"in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+def write_verilog(args):
+    """Verilog models of every cell with delays from the typical Liberty"""
+    try:
+        text = verilog.models(cell_names(args.cells), args.cells, args.typical)
+    except (verilog.VerilogError, liberty.LibertyError) as error:
+        print(f"damask: FAILED {error}", file=sys.stderr)
+        return 1
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(text)
+    print(f"damask: wrote {args.out}", flush=True)
     return 0
 
 

@@ -1,8 +1,10 @@
-"""Layout recipe reader"""
+"""Cell recipe reader"""
 
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+from .function import Function, FunctionError
 
 KINDS = ("logic", "tap")
 
@@ -15,6 +17,7 @@ class RecipeError(ValueError):
 class Recipe:
     kind: str
     columns: list
+    function: dict
 
 
 def parse(text, source="recipe"):
@@ -22,7 +25,7 @@ def parse(text, source="recipe"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RecipeError(f"{source}: {error}") from None
-    unknown = set(data) - {"kind", "columns"}
+    unknown = set(data) - {"kind", "columns", "function"}
     if unknown:
         raise RecipeError(f"{source}: unknown keys {sorted(unknown)}")
     kind = data.get("kind")
@@ -37,7 +40,18 @@ def parse(text, source="recipe"):
                 raise RecipeError(f"{source}: column {number} must name an NMOS and a PMOS device")
     elif columns:
         raise RecipeError(f"{source}: a tap has no columns")
-    return Recipe(kind, [tuple(column) for column in columns])
+    functions = data.get("function", {})
+    if not isinstance(functions, dict) or not all(isinstance(v, str) for v in functions.values()):
+        raise RecipeError(f"{source}: function must map each output to an expression")
+    if kind == "logic" and not functions:
+        raise RecipeError(f"{source}: a logic cell needs a function for each output")
+    if kind == "tap" and functions:
+        raise RecipeError(f"{source}: a tap has no function")
+    try:
+        parsed = {output: Function(text) for output, text in functions.items()}
+    except FunctionError as error:
+        raise RecipeError(f"{source}: {error}") from None
+    return Recipe(kind, [tuple(column) for column in columns], parsed)
 
 
 def read(path):

@@ -74,5 +74,69 @@ oxide and the taller row cost.
 Timing, power and leakage
 -------------------------
 
-The cells are not characterised yet. Their Liberty and the comparison of
-delay and power with the kit's cells come with the characteriser.
+The committed Liberty in ``lib/`` holds the full tables, written by ``make
+lib`` (see the characterisation guide). The figures below were read from
+that Liberty and from the kit's typical Liberty, ``sg13g2_stdcell`` at
+1.2 V and 25 C, by bilinear interpolation of each table at input slew
+0.1 ns and load 25 fF. Delays and energy are from pin A to Y. Energy is
+``rise_power`` plus ``fall_power``, one output rise and one fall. Damask's
+leakage is its leakiest input state, and the kit's is the mean of its
+states.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Corner
+     - Pin A (fF)
+     - Rise (ps)
+     - Fall (ps)
+     - Energy (fJ)
+     - Leakage (pW)
+   * - ``damask_inv_1``
+     - typical, 3.3 V, 27 C
+     - 4.42
+     - 158
+     - 142
+     - 32.7
+     - 0.83
+   * - ``damask_inv_1``
+     - slow, 3.0 V, 125 C
+     - 4.23
+     - 226
+     - 195
+     - 25.8
+     - 97.4
+   * - ``sg13g2_inv_1``
+     - typical, 1.2 V, 25 C
+     - 2.87
+     - 134
+     - 123
+     - 3.5
+     - 63.0
+   * - ``damask_nand2_1``
+     - typical, 3.3 V, 27 C
+     - 5.39
+     - 165
+     - 146
+     - 44.8
+     - 1.66
+   * - ``damask_nand2_1``
+     - slow, 3.0 V, 125 C
+     - 5.15
+     - 238
+     - 214
+     - 36.0
+     - 193
+   * - ``sg13g2_nand2_1``
+     - typical, 1.2 V, 25 C
+     - 2.89
+     - 136
+     - 174
+     - 4.4
+     - 81.2
+
+At the typical corner the thick-oxide cells are about as fast as the kit's
+1.2 V cells at this point, take ten times the internal energy per edge, and
+leak far less. The load's own energy grows with VDD² as well, 7.6 times
+from 1.2 V to 3.3 V.

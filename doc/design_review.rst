@@ -19,10 +19,11 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The library holds the row template and three cells so far,
-``damask_inv_1``, ``damask_nand2_1`` and ``damask_tap_1``. No characteriser,
-bench, block, clock driver or latch exists yet. So no finding has a test
-that runs today, apart from the cell-width check of finding 4. The status
+The library holds the row template, three cells so far (``damask_inv_1``,
+``damask_nand2_1`` and ``damask_tap_1``) and the characteriser for
+combinational cells. No bench, block, clock driver or latch exists yet. So
+the only findings with a test that runs today are the cell-width check of
+finding 4 and the logged deck times of finding 11. The status
 column names the part whose issue brings each test. When you build one of
 these parts, you build its tests with it and update its rows here.
 
@@ -115,8 +116,8 @@ Findings of the design review
        states the derate at the band edges.
      - ``signoff run signoff/central.toml --only logic,liberty,arcs``. One
        CKN to Q point is compared with a hand-set ngspice run.
-     - Not built yet. Comes with the C2MOS latch with Liberty arcs and
-       with the characteriser.
+     - Not built yet. The characteriser has no half-swing levels and no
+       fixed HVDD yet. Both come with the C2MOS latch with Liberty arcs.
    * - 6
      - The mid-rail benches break the CI budget.
      - high
@@ -195,7 +196,9 @@ Findings of the design review
        neighbour. Each cell is characterised once per CI run, within
        20 minutes on 2 cores.
      - ``make lib`` on two cores, with the time of each deck logged.
-     - Not built yet. Comes with the characteriser.
+     - Partly. ``make lib`` prints the time of each deck and of the whole
+       run. Constraint tables and their seeded searches come with the C2MOS
+       latch with Liberty arcs.
 
 Findings 12 to 14, from the second review of the plan
 -----------------------------------------------------

@@ -251,7 +251,9 @@ Devices and cell width
 The generator reads the schematic and the cell's recipe. The recipe lists the
 gate columns from left to right, each as an NMOS and a PMOS device with the
 same gate net. A device with ``ng`` fingers takes ``ng`` neighbouring
-columns.
+columns. A logic cell's recipe also gives the function of each output in
+Liberty's syntax, for example ``Y = "!(A & B)"`` in its ``[function]``
+table, which the characteriser reads.
 
 You give device sizes in the schematic, and the layout follows them. Each
 finger is ``w/ng`` wide, and it must lie on the grid, be no narrower than the

@@ -69,7 +69,7 @@ def test_length_other_than_the_template_is_refused():
 
 def test_recipe_naming_a_missing_device_is_refused():
     schematic = netlist.read(CELLS / "damask_inv_1.spice")
-    plan = recipe.Recipe("logic", [("XMN", "XMQ")])
+    plan = recipe.Recipe("logic", [("XMN", "XMQ")], {})
     with pytest.raises(layout.LayoutError, match="XMQ, which the schematic lacks"):
         layout.build(schematic, plan, TEMPLATE)
 
@@ -107,6 +107,17 @@ def test_garbled_recipe_fails():
         recipe.parse('kind = "logic"\ncolumns = [["XMN"]]\n')
     with pytest.raises(recipe.RecipeError):
         recipe.parse('kind = "logic"\ncolumns = [[\n')
+
+
+@pytest.mark.parametrize("text, words", [
+    ('kind = "logic"\ncolumns = [["XMN", "XMP"]]\n', "needs a function"),
+    ('kind = "logic"\ncolumns = [["XMN", "XMP"]]\n[function]\nY = "!(A"\n', "missing"),
+    ('kind = "logic"\ncolumns = [["XMN", "XMP"]]\nfunction = "!A"\n', "map each output"),
+    ('kind = "tap"\n[function]\nY = "!A"\n', "no function"),
+])
+def test_recipe_function_is_checked(text, words):
+    with pytest.raises(recipe.RecipeError, match=words):
+        recipe.parse(text)
 
 
 def seeded(tmp_path, name, schematic_text=None):

@@ -1,0 +1,507 @@
+"""Cell characteriser"""
+
+import os
+import re
+import subprocess
+import time
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import function as logic
+
+# Table indices in ns and pF, chosen for thick-oxide cells at 3 to 3.3 V
+SLEWS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2)
+LOADS = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)
+
+# Limits of any index, in ns and pF
+SLEW_LIMITS = (0.01, 5.0)
+LOAD_LIMITS = (0.0005, 1.0)
+MOST_POINTS = 13
+
+# Thresholds as shares of the swing, as in the kit's Liberty
+DELAY_THRESHOLD = 0.5
+SLEW_LOW = 0.2
+SLEW_HIGH = 0.8
+
+# Add a point midway where a cubic through the neighbours leaves the straight
+# line by more than both of these, the share and floor that sign-off allows
+BEND_SHARE = 0.05
+BEND_FLOOR = 0.002
+
+# Window after each input ramp, in ns and ns per pF of load
+SETTLE_BASE = 1.5
+SETTLE_PER_PF = 40.0
+SETTLED_SHARE = 0.02
+
+# Time before the first input edge, in ns
+START = 0.1
+
+PROCESSES = ("tt", "ss", "ff")
+ERROR_LINE = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|aborted|no such vector|out of interval")
+POINT_LINE = re.compile(r"^POINT\s")
+
+
+class CharacteriseError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+
+    def header(self, pdk_root):
+        """Model sections of the kit at this corner"""
+        if self.process not in PROCESSES:
+            raise CharacteriseError(f"corner {self.name}: process {self.process} has no diode section in the kit")
+        models = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+        sections = [
+            ("cornerMOSlv.lib", f"mos_{self.process}"),
+            ("cornerMOShv.lib", f"mos_{self.process}"),
+            ("cornerRES.lib", f"res_{self.res}"),
+            ("cornerCAP.lib", f"cap_{self.cap}"),
+            ("cornerHBT.lib", f"hbt_{self.hbt}"),
+            ("cornerDIO.lib", f"dio_{self.process}"),
+        ]
+        lines = [f".lib {models / name} {section}" for name, section in sections]
+        lines.append(f".include {models / 'sg13g2_bondpad.lib'}")
+        lines.append(f".temp {self.temp:g}")
+        lines.append(f".param vdd={self.vdd:g}")
+        return "\n".join(lines)
+
+
+def read_corners(path):
+    """The [[corner]] tables of the specification"""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such specification")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    corners = []
+    for table in data.get("corner", []):
+        try:
+            corners.append(Corner(table["name"], table["process"], float(table["vdd"]), float(table["temp"]),
+                                  table.get("res", "typ"), table.get("cap", "typ"), table.get("hbt", "typ")))
+        except (KeyError, TypeError, ValueError) as error:
+            raise CharacteriseError(f"{path}: a corner lacks or garbles {error}") from None
+    if not corners:
+        raise CharacteriseError(f"{path}: no [[corner]]")
+    return corners
+
+
+def check_index(values, limits, unit, what):
+    """Refuse an index outside its limits, unordered or too long"""
+    low, high = limits
+    if not 2 <= len(values) <= MOST_POINTS:
+        raise CharacteriseError(f"{what} index has {len(values)} points; 2 to {MOST_POINTS} are allowed")
+    for value in values:
+        if not low <= value <= high:
+            raise CharacteriseError(f"{what} index {value:g} {unit} lies outside {low:g} to {high:g} {unit}")
+    if any(b <= a for a, b in zip(values, values[1:])):
+        raise CharacteriseError(f"{what} index must rise strictly: {', '.join(f'{v:g}' for v in values)}")
+    return tuple(values)
+
+
+@dataclass(eq=False)
+class Cell:
+    name: str
+    ports: list
+    functions: dict
+    netlist: Path
+
+    @property
+    def inputs(self):
+        return sorted({pin for f in self.functions.values() for pin in f.inputs})
+
+
+def read_cell(name, netlist, functions):
+    """A cell's ports from its extracted netlist and its functions"""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise CharacteriseError(f"{name}: no extracted netlist {netlist}; run make extract")
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s+(.*)$", netlist.read_text(), re.M | re.I)
+    if not match:
+        raise CharacteriseError(f"{netlist}: no .subckt {name}")
+    ports = match.group(1).split()
+    for output, function in functions.items():
+        for pin in [output, *function.inputs]:
+            if pin not in ports:
+                raise CharacteriseError(f"{name}: pin {pin} of its function is not a port of {netlist}")
+    for supply in ("VDD", "VSS"):
+        if supply not in ports:
+            raise CharacteriseError(f"{name}: {netlist} has no port {supply}")
+    return Cell(name, ports, functions, netlist)
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    side: tuple
+    sense: str
+
+    @property
+    def name(self):
+        side = "".join(f"_{pin}{value}" for pin, value in self.side)
+        return f"{self.pin}_to_{self.output}{side}"
+
+
+def cell_arcs(cell):
+    """Every arc of a cell, one for each side state that lets its pin through"""
+    arcs = []
+    for output in sorted(cell.functions):
+        function = cell.functions[output]
+        for pin in function.inputs:
+            sides, _ = logic.arcs(function, pin)
+            for side in sides:
+                sense = "positive_unate" if function({**side, pin: 1}) else "negative_unate"
+                arcs.append(Arc(cell.name, pin, output, tuple(sorted(side.items())), sense))
+    return arcs
+
+
+def window(slew, load):
+    """Input ramp and the time allowed for each edge, in ns"""
+    ramp = slew / (SLEW_HIGH - SLEW_LOW)
+    return ramp, ramp + SETTLE_BASE + SETTLE_PER_PF * load
+
+
+def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
+    """One ngspice deck that runs every point of an arc's table"""
+    vdd = corner.vdd
+    lines = [f"* {cell.name} {arc.pin} to {arc.output}"
+             + "".join(f", {pin}={value}" for pin, value in arc.side) + f", at {corner.name}",
+             corner.header(pdk_root),
+             ".param ramp=0.1n load=1f width=10n",
+             f".include {Path(cell.netlist).resolve()}",
+             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}",
+             f"vvdd vdd 0 {vdd:g}",
+             "vvss vss 0 0"]
+    side = dict(arc.side)
+    for pin in cell.inputs:
+        if pin == arc.pin:
+            continue
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if side[pin] else 0:g}")
+    pin, output = arc.pin.lower(), arc.output.lower()
+    lines.append(f"v{pin} {pin} 0 pulse(0 {vdd:g} {START}n {{ramp}} {{ramp}} {{width}} 1)")
+    lines.append(f"cload {output} 0 {{load}}")
+    lines.append(".option klu method=gear reltol=1e-4")
+    lines.append(".control")
+    first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    for i, j in points:
+        ramp, span = window(slews[i], loads[j])
+        t1 = START + span
+        t2 = t1 + span
+        stop = f"{t2 + 0.01:.6g}n"
+        step = max(0.001, min(ramp / 25, span / 400))
+        lines += [f"alterparam ramp={ramp:.6g}n",
+                  f"alterparam load={loads[j]:.6g}p",
+                  f"alterparam width={span - ramp:.6g}n",
+                  "reset",
+                  f"tran {step / 10:.6g}n {stop} 0 {step:.6g}n"]
+        for edge, (in_edge, out_edge, begin, end) in enumerate((("rise", first, START, t1), ("fall", second, t1, t2)), 1):
+            high, low = (SLEW_HIGH, SLEW_LOW) if out_edge == "fall" else (SLEW_LOW, SLEW_HIGH)
+            lines += [
+                f"meas tran delay{edge} trig v({pin}) val={vdd * DELAY_THRESHOLD:.6g} td={begin:.6g}n {in_edge}=1"
+                f" targ v({output}) val={vdd * DELAY_THRESHOLD:.6g} td={begin:.6g}n {out_edge}=1",
+                f"meas tran slew{edge} trig v({output}) val={vdd * high:.6g} td={begin:.6g}n {out_edge}=1"
+                f" targ v({output}) val={vdd * low:.6g} td={begin:.6g}n {out_edge}=1",
+                f"meas tran supply{edge} integ i(vvdd) from={begin:.6g}n to={end:.6g}n",
+                f"meas tran charge{edge} integ i(v{pin}) from={begin:.6g}n to={end:.6g}n",
+                f"meas tran settled{edge} find v({output}) at={end:.6g}n",
+                f"meas tran leak{edge} find i(vvdd) at={begin:.6g}n",
+            ]
+        lines.append(f"meas tran leak3 find i(vvdd) at={t2:.6g}n")
+        values = " ".join(f"$&{name}{edge}" for edge in (1, 2)
+                          for name in ("delay", "slew", "supply", "charge", "settled", "leak"))
+        lines += [f"echo POINT {i} {j} {values} $&leak3", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_points(text, points, source):
+    """Read the POINT lines of a run's log, refusing any error or gap"""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise CharacteriseError(f"{source}: ngspice reported {line.strip()!r}")
+    found = {}
+    for line in text.splitlines():
+        if not POINT_LINE.match(line):
+            continue
+        fields = line.split()
+        if len(fields) != 16:
+            raise CharacteriseError(f"{source}: cannot read {line.strip()!r}")
+        try:
+            key = (int(fields[1]), int(fields[2]))
+            numbers = [float(value) for value in fields[3:]]
+        except ValueError:
+            raise CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
+        if key in found:
+            raise CharacteriseError(f"{source}: point {key} printed twice")
+        found[key] = numbers
+    missing = [key for key in points if key not in found]
+    if missing:
+        raise CharacteriseError(f"{source}: no measurement at points {missing}")
+    extra = [key for key in found if key not in points]
+    if extra:
+        raise CharacteriseError(f"{source}: measurements at points it did not run {extra}")
+    return found
+
+
+def spiceinit(pdk_root):
+    osdi = Path(pdk_root) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1"]
+    lines += [f"osdi '{osdi / name}'" for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(deck, folder, pdk_root):
+    """Run one deck in its own folder with one thread; return its log"""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for stale in folder.iterdir():
+        if stale.is_file():
+            stale.unlink()
+    (folder / ".spiceinit").write_text(spiceinit(pdk_root))
+    (folder / "deck.sp").write_text(deck)
+    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    with open(folder / "run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
+                                stdin=subprocess.DEVNULL, env=environment)
+    text = (folder / "run.log").read_text(errors="replace")
+    if result.returncode != 0:
+        raise CharacteriseError(f"{folder / 'deck.sp'}: ngspice exited with {result.returncode}")
+    return text
+
+
+def measure_arc(cell, arc, corner, slews, loads, folder, pdk_root, points=None):
+    """Run an arc's deck and convert its log into figures per point"""
+    points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
+    deck = arc_deck(cell, arc, corner, points, slews, loads, pdk_root)
+    text = run_deck(deck, folder, pdk_root)
+    source = Path(folder) / "deck.sp"
+    found = parse_points(text, points, source)
+    return {(slews[i], loads[j]): figures(found[(i, j)], arc, corner, slews[i], loads[j], source)
+            for i, j in points}
+
+
+def figures(numbers, arc, corner, slew, load, source):
+    """Delay, slew, energy and input charge of both output edges at one point"""
+    vdd = corner.vdd
+    first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    _, span = window(slew, load)
+    leaks = (numbers[5], numbers[11], numbers[12])
+    result = {}
+    for edge, out_edge in enumerate((first, second)):
+        delay, output_slew, supply, charge, settled, _ = numbers[edge * 6:edge * 6 + 6]
+        end_level = vdd if out_edge == "rise" else 0.0
+        if abs(settled - end_level) > SETTLED_SHARE * vdd:
+            raise CharacteriseError(f"{source}: {arc.output} stood at {settled:.4g} V at the end of its "
+                                    f"{out_edge} window, not within {SETTLED_SHARE:.0%} of {end_level:g} V")
+        if output_slew <= 0:
+            raise CharacteriseError(f"{source}: {arc.output} {out_edge} gave a slew of {output_slew:g} s")
+
+        # Take leakage and, on a rising output, the load's charge off the supply's energy
+        leakage = -vdd * (leaks[edge] + leaks[edge + 1]) / 2 * span * 1e-9
+        energy = -vdd * supply - leakage
+        if out_edge == "rise":
+            energy -= load * 1e-12 * vdd * vdd
+
+        in_edge = "rise" if edge == 0 else "fall"
+        capacitance = (-charge if in_edge == "rise" else charge) / vdd
+        if capacitance <= 0:
+            raise CharacteriseError(f"{source}: {arc.pin} took {charge:g} C on its {in_edge}")
+        result[out_edge] = {"delay": delay * 1e9, "slew": output_slew * 1e9, "energy": energy * 1e12}
+        result[f"capacitance_{in_edge}"] = capacitance * 1e12
+    return result
+
+
+def leakage_deck(cell, corner, pdk_root):
+    """One deck that solves the operating point of every input state"""
+    vdd = corner.vdd
+    lines = [f"* {cell.name} leakage at {corner.name}",
+             corner.header(pdk_root),
+             f".include {Path(cell.netlist).resolve()}",
+             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}",
+             f"vvdd vdd 0 {vdd:g}",
+             "vvss vss 0 0"]
+    lines += [f"v{pin.lower()} {pin.lower()} 0 0" for pin in cell.inputs]
+    lines.append(".control")
+    for number, state in enumerate(logic.states(cell.inputs)):
+        lines += [f"alter v{pin.lower()} dc={vdd if value else 0:g}" for pin, value in state.items()]
+        lines += ["op", "let leak = i(vvdd)", f"echo LEAK {number} $&leak", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_leakage(text, count, vdd, source):
+    """Leakage power in pW of each input state, in counting order"""
+    for line in text.splitlines():
+        if ERROR_LINE.search(line):
+            raise CharacteriseError(f"{source}: ngspice reported {line.strip()!r}")
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("LEAK"):
+            continue
+        fields = line.split()
+        try:
+            number, current = int(fields[1]), float(fields[2])
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
+        if len(fields) != 3 or number in found:
+            raise CharacteriseError(f"{source}: cannot read {line.strip()!r}")
+        found[number] = -vdd * current * 1e12
+    missing = [number for number in range(count) if number not in found]
+    if missing:
+        raise CharacteriseError(f"{source}: no leakage for states {missing}")
+    return [found[number] for number in range(count)]
+
+
+def bent_intervals(xs, ys):
+    """Intervals whose midpoint leaves the straight line by more than the bend limits"""
+    bent = []
+    for k in range(len(xs) - 1):
+        lower = max(0, min(k - 1, len(xs) - 4))
+        near = list(range(lower, min(len(xs), lower + 4)))
+        middle = (xs[k] + xs[k + 1]) / 2
+        curve = 0.0
+        for a in near:
+            weight = 1.0
+            for b in near:
+                if b != a:
+                    weight *= (middle - xs[b]) / (xs[a] - xs[b])
+            curve += weight * ys[a]
+        straight = (ys[k] + ys[k + 1]) / 2
+        if abs(curve - straight) > max(BEND_SHARE * abs(curve), BEND_FLOOR):
+            bent.append(k)
+    return bent
+
+
+def added_points(slews, loads, tables):
+    """Midpoints to add on each axis where any delay or slew table bends sharply"""
+    slew_middles, load_middles = set(), set()
+    for table in tables:
+        for j in range(len(loads)):
+            column = [table[(s, loads[j])] for s in slews]
+            slew_middles.update(bent_intervals(slews, column))
+        for i in range(len(slews)):
+            row = [table[(slews[i], c)] for c in loads]
+            load_middles.update(bent_intervals(loads, row))
+    new_slews = sorted(set(slews) | {round((slews[k] + slews[k + 1]) / 2, 6) for k in slew_middles})
+    new_loads = sorted(set(loads) | {round((loads[k] + loads[k + 1]) / 2, 6) for k in load_middles})
+    return tuple(new_slews), tuple(new_loads)
+
+
+def slowest(results):
+    """At each point and output edge, the side state with the longest delay"""
+    merged = {}
+    for point in results[0]:
+        merged[point] = {}
+        for edge in ("rise", "fall"):
+            merged[point][edge] = max((result[point][edge] for result in results), key=lambda f: f["delay"])
+        for edge in ("rise", "fall"):
+            key = f"capacitance_{edge}"
+            merged[point][key] = max(result[point][key] for result in results)
+    return merged
+
+
+@dataclass
+class ArcTables:
+    pin: str
+    output: str
+    sense: str
+    slews: tuple
+    loads: tuple
+    points: dict
+
+
+@dataclass
+class CellFigures:
+    name: str
+    inputs: list
+    functions: dict
+    leakage: list
+    arcs: list
+
+
+def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
+    """Every cell at every corner; figures by corner name"""
+    check_index(SLEWS, SLEW_LIMITS, "ns", "slew")
+    check_index(LOADS, LOAD_LIMITS, "pF", "load")
+    tasks = [(corner, cell, arc) for corner in corners for cell in cells for arc in cell_arcs(cell)]
+    folder = lambda corner, cell, name: Path(out) / corner.name / cell.name / name
+
+    def run_arc(corner, cell, arc, slews, loads, points, label):
+        started = time.monotonic()
+        result = measure_arc(cell, arc, corner, slews, loads, folder(corner, cell, f"{arc.name}.{label}"),
+                             pdk_root, points)
+        report(f"damask: {corner.name} {cell.name} {arc.name} {label}: {len(result)} points, "
+               f"{time.monotonic() - started:.1f} s")
+        return result
+
+    def run_leakage(corner, cell):
+        started = time.monotonic()
+        where = folder(corner, cell, "leakage")
+        text = run_deck(leakage_deck(cell, corner, pdk_root), where, pdk_root)
+        count = 2 ** len(cell.inputs)
+        result = parse_leakage(text, count, corner.vdd, where / "deck.sp")
+        report(f"damask: {corner.name} {cell.name} leakage: {count} states, {time.monotonic() - started:.1f} s")
+        return result
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        first = {task: pool.submit(run_arc, *task, SLEWS, LOADS, None, "table") for task in tasks}
+        leakage = {(corner, cell.name): pool.submit(run_leakage, corner, cell) for corner in corners for cell in cells}
+        first = {task: future.result() for task, future in first.items()}
+
+        # Add midpoints where the slowest side state's tables bend
+        grids, second = {}, {}
+        for corner in corners:
+            for cell in cells:
+                for pin, output, arcs in _groups(cell):
+                    merged = slowest([first[(corner, cell, arc)] for arc in arcs])
+                    tables = [{p: merged[p][edge][kind] for p in merged}
+                              for edge in ("rise", "fall") for kind in ("delay", "slew")]
+                    slews, loads = added_points(SLEWS, LOADS, tables)
+                    check_index(slews, SLEW_LIMITS, "ns", "slew")
+                    check_index(loads, LOAD_LIMITS, "pF", "load")
+                    grids[(corner, cell.name, pin, output)] = (slews, loads)
+                    points = [(i, j) for i, s in enumerate(slews) for j, c in enumerate(loads)
+                              if s not in SLEWS or c not in LOADS]
+                    for arc in arcs:
+                        if points:
+                            second[(corner, cell, arc)] = pool.submit(run_arc, corner, cell, arc, slews, loads,
+                                                                      points, "added")
+        second = {task: future.result() for task, future in second.items()}
+        leakage = {key: future.result() for key, future in leakage.items()}
+
+    figures = {}
+    for corner in corners:
+        figures[corner.name] = []
+        for cell in cells:
+            arc_tables = []
+            for pin, output, arcs in _groups(cell):
+                slews, loads = grids[(corner, cell.name, pin, output)]
+                results = [{**first[(corner, cell, arc)], **second.get((corner, cell, arc), {})} for arc in arcs]
+                senses = {arc.sense for arc in arcs}
+                sense = senses.pop() if len(senses) == 1 else "non_unate"
+                arc_tables.append(ArcTables(pin, output, sense, slews, loads, slowest(results)))
+            figures[corner.name].append(CellFigures(cell.name, cell.inputs, cell.functions,
+                                                    leakage[(corner, cell.name)], arc_tables))
+    return figures
+
+
+def _groups(cell):
+    """Arcs of a cell grouped by pin and output, in a fixed order"""
+    groups = {}
+    for arc in cell_arcs(cell):
+        groups.setdefault((arc.pin, arc.output), []).append(arc)
+    return [(pin, output, arcs) for (pin, output), arcs in sorted(groups.items())]

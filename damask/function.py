@@ -1,0 +1,125 @@
+"""Boolean cell functions"""
+
+import itertools
+import re
+
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+
+
+class FunctionError(ValueError):
+    pass
+
+
+class Function:
+    """A function in Liberty's syntax, with ! & | ^ and parentheses"""
+
+    def __init__(self, text):
+        self.text = text
+        self._tokens = _tokenise(text)
+        self._position = 0
+        self._tree = self._either()
+        if self._position != len(self._tokens):
+            raise FunctionError(f"{text!r}: unexpected {self._tokens[self._position][1]!r}")
+        self.inputs = sorted(_names(self._tree))
+
+    def __call__(self, values):
+        return _evaluate(self._tree, values)
+
+    def _peek(self):
+        return self._tokens[self._position][1] if self._position < len(self._tokens) else None
+
+    def _take(self):
+        token = self._tokens[self._position]
+        self._position += 1
+        return token
+
+    def _either(self):
+        node = self._exclusive()
+        while self._peek() == "|":
+            self._take()
+            node = ("|", node, self._exclusive())
+        return node
+
+    def _exclusive(self):
+        node = self._both()
+        while self._peek() == "^":
+            self._take()
+            node = ("^", node, self._both())
+        return node
+
+    def _both(self):
+        node = self._single()
+        while self._peek() == "&":
+            self._take()
+            node = ("&", node, self._single())
+        return node
+
+    def _single(self):
+        if self._position >= len(self._tokens):
+            raise FunctionError(f"{self.text!r}: ends early")
+        kind, token = self._take()
+        if token == "!":
+            return ("!", self._single())
+        if token == "(":
+            node = self._either()
+            if self._peek() != ")":
+                raise FunctionError(f"{self.text!r}: missing )")
+            self._take()
+            return node
+        if kind == "name":
+            return ("name", token)
+        raise FunctionError(f"{self.text!r}: unexpected {token!r}")
+
+
+def _tokenise(text):
+    tokens, position = [], 0
+    text = text.rstrip()
+    while position < len(text):
+        match = TOKEN.match(text, position)
+        if not match:
+            raise FunctionError(f"{text!r}: cannot read at {text[position:]!r}")
+        tokens.append(("name", match.group(1)) if match.group(1) else ("operator", match.group(2)))
+        position = match.end()
+    if not tokens:
+        raise FunctionError("empty function")
+    return tokens
+
+
+def _names(node):
+    if node[0] == "name":
+        return {node[1]}
+    return set().union(*(_names(child) for child in node[1:]))
+
+
+def _evaluate(node, values):
+    kind = node[0]
+    if kind == "name":
+        return bool(values[node[1]])
+    if kind == "!":
+        return not _evaluate(node[1], values)
+    left, right = _evaluate(node[1], values), _evaluate(node[2], values)
+    return {"&": left and right, "|": left or right, "^": left != right}[kind]
+
+
+def states(names):
+    """Every assignment of the names, in binary counting order"""
+    for bits in itertools.product((0, 1), repeat=len(names)):
+        yield dict(zip(names, bits))
+
+
+def arcs(function, pin):
+    """Side states in which pin switches the output, and the arc's sense"""
+    others = [name for name in function.inputs if name != pin]
+    sensitive, senses = [], set()
+    for side in states(others):
+        low, high = function({**side, pin: 0}), function({**side, pin: 1})
+        if low != high:
+            sensitive.append(side)
+            senses.add("positive_unate" if high else "negative_unate")
+    sense = senses.pop() if len(senses) == 1 else "non_unate"
+    return sensitive, sense
+
+
+def when(state):
+    """A state as a Liberty condition"""
+    return "&".join(name if value else f"!{name}" for name, value in state.items())

@@ -1,0 +1,285 @@
+"""Liberty writer and reader"""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import characterise
+from . import function as logic
+
+INDENT = "  "
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def number(value):
+    return f"{value:.6g}"
+
+
+def row(values):
+    return ", ".join(number(v) for v in values)
+
+
+def table(kind, template, slews, loads, values, depth):
+    pad = INDENT * depth
+    lines = [f"{pad}{kind} ({template}) {{",
+             f'{pad}{INDENT}index_1 ("{row(slews)}");',
+             f'{pad}{INDENT}index_2 ("{row(loads)}");',
+             f"{pad}{INDENT}values ( \\"]
+    rows = [f'{pad}{INDENT * 2}"{row(line)}"' for line in values]
+    lines.append(", \\\n".join(rows) + " \\")
+    lines += [f"{pad}{INDENT});", f"{pad}}}"]
+    return lines
+
+
+def footprint(name):
+    """The function part of a cell name, without prefix and drive"""
+    return re.sub(r"_\d+$", "", name.removeprefix("damask_"))
+
+
+def cell_group(figures, area):
+    pad = INDENT * 2
+    worst = max(figures.leakage)
+    lines = [f"{INDENT}cell ({figures.name}) {{",
+             f"{pad}area : {number(area)};",
+             f'{pad}cell_footprint : "{footprint(figures.name)}";',
+             f"{pad}cell_leakage_power : {number(worst)};"]
+    for state, value in zip(logic.states(figures.inputs), figures.leakage):
+        lines += [f"{pad}leakage_power () {{",
+                  f'{pad}{INDENT}when : "{logic.when(state)}";',
+                  f"{pad}{INDENT}value : {number(value)};",
+                  f"{pad}}}"]
+
+    # Input pins
+    for pin in figures.inputs:
+        groups = [arc for arc in figures.arcs if arc.pin == pin]
+        largest_slew = max(arc.slews[-1] for arc in groups)
+        lines += [f"{pad}pin ({pin}) {{", f'{pad}{INDENT}direction : "input";']
+        means, ranges = {}, {}
+        for edge in ("rise", "fall"):
+            values = [point[f"capacitance_{edge}"] for arc in groups for point in arc.points.values()]
+            means[edge] = max(sum(p[f"capacitance_{edge}"] for p in arc.points.values()) / len(arc.points)
+                              for arc in groups)
+            ranges[edge] = (min(values), max(values))
+        lines.append(f"{pad}{INDENT}capacitance : {number((means['rise'] + means['fall']) / 2)};")
+        for edge in ("rise", "fall"):
+            lines.append(f"{pad}{INDENT}{edge}_capacitance : {number(means[edge])};")
+            lines.append(f"{pad}{INDENT}{edge}_capacitance_range ({number(ranges[edge][0])}, "
+                         f"{number(ranges[edge][1])});")
+        lines += [f"{pad}{INDENT}max_transition : {number(largest_slew)};", f"{pad}}}"]
+
+    # Output pins
+    for output in sorted(figures.functions):
+        groups = [arc for arc in figures.arcs if arc.output == output]
+        text = figures.functions[output].text.replace(" ", "")
+        lines += [f"{pad}pin ({output}) {{",
+                  f'{pad}{INDENT}direction : "output";',
+                  f'{pad}{INDENT}function : "{text}";',
+                  f"{pad}{INDENT}max_capacitance : {number(max(arc.loads[-1] for arc in groups))};"]
+        for arc in groups:
+            grid = lambda edge, kind: [[arc.points[(s, c)][edge][kind] for c in arc.loads] for s in arc.slews]
+            lines += [f"{pad}{INDENT}timing () {{",
+                      f'{pad}{INDENT * 2}related_pin : "{arc.pin}";',
+                      f"{pad}{INDENT * 2}timing_sense : {arc.sense};",
+                      f"{pad}{INDENT * 2}timing_type : combinational;"]
+            for kind, edge, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
+                                       ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
+                lines += table(kind, "delay_template", arc.slews, arc.loads, grid(edge, figure), 3)
+            lines.append(f"{pad}{INDENT}}}")
+        for arc in groups:
+            grid = lambda edge: [[arc.points[(s, c)][edge]["energy"] for c in arc.loads] for s in arc.slews]
+            lines += [f"{pad}{INDENT}internal_power () {{", f'{pad}{INDENT * 2}related_pin : "{arc.pin}";']
+            lines += table("rise_power", "energy_template", arc.slews, arc.loads, grid("rise"), 3)
+            lines += table("fall_power", "energy_template", arc.slews, arc.loads, grid("fall"), 3)
+            lines.append(f"{pad}{INDENT}}}")
+        lines.append(f"{pad}}}")
+    lines.append(f"{INDENT}}}")
+    return lines
+
+
+def physical_group(name, area):
+    pad = INDENT * 2
+    return [f"{INDENT}cell ({name}) {{", f"{pad}area : {number(area)};", f"{pad}cell_leakage_power : 0;",
+            f"{pad}dont_touch : true;", f"{pad}dont_use : true;", f"{INDENT}}}"]
+
+
+def library(corner, cells, physical, areas):
+    """Liberty text of one corner: characterised cells, then cells with no logic"""
+    name = f"damask_{corner.name}"
+    pad = INDENT
+    slews, loads = characterise.SLEWS, characterise.LOADS
+    lines = ["/* Generated by damask.liberty from the damask characteriser's ngspice runs on the",
+             "   extracted cells; make lib writes it and make views copies it here. Do not edit. */",
+             f"library ({name}) {{",
+             f"{pad}delay_model : table_lookup;",
+             f"{pad}time_unit : \"1ns\";",
+             f"{pad}voltage_unit : \"1V\";",
+             f"{pad}current_unit : \"1uA\";",
+             f"{pad}leakage_power_unit : \"1pW\";",
+             f"{pad}pulling_resistance_unit : \"1kohm\";",
+             f"{pad}capacitive_load_unit (1, pf);",
+             f"{pad}nom_process : 1;",
+             f"{pad}nom_voltage : {number(corner.vdd)};",
+             f"{pad}nom_temperature : {number(corner.temp)};"]
+    for edge in ("rise", "fall"):
+        lines += [f"{pad}input_threshold_pct_{edge} : {number(characterise.DELAY_THRESHOLD * 100)};",
+                  f"{pad}output_threshold_pct_{edge} : {number(characterise.DELAY_THRESHOLD * 100)};",
+                  f"{pad}slew_lower_threshold_pct_{edge} : {number(characterise.SLEW_LOW * 100)};",
+                  f"{pad}slew_upper_threshold_pct_{edge} : {number(characterise.SLEW_HIGH * 100)};"]
+    lines += [f"{pad}slew_derate_from_library : 1;",
+              f"{pad}default_cell_leakage_power : 0;",
+              f"{pad}default_fanout_load : 1;",
+              f"{pad}default_inout_pin_cap : 0;",
+              f"{pad}default_input_pin_cap : 0;",
+              f"{pad}default_output_pin_cap : 0;",
+              f"{pad}default_leakage_power_density : 0;",
+              f"{pad}default_max_transition : {number(slews[-1])};",
+              f"{pad}operating_conditions ({corner.name}) {{",
+              f"{pad}{INDENT}process : 1;",
+              f"{pad}{INDENT}temperature : {number(corner.temp)};",
+              f"{pad}{INDENT}voltage : {number(corner.vdd)};",
+              f"{pad}}}",
+              f"{pad}default_operating_conditions : {corner.name};",
+              f"{pad}lu_table_template (delay_template) {{",
+              f"{pad}{INDENT}variable_1 : input_net_transition;",
+              f"{pad}{INDENT}variable_2 : total_output_net_capacitance;",
+              f'{pad}{INDENT}index_1 ("{row(slews)}");',
+              f'{pad}{INDENT}index_2 ("{row(loads)}");',
+              f"{pad}}}",
+              f"{pad}power_lut_template (energy_template) {{",
+              f"{pad}{INDENT}variable_1 : input_transition_time;",
+              f"{pad}{INDENT}variable_2 : total_output_net_capacitance;",
+              f'{pad}{INDENT}index_1 ("{row(slews)}");',
+              f'{pad}{INDENT}index_2 ("{row(loads)}");',
+              f"{pad}}}"]
+    entries = [(cell.name, cell_group(cell, areas[cell.name])) for cell in cells]
+    entries += [(cell, physical_group(cell, areas[cell])) for cell in physical]
+    for _, group in sorted(entries):
+        lines += group
+    lines += ["}", ""]
+    return "\n".join(lines)
+
+
+def lef_areas(path):
+    """Cell areas in um2 from the SIZE of each MACRO of a LEF file"""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such LEF")
+    areas, macro = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words[:1] == ["MACRO"] and len(words) == 2:
+            macro = words[1]
+        elif words[:1] == ["SIZE"] and macro:
+            if len(words) != 5 or words[2] != "BY" or words[4] != ";":
+                raise LibertyError(f"{path}: cannot read {line.strip()!r}")
+            areas[macro] = round(float(words[1]) * float(words[3]), 6)
+            macro = None
+    return areas
+
+
+# Reader
+
+TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([A-Za-z0-9_.+\-!&|^*\[\]]+)|([(){}:;,])|(\\\n))', re.S)
+
+
+@dataclass
+class Group:
+    kind: str
+    arguments: list
+    attributes: dict = field(default_factory=dict)
+    groups: list = field(default_factory=list)
+
+    def find(self, kind, *arguments):
+        return [g for g in self.groups if g.kind == kind and (not arguments or g.arguments == list(arguments))]
+
+    def one(self, kind, *arguments):
+        found = self.find(kind, *arguments)
+        if len(found) != 1:
+            raise LibertyError(f"{self.kind} ({', '.join(self.arguments)}): {len(found)} groups {kind} "
+                               f"{' '.join(arguments)}")
+        return found[0]
+
+
+def _tokens(text, source):
+    position, tokens = 0, []
+    while True:
+        match = TOKEN.match(text, position)
+        if not match or match.end() == position:
+            rest = text[position:].strip()
+            if rest:
+                raise LibertyError(f"{source}: cannot read at {rest[:40]!r}")
+            return tokens
+        position = match.end()
+        if match.group(2):
+            tokens.append(match.group(2)[1:-1])
+        elif match.group(3) or match.group(4):
+            tokens.append(match.group(3) or match.group(4))
+
+
+def read(path):
+    """The library group of a Liberty file"""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: no such Liberty")
+    tokens = _tokens(path.read_text(), path)
+    position = 0
+
+    def expect(token):
+        nonlocal position
+        if position >= len(tokens) or tokens[position] != token:
+            found = tokens[position] if position < len(tokens) else "the end"
+            raise LibertyError(f"{path}: expected {token!r}, found {found!r}")
+        position += 1
+
+    def statement(parent):
+        nonlocal position
+        name = tokens[position]
+        position += 1
+        if tokens[position] == ":":
+            position += 1
+            parent.attributes[name] = tokens[position]
+            position += 1
+            expect(";")
+            return
+        expect("(")
+        arguments = []
+        while tokens[position] != ")":
+            if tokens[position] != ",":
+                arguments.append(tokens[position])
+            position += 1
+        expect(")")
+        if position < len(tokens) and tokens[position] == "{":
+            position += 1
+            group = Group(name, arguments)
+            while tokens[position] != "}":
+                statement(group)
+            expect("}")
+            parent.groups.append(group)
+        else:
+            expect(";")
+            parent.attributes[name] = arguments
+
+    top = Group("file", [])
+    try:
+        while position < len(tokens):
+            statement(top)
+    except IndexError:
+        raise LibertyError(f"{path}: ends inside a group") from None
+    return top.one("library")
+
+
+def numbers(text):
+    return [float(value) for value in text.replace(",", " ").split()]
+
+
+def lookup(group):
+    """Index and values of a table group"""
+    slews = numbers(group.attributes["index_1"][0])
+    loads = numbers(group.attributes["index_2"][0])
+    values = [numbers(line) for line in group.attributes["values"]]
+    if len(values) != len(slews) or any(len(line) != len(loads) for line in values):
+        raise LibertyError(f"{group.kind}: values do not fit its index")
+    return slews, loads, values

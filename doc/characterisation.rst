@@ -1,0 +1,164 @@
+Characterisation
+================
+
+The damask characteriser writes the library's Liberty from ngspice runs on
+the netlists that ``signoff extract`` writes. It simulates the same netlist,
+with the same model sections, supply and temperature, that ``signoff``
+simulates when it checks the Liberty again. The Verilog models take their
+``specify`` delays from the typical Liberty.
+
+Running it
+----------
+
+You run it with Make.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Command
+     - What it writes
+   * - ``make lib``
+     - ``build/lib/damask_typ_3p30V_27C.lib`` and
+       ``build/lib/damask_slow_3p00V_125C.lib``, with each run's deck and
+       log under ``build/characterise/CORNER/CELL/``
+   * - ``make verilog``
+     - ``build/verilog/damask.v``
+   * - ``make views``
+     - copies the rebuilt LEF, Liberty and Verilog over the committed
+       ``lef/``, ``lib/`` and ``verilog/`` files
+
+``make lib`` builds and extracts the cells first. It uses one worker per
+core; set ``JOBS`` to use fewer. ``[[rebuilt]]`` in
+``signoff/central.toml`` compares each committed view with its rebuilt
+copy. Whenever a schematic, a recipe, the template or the characteriser
+changes, run ``make views`` and commit the result.
+
+Corners
+-------
+
+The corners are those of the locked specification, read from its
+``[[corner]]`` tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - MOS and diodes
+     - Resistors and capacitors
+     - VDD (V)
+     - Temperature (C)
+   * - ``typ_3p30V_27C``
+     - tt
+     - typical
+     - 3.3
+     - 27
+   * - ``slow_3p00V_125C``
+     - ss
+     - worst case
+     - 3.0
+     - 125
+
+Each deck loads the kit's corner sections for thin-oxide and thick-oxide
+MOS, resistors, capacitors, bipolars and diodes, as ``signoff`` does. The
+kit has diode sections only for tt, ss and ff, so the characteriser refuses
+the other process corners.
+
+The extracted netlist of a tapless cell has a node ``untied_substrate`` that
+``signoff extract`` ties to ground. The characteriser simulates the netlist
+as it stands.
+
+Definitions
+-----------
+
+Delays run from 50% of the input swing to 50% of the output swing. Slews run
+from 20% to 80%. These are the thresholds of the kit's own Liberty. The
+input is a straight ramp, so a slew index ``s`` is a ramp of ``s / 0.6``
+from rail to rail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - How it is measured
+   * - Delay and slew
+     - ``cell_rise``, ``cell_fall``, ``rise_transition``,
+       ``fall_transition``
+     - one input rise and one input fall per table point, with the other
+       inputs at a side state that lets the pin through
+   * - Energy
+     - ``rise_power`` and ``fall_power`` in pJ per output edge
+     - energy from VDD over the edge's window, less leakage, and less the
+       load's C VDD² on a rising output
+   * - Pin capacitance
+     - ``capacitance``, ``rise_capacitance``, ``fall_capacitance`` and
+       their ranges
+     - charge from the input source over the window, over VDD
+   * - Leakage
+     - one ``leakage_power`` per input state, in pW
+     - VDD times its current at the operating point of that state
+
+Where more than one side state lets a pin through, each table point takes
+the side state with the longest delay, with that state's slew and energy.
+A pin's capacitance is the mean over the table of its largest side state.
+``cell_leakage_power`` is the leakiest input state.
+
+Tables
+------
+
+Every arc starts on a 7 x 7 table of input slew and load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Index
+     - Values
+   * - Input slew (ns)
+     - 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2
+   * - Load (pF)
+     - 0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2
+
+A thick-oxide inverter of drive 1 at 3.3 V takes about 0.2 ns into 25 fF,
+so the slews reach well past the slowest edge that a cell of the library
+drives into its largest load. The largest slew is each input's
+``max_transition`` and the largest load each output's ``max_capacitance``.
+
+Where a table bends sharply, the characteriser adds a point midway. It
+fits a cubic through the four nearest points of each interval, on both
+axes of every delay and slew table. Where the cubic leaves the straight
+line at the midpoint by more than 5% and 2 ps, which are the bounds that
+``signoff`` allows, that midpoint joins the index. A second run then
+simulates the new rows and columns. An index holds 2 to 13 points, each
+slew between 0.01 and 5 ns and each load between 0.0005 and 1 pF, and the
+characteriser refuses any other index.
+
+Runs
+----
+
+Each arc is one ngspice deck that sweeps its whole table in one run, with a
+transient per point. Leakage is one more deck per cell with an operating
+point per input state. Every run has its own folder with a ``.spiceinit``
+that loads the kit's OSDI models and sets one thread. A pool of workers
+runs one deck per core, and the characteriser prints the time of each deck.
+
+A run fails, and stops the characterisation with the deck's path, when any
+of these happens:
+
+* ngspice exits with a status other than zero;
+* its log holds an error, "timestep too small", a singular matrix or a
+  measurement out of its interval, even where it printed every figure;
+* a point or a figure is missing, printed twice or cannot be read;
+* an output has not settled within 2% of its rail at the end of its
+  window;
+* a pin takes no charge on its edge.
+
+The output is deterministic. Runs use fixed options and no random draw,
+and results are sorted, so a rebuilt Liberty equals the committed one.
+
+Verilog models
+--------------
+
+``verilog/damask.v`` holds each cell's model from ``cells/NAME.v`` with a
+``specify`` block added. Each path delay is the typical Liberty's
+``cell_rise`` and ``cell_fall`` at input slew 0.2 ns and load 25 fF, which
+is a grid point of every table.

@@ -1,0 +1,322 @@
+"""Characteriser, Liberty and Verilog tests"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from damask import characterise, liberty, verilog
+from damask import function as logic
+from damask.characterise import CharacteriseError
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+TYPICAL = ROOT / "lib" / "damask_typ_3p30V_27C.lib"
+EXTRACTED = ROOT / "build" / "extracted"
+POINTS = [(0, 0), (0, 1), (1, 0), (1, 1)]
+CORNER = characterise.Corner("typ_3p30V_27C", "tt", 3.3, 27)
+INVERTER_ARC = characterise.Arc("damask_inv_1", "A", "Y", (), "negative_unate")
+
+
+# Index limits
+
+def test_library_indices_lie_within_limits():
+    characterise.check_index(characterise.SLEWS, characterise.SLEW_LIMITS, "ns", "slew")
+    characterise.check_index(characterise.LOADS, characterise.LOAD_LIMITS, "pF", "load")
+
+
+@pytest.mark.parametrize("values, limits", [
+    ((0.05, 5.0), characterise.SLEW_LIMITS),
+    ((0.01, 0.2), characterise.SLEW_LIMITS),
+    ((0.0005, 1.0), characterise.LOAD_LIMITS),
+])
+def test_index_at_its_limits_is_taken(values, limits):
+    characterise.check_index(values, limits, "", "test")
+
+
+@pytest.mark.parametrize("values, limits, words", [
+    ((0.05, 5.001), characterise.SLEW_LIMITS, "outside"),
+    ((0.0099, 0.2), characterise.SLEW_LIMITS, "outside"),
+    ((0.001, 1.001), characterise.LOAD_LIMITS, "outside"),
+    ((0.00049, 0.2), characterise.LOAD_LIMITS, "outside"),
+    ((0.1, 0.1, 0.2), characterise.SLEW_LIMITS, "rise strictly"),
+    ((0.2, 0.1), characterise.SLEW_LIMITS, "rise strictly"),
+    ((0.1,), characterise.SLEW_LIMITS, "points"),
+    (tuple(0.1 + 0.1 * k for k in range(14)), characterise.SLEW_LIMITS, "points"),
+])
+def test_index_past_a_limit_is_refused(values, limits, words):
+    with pytest.raises(CharacteriseError, match=words):
+        characterise.check_index(values, limits, "", "test")
+
+
+# Functions and arcs
+
+def test_nand_arcs_need_the_other_input_high():
+    function = logic.Function("!(A & B)")
+    sides, sense = logic.arcs(function, "A")
+    assert sides == [{"B": 1}] and sense == "negative_unate"
+
+
+def test_exclusive_or_is_not_unate():
+    sides, sense = logic.arcs(logic.Function("A ^ B"), "A")
+    assert sides == [{"B": 0}, {"B": 1}] and sense == "non_unate"
+
+
+@pytest.mark.parametrize("text", ["", "!(A & B", "A $ B", "A &", "A B"])
+def test_garbled_function_fails(text):
+    with pytest.raises(logic.FunctionError):
+        logic.Function(text)
+
+
+# Worst-of picks
+
+def point(rise_delay, fall_delay, capacitance):
+    return {(0.1, 0.01): {
+        "rise": {"delay": rise_delay, "slew": rise_delay * 2, "energy": rise_delay * 3},
+        "fall": {"delay": fall_delay, "slew": fall_delay * 2, "energy": fall_delay * 3},
+        "capacitance_rise": capacitance, "capacitance_fall": capacitance}}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_slowest_side_state_wins_in_either_order(order):
+    states = [point(0.30, 0.10, 0.004), point(0.20, 0.15, 0.005)]
+    if order:
+        states.reverse()
+    merged = characterise.slowest(states)[(0.1, 0.01)]
+    assert merged["rise"] == {"delay": 0.30, "slew": 0.60, "energy": pytest.approx(0.90)}
+    assert merged["fall"] == {"delay": 0.15, "slew": 0.30, "energy": pytest.approx(0.45)}
+    assert merged["capacitance_rise"] == 0.005
+
+
+def figures_of(leakage):
+    arc = characterise.ArcTables("A", "Y", "negative_unate", (0.1,), (0.01,), point(0.2, 0.1, 0.004))
+    return characterise.CellFigures("damask_inv_1", ["A"], {"Y": logic.Function("!A")}, leakage, [arc])
+
+
+@pytest.mark.parametrize("leakage", [[1.5, 7.25], [7.25, 1.5]])
+def test_cell_leakage_is_the_leakiest_state_in_either_order(leakage):
+    text = "\n".join(liberty.cell_group(figures_of(leakage), 7.2576))
+    assert "cell_leakage_power : 7.25;" in text
+    assert re.search(r'when : "!A";\s+value : ' + str(leakage[0]), text)
+
+
+# Bends
+
+@pytest.mark.parametrize("offset, bent", [(2.70, [1]), (2.80, [])])
+def test_bend_just_past_its_share(offset, bent):
+    xs = [0.0, 1.0, 2.0, 3.0]
+    ys = [offset + x * x for x in xs]
+    # The cubic gives offset + 2.25 at 1.5 and the line offset + 2.5, so 5% falls at offset 2.75
+    found = characterise.bent_intervals(xs, ys)
+    assert (1 in found) == bool(bent)
+
+
+@pytest.mark.parametrize("scale, bent", [(0.0084, True), (0.0076, False)])
+def test_bend_just_past_its_floor(scale, bent):
+    xs = [0.0, 1.0, 2.0, 3.0]
+    ys = [scale * x * x for x in xs]
+    # At interval 1 the gap is scale / 4 against a floor of 0.002 ns, and the share is far above 5%
+    assert (1 in characterise.bent_intervals(xs, ys)) == bent
+
+
+def test_straight_table_gets_no_point():
+    slews, loads = (0.1, 0.2, 0.4, 0.8), (0.01, 0.02, 0.04)
+    table = {(s, c): 0.05 + s + 3 * c for s in slews for c in loads}
+    assert characterise.added_points(slews, loads, [table]) == (slews, loads)
+
+
+# Runs that fail
+
+@pytest.mark.parametrize("log, words", [
+    ("ngspice_timestep.log", "Timestep too small"),
+    ("ngspice_missing.log", r"no measurement at points \[\(1, 0\)\]"),
+    ("ngspice_garbled.log", "cannot read"),
+    ("ngspice_measure_error.log", "out of interval"),
+])
+def test_failed_run_names_its_deck(log, words):
+    text = (CASES / log).read_text()
+    with pytest.raises(CharacteriseError, match=f"deck_{log}.sp.*{words}"):
+        characterise.parse_points(text, POINTS, f"deck_{log}.sp")
+
+
+def test_full_log_is_read():
+    found = characterise.parse_points((CASES / "ngspice_full.log").read_text(), POINTS, "deck.sp")
+    assert sorted(found) == POINTS and len(found[(0, 0)]) == 13
+
+
+def test_nonzero_exit_fails_though_every_measurement_printed(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(CharacteriseError, match=r"run1/deck.sp: ngspice exited with 1"):
+        characterise.run_deck("* empty\n.end\n", tmp_path / "run1", "/nonexistent")
+
+
+def numbers(settled_fall, settled_rise):
+    return [1e-10, 1e-10, -1e-14, -1e-14, settled_fall, -1e-11,
+            1e-10, 1e-10, -1e-14, 1e-14, settled_rise, -1e-11, -1e-11]
+
+
+@pytest.mark.parametrize("fall, rise, fails", [
+    (0.066, 3.3, False), (0.0661, 3.3, True), (0.0, 3.234, False), (0.0, 3.2339, True)])
+def test_output_must_settle_in_its_window(fall, rise, fails):
+    call = lambda: characterise.figures(numbers(fall, rise), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
+    if fails:
+        with pytest.raises(CharacteriseError, match="deck.sp: Y stood at"):
+            call()
+    else:
+        call()
+
+
+def test_energy_takes_off_the_load_on_a_rising_output():
+    result = characterise.figures(numbers(0.0, 3.3), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
+    _, span = characterise.window(0.1, 0.01)
+    leakage = 3.3 * 1e-11 * span * 1e-9
+    # 1e-14 C from 3.3 V is 33 fJ; 10 fF charged to 3.3 V takes 108.9 fJ from the supply
+    assert result["fall"]["energy"] == pytest.approx((3.3e-14 - leakage) * 1e12, rel=1e-9)
+    assert result["rise"]["energy"] == pytest.approx((3.3e-14 - leakage - 1.089e-13) * 1e12, rel=1e-9)
+
+
+def test_pin_must_take_charge():
+    bad = numbers(0.0, 3.3)
+    bad[3] = 1e-14
+    with pytest.raises(CharacteriseError, match="A took"):
+        characterise.figures(bad, INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
+
+
+# Missing or garbled inputs
+
+def test_missing_or_garbled_specification_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no such specification"):
+        characterise.read_corners(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[corner]]\nname = \"typ\"\nvdd = 3.3\n")
+    with pytest.raises(CharacteriseError, match="lacks or garbles"):
+        characterise.read_corners(tmp_path / "bad.toml")
+    (tmp_path / "empty.toml").write_text("kind = \"cells\"\n")
+    with pytest.raises(CharacteriseError, match="no \\[\\[corner\\]\\]"):
+        characterise.read_corners(tmp_path / "empty.toml")
+
+
+def test_corner_of_the_specification_is_read():
+    corners = characterise.read_corners(ROOT / "signoff" / "damask.limits.toml")
+    assert [(c.name, c.process, c.vdd, c.temp, c.res) for c in corners] == [
+        ("typ_3p30V_27C", "tt", 3.3, 27.0, "typ"), ("slow_3p00V_125C", "ss", 3.0, 125.0, "wcs")]
+
+
+def test_process_without_diode_section_is_refused():
+    with pytest.raises(CharacteriseError, match="no diode section"):
+        characterise.Corner("x", "sf", 3.3, 27).header("/nonexistent")
+
+
+def test_missing_netlist_or_port_fails(tmp_path):
+    functions = {"Y": logic.Function("!A")}
+    with pytest.raises(CharacteriseError, match="make extract"):
+        characterise.read_cell("damask_inv_1", tmp_path / "none.spice", functions)
+    (tmp_path / "inv.spice").write_text(".subckt damask_inv_1 A Z VDD VSS\n.ends\n")
+    with pytest.raises(CharacteriseError, match="pin Y"):
+        characterise.read_cell("damask_inv_1", tmp_path / "inv.spice", functions)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("LEAK 0 -1e-12\n", r"no leakage for states \[1\]"),
+    ("LEAK 0 -1e-12\nLEAK 1 x\n", "cannot read"),
+    ("LEAK 0 -1e-12\nLEAK 0 -1e-12\nLEAK 1 -1e-12\n", "cannot read"),
+    ("LEAK 0 -1e-12\nError: singular matrix\nLEAK 1 -1e-12\n", "singular matrix"),
+])
+def test_garbled_leakage_fails(text, words):
+    with pytest.raises(CharacteriseError, match=f"leak.sp.*{words}"):
+        characterise.parse_leakage(text, 2, 3.3, "leak.sp")
+
+
+def test_leakage_is_supply_power_in_picowatts():
+    assert characterise.parse_leakage("LEAK 0 -2e-12\nLEAK 1 -3e-11\n", 2, 3.3, "leak.sp") == [
+        pytest.approx(6.6), pytest.approx(99.0)]
+
+
+def test_garbled_liberty_fails(tmp_path):
+    (tmp_path / "a.lib").write_text("library (a) {\n  cell (b) {\n    area : 1;\n")
+    with pytest.raises(liberty.LibertyError, match="ends inside a group"):
+        liberty.read(tmp_path / "a.lib")
+    (tmp_path / "b.lib").write_text("library (a) { cell (b) { area = 1; } }\n")
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.read(tmp_path / "b.lib")
+    with pytest.raises(liberty.LibertyError, match="no such Liberty"):
+        liberty.read(tmp_path / "none.lib")
+
+
+def test_garbled_lef_size_fails(tmp_path):
+    (tmp_path / "a.lef").write_text("MACRO a\n  SIZE 1.44 5.04 ;\nEND a\n")
+    with pytest.raises(liberty.LibertyError, match="cannot read"):
+        liberty.lef_areas(tmp_path / "a.lef")
+
+
+# Committed views
+
+def test_specify_delays_are_the_typical_table_at_their_point():
+    cells = {c.arguments[0]: c for c in liberty.read(TYPICAL).find("cell")}
+    text = (ROOT / "verilog" / "damask.v").read_text()
+    paths = re.findall(r"module (\w+)|\((\w+) => (\w+)\) = \(([\d.]+), ([\d.]+)\);", text)
+    checked = 0
+    module = None
+    for name, pin, output, rise, fall in paths:
+        if name:
+            module = name
+            continue
+        timing = [t for t in cells[module].one("pin", output).find("timing") if t.attributes["related_pin"] == pin]
+        for kind, value in (("cell_rise", rise), ("cell_fall", fall)):
+            slews, loads, values = liberty.lookup(timing[0].one(kind))
+            table = values[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
+            assert float(value) == pytest.approx(table, abs=0.0006)
+        checked += 1
+    assert checked == 3
+
+
+def test_inverter_delay_matches_a_deck_set_by_hand(tmp_path):
+    netlist = EXTRACTED / "damask_inv_1.spice"
+    assert netlist.is_file(), "run make extract first"
+    deck = (CASES / "inv_1_delay.sp").read_text()
+    deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"]).replace("NETLIST", str(netlist))
+    (tmp_path / "deck.sp").write_text(deck)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    hand = {name: float(value) * 1e9 for name, value in re.findall(r"^(rise|fall)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert set(hand) == {"rise", "fall"}, run.stdout
+
+    timing = liberty.read(TYPICAL).one("cell", "damask_inv_1").one("pin", "Y").one("timing")
+    table = {}
+    for edge in ("rise", "fall"):
+        slews, loads, values = liberty.lookup(timing.one(f"cell_{edge}"))
+        table[edge] = values[slews.index(0.2)][loads.index(0.025)]
+    print(f"inverter at 0.2 ns, 25 fF: hand deck {hand}, Liberty {table} (ns)")
+
+    # The edges differ by more than twice the tolerance, so a swap would fail
+    assert abs(table["rise"] - table["fall"]) > 0.06 * table["fall"]
+    for edge in ("rise", "fall"):
+        assert hand[edge] == pytest.approx(table[edge], rel=0.03)
+
+
+# Gate oxide thickness of the kit's thick-oxide model cards, in m
+OXIDE = {"sg13_hv_nmos": 7.4256e-9, "sg13_hv_pmos": 6.945e-9}
+PERMITTIVITY = 3.9 * 8.854e-12
+
+
+def test_inverter_pin_capacitance_against_its_gate_area():
+    netlist = (EXTRACTED / "damask_inv_1.spice").read_text()
+    gates = 0.0
+    for model, width, length in re.findall(r"^X\S+ \S+ A \S+ \S+ (\S+) .*\bw=([\d.]+)u l=([\d.]+)u", netlist, re.M):
+        gates += width_area(width, length) * PERMITTIVITY / OXIDE[model]
+    wires = sum(float(value) for value in re.findall(r"^Cw\S+ (?:A \S+|\S+ A) (\S+)$", netlist, re.M))
+    hand = (gates + wires) * 1e12
+    pin = liberty.read(TYPICAL).one("cell", "damask_inv_1").one("pin", "A")
+    table = float(pin.attributes["capacitance"])
+    print(f"inverter A: oxide {gates * 1e15:.3f} fF and wiring {wires * 1e15:.3f} fF give {hand * 1e3:.3f} fF; "
+          f"Liberty {table * 1e3:.3f} fF")
+
+    # A gate holds the whole oxide capacitance only in inversion, so the pin sits a little below it
+    assert 0.7 * hand < table < 1.05 * hand
+
+
+def width_area(width, length):
+    return float(width) * float(length) * 1e-12
