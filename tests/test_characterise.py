@@ -130,10 +130,10 @@ def test_straight_table_gets_no_point():
 # Runs that fail
 
 @pytest.mark.parametrize("log, words", [
-    ("ngspice_timestep.log", "Timestep too small"),
-    ("ngspice_missing.log", r"no measurement at points \[\(1, 0\)\]"),
-    ("ngspice_garbled.log", "cannot read"),
-    ("ngspice_measure_error.log", "out of interval"),
+    ("ngspice_timestep.out", "Timestep too small"),
+    ("ngspice_missing.out", r"no measurement at points \[\(1, 0\)\]"),
+    ("ngspice_garbled.out", "cannot read"),
+    ("ngspice_measure_error.out", "out of interval"),
 ])
 def test_failed_run_names_its_deck(log, words):
     text = (CASES / log).read_text()
@@ -142,7 +142,7 @@ def test_failed_run_names_its_deck(log, words):
 
 
 def test_full_log_is_read():
-    found = characterise.parse_points((CASES / "ngspice_full.log").read_text(), POINTS, "deck.sp")
+    found = characterise.parse_points((CASES / "ngspice_full.out").read_text(), POINTS, "deck.sp")
     assert sorted(found) == POINTS and len(found[(0, 0)]) == 13
 
 
