@@ -5,8 +5,23 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG ?= signoff/central.toml
+FLOW_HOME ?= /opt/orfs/flow
+PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+BLOCK ?= hsreg8
+BLOCK_OUT := build/block/$(BLOCK)
 
-.PHONY: cells extract lib verilog test check views clean distclean
+# OpenROAD's tapcell sets a row's own taps twice this far apart, so every
+# diffusion lies within 19.5 um of a tie in its own row (LU.a and LU.b allow 20 um)
+TAP_DISTANCE := 19
+
+# Detailed routing runs on a fixed number of threads so that its result does not
+# depend on the machine
+ROUTE_THREADS := 2
+
+SHELL := bash
+.SHELLFLAGS := -o pipefail -c
+
+.PHONY: cells extract lib verilog block test check views clean distclean
 
 # Make the project environment
 # It is made again from nothing whenever pyproject.toml changes, and pip keeps
@@ -30,10 +45,21 @@ lib: extract
 verilog: lib
 	$(PYTHON) -m damask.cli verilog
 
-test: extract
+block: verilog
+	mkdir -p $(BLOCK_OUT)
+	BLOCK=$(BLOCK) OUT=$(BLOCK_OUT) THREADS=$(ROUTE_THREADS) TAP_DISTANCE=$(TAP_DISTANCE) \
+	  TECH_LEF=$(PLATFORM)/lef/sg13g2_tech.lef CELL_LEF=lef/damask.lef \
+	  LIBERTY=lib/damask_typ_3p30V_27C.lib NETLIST=block/$(BLOCK)/$(BLOCK).v \
+	  RCX_RULES=$(PLATFORM)/rcx_patterns.rules \
+	  openroad -no_init -exit flow/openroad/block.tcl 2>&1 | tee $(BLOCK_OUT)/openroad.log
+	$(PYTHON) flow/klayout/merge.py --def $(BLOCK_OUT)/$(BLOCK).def \
+	  --lef $(PLATFORM)/lef/sg13g2_tech.lef --lef lef/damask.lef --gds-dir build/gds \
+	  --map $(PLATFORM)/sg13g2.map --top $(BLOCK) --out $(BLOCK_OUT)/$(BLOCK).gds
+
+test: block
 	$(PYTHON) -m pytest -q
 
-check: verilog test
+check: block test
 	signoff run $(CONFIG)
 
 views: verilog

@@ -31,6 +31,7 @@ class Layout:
     labels: list = field(default_factory=list)
     hints: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
+    lef_class: str = "CORE"
 
     def add(self, layer, x1, y1, x2, y2):
         box = tuple(_snap(v) for v in (x1, y1, x2, y2))
@@ -124,6 +125,8 @@ def build(schematic, recipe, template):
         raise LayoutError(f"template refused: {error}") from None
     if recipe.kind == "tap":
         return _build_tap(schematic, template)
+    if recipe.kind == "fill":
+        return _build_fill(schematic, recipe, template)
     return _build_logic(schematic, recipe, template)
 
 
@@ -299,7 +302,7 @@ def _build_tap(schematic, template):
     if sorted(schematic.ports) != sorted(RAILS):
         raise LayoutError(f"{schematic.name}: a tap has the ports VDD and VSS alone")
     width = template.tap_width
-    layout = Layout(schematic.name, width, template.height, list(schematic.ports))
+    layout = Layout(schematic.name, width, template.height, list(schematic.ports), lef_class="CORE WELLTAP")
     _frame(layout, template)
     tie = template.tap_tie_width / 2
     centre = width / 2
@@ -339,6 +342,22 @@ def _build_tap(schematic, template):
         (hole[0], template.psd_bottom, hole[2], hole[1]),
         (hole[0], hole[3], hole[2], template.height),
     ]
+    return layout
+
+
+def _build_fill(schematic, recipe, template):
+    if schematic.devices:
+        raise LayoutError(f"{schematic.name}: a fill holds no devices")
+    if sorted(schematic.ports) != sorted(RAILS):
+        raise LayoutError(f"{schematic.name}: a fill has the ports VDD and VSS alone")
+    width = _snap(recipe.sites * template.site_width)
+    try:
+        template.check_width(width)
+    except TemplateError as error:
+        raise LayoutError(f"{schematic.name}: {error}") from None
+    layout = Layout(schematic.name, width, template.height, list(schematic.ports), lef_class="CORE SPACER")
+    _frame(layout, template)
+    layout.hints["PSD"] = [(0, template.psd_bottom, width, template.height)]
     return layout
 
 

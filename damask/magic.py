@@ -75,7 +75,7 @@ def script(layout, template, directions):
     # set abutment box, mask hints and LEF properties
     lines += [
         f'property FIXED_BBOX "0 0 {layout.width:.3f} {layout.height:.3f}"',
-        f'property LEFclass "CORE"',
+        f'property LEFclass "{layout.lef_class}"',
         f'property LEFsite "{template.site}"',
         f'property LEFsymmetry "X Y"',
     ]

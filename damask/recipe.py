@@ -6,7 +6,7 @@ from pathlib import Path
 
 from .function import Function, FunctionError
 
-KINDS = ("logic", "tap")
+KINDS = ("logic", "tap", "fill")
 
 
 class RecipeError(ValueError):
@@ -18,6 +18,7 @@ class Recipe:
     kind: str
     columns: list
     function: dict
+    sites: int = 0
 
 
 def parse(text, source="recipe"):
@@ -25,7 +26,7 @@ def parse(text, source="recipe"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RecipeError(f"{source}: {error}") from None
-    unknown = set(data) - {"kind", "columns", "function"}
+    unknown = set(data) - {"kind", "columns", "function", "sites"}
     if unknown:
         raise RecipeError(f"{source}: unknown keys {sorted(unknown)}")
     kind = data.get("kind")
@@ -39,19 +40,25 @@ def parse(text, source="recipe"):
             if not (isinstance(column, list) and len(column) == 2 and all(isinstance(n, str) and n for n in column)):
                 raise RecipeError(f"{source}: column {number} must name an NMOS and a PMOS device")
     elif columns:
-        raise RecipeError(f"{source}: a tap has no columns")
+        raise RecipeError(f"{source}: a {kind} has no columns")
+    sites = data.get("sites", 0)
+    if kind == "fill":
+        if not isinstance(sites, int) or isinstance(sites, bool) or sites < 1:
+            raise RecipeError(f"{source}: a fill needs a whole number of sites, at least 1")
+    elif "sites" in data:
+        raise RecipeError(f"{source}: only a fill gives its sites; a {kind} cell's width follows from its layout")
     functions = data.get("function", {})
     if not isinstance(functions, dict) or not all(isinstance(v, str) for v in functions.values()):
         raise RecipeError(f"{source}: function must map each output to an expression")
     if kind == "logic" and not functions:
         raise RecipeError(f"{source}: a logic cell needs a function for each output")
-    if kind == "tap" and functions:
-        raise RecipeError(f"{source}: a tap has no function")
+    if kind != "logic" and functions:
+        raise RecipeError(f"{source}: a {kind} has no function")
     try:
         parsed = {output: Function(text) for output, text in functions.items()}
     except FunctionError as error:
         raise RecipeError(f"{source}: {error}") from None
-    return Recipe(kind, [tuple(column) for column in columns], parsed)
+    return Recipe(kind, [tuple(column) for column in columns], parsed, sites)
 
 
 def read(path):

@@ -33,6 +33,16 @@ Cells
      - none but the rails
      - none
      - 0.96 x 5.04
+   * - ``damask_fill_1``, ``damask_fill_2``, ``damask_fill_4``
+     - row fill
+     - none but the rails
+     - none
+     - 0.48, 0.96 and 1.92 x 5.04
+
+A fill cell holds the rails and the row's well, implant and thick-oxide
+bands and nothing else. Fill every gap in a row with them. A gap would end
+the bands 0.11 um from a neighbouring cell's diffusion, which the kit's DRC
+refuses.
 
 Every cell also has VDD and VSS, Metal1 rails 0.44 um wide on its top and
 bottom edges. Signal pins are Metal1, and each holds a Via1 on a Metal2
@@ -70,6 +80,21 @@ oxide and the taller row cost.
      - 0.28
      - none, the kit's cells carry their ties
      -
+   * - ``damask_fill_1``
+     - 2.42
+     - 0.16
+     - ``sg13g2_fill_1``
+     - 1.81
+   * - ``damask_fill_2``
+     - 4.84
+     - 0.24
+     - ``sg13g2_fill_2``
+     - 3.63
+   * - ``damask_fill_4``
+     - 9.68
+     - 0.42
+     - ``sg13g2_fill_4``
+     - 7.26
 
 Timing, power and leakage
 -------------------------

@@ -19,11 +19,13 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The library holds the row template, three cells so far (``damask_inv_1``,
-``damask_nand2_1`` and ``damask_tap_1``) and the characteriser for
-combinational cells. No bench, block, clock driver or latch exists yet. So
-the only findings with a test that runs today are the cell-width check of
-finding 4 and the logged deck times of finding 11. The status
+The library holds the row template, six cells so far (``damask_inv_1``,
+``damask_nand2_1``, ``damask_tap_1`` and three fill cells), the
+characteriser for combinational cells and the block flow with a first
+``hsreg8`` of these cells. No bench, clock driver or latch exists yet. So
+the only findings with a test that runs today are the cell-width check and
+the block's legalisation of finding 4, the net capacitance report of
+finding 3 and the logged deck times of finding 11. The status
 column names the part whose issue brings each test. When you build one of
 these parts, you build its tests with it and update its rows here.
 
@@ -84,8 +86,10 @@ Findings of the design review
        benched.
      - ``midrail`` at the minimum and the rated load. A project test reads
        the routed capacitance of the four clock nets.
-     - Not built yet. The bench comes with the mid-rail band bench, and the
-       capacitance test with the ``hsreg8`` block routing.
+     - Partly. ``make block`` writes each routed net's capacitance from
+       OpenRCX, and a test compares it with Magic's extraction. The
+       ``hsreg8`` block has no clock nets yet. They come with the driver
+       and the latches, and the bench with the mid-rail band bench.
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
@@ -100,9 +104,9 @@ Findings of the design review
        rated load.
      - Partly. The generator refuses any cell wider than the tap pitch
        allows, and a unit test holds that check at its limit.
-       CA + CB against the rated load is not built yet and comes with the
-       driver and capacitor slice. The legalisation comes with the
-       ``hsreg8`` block routing.
+       ``make block`` legalises and routes ``hsreg8`` with the cells that
+       exist. CA + CB against the rated load, and the slices in the
+       block, come with the driver and capacitor slice.
    * - 5
      - Sign-off drives the half-swing pins rail to rail.
      - high

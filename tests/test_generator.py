@@ -24,7 +24,8 @@ def activ(cell, layer):
     return [s[1:] for s in cell.shapes if s[0] == layer]
 
 
-@pytest.mark.parametrize("name, width", [("damask_inv_1", 1.44), ("damask_nand2_1", 2.40), ("damask_tap_1", 0.96)])
+@pytest.mark.parametrize("name, width", [("damask_inv_1", 1.44), ("damask_nand2_1", 2.40), ("damask_tap_1", 0.96),
+                                         ("damask_fill_1", 0.48), ("damask_fill_2", 0.96), ("damask_fill_4", 1.92)])
 def test_cells_fill_whole_sites(name, width):
     cell = drawn(name)
     print(f"{name} is {cell.width} um wide")
@@ -114,10 +115,26 @@ def test_garbled_recipe_fails():
     ('kind = "logic"\ncolumns = [["XMN", "XMP"]]\n[function]\nY = "!(A"\n', "missing"),
     ('kind = "logic"\ncolumns = [["XMN", "XMP"]]\nfunction = "!A"\n', "map each output"),
     ('kind = "tap"\n[function]\nY = "!A"\n', "no function"),
+    ('kind = "fill"\n', "whole number of sites"),
+    ('kind = "fill"\nsites = 0\n', "whole number of sites"),
+    ('kind = "fill"\nsites = 1.5\n', "whole number of sites"),
+    ('kind = "tap"\nsites = 2\n', "only a fill"),
 ])
 def test_recipe_function_is_checked(text, words):
     with pytest.raises(recipe.RecipeError, match=words):
         recipe.parse(text)
+
+
+def test_fill_at_least_one_site_is_taken():
+    assert recipe.parse('kind = "fill"\nsites = 1\n').sites == 1
+
+
+def test_fill_draws_the_bands_alone():
+    cell = drawn("damask_fill_2")
+    layers = sorted({shape[0] for shape in cell.shapes})
+    print(f"damask_fill_2 draws {layers} and hints {sorted(cell.hints)}")
+    assert layers == ["metal1", "nwell"]
+    assert sorted(cell.hints) == ["PSD", "THKOX"] and cell.lef_class == "CORE SPACER"
 
 
 def seeded(tmp_path, name, schematic_text=None):

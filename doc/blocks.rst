@@ -1,0 +1,132 @@
+Blocks
+======
+
+``make block`` places and routes a block of the library's cells with
+OpenROAD and writes its GDS. The block ``hsreg8`` is the first. It grows
+with the library, so every row cell meets the kit's DRC and LVS in a real
+routed block and not only alone or abutted.
+
+The block hsreg8
+----------------
+
+``block/hsreg8/hsreg8.v`` is the structural netlist. It has four bits, and
+each bit gates its data with EN in a ``damask_nand2_1`` and restores it with
+a ``damask_inv_1``. The half-swing clock driver, its capacitor slices and
+two C2MOS latches per bit join the netlist when those cells exist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - D
+     - input
+     - data into bit 0
+   * - EN
+     - input
+     - enable of every bit
+   * - Q
+     - output
+     - data out of bit 3
+
+.. image:: hsreg8.png
+   :alt: The routed block hsreg8 in KLayout
+
+The figures below come from ``make block`` in this tree on the 8-core
+development machine. OpenROAD took 1.7 s and the GDS merge 0.3 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Die
+     - 25.67 x 26.15 um
+   * - Core
+     - 15.84 x 15.12 um, three rows
+   * - Cell area without fills
+     - 106 um², 44% of the core
+   * - Cells
+     - 4 NAND2, 4 inverters, 6 taps, 12 ``damask_fill_4``, 2
+       ``damask_fill_2``, 3 ``damask_fill_1``
+   * - Signal wire
+     - 86 um with 34 vias, no routing violation
+
+The flow
+--------
+
+``flow/openroad/block.tcl`` is a plain OpenROAD script. It reads the kit's
+technology LEF, ``lef/damask.lef``, the typical Liberty and the block's
+netlist, then runs these steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - What it does
+   * - Floorplan
+     - rows of ``damask_site``, every other row flipped so that neighbours
+       share a rail. The core starts on whole sites and a row boundary, so
+       that the block's Metal1 and Metal2 tracks fall on the cells' tracks.
+   * - Taps
+     - ``damask_tap_1`` at both ends of every row and at a distance of
+       19 um, which OpenROAD turns into taps at most 38 um apart in each
+       row. Every diffusion then lies within 19.5 um of a tie in its own
+       row, inside the 20 um of LU.a and LU.b.
+   * - Power grid
+     - Metal1 rails on the cells' rails, joined to vertical Metal4 straps
+       1.2 um wide, which are also the block's VDD and VSS pins
+   * - Pins and placement
+     - signal pins on Metal2 and Metal3, global placement, detailed
+       placement, then fill cells in every gap
+   * - Routing
+     - global and detailed routing on Metal2 to Metal4, on 2 threads. Any
+       routing violation stops the flow.
+   * - Parasitics
+     - OpenRCX with the kit platform's rules, with coupling above 0.1 fF
+       kept and the rest grounded
+
+There is no clock tree synthesis. A gap in a row would end the cells' well,
+implant and thick-oxide bands 0.11 um from a diffusion, which the kit's DRC
+refuses, so the flow fills every gap with ``damask_fill_4``,
+``damask_fill_2`` and ``damask_fill_1``.
+
+Routing runs on a fixed number of threads, whatever the machine has. Two
+runs of the flow on the development machine wrote the same DEF.
+
+Outputs
+-------
+
+Everything goes to ``build/block/hsreg8/``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Contents
+   * - ``hsreg8.odb``, ``hsreg8.def``
+     - the routed block, which ``[routed]`` in ``signoff/central.toml``
+       names
+   * - ``hsreg8.gds``
+     - the block with every cell's own GDS, written by
+       ``flow/klayout/merge.py``
+   * - ``hsreg8.spef``
+     - the routed parasitics
+   * - ``net_capacitance.txt``
+     - each signal net's pin, wire and total capacitance in fF
+   * - ``openroad.log``, ``route_drc.rpt``
+     - OpenROAD's log and its routing violations
+
+The merge step reads the DEF with the kit platform's layer map, puts each
+cell's GDS under its instances with every layer kept, DigiBnd included, and
+labels the block's ports and VDD and VSS on datatype 2 of their metal, which
+Magic reads as ports. It refuses a DEF whose cell is missing from the LEF or
+whose GDS is missing, and writes no file then.
+
+The net report takes the wire capacitance from OpenRCX. On D, EN and Q it
+lies 12% to 30% below Magic's extraction of the merged GDS, less the pins'
+wiring inside the cells. ``tests/test_block.py`` holds that comparison.
+
+To make the picture above again, run ``flow/klayout/picture.py
+build/block/hsreg8/hsreg8.gds doc/hsreg8.png`` with the project's Python.

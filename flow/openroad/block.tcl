@@ -1,0 +1,120 @@
+# Block flow for damask rows
+
+proc setting {name} {
+  if {![info exists ::env($name)]} {
+    puts stderr "block: $name is not set"
+    exit 1
+  }
+  return $::env($name)
+}
+
+proc step {text} {
+  puts "block: $text"
+}
+
+set block [setting BLOCK]
+set out [setting OUT]
+set threads [setting THREADS]
+set tap_distance [setting TAP_DISTANCE]
+source block/$block/settings.tcl
+file mkdir $out
+set_thread_count $threads
+
+# Read the kit and the library
+step "reading LEF, Liberty and $block.v"
+read_lef [setting TECH_LEF]
+read_lef [setting CELL_LEF]
+read_liberty [setting LIBERTY]
+read_verilog [setting NETLIST]
+link_design $block
+
+# Floorplan on damask rows
+# The core starts on whole sites and whole Metal1 tracks, so the cells'
+# Metal2 and Metal1 tracks line up with the block's.
+step "floorplan"
+initialize_floorplan -site damask_site -utilization $utilization -aspect_ratio 1 -core_space $core_space
+set core [ord::get_core_area]
+set core_x [expr {[lindex $core 0] / 1000.0}]
+set core_y [expr {[lindex $core 1] / 1000.0}]
+make_tracks Metal1 -x_offset [expr {$core_x + 0.24}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
+make_tracks Metal2 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
+make_tracks Metal3 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
+make_tracks Metal4 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
+make_tracks Metal5 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
+
+# Place taps and end caps
+step "taps every $tap_distance um"
+tapcell -tapcell_master damask_tap_1 -endcap_master damask_tap_1 -distance $tap_distance
+
+
+# Build the power grid on the rails
+step "power grid"
+add_global_connection -net VDD -pin_pattern {^VDD$} -power
+add_global_connection -net VSS -pin_pattern {^VSS$} -ground
+global_connect
+set_voltage_domain -name CORE -power VDD -ground VSS
+define_pdn_grid -name grid -voltage_domains CORE -pins Metal4
+add_pdn_stripe -grid grid -layer Metal1 -width 0.44 -followpins
+add_pdn_stripe -grid grid -layer Metal4 -width 1.20 -pitch $strap_pitch -offset 2.4 -extend_to_boundary
+add_pdn_connect -grid grid -layers {Metal1 Metal4}
+pdngen
+
+# Place pins and cells
+step "pins and placement"
+place_pins -hor_layers Metal3 -ver_layers Metal2
+global_placement -density $density
+detailed_placement
+
+# Fill every gap so that the rows' well, implant and thick-oxide bands run unbroken
+filler_placement {damask_fill_4 damask_fill_2 damask_fill_1}
+check_placement -verbose
+
+# Route
+step "routing on $threads threads"
+set_routing_layers -signal Metal2-Metal4
+global_route
+detailed_route -output_drc $out/route_drc.rpt -or_seed 1
+set violations [detailed_route_num_drvs]
+if {$violations != 0} {
+  puts stderr "block: detailed routing left $violations violations, see $out/route_drc.rpt"
+  exit 1
+}
+
+# Write the routed block
+step "writing $out/$block.odb and $out/$block.def"
+write_db $out/$block.odb
+write_def $out/$block.def
+report_design_area
+
+# Extract the routed nets
+# Coupling under OpenRCX's default threshold of 0.1 fF is grounded.
+step "extracting parasitics with OpenRCX"
+extract_parasitics -ext_model_file [setting RCX_RULES]
+write_spef $out/$block.spef
+read_spef $out/$block.spef
+
+# Report each signal net's capacitance
+set report [open $out/net_capacitance.txt w]
+puts $report [format "%-16s %10s %10s %10s" net pins_fF wire_fF total_fF]
+set design [ord::get_db_block]
+foreach net [lsort [lmap object [get_nets *] {get_full_name $object}]] {
+  if {[[$design findNet $net] getSigType] in {POWER GROUND}} {
+    continue
+  }
+  sta::redirect_string_begin
+  report_net -digits 6 $net
+  set text [sta::redirect_string_end]
+  set figures {}
+  foreach kind {Pin Wire Total} {
+    if {![regexp "$kind capacitance: (\\S+)" $text -> value]} {
+      puts stderr "block: no $kind capacitance for net $net"
+      exit 1
+    }
+    # A range min-max is printed where corners differ; take the larger
+    lappend figures [expr {[lindex [split $value -] end] * 1000.0}]
+  }
+  puts $report [format "%-16s %10.3f %10.3f %10.3f" $net {*}$figures]
+}
+close $report
+step "wrote $out/net_capacitance.txt"
+exit 0

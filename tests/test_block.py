@@ -1,0 +1,97 @@
+"""Block flow tests on hsreg8"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from damask import liberty
+
+ROOT = Path(__file__).parent.parent
+BLOCK = ROOT / "build" / "block" / "hsreg8"
+EXTRACTED = ROOT / "build" / "extracted"
+TYPICAL = ROOT / "lib" / "damask_typ_3p30V_27C.lib"
+UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
+
+# The pins on each compared net, as cell and pin
+NET_PINS = {"D": [("damask_nand2_1", "A")], "EN": [("damask_nand2_1", "B")] * 4, "Q": [("damask_inv_1", "Y")]}
+
+
+def report():
+    path = BLOCK / "net_capacitance.txt"
+    assert path.is_file(), "run make block first"
+    lines = path.read_text().splitlines()
+    assert lines[0].split() == ["net", "pins_fF", "wire_fF", "total_fF"]
+    rows = {}
+    for line in lines[1:]:
+        name, pins, wire, total = line.split()
+        rows[name] = (float(pins), float(wire), float(total))
+    return rows
+
+
+def test_report_holds_every_signal_net_once():
+    netlist = (ROOT / "block" / "hsreg8" / "hsreg8.v").read_text()
+    nets = set(re.findall(r"^\s*(?:input|output|wire)\s+(.+);", netlist, re.M))
+    names = {name.strip() for group in nets for name in group.split(",")}
+    assert set(report()) == names
+
+
+def pin_capacitance(cell_group, pin):
+    """The top of a pin's capacitance ranges, which OpenSTA reports for a net, in fF"""
+    attributes = cell_group.one("pin", pin).attributes
+    if attributes.get("direction") == "output":
+        return 0.0
+    return max(float(attributes[f"{edge}_capacitance_range"][1]) for edge in ("rise", "fall")) * 1e3
+
+
+def test_report_pin_column_is_the_liberty_pin_capacitance():
+    cells = {c.arguments[0]: c for c in liberty.read(TYPICAL).find("cell")}
+    for net, pins in NET_PINS.items():
+        expected = sum(pin_capacitance(cells[cell], pin) for cell, pin in pins)
+        print(f"{net}: Liberty pins {expected:.3f} fF, report {report()[net][0]:.3f} fF")
+        assert report()[net][0] == pytest.approx(expected, abs=0.002)
+
+
+def magic_caps(tmp_path):
+    """Total capacitance of each net in Magic's flat extraction of the block"""
+    gds = BLOCK / "hsreg8.gds"
+    assert gds.is_file(), "run make block first"
+    (tmp_path / "run.tcl").write_text(
+        f"gds read {gds}\nload hsreg8\nselect top cell\nflatten hsreg8_flat\nload hsreg8_flat\n"
+        "extract do local\nextract all\next2spice cthresh 0\next2spice -o hsreg8_flat.spice\nquit -noprompt\n")
+    rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
+    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "run.tcl"], cwd=tmp_path,
+                         capture_output=True, text=True)
+    spice = tmp_path / "hsreg8_flat.spice"
+    assert run.returncode == 0 and spice.is_file(), run.stdout + run.stderr
+    totals = {}
+    for line in spice.read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("C"):
+            match = re.fullmatch(r"([-\d.eE+]+)([fpa]?)", words[3])
+            assert match, f"cannot read {line!r}"
+            value = float(match[1]) * UNITS[match[2]]
+            for net in words[1:3]:
+                totals[net] = totals.get(net, 0.0) + value
+    return totals
+
+
+def pin_wiring(cell, pin):
+    """Wiring capacitance on a pin inside its cell, from the extraction the characteriser uses"""
+    text = (EXTRACTED / f"{cell}.spice").read_text()
+    return sum(float(value) for value in re.findall(rf"^Cw\S+ (?:{pin} \S+|\S+ {pin}) (\S+)$", text, re.M)) * 1e15
+
+
+def test_routed_wire_capacitance_against_magic(tmp_path):
+    magic = magic_caps(tmp_path)
+    for net, pins in NET_PINS.items():
+        inside = sum(pin_wiring(cell, pin) for cell, pin in pins)
+        routed = magic[net] - inside
+        openrcx = report()[net][1]
+        print(f"{net}: Magic {magic[net]:.3f} fF less {inside:.3f} fF inside the cells is {routed:.3f} fF; "
+              f"OpenRCX {openrcx:.3f} fF")
+
+        # The two extractors differ by up to half on these nets, so a factor of two still falls outside
+        assert 0.8 * openrcx < routed < 1.8 * openrcx

@@ -9,6 +9,7 @@ damask-rows is a 3.3 V standard-cell library for IHP SG13G2, built only from the
 | `damask_inv_1` | Y = !A | 1.44 x 5.04 |
 | `damask_nand2_1` | Y = !(A & B) | 2.40 x 5.04 |
 | `damask_tap_1` | NWell tie to VDD, substrate tie to VSS | 0.96 x 5.04 |
+| `damask_fill_1`, `damask_fill_2`, `damask_fill_4` | row fill of 1, 2 and 4 sites | 0.48, 0.96 and 1.92 x 5.04 |
 
 The half-swing clock driver, its capacitor slices, the C2MOS latch and the core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`.
 
@@ -18,8 +19,10 @@ The half-swing clock driver, its capacitor slices, the C2MOS latch and the core 
 |---|---|
 | IHP SG13G2 process kit under `PDK_ROOT` | Magic set-up, device models, DRC and LVS decks |
 | Magic 8.3 | painting the cells, writing GDS and LEF |
-| KLayout with its Python module | adding DigiBnd to the GDS |
-| ngspice, netgen | simulation and LVS inside `signoff` |
+| KLayout with its Python module | adding DigiBnd to the GDS, merging the block's GDS |
+| ngspice | the characteriser, and simulation inside `signoff` |
+| netgen | LVS inside `signoff` |
+| OpenROAD, with OpenROAD-flow-scripts' IHP SG13G2 platform under `FLOW_HOME` | placing and routing blocks |
 | `signoff` | the project's sign-off |
 | Python 3.11, GNU make | the generator and its tests |
 
@@ -34,7 +37,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 
 `make cells` builds the library: `.mag`, GDS and LEF of every cell under `build/`, with Magic's log of each cell in `build/log/`. On first use it also makes the project's Python environment `.venv` and installs the generator with its test tools there. It makes `.venv` again from nothing when `pyproject.toml` changes, and otherwise leaves it alone. Nothing is installed into your own Python or HOME. `.venv` is made with `python3` from your PATH, which must be Python 3.11 or later with the `venv` module. Set `BASE_PYTHON` to use another one.
 
-`make check` extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`), runs pytest and then `signoff run signoff/central.toml`, which writes its reports under `build/signoff/`. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
+`make check` extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`), routes the block `hsreg8` (`build/block/hsreg8/`), runs pytest and then `signoff run signoff/central.toml`, which writes its reports under `build/signoff/`. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
 
 ## Other targets
 
@@ -43,6 +46,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract` |
 | `make lib` | characterises the cells and writes `build/lib/damask_typ_3p30V_27C.lib` and `build/lib/damask_slow_3p00V_125C.lib` |
 | `make verilog` | writes `build/verilog/damask.v` with delays from the typical Liberty |
+| `make block` | places and routes the block `hsreg8` with OpenROAD and writes its GDS under `build/block/hsreg8/` |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
 | `make clean` | removes `build/` |
 | `make distclean` | removes `build/` and `.venv` |
@@ -57,7 +61,9 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
-| `doc/` | the row template, the cell datasheet, characterisation and the design review record |
+| `doc/` | the row template, the cell datasheet, characterisation, blocks and the design review record |
 | `lef/` | the committed library LEF |
 | `lib/` | the committed Liberty of each corner |
+| `block/` | the netlist and settings of each routed block |
+| `flow/` | the OpenROAD block flow and the KLayout merge and picture scripts |
 | `verilog/` | the committed Verilog models with delays |
