@@ -3,6 +3,7 @@
 import itertools
 import re
 
+BINDING = ("|", "^", "&")
 TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
 
 
@@ -33,25 +34,14 @@ class Function:
         self._position += 1
         return token
 
-    def _either(self):
-        node = self._exclusive()
-        while self._peek() == "|":
+    def _either(self, level=0):
+        """Operators bind from | (loosest) through ^ to & (tightest)"""
+        if level == len(BINDING):
+            return self._single()
+        node = self._either(level + 1)
+        while self._peek() == BINDING[level]:
             self._take()
-            node = ("|", node, self._exclusive())
-        return node
-
-    def _exclusive(self):
-        node = self._both()
-        while self._peek() == "^":
-            self._take()
-            node = ("^", node, self._both())
-        return node
-
-    def _both(self):
-        node = self._single()
-        while self._peek() == "&":
-            self._take()
-            node = ("&", node, self._single())
+            node = (BINDING[level], node, self._either(level + 1))
         return node
 
     def _single(self):

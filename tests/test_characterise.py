@@ -64,6 +64,16 @@ def test_exclusive_or_is_not_unate():
     assert sides == [{"B": 0}, {"B": 1}] and sense == "non_unate"
 
 
+@pytest.mark.parametrize("text, values, result", [
+    ("A | B & C", {"A": 0, "B": 1, "C": 0}, False),
+    ("A ^ B & C", {"A": 1, "B": 1, "C": 0}, True),
+    ("A | B ^ C", {"A": 1, "B": 1, "C": 0}, True),
+    ("!(A | B) ^ C", {"A": 0, "B": 0, "C": 1}, False),
+])
+def test_and_binds_tighter_than_exclusive_or_than_or(text, values, result):
+    assert logic.Function(text)(values) == result
+
+
 @pytest.mark.parametrize("text", ["", "!(A & B", "A $ B", "A &", "A B"])
 def test_garbled_function_fails(text):
     with pytest.raises(logic.FunctionError):
