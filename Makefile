@@ -5,8 +5,7 @@ PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG ?= signoff/central.toml
-FLOW_HOME ?= /opt/orfs/flow
-PLATFORM := $(FLOW_HOME)/platforms/ihp-sg13g2
+PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLOCK ?= hsreg8
 BLOCK_OUT := build/block/$(BLOCK)
 
@@ -46,6 +45,7 @@ verilog: lib
 	$(PYTHON) -m damask.cli verilog
 
 block: verilog
+	@test -d "$(PLATFORM)" || { echo "make: FLOW_HOME holds no platforms/ihp-sg13g2"; exit 1; }
 	mkdir -p $(BLOCK_OUT)
 	BLOCK=$(BLOCK) OUT=$(BLOCK_OUT) THREADS=$(ROUTE_THREADS) TAP_DISTANCE=$(TAP_DISTANCE) \
 	  TECH_LEF=$(PLATFORM)/lef/sg13g2_tech.lef CELL_LEF=lef/damask.lef \

@@ -8,8 +8,6 @@ from pathlib import Path
 import klayout.lay as lay
 
 WIDTH = 800
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
-LAYER_PROPERTIES = FLOW_HOME / "platforms" / "ihp-sg13g2" / "sg13g2.lyp"
 
 
 def arguments(argv):
@@ -19,10 +17,17 @@ def arguments(argv):
     return parser.parse_args(argv)
 
 
-def render(gds, png):
+def layer_properties():
+    """The kit platform's layer colours, from FLOW_HOME"""
+    if "FLOW_HOME" not in os.environ:
+        raise ValueError("FLOW_HOME is not set")
+    return Path(os.environ["FLOW_HOME"]) / "platforms" / "ihp-sg13g2" / "sg13g2.lyp"
+
+
+def render(gds, png, properties):
     view = lay.LayoutView()
     view.load_layout(str(gds), False)
-    view.load_layer_props(str(LAYER_PROPERTIES), True)
+    view.load_layer_props(str(properties), True)
     view.max_hier()
 
     box = view.active_cellview().cell.dbbox()
@@ -38,13 +43,18 @@ def render(gds, png):
 
 def main(argv=None):
     args = arguments(argv)
-    for path in (args.gds, LAYER_PROPERTIES):
+    try:
+        properties = layer_properties()
+    except ValueError as error:
+        print(f"picture: error: {error}", file=sys.stderr)
+        return 1
+    for path in (args.gds, properties):
         if not path.is_file():
             print(f"picture: error: no file {path}", file=sys.stderr)
             return 1
-    print(f"picture: rendering {args.gds} with {LAYER_PROPERTIES}")
+    print(f"picture: rendering {args.gds} with {properties}")
     try:
-        render(args.gds, args.png)
+        render(args.gds, args.png, properties)
     except (ValueError, RuntimeError) as error:
         args.png.unlink(missing_ok=True)
         print(f"picture: error: {str(error).splitlines()[0]}", file=sys.stderr)
