@@ -1,12 +1,14 @@
 """Cell characteriser"""
 
+import ast
+import math
 import os
 import re
 import subprocess
 import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import function as logic
@@ -117,13 +119,74 @@ class Cell:
     ports: list
     functions: dict
     netlist: Path
+    levels: dict = field(default_factory=dict)
+    bias: dict = field(default_factory=dict)
+    swings: dict = field(default_factory=dict)
 
     @property
     def inputs(self):
         return sorted({pin for f in self.functions.values() for pin in f.inputs})
 
+    def swing(self, pin, vdd):
+        """Low and high level of a pin, in V: the recipe's swing, else an input's drive levels, else the rails"""
+        low, high = self.swings.get(pin) or (self.levels.get(pin) if pin in self.inputs else None) or (0, "vdd")
+        return voltage(low, vdd), voltage(high, vdd)
 
-def read_cell(name, netlist, functions):
+    def stated(self):
+        """Pins whose swing is not the rails"""
+        return sorted(set(self.swings) | {pin for pin in self.levels if pin in self.inputs})
+
+    def supplies(self, vdd):
+        """Each source that feeds the cell, with its voltage"""
+        return [("vdd", vdd)] + [(port.lower(), voltage(value, vdd)) for port, value in sorted(self.bias.items())]
+
+
+def voltage(text, vdd):
+    """A level such as 0, 1.5 or "vdd/2", in V"""
+    if isinstance(text, (int, float)) and not isinstance(text, bool):
+        return float(text)
+    try:
+        tree = ast.parse(str(text), mode="eval")
+    except SyntaxError:
+        raise CharacteriseError(f"cannot read the level {text!r}") from None
+
+    def value(node):
+        if isinstance(node, ast.Expression):
+            return value(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)):
+            return float(node.value)
+        if isinstance(node, ast.Name) and node.id == "vdd":
+            return vdd
+        if isinstance(node, ast.BinOp) and isinstance(node.op, (ast.Add, ast.Sub, ast.Mult, ast.Div)):
+            left, right = value(node.left), value(node.right)
+            return {ast.Add: left + right, ast.Sub: left - right, ast.Mult: left * right,
+                    ast.Div: left / right if right else math.inf}[type(node.op)]
+        raise CharacteriseError(f"cannot read the level {text!r}")
+    result = value(tree)
+    if not math.isfinite(result):
+        raise CharacteriseError(f"the level {text!r} is not finite")
+    return result
+
+
+def read_settings(path):
+    """Levels and bias of each cell from the [[cell]] tables of the sign-off configuration"""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no such configuration")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise CharacteriseError(f"{path}: {error}") from None
+    settings = {}
+    for table in data.get("cell", []):
+        levels = {pin: tuple(pair) for pin, pair in table.get("levels", {}).items()}
+        if any(len(pair) != 2 for pair in levels.values()):
+            raise CharacteriseError(f"{path}: each level of {table.get('name')} needs a low and a high")
+        settings[table["name"]] = {"levels": levels, "bias": dict(table.get("bias", {}))}
+    return settings
+
+
+def read_cell(name, netlist, functions, levels=None, bias=None, swings=None):
     """A cell's ports from its extracted netlist and its functions"""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -136,10 +199,10 @@ def read_cell(name, netlist, functions):
         for pin in [output, *function.inputs]:
             if pin not in ports:
                 raise CharacteriseError(f"{name}: pin {pin} of its function is not a port of {netlist}")
-    for supply in ("VDD", "VSS"):
+    for supply in ("VDD", "VSS", *(bias or {})):
         if supply not in ports:
             raise CharacteriseError(f"{name}: {netlist} has no port {supply}")
-    return Cell(name, ports, functions, netlist)
+    return Cell(name, ports, functions, netlist, dict(levels or {}), dict(bias or {}), dict(swings or {}))
 
 
 @dataclass(frozen=True)
@@ -175,6 +238,17 @@ def window(slew, load):
     return ramp, ramp + SETTLE_BASE + SETTLE_PER_PF * load
 
 
+def _sources(cell, corner, lines):
+    """Supply and bias sources, and the sum of their power as an ngspice expression"""
+    vdd = corner.vdd
+    power = []
+    for name, level in cell.supplies(vdd):
+        lines.append(f"v{name} {name} 0 {level:.6g}")
+        power.append((name, level))
+    lines.append("vvss vss 0 0")
+    return power
+
+
 def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
     """One ngspice deck that runs every point of an arc's table"""
     vdd = corner.vdd
@@ -183,20 +257,26 @@ def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
              corner.header(pdk_root),
              ".param ramp=0.1n load=1f width=10n",
              f".include {Path(cell.netlist).resolve()}",
-             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}",
-             f"vvdd vdd 0 {vdd:g}",
-             "vvss vss 0 0"]
+             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}"]
+    supplies = _sources(cell, corner, lines)
     side = dict(arc.side)
     for pin in cell.inputs:
         if pin == arc.pin:
             continue
-        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if side[pin] else 0:g}")
+        low, high = cell.swing(pin, vdd)
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {high if side[pin] else low:.6g}")
     pin, output = arc.pin.lower(), arc.output.lower()
-    lines.append(f"v{pin} {pin} 0 pulse(0 {vdd:g} {START}n {{ramp}} {{ramp}} {{width}} 1)")
+    in_low, in_high = cell.swing(arc.pin, vdd)
+    out_low, out_high = cell.swing(arc.output, vdd)
+    lines.append(f"v{pin} {pin} 0 pulse({in_low:.6g} {in_high:.6g} {START}n {{ramp}} {{ramp}} {{width}} 1)")
     lines.append(f"cload {output} 0 {{load}}")
     lines.append(".option klu method=gear reltol=1e-4")
     lines.append(".control")
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    in_threshold = in_low + (in_high - in_low) * DELAY_THRESHOLD
+    out_level = lambda share: out_low + (out_high - out_low) * share
+    energy = lambda edge: " + ".join(f"{level:.6g} * energy_{name}{edge}" for name, level in supplies)
+    power = lambda edge: " + ".join(f"{level:.6g} * power_{name}{edge}" for name, level in supplies)
     for i, j in points:
         ramp, span = window(slews[i], loads[j])
         t1 = START + span
@@ -211,16 +291,21 @@ def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
         for edge, (in_edge, out_edge, begin, end) in enumerate((("rise", first, START, t1), ("fall", second, t1, t2)), 1):
             high, low = (SLEW_HIGH, SLEW_LOW) if out_edge == "fall" else (SLEW_LOW, SLEW_HIGH)
             lines += [
-                f"meas tran delay{edge} trig v({pin}) val={vdd * DELAY_THRESHOLD:.6g} td={begin:.6g}n {in_edge}=1"
-                f" targ v({output}) val={vdd * DELAY_THRESHOLD:.6g} td={begin:.6g}n {out_edge}=1",
-                f"meas tran slew{edge} trig v({output}) val={vdd * high:.6g} td={begin:.6g}n {out_edge}=1"
-                f" targ v({output}) val={vdd * low:.6g} td={begin:.6g}n {out_edge}=1",
-                f"meas tran supply{edge} integ i(vvdd) from={begin:.6g}n to={end:.6g}n",
+                f"meas tran delay{edge} trig v({pin}) val={in_threshold:.6g} td={begin:.6g}n {in_edge}=1"
+                f" targ v({output}) val={out_level(DELAY_THRESHOLD):.6g} td={begin:.6g}n {out_edge}=1",
+                f"meas tran slew{edge} trig v({output}) val={out_level(high):.6g} td={begin:.6g}n {out_edge}=1"
+                f" targ v({output}) val={out_level(low):.6g} td={begin:.6g}n {out_edge}=1",
                 f"meas tran charge{edge} integ i(v{pin}) from={begin:.6g}n to={end:.6g}n",
                 f"meas tran settled{edge} find v({output}) at={end:.6g}n",
-                f"meas tran leak{edge} find i(vvdd) at={begin:.6g}n",
             ]
-        lines.append(f"meas tran leak3 find i(vvdd) at={t2:.6g}n")
+            for name, _ in supplies:
+                lines += [f"meas tran energy_{name}{edge} integ i(v{name}) from={begin:.6g}n to={end:.6g}n",
+                          f"meas tran power_{name}{edge} find i(v{name}) at={begin:.6g}n"]
+            # Sources take current into their positive node, so what they give is negative
+            lines += [f"let supply{edge} = -({energy(edge)})", f"let leak{edge} = -({power(edge)})"]
+        for name, _ in supplies:
+            lines.append(f"meas tran power_{name}3 find i(v{name}) at={t2:.6g}n")
+        lines.append(f"let leak3 = -({power(3)})")
         values = " ".join(f"$&{name}{edge}" for edge in (1, 2)
                           for name in ("delay", "slew", "supply", "charge", "settled", "leak"))
         lines += [f"echo POINT {i} {j} {values} $&leak3", "destroy all"]
@@ -290,34 +375,35 @@ def measure_arc(cell, arc, corner, slews, loads, folder, pdk_root, points=None):
     text = run_deck(deck, folder, pdk_root)
     source = Path(folder) / "deck.sp"
     found = parse_points(text, points, source)
-    return {(slews[i], loads[j]): figures(found[(i, j)], arc, corner, slews[i], loads[j], source)
+    swings = cell.swing(arc.output, corner.vdd), cell.swing(arc.pin, corner.vdd)
+    return {(slews[i], loads[j]): figures(found[(i, j)], arc, corner, slews[i], loads[j], source, *swings)
             for i, j in points}
 
 
-def figures(numbers, arc, corner, slew, load, source):
+def figures(numbers, arc, corner, slew, load, source, output_swing=None, input_swing=None):
     """Delay, slew, energy and input charge of both output edges at one point"""
-    vdd = corner.vdd
+    low, high = output_swing or (0.0, corner.vdd)
+    in_low, in_high = input_swing or (0.0, corner.vdd)
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
     _, span = window(slew, load)
     leaks = (numbers[5], numbers[11], numbers[12])
     result = {}
     for edge, out_edge in enumerate((first, second)):
         delay, output_slew, supply, charge, settled, _ = numbers[edge * 6:edge * 6 + 6]
-        end_level = vdd if out_edge == "rise" else 0.0
-        if abs(settled - end_level) > SETTLED_SHARE * vdd:
+        end_level = high if out_edge == "rise" else low
+        if abs(settled - end_level) > SETTLED_SHARE * (high - low):
             raise CharacteriseError(f"{source}: {arc.output} stood at {settled:.4g} V at the end of its "
                                     f"{out_edge} window, not within {SETTLED_SHARE:.0%} of {end_level:g} V")
         if output_slew <= 0:
             raise CharacteriseError(f"{source}: {arc.output} {out_edge} gave a slew of {output_slew:g} s")
 
-        # Take leakage and, on a rising output, the load's charge off the supply's energy
-        leakage = -vdd * (leaks[edge] + leaks[edge + 1]) / 2 * span * 1e-9
-        energy = -vdd * supply - leakage
+        # Take leakage and, on a rising output, the load's charge off the supplies' energy
+        energy = supply - (leaks[edge] + leaks[edge + 1]) / 2 * span * 1e-9
         if out_edge == "rise":
-            energy -= load * 1e-12 * vdd * vdd
+            energy -= load * 1e-12 * (high - low) * high
 
         in_edge = "rise" if edge == 0 else "fall"
-        capacitance = (-charge if in_edge == "rise" else charge) / vdd
+        capacitance = (-charge if in_edge == "rise" else charge) / (in_high - in_low)
         if capacitance <= 0:
             raise CharacteriseError(f"{source}: {arc.pin} took {charge:g} C on its {in_edge}")
         result[out_edge] = {"delay": delay * 1e9, "slew": output_slew * 1e9, "energy": energy * 1e12}
@@ -331,19 +417,19 @@ def leakage_deck(cell, corner, pdk_root):
     lines = [f"* {cell.name} leakage at {corner.name}",
              corner.header(pdk_root),
              f".include {Path(cell.netlist).resolve()}",
-             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}",
-             f"vvdd vdd 0 {vdd:g}",
-             "vvss vss 0 0"]
-    lines += [f"v{pin.lower()} {pin.lower()} 0 0" for pin in cell.inputs]
+             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}"]
+    supplies = _sources(cell, corner, lines)
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {cell.swing(pin, vdd)[0]:.6g}" for pin in cell.inputs]
     lines.append(".control")
+    power = " + ".join(f"{level:.6g} * i(v{name})" for name, level in supplies)
     for number, state in enumerate(logic.states(cell.inputs)):
-        lines += [f"alter v{pin.lower()} dc={vdd if value else 0:g}" for pin, value in state.items()]
-        lines += ["op", "let leak = i(vvdd)", f"echo LEAK {number} $&leak", "destroy all"]
+        lines += [f"alter v{pin.lower()} dc={cell.swing(pin, vdd)[value]:.6g}" for pin, value in state.items()]
+        lines += ["op", f"let leak = -({power})", f"echo LEAK {number} $&leak", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_leakage(text, count, vdd, source):
+def parse_leakage(text, count, source):
     """Leakage power in pW of each input state, in counting order"""
     for line in text.splitlines():
         if ERROR_LINE.search(line):
@@ -354,12 +440,12 @@ def parse_leakage(text, count, vdd, source):
             continue
         fields = line.split()
         try:
-            number, current = int(fields[1]), float(fields[2])
+            number, power = int(fields[1]), float(fields[2])
         except (IndexError, ValueError):
             raise CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
         if len(fields) != 3 or number in found:
             raise CharacteriseError(f"{source}: cannot read {line.strip()!r}")
-        found[number] = -vdd * current * 1e12
+        found[number] = power * 1e12
     missing = [number for number in range(count) if number not in found]
     if missing:
         raise CharacteriseError(f"{source}: no leakage for states {missing}")
@@ -431,6 +517,8 @@ class CellFigures:
     functions: dict
     leakage: list
     arcs: list
+    swings: dict = field(default_factory=dict)
+    others: list = field(default_factory=list)
 
 
 def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
@@ -453,7 +541,7 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
         where = folder(corner, cell, "leakage")
         text = run_deck(leakage_deck(cell, corner, pdk_root), where, pdk_root)
         count = 2 ** len(cell.inputs)
-        result = parse_leakage(text, count, corner.vdd, where / "deck.sp")
+        result = parse_leakage(text, count, where / "deck.sp")
         report(f"damask: {corner.name} {cell.name} leakage: {count} states, {time.monotonic() - started:.1f} s")
         return result
 
@@ -494,8 +582,11 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
                 senses = {arc.sense for arc in arcs}
                 sense = senses.pop() if len(senses) == 1 else "non_unate"
                 arc_tables.append(ArcTables(pin, output, sense, slews, loads, slowest(results)))
+            swings = {pin: cell.swing(pin, corner.vdd) for pin in cell.stated()}
+            others = [port for port in cell.ports
+                      if port not in ("VDD", "VSS", *cell.inputs, *cell.functions)]
             figures[corner.name].append(CellFigures(cell.name, cell.inputs, cell.functions,
-                                                    leakage[(corner, cell.name)], arc_tables))
+                                                    leakage[(corner, cell.name)], arc_tables, swings, others))
     return figures
 
 

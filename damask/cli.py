@@ -91,6 +91,7 @@ def main(argv=None):
     lib.add_argument("names", nargs="*", help="cells to characterise (default: every recipe in --cells)")
     lib.add_argument("--cells", default="cells")
     lib.add_argument("--spec", default="signoff/damask.limits.toml")
+    lib.add_argument("--config", default="signoff/central.toml", help="sign-off configuration with levels and bias")
     lib.add_argument("--out", default="build")
     lib.add_argument("--jobs", type=int, default=1)
     models = sub.add_parser("verilog", help="write Verilog models with delays from the typical Liberty")
@@ -137,9 +138,13 @@ def write_liberty(args):
     try:
         names = args.names or cell_names(args.cells)
         plans = {name: recipe.read(Path(args.cells) / f"{name}.toml") for name in names}
-        cells = [characterise.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", plans[name].function)
-                 for name in names if plans[name].kind == "logic"]
-        physical = [name for name in names if plans[name].kind != "logic"]
+        settings = characterise.read_settings(args.config)
+        cells = [characterise.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", plans[name].function,
+                                        swings=plans[name].swing, **settings.get(name, {}))
+                 for name in names if plans[name].function]
+        physical = {name: [port for port in netlist.read(Path(args.cells) / f"{name}.spice").ports
+                           if port not in ("VDD", "VSS")]
+                    for name in names if not plans[name].function}
         corners = characterise.read_corners(args.spec)
         areas = liberty.lef_areas(Path(args.out) / "lef" / "damask.lef")
         missing = [name for name in names if name not in areas]
@@ -147,7 +152,7 @@ def write_liberty(args):
             raise liberty.LibertyError(f"build/lef/damask.lef has no MACRO {', '.join(missing)}")
         figures = characterise.characterise(cells, corners, Path(args.out) / "characterise", pdk_root,
                                             jobs=args.jobs, report=lambda line: print(line, flush=True))
-    except (recipe.RecipeError, characterise.CharacteriseError, liberty.LibertyError) as error:
+    except (recipe.RecipeError, netlist.NetlistError, characterise.CharacteriseError, liberty.LibertyError) as error:
         print(f"damask: FAILED {error}", file=sys.stderr)
         return 1
     folder = Path(args.out) / "lib"

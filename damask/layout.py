@@ -127,6 +127,9 @@ def build(schematic, recipe, template):
         return _build_tap(schematic, template)
     if recipe.kind == "fill":
         return _build_fill(schematic, recipe, template)
+    if recipe.kind == "tracks":
+        from . import tracks
+        return tracks.build(schematic, recipe, template)
     return _build_logic(schematic, recipe, template)
 
 

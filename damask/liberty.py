@@ -57,6 +57,8 @@ def cell_group(figures, area):
         groups = [arc for arc in figures.arcs if arc.pin == pin]
         largest_slew = max(arc.slews[-1] for arc in groups)
         lines += [f"{pad}pin ({pin}) {{", f'{pad}{INDENT}direction : "input";']
+        if pin in figures.swings:
+            lines.append(f"{pad}{INDENT}input_voltage : {swing_name(*figures.swings[pin])};")
         means, ranges = {}, {}
         for edge in ("rise", "fall"):
             values = [point[f"capacitance_{edge}"] for arc in groups for point in arc.points.values()]
@@ -77,6 +79,8 @@ def cell_group(figures, area):
         lines += [f"{pad}pin ({output}) {{",
                   f'{pad}{INDENT}direction : "output";',
                   f'{pad}{INDENT}function : "{text}";',
+                  *([f"{pad}{INDENT}output_voltage : {swing_name(*figures.swings[output])};"]
+                    if output in figures.swings else []),
                   f"{pad}{INDENT}max_capacitance : {number(max(arc.loads[-1] for arc in groups))};"]
         for arc in groups:
             grid = lambda edge, kind: [[arc.points[(s, c)][edge][kind] for c in arc.loads] for s in arc.slews]
@@ -95,14 +99,45 @@ def cell_group(figures, area):
             lines += table("fall_power", "energy_template", arc.slews, arc.loads, grid("fall"), 3)
             lines.append(f"{pad}{INDENT}}}")
         lines.append(f"{pad}}}")
+    lines += other_pins(figures.others)
     lines.append(f"{INDENT}}}")
     return lines
 
 
-def physical_group(name, area):
+def physical_group(name, area, ports):
     pad = INDENT * 2
-    return [f"{INDENT}cell ({name}) {{", f"{pad}area : {number(area)};", f"{pad}cell_leakage_power : 0;",
-            f"{pad}dont_touch : true;", f"{pad}dont_use : true;", f"{INDENT}}}"]
+    lines = [f"{INDENT}cell ({name}) {{", f"{pad}area : {number(area)};", f"{pad}cell_leakage_power : 0;",
+             f"{pad}dont_touch : true;", f"{pad}dont_use : true;"]
+    lines += other_pins(ports)
+    return lines + [f"{INDENT}}}"]
+
+
+def other_pins(ports):
+    """Pins with no logic, such as the mid rail"""
+    pad = INDENT * 2
+    lines = []
+    for port in sorted(ports):
+        lines += [f"{pad}pin ({port}) {{", f'{pad}{INDENT}direction : "inout";', f"{pad}}}"]
+    return lines
+
+
+def swing_name(low, high):
+    return f"swing_{number(low).replace('.', 'p')}_{number(high).replace('.', 'p')}"
+
+
+def swing_groups(cells):
+    """Input and output voltage groups of every swing that a pin states"""
+    swings = sorted({swing for cell in cells for swing in cell.swings.values()})
+    lines = []
+    for low, high in swings:
+        name = swing_name(low, high)
+        lines += [f"{INDENT}input_voltage ({name}) {{", f"{INDENT * 2}vil : {number(low)};",
+                  f"{INDENT * 2}vih : {number(high)};", f"{INDENT * 2}vimin : {number(low)};",
+                  f"{INDENT * 2}vimax : {number(high)};", f"{INDENT}}}",
+                  f"{INDENT}output_voltage ({name}) {{", f"{INDENT * 2}vol : {number(low)};",
+                  f"{INDENT * 2}voh : {number(high)};", f"{INDENT * 2}vomin : {number(low)};",
+                  f"{INDENT * 2}vomax : {number(high)};", f"{INDENT}}}"]
+    return lines
 
 
 def library(corner, cells, physical, areas):
@@ -154,8 +189,9 @@ def library(corner, cells, physical, areas):
               f'{pad}{INDENT}index_1 ("{row(slews)}");',
               f'{pad}{INDENT}index_2 ("{row(loads)}");',
               f"{pad}}}"]
+    lines += swing_groups(cells)
     entries = [(cell.name, cell_group(cell, areas[cell.name])) for cell in cells]
-    entries += [(cell, physical_group(cell, areas[cell])) for cell in physical]
+    entries += [(cell, physical_group(cell, areas[cell], ports)) for cell, ports in physical.items()]
     for _, group in sorted(entries):
         lines += group
     lines += ["}", ""]

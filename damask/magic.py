@@ -6,8 +6,8 @@ import subprocess
 from pathlib import Path
 
 PAINT_ORDER = ("nwell", "hvndiff", "hvpdiff", "hvpsd", "hvnsd", "poly",
-               "hvndc", "hvpdc", "hvpsc", "hvnsc", "pc", "metal1")
-PORT_USE = {"VDD": ("inout", "power"), "VSS": ("inout", "ground")}
+               "hvndc", "hvpdc", "hvpsc", "hvnsc", "pc", "metal1", "metal2", "via1")
+PORT_USE = {"VDD": ("inout", "power"), "VSS": ("inout", "ground"), "HVDD": ("inout", "signal")}
 DONE = "DAMASK-DONE"
 FAILED = "DAMASK-ERROR"
 START = 'Loading "run.tcl" from command line.'

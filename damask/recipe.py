@@ -1,12 +1,12 @@
 """Cell recipe reader"""
 
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .function import Function, FunctionError
 
-KINDS = ("logic", "tap", "fill")
+KINDS = ("logic", "tracks", "tap", "fill")
 
 
 class RecipeError(ValueError):
@@ -19,6 +19,11 @@ class Recipe:
     columns: list
     function: dict
     sites: int = 0
+    island: list = field(default_factory=list)
+    island_net: str = ""
+    over: dict = field(default_factory=dict)
+    max_width: float = 0.0
+    swing: dict = field(default_factory=dict)
 
 
 def parse(text, source="recipe"):
@@ -26,18 +31,20 @@ def parse(text, source="recipe"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RecipeError(f"{source}: {error}") from None
-    unknown = set(data) - {"kind", "columns", "function", "sites"}
+    unknown = set(data) - {"kind", "columns", "function", "sites", "island", "island_net", "over", "swing", "max_width"}
     if unknown:
         raise RecipeError(f"{source}: unknown keys {sorted(unknown)}")
     kind = data.get("kind")
     if kind not in KINDS:
         raise RecipeError(f"{source}: kind must be one of {KINDS}, not {kind!r}")
     columns = data.get("columns", [])
-    if kind == "logic":
+    if kind in ("logic", "tracks"):
         if not columns:
-            raise RecipeError(f"{source}: a logic cell needs columns")
+            raise RecipeError(f"{source}: a {kind} cell needs columns")
         for number, column in enumerate(columns):
-            if not (isinstance(column, list) and len(column) == 2 and all(isinstance(n, str) and n for n in column)):
+            # A tracks cell may leave either place of a column empty
+            named = [isinstance(n, str) and (n or kind == "tracks") for n in column] if isinstance(column, list) else []
+            if len(named) != 2 or not all(named):
                 raise RecipeError(f"{source}: column {number} must name an NMOS and a PMOS device")
     elif columns:
         raise RecipeError(f"{source}: a {kind} has no columns")
@@ -47,18 +54,35 @@ def parse(text, source="recipe"):
             raise RecipeError(f"{source}: a fill needs a whole number of sites, at least 1")
     elif "sites" in data:
         raise RecipeError(f"{source}: only a fill gives its sites; a {kind} cell's width follows from its layout")
+    island, island_net, over = data.get("island", []), data.get("island_net", ""), data.get("over", {})
+    if kind != "tracks" and (island or island_net or over):
+        raise RecipeError(f"{source}: only a tracks cell has an island or devices over other columns")
+    if not (isinstance(island, list) and all(isinstance(n, str) and n for n in island)):
+        raise RecipeError(f"{source}: island must list PMOS devices by name")
+    if not isinstance(island_net, str) or (island and not island_net):
+        raise RecipeError(f"{source}: an island needs island_net, the net of its well")
+    if not isinstance(over, dict) or not all(isinstance(v, int) and not isinstance(v, bool) and v >= 0
+                                             for v in over.values()):
+        raise RecipeError(f"{source}: over must give each PMOS device the column it starts at")
+    max_width = data.get("max_width", 0.0)
+    if not isinstance(max_width, (int, float)) or isinstance(max_width, bool) or max_width < 0:
+        raise RecipeError(f"{source}: max_width must be a width in um")
+    swing = data.get("swing", {})
+    if not isinstance(swing, dict) or not all(isinstance(pair, list) and len(pair) == 2 for pair in swing.values()):
+        raise RecipeError(f"{source}: swing must give each pin a low and a high level")
     functions = data.get("function", {})
     if not isinstance(functions, dict) or not all(isinstance(v, str) for v in functions.values()):
         raise RecipeError(f"{source}: function must map each output to an expression")
     if kind == "logic" and not functions:
         raise RecipeError(f"{source}: a logic cell needs a function for each output")
-    if kind != "logic" and functions:
+    if kind not in ("logic", "tracks") and functions:
         raise RecipeError(f"{source}: a {kind} has no function")
     try:
         parsed = {output: Function(text) for output, text in functions.items()}
     except FunctionError as error:
         raise RecipeError(f"{source}: {error}") from None
-    return Recipe(kind, [tuple(column) for column in columns], parsed, sites)
+    return Recipe(kind, [tuple(column) for column in columns], parsed, sites, island, island_net, over,
+                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()})
 
 
 def read(path):

@@ -38,6 +38,16 @@ Cells
      - none but the rails
      - none
      - 0.48, 0.96 and 1.92 x 5.04
+   * - ``damask_hsdrv_1``
+     - half-swing clock driver, see below
+     - CLK in, CKN, CKNB, CKP, CKPB out, HVDD
+     - 14 devices, see below
+     - 35.04 x 5.04
+   * - ``damask_hscap_1``
+     - mid-rail capacitor slice, see below
+     - HVDD
+     - PMOS and NMOS gate of 1.30 x 14.50 each
+     - 15.84 x 5.04
 
 A fill cell holds the rails and the row's well, implant and thick-oxide
 bands and nothing else. Fill every gap in a row with them. A gap would end
@@ -95,6 +105,187 @@ oxide and the taller row cost.
      - 0.42
      - ``sg13g2_fill_4``
      - 7.26
+
+Half-swing clock driver
+-----------------------
+
+``damask_hsdrv_1`` makes the four clock lines of half-swing clocking after
+Kojima, Tanaka and Sasaki, and their mid rail HVDD. An inverter makes the
+complement of CLK. The upper pair, between VDD and HVDD, drives the PMOS
+lines. The lower pair, between HVDD and VSS, drives the NMOS lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level while CLK = 0
+     - Level while CLK = 1
+   * - CLK
+     - input
+     - VSS
+     - VDD
+   * - CKN
+     - output
+     - VSS
+     - HVDD
+   * - CKNB
+     - output
+     - HVDD
+     - VSS
+   * - CKP
+     - output
+     - HVDD
+     - VDD
+   * - CKPB
+     - output
+     - VDD
+     - HVDD
+   * - HVDD
+     - mid rail
+     - about VDD/2
+     - about VDD/2
+
+Join HVDD of the driver to its capacitor slices and to nothing else. The
+Liberty states each line's swing in ``output_voltage`` groups. It was
+characterised with HVDD held at VDD/2, as ``signoff`` checks it. The mid
+rail that the driver makes itself is judged only by the mid-rail benches.
+
+The lower pair's PMOS devices and the keeper's lower PMOS sit in an NWell
+island tied to HVDD, 1.80 um of PWell (NW.b1) from every VDD well, so that
+their bodies sit on their sources. The row's NWell stops short of the island,
+and a strip of it runs along the cell's right side, so that a neighbour on
+either side keeps its well. The plan had the row's NWell run on along the top
+edge above the island. That band and the well of a row above leave a
+generated nBuLay narrower than NBL.a where two drivers meet across a rail, so
+the driver has no band.
+
+The keeper is two diode-connected PMOS devices of 0.30 x 7.00 um in series
+from VDD to VSS, with HVDD between them. It holds the mid rail while the
+clock is stopped.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rating
+     - Value
+   * - Rated load
+     - 200 fF on each clock line
+   * - Rated frequency
+     - 50 MHz
+   * - Least load
+     - none beyond the driver's own lines
+   * - Capacitor slices at the rated load
+     - 23 slices, from rule 2 of the mid rail
+   * - Size
+     - 35.04 x 5.04 um
+
+Rule 2 asks for CA + CB of at least ten times C_P + C_N, the capacitance
+that one PMOS line and one NMOS line switch on each edge. Each slice holds
+181 fF of gate oxide, so 200 fF on each line needs 23 slices. For a lighter
+load you need fewer. ``damask.hsclock.slices_needed`` gives the number from
+the loads. The driver's own drains on each line are not counted yet. The
+charge bench of the mid-rail band measures them.
+
+Drive at the band edges
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The ``drive`` bench holds each line where its edge begins, with CLK high and
+HVDD forced to a band edge, and divides the current into the line by the
+device width. The figures below come from ``signoff sim signoff/central.toml
+drive --corner slow_3p00V_125C --at temp=-40``, that is ss, 3.0 V and -40 C,
+on the extracted driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drive
+     - Line and edge
+     - Width (um)
+     - At HVDD = 0.40 VDD (uA/um)
+     - At HVDD = 0.60 VDD (uA/um)
+   * - lower PMOS in the island
+     - CKN rising
+     - 6.40
+     - 11.6
+     - 55.8
+   * - lower NMOS
+     - CKNB falling
+     - 1.30
+     - 402
+     - 423
+   * - upper PMOS
+     - CKP rising
+     - 1.70
+     - 170
+     - 146
+   * - upper NMOS
+     - CKPB falling
+     - 6.60
+     - 132
+     - 11.8
+
+The weak drives are the lower PMOS at the low band edge and the upper NMOS
+at the high one, each with half of VDD or less across its gate. With its body
+on its source the lower PMOS still gives 11.6 uA/um at 0.40 VDD, where the
+design review found 0.002 uA/um for a body on the VDD well.
+
+The same bench drives 200 fF on every line at 50 MHz. Its spec row
+``drive_edge`` asks each line to reach 80% of its swing within 5 ns, a
+quarter of the period, at -40, 27 and 125 C at both corners. At ss and 3.0 V
+the slowest edge took 3.32, 3.89 and 4.33 ns at -40, 27 and 125 C
+(``signoff sim signoff/central.toml drive --corner slow_3p00V_125C``). It
+is CKN rising at 0.40 VDD when cold, and CKPB falling at 0.60 VDD when hot.
+
+Keeper
+~~~~~~
+
+The ``keeper`` bench leaves HVDD free with the clock stopped low and high,
+and draws or pushes 4 nA, about the net leakage that the design review
+found at 150 C. It also reads the keeper current with HVDD forced to VDD/2,
+and the driver's supply current with 200 fF on every line at 50 MHz. The
+figures below come from ``signoff sim signoff/central.toml keeper`` at each
+corner, on the extracted driver.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - HVDD with 4 nA (VDD)
+     - Keeper current (uA)
+     - Driver current (uA)
+     - Keeper share
+   * - tt, 3.3 V, 27 C
+     - 0.4996 to 0.5005
+     - 0.698
+     - 42.5
+     - 1.64%
+   * - tt, 3.3 V, 150 C
+     - 0.4994 to 0.5007
+     - 0.550
+     - 42.5
+     - 1.29%
+   * - ss, 3.0 V, 125 C
+     - 0.4992 to 0.5008
+     - 0.373
+     - 38.3
+     - 0.97%
+   * - ss, 3.0 V, 150 C
+     - 0.4991 to 0.5009
+     - 0.363
+     - 38.3
+     - 0.95%
+
+The spec rows ``keeper_hold_low`` and ``keeper_hold_high`` hold the free
+mid rail within 0.45 to 0.55 VDD at 150 C, and ``keeper_share`` keeps the
+keeper under 2% of the driver's current.
+
+The hold agrees with a hand calculation of the keeper's conductance. A long
+channel in saturation carries I = K (V_SG - V_T)², so each diode conducts
+2 I / (V_SG - V_T) and the two together twice that. At tt and 27 C the bench
+gives 0.698 uA at V_SG = 1.65 V and 0.992 uA at 1.85 V. Their ratio gives
+V_T = 0.608 V, so the keeper conducts 2 x 2 x 0.698 / 1.042 = 2.68 uS. The
+bench's 8 nA between the two held levels gives 2.70 uS.
 
 Timing, power and leakage
 -------------------------

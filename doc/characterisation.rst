@@ -98,6 +98,19 @@ from rail to rail.
      - one ``leakage_power`` per input state, in pW
      - VDD times its current at the operating point of that state
 
+Half-swing pins
+~~~~~~~~~~~~~~~
+
+A pin that does not swing from rail to rail is driven and measured on its
+own swing. An input takes the drive levels of its ``levels`` entry in the
+sign-off configuration. An output takes the swing of its cell recipe's
+``[swing]`` table, for example ``CKN = [0, "vdd/2"]``. Each port in the
+configuration's ``bias``, such as HVDD, is held by a source at its level. The
+thresholds of delay and slew are then shares of that swing, the energy
+counts every source that feeds the cell, and the load's share on a rising
+output is C times the swing times the output's high level. The Liberty
+states each such swing in an ``input_voltage`` or ``output_voltage`` group.
+
 Where more than one side state lets a pin through, each table point takes
 the side state with the longest delay, with that state's slew and energy.
 A pin's capacitance is the mean over the table of its largest side state.

@@ -19,13 +19,12 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The library holds the row template, six cells so far (``damask_inv_1``,
-``damask_nand2_1``, ``damask_tap_1`` and three fill cells), the
-characteriser for combinational cells and the block flow with a first
-``hsreg8`` of these cells. No bench, clock driver or latch exists yet. So
-the only findings with a test that runs today are the cell-width check and
-the block's legalisation of finding 4, the net capacitance report of
-finding 3 and the logged deck times of finding 11. The status
+The library holds the row template, eight cells so far (``damask_inv_1``,
+``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
+driver ``damask_hsdrv_1`` and the capacitor slice ``damask_hscap_1``), the
+characteriser, the block flow with a first ``hsreg8``, and the ``drive`` and
+``keeper`` benches. No latch and no mid-rail bench exists yet. So findings
+2, 3, 4, 7 and 11 have tests or runs in part, and the others none. The status
 column names the part whose issue brings each test. When you build one of
 these parts, you build its tests with it and update its rows here.
 
@@ -72,8 +71,9 @@ Findings of the design review
      - The ``edges`` bench runs a shift register with HVDD forced to 0.40
        and 0.60 VDD at ss -40 C and must show zero errors. A drive-current
        bench measures the driver at the band edges.
-     - Not built yet. The drive-current bench comes with the driver and
-       capacitor slice, and the ``edges`` bench with the C2MOS latch.
+     - Partly. The driver's lower PMOS devices sit in an HVDD island, and
+       the ``drive`` bench gives 11.7 uA per um at 0.40 VDD at ss -40 C
+       (see the datasheet). The ``edges`` bench comes with the C2MOS latch.
    * - 3
      - The fixed point counts the driver's drains and the wire.
      - high
@@ -104,9 +104,10 @@ Findings of the design review
        rated load.
      - Partly. The generator refuses any cell wider than the tap pitch
        allows, and a unit test holds that check at its limit.
-       ``make block`` legalises and routes ``hsreg8`` with the cells that
-       exist. CA + CB against the rated load, and the slices in the
-       block, come with the driver and capacitor slice.
+       ``make block`` legalises and routes ``hsreg8`` with the driver and
+       two slices of 15.84 um. Unit tests check every cell against the
+       block's tap spacing, the slice width at its limit, and CA + CB of
+       the slices against the rated load and against hsreg8's clock nets.
    * - 5
      - Sign-off drives the half-swing pins rail to rail.
      - high
@@ -151,7 +152,10 @@ Findings of the design review
        flip-flops holding 0 and 1, and every state must be kept. An
        operating-point screen with node sets stands in where the transient
        does not converge.
-     - Not built yet. Comes with the driver and capacitor slice.
+     - Partly. The driver has the keeper, and the ``keeper`` bench holds
+       the free mid rail within 0.45 to 0.55 VDD against 4 nA at 150 C at
+       tt and ss. The ``clockstop`` bench with flip-flops holding 0 and 1
+       comes with the latch.
    * - 8
      - The capacitor fault is too weak with MOS capacitors.
      - medium

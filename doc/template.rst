@@ -323,6 +323,41 @@ cell's Metal2 tracks. The check ``check_pin_access`` refuses a cell with a
 pin that holds none, and names the tracks it tried. The rails need no such
 check.
 
+Cells joined on Metal2 tracks
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A recipe of kind ``tracks`` draws cells with more nets than one jog track
+can join, such as the half-swing driver and the capacitor slice. Its columns
+work as in a logic cell, with these additions.
+
+* Either place of a column may be empty (``""``). A column with both places
+  empty breaks the diffusion in both rows.
+* The NMOS and PMOS of a column may take different gate nets. The NMOS gate
+  then has its pad at the usual height and the PMOS gate a pad of its own
+  0.64 um higher.
+* A device longer than the template's length takes as many columns as its
+  gate needs, with at least the usual clearance to each contact column.
+* ``over`` lays a PMOS device over columns whose PMOS places are empty, from
+  the column given.
+* ``island`` lists PMOS devices for an NWell island tied to ``island_net``,
+  placed after the columns with 1.80 um of PWell (NW.b1) to the row's well on
+  the left and to a strip of the row's well along the cell's right side. The
+  island's channels start 0.56 um above the VSS edge, so that the pSD which
+  Magic grows around them clears pSD across that edge. The cell also ties
+  its VDD well in its first empty column, because once a cell ties one well
+  the sign-off judges every body.
+* ``max_width`` refuses a cell wider than the given width.
+
+Every gate has its own pad. Rails go straight to their edge. Every other net
+that reaches two places, and every port, gets a horizontal Metal2 strap on
+one of ten tracks 0.42 um apart, joined to each contact stack and pad by a
+Metal1 stub and a Via1. The generator tries the tracks with the shortest
+stubs first and goes back when a later net finds no free track. It refuses
+the cell when no choice of tracks keeps every net clear of the others. A
+strap ends at least half of M2.b from the cell's side, so that two cells
+abut. Signal pins are the stubs and the strap, so a router reaches them on
+Metal2.
+
 Refused templates
 ~~~~~~~~~~~~~~~~~
 

@@ -95,3 +95,16 @@ def test_routed_wire_capacitance_against_magic(tmp_path):
 
         # The two extractors differ by up to half on these nets, so a factor of two still falls outside
         assert 0.8 * openrcx < routed < 1.8 * openrcx
+
+
+def test_slices_meet_rule_2_for_the_routed_clock_lines():
+    from damask import hsclock, netlist
+    rows = report()
+    pmos_line = max(rows["ckp"][2], rows["ckpb"][2])
+    nmos_line = max(rows["ckn"][2], rows["cknb"][2])
+    ca, cb = hsclock.slice_capacitance(netlist.read(ROOT / "cells" / "damask_hscap_1.spice"))
+    slices = len(re.findall(r"^\s*damask_hscap_1\s", (ROOT / "block" / "hsreg8" / "hsreg8.v").read_text(), re.M))
+    needed = hsclock.slices_needed(pmos_line, nmos_line, ca + cb)
+    print(f"clock lines {pmos_line:.2f} and {nmos_line:.2f} fF outside the driver need {needed} slices; "
+          f"hsreg8 has {slices}")
+    assert slices >= needed

@@ -163,8 +163,8 @@ def test_nonzero_exit_fails_though_every_measurement_printed(tmp_path, monkeypat
 
 
 def numbers(settled_fall, settled_rise):
-    return [1e-10, 1e-10, -1e-14, -1e-14, settled_fall, -1e-11,
-            1e-10, 1e-10, -1e-14, 1e-14, settled_rise, -1e-11, -1e-11]
+    return [1e-10, 1e-10, 3.3e-14, -1e-14, settled_fall, 3.3e-11,
+            1e-10, 1e-10, 3.3e-14, 1e-14, settled_rise, 3.3e-11, 3.3e-11]
 
 
 @pytest.mark.parametrize("fall, rise, fails", [
@@ -181,7 +181,7 @@ def test_output_must_settle_in_its_window(fall, rise, fails):
 def test_energy_takes_off_the_load_on_a_rising_output():
     result = characterise.figures(numbers(0.0, 3.3), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
     _, span = characterise.window(0.1, 0.01)
-    leakage = 3.3 * 1e-11 * span * 1e-9
+    leakage = 3.3e-11 * span * 1e-9
     # 1e-14 C from 3.3 V is 33 fJ; 10 fF charged to 3.3 V takes 108.9 fJ from the supply
     assert result["fall"]["energy"] == pytest.approx((3.3e-14 - leakage) * 1e12, rel=1e-9)
     assert result["rise"]["energy"] == pytest.approx((3.3e-14 - leakage - 1.089e-13) * 1e12, rel=1e-9)
@@ -228,18 +228,18 @@ def test_missing_netlist_or_port_fails(tmp_path):
 
 
 @pytest.mark.parametrize("text, words", [
-    ("LEAK 0 -1e-12\n", r"no leakage for states \[1\]"),
-    ("LEAK 0 -1e-12\nLEAK 1 x\n", "cannot read"),
-    ("LEAK 0 -1e-12\nLEAK 0 -1e-12\nLEAK 1 -1e-12\n", "cannot read"),
-    ("LEAK 0 -1e-12\nError: singular matrix\nLEAK 1 -1e-12\n", "singular matrix"),
+    ("LEAK 0 1e-12\n", r"no leakage for states \[1\]"),
+    ("LEAK 0 1e-12\nLEAK 1 x\n", "cannot read"),
+    ("LEAK 0 1e-12\nLEAK 0 1e-12\nLEAK 1 1e-12\n", "cannot read"),
+    ("LEAK 0 1e-12\nError: singular matrix\nLEAK 1 1e-12\n", "singular matrix"),
 ])
 def test_garbled_leakage_fails(text, words):
     with pytest.raises(CharacteriseError, match=f"leak.sp.*{words}"):
-        characterise.parse_leakage(text, 2, 3.3, "leak.sp")
+        characterise.parse_leakage(text, 2, "leak.sp")
 
 
 def test_leakage_is_supply_power_in_picowatts():
-    assert characterise.parse_leakage("LEAK 0 -2e-12\nLEAK 1 -3e-11\n", 2, 3.3, "leak.sp") == [
+    assert characterise.parse_leakage("LEAK 0 6.6e-12\nLEAK 1 9.9e-11\n", 2, "leak.sp") == [
         pytest.approx(6.6), pytest.approx(99.0)]
 
 
@@ -278,7 +278,9 @@ def test_specify_delays_are_the_typical_table_at_their_point():
             table = values[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
             assert float(value) == pytest.approx(table, abs=0.0006)
         checked += 1
-    assert checked == 3
+    arcs = sum(len(pin.find("timing")) for cell in cells.values() for pin in cell.find("pin"))
+    print(f"{checked} specify paths against {arcs} Liberty arcs")
+    assert checked == arcs > 0
 
 
 def test_inverter_delay_matches_a_deck_set_by_hand(tmp_path):

@@ -22,6 +22,35 @@ module damask_fill_4 ();
 endmodule
 `endcelldefine
 
+// Mid-rail capacitor slice
+`timescale 1ns/10ps
+`celldefine
+module damask_hscap_1 (HVDD);
+  inout HVDD;
+endmodule
+`endcelldefine
+
+// Half-swing clock driver, drive 1
+`timescale 1ns/10ps
+`celldefine
+module damask_hsdrv_1 (CKN, CKNB, CKP, CKPB, CLK, HVDD);
+  output CKN, CKNB, CKP, CKPB;
+  input CLK;
+  inout HVDD;
+
+  buf (CKN, CLK);
+  not (CKNB, CLK);
+  buf (CKP, CLK);
+  not (CKPB, CLK);
+  specify
+    (CLK => CKN) = (0.378, 0.335);
+    (CLK => CKNB) = (0.247, 0.098);
+    (CLK => CKP) = (0.307, 0.494);
+    (CLK => CKPB) = (0.170, 0.196);
+  endspecify
+endmodule
+`endcelldefine
+
 // Inverter, drive 1
 `timescale 1ns/10ps
 `celldefine

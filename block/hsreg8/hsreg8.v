@@ -1,12 +1,22 @@
 // Half-swing register block hsreg8, central cells so far
 //
-// Each of the four bits gates its data with EN in a NAND2 and restores it
-// with an inverter. The clock driver with its capacitor slices, and the two
-// C2MOS latches of each bit after its inverter, join when those cells exist.
-module hsreg8 (D, EN, Q);
+// The half-swing driver makes the four clock lines from CLK and its mid rail
+// HVDD, which two capacitor slices hold. Each of the four bits gates its data
+// with EN in a NAND2 and restores it with an inverter. The two C2MOS latches
+// of each bit, after its inverter and on the clock lines, join when the latch
+// exists.
+module hsreg8 (CLK, D, EN, Q);
+  input CLK;
   input D;
   input EN;
   output Q;
+
+  wire ckn, cknb, ckp, ckpb, hvdd;
+
+  // clock driver and its capacitor slices
+  damask_hsdrv_1 driver (.CLK(CLK), .CKN(ckn), .CKNB(cknb), .CKP(ckp), .CKPB(ckpb), .HVDD(hvdd));
+  damask_hscap_1 slice_0 (.HVDD(hvdd));
+  damask_hscap_1 slice_1 (.HVDD(hvdd));
 
   wire gated_0, gated_1, gated_2, gated_3;
   wire data_1, data_2, data_3;

@@ -32,11 +32,15 @@ link_design $block
 # The core starts on whole sites and whole Metal1 tracks, so the cells'
 # Metal2 and Metal1 tracks line up with the block's.
 step "floorplan"
-initialize_floorplan -site damask_site -utilization $utilization -aspect_ratio 1 -core_space $core_space
+lassign $core_space bottom top left right
+set core_width [expr {$core_sites * 0.48}]
+set core_height [expr {$core_rows * 5.04}]
+initialize_floorplan -site damask_site -core_area [list $left $bottom [expr {$left + $core_width}] [expr {$bottom + $core_height}]] \
+  -die_area [list 0 0 [expr {$left + $core_width + $right}] [expr {$bottom + $core_height + $top}]]
 set core [ord::get_core_area]
-set core_x [expr {[lindex $core 0] / 1000.0}]
-set core_y [expr {[lindex $core 1] / 1000.0}]
-make_tracks Metal1 -x_offset [expr {$core_x + 0.24}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
+set core_x [lindex $core 0]
+set core_y [lindex $core 1]
+make_tracks Metal1 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
 make_tracks Metal2 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
 make_tracks Metal3 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
 make_tracks Metal4 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -y_offset [expr {fmod($core_y + 0.21, 0.42)}] -y_pitch 0.42
@@ -46,6 +50,15 @@ make_tracks Metal5 -x_offset [expr {fmod($core_x + 0.24, 0.48)}] -x_pitch 0.48 -
 step "taps every $tap_distance um"
 tapcell -tapcell_master damask_tap_1 -endcap_master damask_tap_1 -distance $tap_distance
 
+
+# Place the instances that the block's settings fix by row
+foreach {name row} $placements {
+  set orient [expr {$row % 2 ? "MX" : "R0"}]
+  set x [expr {$core_x + 0.96 + 0.48}]
+  set y [expr {$core_y + $row * 5.04}]
+  step "placing $name in row $row"
+  place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
+}
 
 # Build the power grid on the rails
 step "power grid"
@@ -62,7 +75,7 @@ pdngen
 # Place pins and cells
 step "pins and placement"
 place_pins -hor_layers Metal3 -ver_layers Metal2
-global_placement -density $density
+global_placement -density $density -skip_nesterov_place
 detailed_placement
 
 # Fill every gap so that the rows' well, implant and thick-oxide bands run unbroken

@@ -1,0 +1,146 @@
+"""Driver, capacitor slice and the tracks generator"""
+
+import re
+from dataclasses import replace
+from pathlib import Path
+
+import pytest
+
+from damask import hsclock, layout, netlist, recipe, tracks
+from damask.template import TEMPLATE
+
+ROOT = Path(__file__).parent.parent
+CELLS = ROOT / "cells"
+
+
+def built(name):
+    return layout.build(netlist.read(CELLS / f"{name}.spice"), recipe.read(CELLS / f"{name}.toml"), TEMPLATE)
+
+
+def test_driver_and_slice_pins_reach_metal2():
+    for name in ("damask_hsdrv_1", "damask_hscap_1"):
+        cell = built(name)
+        layers = {shape[0] for shape in cell.shapes}
+        print(f"{name}: {cell.width} um wide, pins {sorted(cell.pins)}")
+        assert {"metal2", "via1"} <= layers
+        assert "HVDD" in cell.pins
+
+
+def test_driver_island_keeps_nw_b1_from_every_vdd_well():
+    cell = built("damask_hsdrv_1")
+    wells = sorted((s[1:] for s in cell.shapes if s[0] == "nwell"), key=lambda box: box[0])
+    island = [box for box in wells if box[3] <= tracks.ISLAND_TOP + 1e-9]
+    others = [box for box in wells if box not in island]
+    assert len(island) == 1
+    for box in others:
+        gap = max(box[0] - island[0][2], island[0][0] - box[2], box[1] - island[0][3])
+        print(f"island {island[0]} to well {box}: {gap:.3f} um")
+        assert gap >= tracks.ISLAND_GAP - 1e-9
+
+
+def island_case(start):
+    """A layout, finger and recipe whose island starts start um right of the row's last column"""
+    cell = layout.Layout("case", 20.16, TEMPLATE.height, ["VDD", "VSS"])
+    finger = tracks.Finger("XMP", "i", 0, 5.0 + start, 5.96 + start, 1.0, 0.4)
+    plan = recipe.Recipe("tracks", [], {}, island=["XMP"], island_net="HVDD")
+    return cell, finger, plan
+
+
+def test_island_at_nw_b1_is_taken():
+    # The island's well starts 1.34 um left of its first column, the row's well ends 0.44 um right of its last
+    cell, finger, plan = island_case(3.58)
+    tracks._wells(cell, TEMPLATE, 5.0, finger.left, [finger], plan)
+
+
+def test_island_just_inside_nw_b1_is_refused():
+    cell, finger, plan = island_case(3.575)
+    with pytest.raises(layout.LayoutError, match="NW.b1"):
+        tracks._wells(cell, TEMPLATE, 5.0, finger.left, [finger], plan)
+
+
+def test_slice_at_its_width_limit_is_taken_and_past_it_refused():
+    schematic = netlist.read(CELLS / "damask_hscap_1.spice")
+    plan = recipe.read(CELLS / "damask_hscap_1.toml")
+    width = layout.build(schematic, plan, TEMPLATE).width
+    layout.build(schematic, replace(plan, max_width=width), TEMPLATE)
+    with pytest.raises(layout.LayoutError, match="more than"):
+        layout.build(schematic, replace(plan, max_width=width - 0.005), TEMPLATE)
+
+
+def block_tap_span():
+    """Room between two taps of a block row, from the tap distance of the Makefile"""
+    distance = float(re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1])
+    # OpenROAD sets a row's own taps twice the distance apart, on whole sites
+    pitch = int(2 * distance / TEMPLATE.site_width) * TEMPLATE.site_width
+    return pitch - TEMPLATE.tap_width
+
+
+def test_every_cell_fits_between_the_taps_of_a_block_row():
+    room = block_tap_span()
+    for path in sorted(CELLS.glob("*.toml")):
+        width = built(path.stem).width
+        print(f"{path.stem}: {width} um of {room:.2f} um")
+        assert width <= room + 1e-9
+
+
+def test_slice_holds_equal_drawn_gates():
+    schematic = netlist.read(CELLS / "damask_hscap_1.spice")
+    area = {d.polarity: d.w * d.l * d.m for d in schematic.devices.values()}
+    assert area["p"] == pytest.approx(area["n"])
+    ca, cb = hsclock.slice_capacitance(schematic)
+    print(f"CA {ca:.1f} fF, CB {cb:.1f} fF")
+    assert 0.9 < ca / cb < 1.1
+
+
+@pytest.mark.parametrize("pmos_line, nmos_line, slices", [
+    (100.0, 100.0, 10), (100.0, 100.001, 11), (100.001, 100.0, 11), (0.0, 0.0, 1)])
+def test_slices_needed_just_past_a_whole_slice(pmos_line, nmos_line, slices):
+    assert hsclock.slices_needed(pmos_line, nmos_line, 200.0) == slices
+
+
+@pytest.mark.parametrize("args", [(-1.0, 1.0, 100.0), (1.0, 1.0, 0.0)])
+def test_slices_needed_refuses_nonsense(args):
+    with pytest.raises(hsclock.SizingError):
+        hsclock.slices_needed(*args)
+
+
+def test_rated_load_needs_the_slices_the_datasheet_states():
+    ca, cb = hsclock.slice_capacitance(netlist.read(CELLS / "damask_hscap_1.spice"))
+    needed = hsclock.slices_needed(hsclock.RATED_LOAD, hsclock.RATED_LOAD, ca + cb)
+    datasheet = (ROOT / "doc" / "cells.rst").read_text()
+    print(f"{needed} slices of {ca + cb:.0f} fF for {hsclock.RATED_LOAD:g} fF a line")
+    assert f"{needed} slices" in datasheet
+
+
+def test_recipe_over_a_column_with_pmos_is_refused():
+    schematic = netlist.read(CELLS / "damask_hsdrv_1.spice")
+    plan = recipe.read(CELLS / "damask_hsdrv_1.toml")
+    with pytest.raises(layout.LayoutError, match="with no PMOS"):
+        layout.build(schematic, replace(plan, over={"XMK1": 0}), TEMPLATE)
+
+
+@pytest.mark.parametrize("text, words", [
+    ('kind = "tracks"\ncolumns = [["XMN", ""]]\nisland = ["XMP"]\n', "island_net"),
+    ('kind = "tracks"\ncolumns = [["XMN", ""]]\nover = { XMP = -1 }\n', "column it starts at"),
+    ('kind = "tracks"\ncolumns = [["XMN", ""]]\nmax_width = "wide"\n', "max_width"),
+    ('kind = "tracks"\ncolumns = [["XMN", ""]]\n[swing]\nY = [0]\n', "low and a high"),
+    ('kind = "logic"\ncolumns = [["XMN", "XMP"]]\nisland = ["XMP"]\n[function]\nY = "!A"\n', "only a tracks"),
+])
+def test_garbled_tracks_recipe_fails(text, words):
+    with pytest.raises(recipe.RecipeError, match=words):
+        recipe.parse(text)
+
+
+def test_nets_that_cannot_share_the_tracks_are_refused(monkeypatch):
+    monkeypatch.setattr(tracks, "TRACKS", tracks.TRACKS[:1])
+    with pytest.raises(layout.LayoutError, match="no choice of Metal2 tracks"):
+        built("damask_hsdrv_1")
+
+
+def test_drive_bench_divides_by_the_schematic_widths():
+    devices = netlist.read(CELLS / "damask_hsdrv_1.spice").devices
+    text = (ROOT / "benches" / "drive.sp").read_text()
+    found = re.findall(r"^\* (\w+)\nlet \w+ = -?i\(\w+\) \* 1e6 / ([\d.]+)$", text, re.M)
+    assert len(found) == 8
+    for name, width in found:
+        assert float(width) == pytest.approx(devices[name].w), name

@@ -10,8 +10,10 @@ damask-rows is a 3.3 V standard-cell library for IHP SG13G2, built only from the
 | `damask_nand2_1` | Y = !(A & B) | 2.40 x 5.04 |
 | `damask_tap_1` | NWell tie to VDD, substrate tie to VSS | 0.96 x 5.04 |
 | `damask_fill_1`, `damask_fill_2`, `damask_fill_4` | row fill of 1, 2 and 4 sites | 0.48, 0.96 and 1.92 x 5.04 |
+| `damask_hsdrv_1` | half-swing clock driver: CKN, CKNB, CKP, CKPB and the mid rail HVDD from CLK | 35.04 x 5.04 |
+| `damask_hscap_1` | mid-rail capacitor slice on HVDD | 15.84 x 5.04 |
 
-The half-swing clock driver, its capacitor slices, the C2MOS latch and the core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`.
+The C2MOS latch, the flip-flops and the other core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`, the cells in `doc/cells.rst`.
 
 ## Tools you need
 
@@ -57,9 +59,10 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, layout, Magic writer and runner, outline step, LEF writer, characteriser, Liberty and Verilog writers |
+| `damask/` | the Python package: template, schematic and recipe readers, layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser, Liberty and Verilog writers, half-swing clock sizing |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `benches/` | ngspice benches that `signoff` runs at the corners |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
 | `doc/` | the row template, the cell datasheet, characterisation, blocks and the design review record |
 | `lef/` | the committed library LEF |
