@@ -313,11 +313,16 @@ def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
     return "\n".join(lines)
 
 
-def parse_points(text, points, source):
-    """Read the POINT lines of a run's log, refusing any error or gap"""
+def _refuse_errors(text, source):
+    """Fail on any error line, even where the run printed its figures"""
     for line in text.splitlines():
         if ERROR_LINE.search(line):
             raise CharacteriseError(f"{source}: ngspice reported {line.strip()!r}")
+
+
+def parse_points(text, points, source):
+    """Read the POINT lines of a run's log, refusing any error or gap"""
+    _refuse_errors(text, source)
     found = {}
     for line in text.splitlines():
         if not POINT_LINE.match(line):
@@ -431,9 +436,7 @@ def leakage_deck(cell, corner, pdk_root):
 
 def parse_leakage(text, count, source):
     """Leakage power in pW of each input state, in counting order"""
-    for line in text.splitlines():
-        if ERROR_LINE.search(line):
-            raise CharacteriseError(f"{source}: ngspice reported {line.strip()!r}")
+    _refuse_errors(text, source)
     found = {}
     for line in text.splitlines():
         if not line.startswith("LEAK"):

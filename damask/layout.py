@@ -133,7 +133,8 @@ def build(schematic, recipe, template):
     return _build_logic(schematic, recipe, template)
 
 
-def _frame(layout, template):
+def _rails(layout, template):
+    """VSS and VDD rails on the bottom and top edges, with their labels and pins"""
     width, height = layout.width, layout.height
     half = template.rail_width / 2
     layout.add("metal1", 0, -half, width, half)
@@ -142,8 +143,12 @@ def _frame(layout, template):
     layout.labels.append(Label("VDD", "metal1", _snap(width / 2), height))
     layout.pins["VSS"] = [(0, -half, width, half)]
     layout.pins["VDD"] = [(0, height - half, width, height + half)]
-    layout.add("nwell", 0, template.nwell_bottom, width, height)
-    layout.hints["THKOX"] = [(0, 0, width, height)]
+
+
+def _frame(layout, template):
+    _rails(layout, template)
+    layout.add("nwell", 0, template.nwell_bottom, layout.width, layout.height)
+    layout.hints["THKOX"] = [(0, 0, layout.width, layout.height)]
 
 
 def _build_logic(schematic, recipe, template):

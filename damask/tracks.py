@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from .layout import RAILS, Label, Layout, LayoutError, _cuts, _orient, _snap, _strip_limits, minimum_width
+from .layout import RAILS, Label, Layout, LayoutError, _cuts, _orient, _rails, _snap, _strip_limits, minimum_width
 from .template import GRID, RULES, TemplateError
 
 # Pad centres of gates that do not share the NMOS pad, in um: a PMOS gate, an
@@ -429,17 +429,6 @@ def _label_y(box, via_y):
     # Magic moves a label that sits on a contact or via onto that layer, so keep it at an end
     low, high = box[1] + 0.04, box[3] - 0.04
     return _snap(low if abs(low - via_y) > abs(high - via_y) else high)
-
-
-def _rails(layout, template):
-    width, height = layout.width, layout.height
-    half = template.rail_width / 2
-    layout.add("metal1", 0, -half, width, half)
-    layout.add("metal1", 0, height - half, width, height + half)
-    layout.labels.append(Label("VSS", "metal1", _snap(width / 2), 0))
-    layout.labels.append(Label("VDD", "metal1", _snap(width / 2), height))
-    layout.pins["VSS"] = [(0, -half, width, half)]
-    layout.pins["VDD"] = [(0, height - half, width, height + half)]
 
 
 def _wells(layout, template, row_end, island_start, fingers, recipe):

@@ -9,10 +9,12 @@ routed block and not only alone or abutted.
 The block hsreg8
 ----------------
 
-``block/hsreg8/hsreg8.v`` is the structural netlist. It has four bits, and
-each bit gates its data with EN in a ``damask_nand2_1`` and restores it with
-a ``damask_inv_1``. The half-swing clock driver, its capacitor slices and
-two C2MOS latches per bit join the netlist when those cells exist.
+``block/hsreg8/hsreg8.v`` is the structural netlist. The half-swing driver
+makes the four clock lines and the mid rail HVDD from CLK, and two capacitor
+slices hold the mid rail. Each of the four bits gates its data with EN in a
+``damask_nand2_1`` and restores it with a ``damask_inv_1``. Two C2MOS
+latches per bit join the netlist, on the clock lines, when the latch exists.
+Until then the clock lines carry no load.
 
 .. list-table::
    :header-rows: 1
@@ -20,6 +22,9 @@ two C2MOS latches per bit join the netlist when those cells exist.
    * - Port
      - Direction
      - Function
+   * - CLK
+     - input
+     - full-swing clock into the driver
    * - D
      - input
      - data into bit 0
@@ -34,7 +39,8 @@ two C2MOS latches per bit join the netlist when those cells exist.
    :alt: The routed block hsreg8 in KLayout
 
 The figures below come from ``make block`` in this tree on the 8-core
-development machine. OpenROAD took 1.7 s and the GDS merge 0.3 s.
+development machine. OpenROAD took 110 s, of which pin access took 109 s,
+and the GDS merge under a second.
 
 .. list-table::
    :header-rows: 1
@@ -42,16 +48,16 @@ development machine. OpenROAD took 1.7 s and the GDS merge 0.3 s.
    * - Figure
      - Value
    * - Die
-     - 25.67 x 26.15 um
+     - 47.04 x 35.28 um
    * - Core
-     - 15.84 x 15.12 um, three rows
+     - 37.44 x 25.20 um, five rows
    * - Cell area without fills
-     - 106 um², 44% of the core
+     - 477 um², 51% of the core
    * - Cells
-     - 4 NAND2, 4 inverters, 6 taps, 12 ``damask_fill_4``, 2
-       ``damask_fill_2``, 3 ``damask_fill_1``
+     - the driver, 2 slices, 4 NAND2, 4 inverters, 13 taps, 45
+       ``damask_fill_4``, 5 ``damask_fill_2``, 3 ``damask_fill_1``
    * - Signal wire
-     - 86 um with 34 vias, no routing violation
+     - 108 um with 42 vias, no routing violation
 
 The flow
 --------
@@ -67,19 +73,26 @@ netlist, then runs these steps.
      - What it does
    * - Floorplan
      - rows of ``damask_site``, every other row flipped so that neighbours
-       share a rail. The core starts on whole sites and a row boundary, so
-       that the block's Metal1 and Metal2 tracks fall on the cells' tracks.
+       share a rail, with the core size of ``block/NAME/settings.tcl``. The
+       core starts on whole sites and a row boundary, so that the block's
+       Metal1 and Metal2 tracks fall on the cells' tracks.
    * - Taps
      - ``damask_tap_1`` at both ends of every row and at a distance of
        19 um, which OpenROAD turns into taps at most 38 um apart in each
        row. Every diffusion then lies within 19.5 um of a tie in its own
        row, inside the 20 um of LU.a and LU.b.
+   * - Fixed cells
+     - each instance that the settings place by row, one site after the
+       row's end cap. The driver takes 35.04 um of a row, so it goes in a
+       row that OpenROAD leaves without a tap between its end caps.
    * - Power grid
      - Metal1 rails on the cells' rails, joined to vertical Metal4 straps
        1.2 um wide, which are also the block's VDD and VSS pins
    * - Pins and placement
-     - signal pins on Metal2 and Metal3, global placement, detailed
-       placement, then fill cells in every gap
+     - signal pins on Metal2 and Metal3, global placement from the initial
+       placement alone, detailed placement, then fill cells in every gap.
+       RePlAce's gradient placement diverged on this block of few movable
+       cells, so the flow skips it.
    * - Routing
      - global and detailed routing on Metal2 to Metal4, on 2 threads. Any
        routing violation stops the flow.

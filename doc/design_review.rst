@@ -87,9 +87,9 @@ Findings of the design review
      - ``midrail`` at the minimum and the rated load. A project test reads
        the routed capacitance of the four clock nets.
      - Partly. ``make block`` writes each routed net's capacitance from
-       OpenRCX, and a test compares it with Magic's extraction. The
-       ``hsreg8`` block has no clock nets yet. They come with the driver
-       and the latches, and the bench with the mid-rail band bench.
+       OpenRCX, and a test compares it with Magic's extraction. The clock
+       nets of ``hsreg8`` carry no load until the latch exists. The bench
+       comes with the mid-rail band bench.
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
