@@ -79,15 +79,19 @@ class Corner:
         return "\n".join(lines)
 
 
-def read_corners(path):
-    """The [[corner]] tables of the specification"""
+def _read_toml(path, what):
     path = Path(path)
     if not path.is_file():
-        raise CharacteriseError(f"{path}: no such specification")
+        raise CharacteriseError(f"{path}: no such {what}")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise CharacteriseError(f"{path}: {error}") from None
+
+
+def read_corners(path):
+    """The [[corner]] tables of the specification"""
+    data = _read_toml(path, "specification")
     corners = []
     for table in data.get("corner", []):
         try:
@@ -170,13 +174,7 @@ def voltage(text, vdd):
 
 def read_settings(path):
     """Levels and bias of each cell from the [[cell]] tables of the sign-off configuration"""
-    path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no such configuration")
-    try:
-        data = tomllib.loads(path.read_text())
-    except tomllib.TOMLDecodeError as error:
-        raise CharacteriseError(f"{path}: {error}") from None
+    data = _read_toml(path, "configuration")
     settings = {}
     for table in data.get("cell", []):
         levels = {pin: tuple(pair) for pin, pair in table.get("levels", {}).items()}

@@ -332,3 +332,43 @@ def test_inverter_pin_capacitance_against_its_gate_area():
 
 def width_area(width, length):
     return float(width) * float(length) * 1e-12
+
+
+# Levels and bias of half-swing pins
+
+@pytest.mark.parametrize("text, value", [("vdd/2", 1.65), ("vdd*3/8", 1.2375), (0, 0.0), ("vdd - 0.3", 3.0)])
+def test_level_reads_as_volts(text, value):
+    assert characterise.voltage(text, 3.3) == pytest.approx(value)
+
+
+@pytest.mark.parametrize("text", ["vdd/0", "vss/2", "vdd**2", "abs(vdd)", "", "vdd/"])
+def test_garbled_level_fails(text):
+    with pytest.raises(CharacteriseError, match="level"):
+        characterise.voltage(text, 3.3)
+
+
+def test_missing_or_garbled_configuration_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no such configuration"):
+        characterise.read_settings(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text('[[cell]]\nname = "x"\nlevels = {Y = [0]}\n')
+    with pytest.raises(CharacteriseError, match="low and a high"):
+        characterise.read_settings(tmp_path / "bad.toml")
+    (tmp_path / "broken.toml").write_text('[[cell]\n')
+    with pytest.raises(CharacteriseError, match="broken.toml"):
+        characterise.read_settings(tmp_path / "broken.toml")
+
+
+def test_recipe_swing_comes_before_drive_levels_and_rails():
+    functions = {"Y": logic.Function("A")}
+    cell = characterise.Cell("c", ["A", "Y", "B", "VDD", "VSS"], functions, Path("x"),
+                             levels={"A": (0, "vdd/2"), "Y": ("vdd/8", "vdd*3/8")}, swings={"Y": ("vdd/2", "vdd")})
+    assert cell.swing("Y", 3.0) == (1.5, 3.0)
+    assert cell.swing("A", 3.0) == (0.0, 1.5)
+    assert cell.swing("B", 3.0) == (0.0, 3.0)
+    assert cell.stated() == ["A", "Y"]
+
+
+def test_driver_settings_are_read_from_the_configuration():
+    settings = characterise.read_settings(ROOT / "signoff" / "central.toml")
+    assert settings["damask_hsdrv_1"]["bias"] == {"HVDD": "vdd/2"}
+    assert set(settings["damask_hsdrv_1"]["levels"]) == {"CKN", "CKNB", "CKP", "CKPB"}
