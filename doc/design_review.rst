@@ -22,9 +22,10 @@ What is built
 The library holds the row template, eight cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
 driver ``damask_hsdrv_1`` and the capacitor slice ``damask_hscap_1``), the
-characteriser, the block flow with a first ``hsreg8``, and the ``drive`` and
-``keeper`` benches. No latch and no mid-rail bench exists yet. So findings
-2, 3, 4, 7 and 11 have tests or runs in part, and the others none. The status
+characteriser, the block flow with a first ``hsreg8``, the ``drive``,
+``keeper`` and ``midrail`` benches and the unbalanced-capacitor fault. No
+latch exists yet. So finding 8 is covered, findings 1, 2, 3, 4, 6, 7 and 11
+in part, and the others not yet. The status
 column names the part whose issue brings each test. When you build one of
 these parts, you build its tests with it and update its rows here.
 
@@ -55,8 +56,10 @@ Findings of the design review
      - ``midrail`` with loads holding all zeros, all ones and toggling
        data. A planted patch that moves the clocked pair inward must fail
        the settled band.
-     - Not built yet. The bench comes with the mid-rail band bench, and
-       the planted patch with the C2MOS latch.
+     - Partly. ``midrail`` runs its loads holding 0, holding 1 and with
+       new data every cycle, and the data moved the rail by under 0.01 VDD
+       (see the mid-rail page). The loads are modelled clocked inverters
+       until the latch exists; the planted patch comes with the latch.
    * - 2
      - Body effect starves the lower-pair PMOS.
      - high
@@ -72,7 +75,7 @@ Findings of the design review
        and 0.60 VDD at ss -40 C and must show zero errors. A drive-current
        bench measures the driver at the band edges.
      - Partly. The driver's lower PMOS devices sit in an HVDD island, and
-       the ``drive`` bench gives 11.7 uA per um at 0.40 VDD at ss -40 C
+       the ``drive`` bench gives 11.6 uA per um at 0.40 VDD at ss -40 C
        (see the datasheet). The ``edges`` bench comes with the C2MOS latch.
    * - 3
      - The fixed point counts the driver's drains and the wire.
@@ -86,10 +89,12 @@ Findings of the design review
        benched.
      - ``midrail`` at the minimum and the rated load. A project test reads
        the routed capacitance of the four clock nets.
-     - Partly. ``make block`` writes each routed net's capacitance from
-       OpenRCX, and a test compares it with Magic's extraction. The clock
-       nets of ``hsreg8`` carry no load until the latch exists. The bench
-       comes with the mid-rail band bench.
+     - Partly. ``midrail`` runs the rated and the least load. The rated
+       load keeps the band everywhere, while the least load settles at
+       0.426 to 0.440 VDD, since the driver's own lines are not balanced
+       yet (pending). ``make block`` writes each routed net's capacitance
+       from OpenRCX, and a test compares it with Magic's extraction; the
+       clock nets of ``hsreg8`` carry no load until the latch exists.
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
@@ -137,7 +142,10 @@ Findings of the design review
        ``minutes`` is set from measured time.
      - Each CI stage is timed, and ``signoff sim`` of ``midrail`` is timed
        at every corner.
-     - Not built yet. Comes with the mid-rail band bench.
+     - Partly. ``midrail`` runs 130 cycles on modelled loads, its six
+       cases one after another in one deck, in about a minute a point
+       (see the mid-rail page), with ``minutes`` at 10. Real flip-flops
+       come with the latch.
    * - 7
      - A clock stop at 125 C loses stored states.
      - high
@@ -154,8 +162,9 @@ Findings of the design review
        does not converge.
      - Partly. The driver has the keeper, and the ``keeper`` bench holds
        the free mid rail within 0.45 to 0.55 VDD against 4 nA at 150 C at
-       tt and ss. The ``clockstop`` bench with flip-flops holding 0 and 1
-       comes with the latch.
+       tt and ss. A first ``clockstop`` deck with the 10 ms stop in one
+       transient did not finish in 10 minutes, so the bench, with its
+       operating-point screen and flip-flops holding 0 and 1, is pending.
    * - 8
      - The capacitor fault is too weak with MOS capacitors.
      - medium
@@ -168,8 +177,10 @@ Findings of the design review
        cleanly.
      - ``signoff run --only faults``, with the margin above the first-edge
        band at ss -40 C recorded.
-     - Not built yet. Comes with the mid-rail band bench and the
-       unbalanced-capacitor fault.
+     - Built. ``tests/faults/unbalanced_caps.patch`` makes CA eight times
+       CB, and the whole run must fail ``midrail_high``. In
+       ``signoff run signoff/central.toml --only faults`` the least excess
+       was at ss -40 C, 0.639 VDD against the 0.60 limit.
    * - 9
      - The ratio study counts the wrong capacitors.
      - medium

@@ -108,3 +108,19 @@ def test_slices_meet_rule_2_for_the_routed_clock_lines():
     print(f"clock lines {pmos_line:.2f} and {nmos_line:.2f} fF outside the driver need {needed} slices; "
           f"hsreg8 has {slices}")
     assert slices >= needed
+
+
+@pytest.mark.parametrize("pmos_line, nmos_line", [(150, 100), (100, 150), (100, 100)])
+def test_ideal_mid_rail_settles_at_the_fixed_point(tmp_path, pmos_line, nmos_line):
+    deck = (ROOT / "tests" / "cases" / "midrail_ideal.sp").read_text()
+    deck = deck.replace("CP_FF", f"{pmos_line}f").replace("CN_FF", f"{nmos_line}f")
+    (tmp_path / "deck.sp").write_text(deck)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = re.search(r"^settled\s*=\s*(\S+)", run.stdout, re.M)
+    assert found, run.stdout
+    measured = float(found[1]) / 3.3
+    predicted = pmos_line / (pmos_line + nmos_line)
+    print(f"C_P {pmos_line} fF, C_N {nmos_line} fF: settled {measured:.4f} VDD, fixed point {predicted:.4f} VDD")
+    # A line counted twice or the lines swapped moves the fixed point by 0.1 VDD or more
+    assert measured == pytest.approx(predicted, abs=0.01)

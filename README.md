@@ -63,8 +63,9 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners |
+| `tests/faults/` | planted faults that the whole run must catch |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
-| `doc/` | the row template, the cell datasheet, characterisation, blocks and the design review record |
+| `doc/` | the row template, the cell datasheet, characterisation, blocks, the mid-rail band and the design review record |
 | `lef/` | the committed library LEF |
 | `lib/` | the committed Liberty of each corner |
 | `block/` | the netlist and settings of each routed block |
