@@ -23,7 +23,8 @@ The library holds the row template, eight cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
 driver ``damask_hsdrv_1`` and the capacitor slice ``damask_hscap_1``), the
 characteriser, the block flow with a first ``hsreg8``, the ``drive``,
-``keeper`` and ``midrail`` benches and the unbalanced-capacitor fault. No
+``keeper``, ``midrail`` and ``clockstop`` benches and the unbalanced-capacitor
+fault. No
 latch exists yet. So finding 8 is covered, findings 1, 2, 3, 4, 6, 7 and 11
 in part, and the others not yet. The status
 column names the part whose issue brings each test. When you build one of
@@ -162,9 +163,10 @@ Findings of the design review
        does not converge.
      - Partly. The driver has the keeper, and the ``keeper`` bench holds
        the free mid rail within 0.45 to 0.55 VDD against 4 nA at 150 C at
-       tt and ss. A first ``clockstop`` deck with the 10 ms stop in one
-       transient did not finish in 10 minutes, so the bench, with its
-       operating-point screen and flip-flops holding 0 and 1, is pending.
+       tt and ss. The ``clockstop`` bench stops the clock low and high for
+       10 ms, and the keeper brings the rail to 0.500 VDD in every case
+       (see the mid-rail page). Flip-flops holding 0 and 1 and the
+       operating point with HVDD unforced come with the latch.
    * - 8
      - The capacitor fault is too weak with MOS capacitors.
      - medium

@@ -116,6 +116,68 @@ One point takes about a minute on one core for all six cases: 53 s at tt
 and 27 C, and 166 s of processor time for the three temperatures at ss. The
 bench's ``minutes`` is 10.
 
+Clock stop
+----------
+
+``benches/clockstop.sp`` runs the same driver, slices and loads for 20
+cycles after the supply ramp, stops the clock low or high, and holds it there
+for 10 ms. It prints the lowest and highest mid rail through the stop and the
+mid rail at its end. The clock's pulse source ends after its 20 pulses,
+because breakpoints all through the stop would hold the time step at
+nanoseconds; a first deck that kept them did not finish within 10 minutes.
+The loads hold 0.
+
+The figures below come from ``signoff sim signoff/central.toml clockstop``
+at both corners. Each range covers the clock stopped low and high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Rated, through the stop (VDD)
+     - Least, through the stop (VDD)
+     - At the end of the stop (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 0.477 to 0.500
+     - 0.441 to 0.500
+     - 0.500
+   * - tt, 3.3 V
+     - 27
+     - 0.481 to 0.500
+     - 0.458 to 0.500
+     - 0.500
+   * - tt, 3.3 V
+     - 125
+     - 0.475 to 0.500
+     - 0.424 to 0.500
+     - 0.500
+   * - ss, 3.0 V
+     - -40
+     - 0.477 to 0.500
+     - 0.452 to 0.500
+     - 0.500
+   * - ss, 3.0 V
+     - 27
+     - 0.475 to 0.500
+     - 0.451 to 0.500
+     - 0.500
+   * - ss, 3.0 V
+     - 125
+     - 0.477 to 0.500
+     - 0.419 to 0.500
+     - 0.500
+
+The keeper brings the rail to 0.500 VDD within the stop in every case, and
+it never rose above 0.501 VDD. The lowest values are where the running rail
+stood when the clock stopped, so the least load misses the 0.45 VDD of the
+spec row ``clockstop_low`` for the same reason as it misses the settled
+band. The row stands on ``signoff/pending``. Stored states, and the
+operating point with HVDD unforced at 150 C, come with the latch.
+
+One point takes under a minute on one core for the four runs.
+
 The unbalanced-capacitor fault
 ------------------------------
 
