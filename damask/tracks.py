@@ -4,7 +4,7 @@ import math
 from dataclasses import dataclass
 
 from .layout import RAILS, Label, Layout, LayoutError, _cuts, _orient, _rails, _snap, _strip_limits, minimum_width
-from .template import GRID, RULES, TemplateError
+from .template import RULES, TemplateError
 
 # Pad centres of gates that do not share the NMOS pad, in um: a PMOS gate, an
 # NMOS gate alone in its column, and an island gate below its channel
@@ -51,7 +51,6 @@ class Finger:
 class Terminal:
     net: str
     box: tuple
-    kind: str
 
 
 def build(schematic, recipe, template):
@@ -141,7 +140,7 @@ def build(schematic, recipe, template):
                     layout.add(cut, x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
                 box = (_snap(x - wire), _snap(cuts[0] - RULES["M1.c1"]), _snap(x + wire),
                        _snap(cuts[-1] + template.contact + RULES["M1.c1"]))
-                terminals.append(Terminal(net, box, "diffusion"))
+                terminals.append(Terminal(net, box))
 
     # Tie the island to its net
     if island_start is not None:
@@ -155,8 +154,7 @@ def build(schematic, recipe, template):
             layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
         terminals.append(Terminal(recipe.island_net, (_snap(x - wire), _snap(cuts[0] - RULES["M1.c1"]),
                                                       _snap(x + wire),
-                                                      _snap(cuts[-1] + template.contact + RULES["M1.c1"])),
-                                  "diffusion"))
+                                                      _snap(cuts[-1] + template.contact + RULES["M1.c1"]))))
 
     # Tie the VDD well too: once the cell ties one well, the sign-off judges every body
     if island_start is not None:
@@ -172,7 +170,7 @@ def build(schematic, recipe, template):
         for y in cuts:
             layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
         terminals.append(Terminal("VDD", (_snap(x - wire), _snap(cuts[0] - RULES["M1.c1"]), _snap(x + wire),
-                                          _snap(cuts[-1] + template.contact + RULES["M1.c1"])), "diffusion"))
+                                          _snap(cuts[-1] + template.contact + RULES["M1.c1"]))))
         gap = RULES["pSD.d1"]
         hole = (_snap(x - tie - gap), _snap(bottom - gap), _snap(x + tie + gap), _snap(top + gap))
         layout.hints["PSD"] = [
@@ -364,7 +362,7 @@ def _gate(layout, finger, devices, shared, template):
     layout.add("pc", centre - c, pad_y - c, centre + c, pad_y + c)
     box = (_snap(centre - template.pad_width / 2), _snap(pad_y - template.pad_height / 2),
            _snap(centre + template.pad_width / 2), _snap(pad_y + template.pad_height / 2))
-    return [Terminal(devices[finger.name].gate, box, "pad")]
+    return [Terminal(devices[finger.name].gate, box)]
 
 
 def _assign(order, nets, metal1, straps, width):
