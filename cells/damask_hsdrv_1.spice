@@ -13,6 +13,9 @@ XMN3 CKN CLKB VSS VSS sg13_hv_nmos w=1.30u l=0.45u ng=1 m=1
 XMP3 CKN CLKB HVDD HVDD sg13_hv_pmos w=6.40u l=0.40u ng=4 m=1
 XMN4 CKNB CLK VSS VSS sg13_hv_nmos w=1.30u l=0.45u ng=1 m=1
 XMP4 CKNB CLK HVDD HVDD sg13_hv_pmos w=6.40u l=0.40u ng=4 m=1
+* padding of the PMOS lines, gate capacitors to VDD
+XMC1 VDD CKP VDD VDD sg13_hv_pmos w=1.70u l=0.45u ng=1 m=1
+XMC2 VDD CKPB VDD VDD sg13_hv_pmos w=1.70u l=0.45u ng=1 m=1
 * keeper, two equal diode-connected long-channel PMOS
 XMK1 HVDD HVDD VDD VDD sg13_hv_pmos w=0.30u l=7.00u ng=1 m=1
 XMK2 VSS VSS HVDD HVDD sg13_hv_pmos w=0.30u l=7.00u ng=1 m=1

@@ -48,16 +48,16 @@ and the GDS merge under a second.
    * - Figure
      - Value
    * - Die
-     - 47.04 x 35.28 um
+     - 48.00 x 35.28 um
    * - Core
-     - 37.44 x 25.20 um, five rows
+     - 38.40 x 25.20 um, five rows
    * - Cell area without fills
-     - 477 um², 51% of the core
+     - 491 um², 51% of the core
    * - Cells
-     - the driver, 2 slices, 4 NAND2, 4 inverters, 13 taps, 45
-       ``damask_fill_4``, 5 ``damask_fill_2``, 3 ``damask_fill_1``
+     - the driver, 2 slices, 4 NAND2, 4 inverters, 15 taps, 48
+       ``damask_fill_4``, 1 ``damask_fill_2``, 3 ``damask_fill_1``
    * - Signal wire
-     - 108 um with 42 vias, no routing violation
+     - 115 um with 44 vias, no routing violation
 
 The flow
 --------
@@ -83,7 +83,7 @@ netlist, then runs these steps.
        row, inside the 20 um of LU.a and LU.b.
    * - Fixed cells
      - each instance that the settings place by row, one site after the
-       row's end cap. The driver takes 35.04 um of a row, so it goes in a
+       row's end cap. The driver takes 36.00 um of a row, so it goes in a
        row that OpenROAD leaves without a tap between its end caps.
    * - Power grid
      - Metal1 rails on the cells' rails, joined to vertical Metal4 straps

@@ -41,8 +41,8 @@ Cells
    * - ``damask_hsdrv_1``
      - half-swing clock driver, see below
      - CLK in, CKN, CKNB, CKP, CKPB out, HVDD
-     - 14 devices, see below
-     - 35.04 x 5.04
+     - 16 devices, see below
+     - 36.00 x 5.04
    * - ``damask_hscap_1``
      - mid-rail capacitor slice, see below
      - HVDD
@@ -164,6 +164,15 @@ The keeper is two diode-connected PMOS devices of 0.30 x 7.00 um in series
 from VDD to VSS, with HVDD between them. It holds the mid rail while the
 clock is stopped.
 
+Each PMOS line carries a padding capacitor, a PMOS gate of 1.70 x 0.45 um
+with its source, drain and body on VDD (XMC1 on CKP, XMC2 on CKPB). The
+lower pair's drains take more charge from HVDD on the NMOS lines than the
+upper pair's drains give back on the PMOS lines, so without padding a
+lightly loaded driver settles low. The padding was sized on the ``midrail``
+bench at the least load. An ideal capacitor of 3 to 4 fF on each PMOS line
+centred the settled rail, and the drawn padding puts the least load at
+0.464 to 0.528 VDD (see the mid-rail page).
+
 .. list-table::
    :header-rows: 1
 
@@ -178,14 +187,14 @@ clock is stopped.
    * - Capacitor slices at the rated load
      - 23 slices, from rule 2 of the mid rail
    * - Size
-     - 35.04 x 5.04 um
+     - 36.00 x 5.04 um
 
 Rule 2 asks for CA + CB of at least ten times C_P + C_N, the capacitance
 that one PMOS line and one NMOS line switch on each edge. Each slice holds
 181 fF of gate oxide, so 200 fF on each line needs 23 slices. For a lighter
 load you need fewer. ``damask.hsclock.slices_needed`` gives the number from
-the loads. The driver's own drains on each line are not counted yet. The
-charge bench of the mid-rail band measures them.
+the loads. The driver's own lines switch a further 5 to 10 fF each (ratio
+bench, mid-rail page), and 23 slices also cover them.
 
 Drive at the band edges
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -233,7 +242,7 @@ design review found 0.002 uA/um for a body on the VDD well.
 The same bench drives 200 fF on every line at 50 MHz. Its spec row
 ``drive_edge`` asks each line to reach 80% of its swing within 5 ns, a
 quarter of the period, at -40, 27 and 125 C at both corners. At ss and 3.0 V
-the slowest edge took 3.32, 3.89 and 4.33 ns at -40, 27 and 125 C
+the slowest edge took 3.32, 3.93 and 4.38 ns at -40, 27 and 125 C
 (``signoff sim signoff/central.toml drive --corner slow_3p00V_125C``). It
 is CKN rising at 0.40 VDD when cold, and CKPB falling at 0.60 VDD when hot.
 
@@ -258,23 +267,23 @@ corner, on the extracted driver.
    * - tt, 3.3 V, 27 C
      - 0.4996 to 0.5005
      - 0.698
-     - 42.5
-     - 1.64%
+     - 43.1
+     - 1.62%
    * - tt, 3.3 V, 150 C
      - 0.4994 to 0.5007
      - 0.550
-     - 42.5
-     - 1.29%
+     - 43.2
+     - 1.27%
    * - ss, 3.0 V, 125 C
      - 0.4992 to 0.5008
      - 0.373
-     - 38.3
-     - 0.97%
+     - 38.8
+     - 0.96%
    * - ss, 3.0 V, 150 C
      - 0.4991 to 0.5009
      - 0.363
-     - 38.3
-     - 0.95%
+     - 38.8
+     - 0.94%
 
 The spec rows ``keeper_hold_low`` and ``keeper_hold_high`` hold the free
 mid rail within 0.45 to 0.55 VDD at 150 C, and ``keeper_share`` keeps the

@@ -43,10 +43,10 @@ module damask_hsdrv_1 (CKN, CKNB, CKP, CKPB, CLK, HVDD);
   buf (CKP, CLK);
   not (CKPB, CLK);
   specify
-    (CLK => CKN) = (0.378, 0.335);
+    (CLK => CKN) = (0.381, 0.337);
     (CLK => CKNB) = (0.247, 0.098);
-    (CLK => CKP) = (0.307, 0.494);
-    (CLK => CKPB) = (0.170, 0.196);
+    (CLK => CKP) = (0.321, 0.504);
+    (CLK => CKPB) = (0.180, 0.200);
   endspecify
 endmodule
 `endcelldefine

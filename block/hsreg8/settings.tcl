@@ -1,7 +1,7 @@
 # Floorplan and placement settings of hsreg8
-# The driver takes 34.08 um of a row; 78 sites leave room for it and two end
-# caps in the rows whose first tap OpenROAD sets past the core
-set core_sites 78
+# The driver takes 36.00 um of its row, so 80 sites hold it, an end cap at
+# each side and the spare site before it
+set core_sites 80
 set core_rows 5
 set core_space {5.04 5.04 4.80 4.80}
 set density 0.5
