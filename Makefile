@@ -20,7 +20,7 @@ ROUTE_THREADS := 2
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: cells extract lib verilog block test check views clean distclean
+.PHONY: cells extract lib verilog block test check views plot clean distclean
 
 # Make the project environment
 # It is made again from nothing whenever pyproject.toml changes, and pip keeps
@@ -66,6 +66,12 @@ views: verilog
 	cp build/lef/damask.lef lef/damask.lef
 	cp build/lib/damask_typ_3p30V_27C.lib build/lib/damask_slow_3p00V_125C.lib lib/
 	cp build/verilog/damask.v verilog/damask.v
+
+# Run the ratio bench at both corners and plot it for the mid-rail guide
+plot: cells
+	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -e '.[plot]'
+	signoff sim $(CONFIG) ratio -j $(JOBS) --corner typ_3p30V_27C,slow_3p00V_125C --out build/signoff/ratio
+	$(PYTHON) doc/ratio_plot.py build/signoff/ratio doc/midrail_ratio.png
 
 clean:
 	rm -rf build

@@ -23,11 +23,10 @@ The library holds the row template, eight cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
 driver ``damask_hsdrv_1`` and the capacitor slice ``damask_hscap_1``), the
 characteriser, the block flow with a first ``hsreg8``, the ``drive``,
-``keeper``, ``midrail`` and ``clockstop`` benches and the unbalanced-capacitor
-fault. No
-latch exists yet. So finding 8 is covered, findings 1, 2, 3, 4, 6, 7 and 11
-in part, and the others not yet. The status
-column names the part whose issue brings each test. When you build one of
+``keeper``, ``midrail``, ``clockstop`` and ``ratio`` benches and the
+unbalanced-capacitor fault. No latch exists yet. So findings 8 and 9 are
+covered, findings 1, 2, 3, 4, 5, 6, 7 and 11 in part, and the others not
+yet. The status column names the part whose issue brings each test. When you build one of
 these parts, you build its tests with it and update its rows here.
 
 Findings of the design review
@@ -90,12 +89,14 @@ Findings of the design review
        benched.
      - ``midrail`` at the minimum and the rated load. A project test reads
        the routed capacitance of the four clock nets.
-     - Partly. ``midrail`` runs the rated and the least load. The rated
-       load keeps the band everywhere, while the least load settles at
-       0.426 to 0.440 VDD, since the driver's own lines are not balanced
-       yet (pending). ``make block`` writes each routed net's capacitance
-       from OpenRCX, and a test compares it with Magic's extraction; the
-       clock nets of ``hsreg8`` carry no load until the latch exists.
+     - Partly. The driver pads each PMOS line with a PMOS gate of
+       1.70 x 0.45 um. ``midrail`` runs the rated and the least load, and
+       both keep the locked band at every corner and temperature, the least
+       load settling within 0.465 to 0.529 VDD (see the mid-rail page).
+       ``make block`` writes each routed net's capacitance from OpenRCX,
+       and a test compares it with Magic's extraction. The test of the four
+       clock nets against rule 1 comes with the routed ``hsreg8``, whose
+       clock nets carry no load until the latch exists.
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
@@ -127,8 +128,12 @@ Findings of the design review
        states the derate at the band edges.
      - ``signoff run signoff/central.toml --only logic,liberty,arcs``. One
        CKN to Q point is compared with a hand-set ngspice run.
-     - Not built yet. The characteriser has no half-swing levels and no
-       fixed HVDD yet. Both come with the C2MOS latch with Liberty arcs.
+     - Partly. The driver has ``levels`` and ``bias`` in the sign-off
+       configuration, the characteriser drives it with the same levels and
+       HVDD held at VDD/2, and its Liberty has ``output_voltage`` groups.
+       ``logic``, ``liberty`` and ``arcs`` pass for it. ``legal``,
+       ``input_voltage`` and the hand-set CKN to Q run come with the C2MOS
+       latch.
    * - 6
      - The mid-rail benches break the CI budget.
      - high
@@ -163,10 +168,12 @@ Findings of the design review
        does not converge.
      - Partly. The driver has the keeper, and the ``keeper`` bench holds
        the free mid rail within 0.45 to 0.55 VDD against 4 nA at 150 C at
-       tt and ss. The ``clockstop`` bench stops the clock low and high for
-       10 ms, and the keeper brings the rail to 0.500 VDD in every case
-       (see the mid-rail page). Flip-flops holding 0 and 1 and the
-       operating point with HVDD unforced come with the latch.
+       tt and ss, as the clock-stop equation of the mid-rail page
+       predicts. The ``clockstop`` bench stops the clock low and high for
+       10 ms, the rail stays within 0.459 to 0.501 VDD and ends at
+       0.500 VDD in every case, and both ``clockstop`` rows pass.
+       Flip-flops holding 0 and 1 and the operating point with HVDD
+       unforced come with the latch.
    * - 8
      - The capacitor fault is too weak with MOS capacitors.
      - medium
@@ -195,7 +202,14 @@ Findings of the design review
        stay in the working range.
      - The ``ratio`` bench must match the equation at 1:1 with nothing
        added, and differ from it by under 0.01 VDD at 4:1.
-     - Not built yet. Comes with the mid-rail equation study.
+     - Built. ``benches/ratio.sp`` runs eight cases of ideal capacitors
+       on the extracted driver, with its own capacitances and keeper
+       measured in the deck. In ``make plot`` (``signoff sim`` at both
+       corners and -40, 27 and 125 C) every first-edge and settled level
+       lay within 0.006 VDD of the equations, 4 : 1 included, and at 1 : 1
+       with nothing added the first edge matched within 0.0005 VDD. The
+       spec rows ``ratio_first_edge`` and ``ratio_settled`` hold 0.01 VDD
+       (see the mid-rail page).
    * - 10
      - A row cell is missing from ``kojima16``.
      - high

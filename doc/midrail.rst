@@ -6,7 +6,138 @@ PMOS line falls from VDD to HVDD and one NMOS line rises from VSS to HVDD, so
 the charge of the first feeds the second. The locked specification holds
 HVDD to 0.40 to 0.60 VDD from the first clock edge after power-up, and to
 0.45 to 0.55 VDD over the last 100 cycles, at -40, 27 and 125 C at both
-corners. This page gives the bench that measures it and what it measured.
+corners. This page derives the mid rail, then gives the benches that
+measure it and what they measured.
+
+The mid-rail equations
+----------------------
+
+This section derives the mid rail from charge conservation on HVDD. It
+starts from the equation of Kojima, Tanaka and Sasaki (*Half-Swing Clocking
+Scheme for 75% Power Saving in Clocking Circuitry*, section II) and adds what
+a real driver puts on HVDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Symbol
+     - Meaning
+   * - VDD
+     - supply voltage
+   * - V_H
+     - mid rail, the voltage of HVDD
+   * - C_A, C_B
+     - capacitance from HVDD to VDD and from HVDD to VSS, CA and CB of the
+       slices
+   * - C_D
+     - the driver's own capacitance on HVDD: island well, sources, keeper
+       gate and wire
+   * - C_H
+     - C_A + C_B + C_D, the capacitance that stays on HVDD through an edge
+   * - C_P, C_N
+     - switched capacitance of the PMOS line that falls and of the NMOS line
+       that rises on one edge: loads, wire and the driver's own drains
+   * - G_K, V_K
+     - conductance of the keeper and of leakage on HVDD, and the level
+       where their current is zero (VDD/2)
+   * - T
+     - clock period, so T/2 between edges
+   * - I_net
+     - net leakage current into HVDD with the clock stopped
+
+A capacitance counts the same whether it goes to VDD or to VSS, because
+both rails stay fixed while HVDD moves.
+
+First edge
+~~~~~~~~~~
+
+Before an edge HVDD holds V_0, the PMOS line that is about to fall sits at
+VDD and the NMOS line that is about to rise sits at VSS. On the edge both
+join HVDD through the driver, and the two lines that sat on HVDD leave it
+with their charge. The charge on the joined node does not change::
+
+   C_H V_0 + C_P VDD = (C_H + C_P + C_N) V_1
+
+   V_1 = (C_H V_0 + C_P VDD) / (C_H + C_P + C_N)                      (1)
+
+If HVDD starts at the divider V_0 = C_A / (C_A + C_B) x VDD and the driver
+adds nothing (C_D = 0), equation (1) becomes the paper's equation, with its
+C1 as C_P and its C4 as C_N::
+
+   V_1 = (C_P + C_A) / (C_P + C_N + C_A + C_B) x VDD                  (2)
+
+Fixed point and convergence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every edge repeats equation (1) from the level the previous edge left. With
+a = C_H / (C_H + C_P + C_N), the level after edge k + 1 is::
+
+   V_(k+1) = a V_k + (1 - a) C_P / (C_P + C_N) x VDD
+
+The fixed point is::
+
+   V* = C_P / (C_P + C_N) x VDD                                        (3)
+
+C_A, C_B and C_D drop out of it, so the capacitors set how fast HVDD gets
+there, not where. The distance to V* shrinks by the factor a on every edge.
+Each edge closes the share (C_P + C_N) / (C_H + C_P + C_N) of it, and a
+cycle, with its two edges, closes 1 - a². The architecture states this share
+for a cycle. It holds for an edge.
+
+Ripple
+~~~~~~
+
+Equation (1) holds once an edge is complete. On each edge the line driven
+from CLK moves first and the line driven from its complement about 0.2 ns
+later, so for a moment HVDD carries one line's charge without the other's.
+If one line moves wholly before the other, HVDD steps by at most::
+
+   C_P (VDD - V_H) / (C_H + C_P)     or     C_N V_H / (C_H + C_N)
+
+and then returns. The rated load of the midrail bench settles within
+0.481 to 0.504 VDD, a spread of 0.023 VDD. At the least load, with two
+slices, the spikes reached 0.022 VDD above and 0.029 VDD below the level
+between edges for about 0.3 ns (least load holding 0, tt and 27 C). With
+about 13 fF on a line (the driver's own 7 fF from the ratio bench, two
+clocked gates and the wire) and 425 fF on HVDD, the bound is 0.015 VDD. The
+spikes exceed it because during the edge the lines swing past the rails, by
+up to 0.05 VDD in that run, with charge coupled from CLK.
+
+Keeper
+~~~~~~
+
+Between edges the keeper draws HVDD towards V_K. Over T/2 the level moves
+as::
+
+   V(T/2) = V_K + (V(0) - V_K) exp(-G_K T / (2 (C_H + C_P + C_N)))
+
+When G_K T is small against the line capacitances, the charge balance of
+one edge and the half period after it gives::
+
+   C_P (VDD - V*) - C_N V* + G_K (V_K - V*) T / 2 = 0
+
+   V* = (C_P + G_K T / 4) / (C_P + C_N + G_K T / 2) x VDD              (4)
+
+for V_K = VDD/2. The keeper acts as a capacitance of G_K T / 4 on each line.
+At tt and 27 C it conducts 2.70 uS (keeper bench), which is 13.5 fF at
+50 MHz. That is small beside the rated load and large beside the least load,
+where it pulls the rail halfway towards VDD/2.
+
+Clock stop
+~~~~~~~~~~
+
+With the clock stopped, HVDD and the two lines on it see only leakage and
+the keeper::
+
+   C dV_H/dt = I_net - G_K (V_H - V_K)
+
+   V_H(t) = V_K + I_net / G_K + (V_H(0) - V_K - I_net / G_K) exp(-G_K t / C)
+
+where C is C_H plus the two lines. Without the keeper HVDD drifts at
+I_net / C without end. With it, HVDD settles at I_net / G_K from V_K. The
+keeper bench draws 4 nA at 150 C. At ss that gives 4 nA / 1.48 uS = 2.7 mV,
+or 0.0009 VDD, and the bench measured the rail 0.0009 VDD from VDD/2. At tt
+it gives 0.00065 VDD against the 0.00065 VDD measured.
 
 The midrail bench
 -----------------
@@ -52,8 +183,8 @@ Measured band
 -------------
 
 The figures below come from ``signoff sim signoff/central.toml midrail
---corner typ_3p30V_27C`` and ``--corner slow_3p00V_125C``, on the extracted
-cells. Each range covers the three data cases of its load.
+--corner typ_3p30V_27C,slow_3p00V_125C`` on the extracted cells, with the
+padded driver. Each range covers the three data cases of its load.
 
 .. list-table::
    :header-rows: 1
@@ -66,55 +197,56 @@ cells. Each range covers the three data cases of its load.
      - Least, settled (VDD)
    * - tt, 3.3 V
      - -40
-     - 0.474 to 0.501
-     - 0.478 to 0.501
-     - 0.440 to 0.512
-     - 0.440 to 0.500
+     - 0.474 to 0.504
+     - 0.481 to 0.504
+     - 0.463 to 0.527
+     - 0.467 to 0.527
    * - tt, 3.3 V
      - 27
-     - 0.475 to 0.500
-     - 0.478 to 0.500
-     - 0.433 to 0.511
-     - 0.433 to 0.494
+     - 0.475 to 0.503
+     - 0.481 to 0.503
+     - 0.462 to 0.527
+     - 0.465 to 0.527
    * - tt, 3.3 V
      - 125
-     - 0.474 to 0.499
-     - 0.477 to 0.499
-     - 0.429 to 0.512
-     - 0.429 to 0.493
+     - 0.475 to 0.502
+     - 0.481 to 0.502
+     - 0.463 to 0.529
+     - 0.468 to 0.529
    * - ss, 3.0 V
      - -40
-     - 0.471 to 0.500
-     - 0.479 to 0.500
-     - 0.437 to 0.508
-     - 0.437 to 0.494
+     - 0.472 to 0.503
+     - 0.482 to 0.503
+     - 0.460 to 0.522
+     - 0.465 to 0.522
    * - ss, 3.0 V
      - 27
-     - 0.472 to 0.499
-     - 0.479 to 0.499
-     - 0.433 to 0.507
-     - 0.433 to 0.490
+     - 0.473 to 0.502
+     - 0.482 to 0.502
+     - 0.460 to 0.524
+     - 0.466 to 0.524
    * - ss, 3.0 V
      - 125
-     - 0.473 to 0.498
-     - 0.478 to 0.498
-     - 0.426 to 0.509
-     - 0.426 to 0.488
+     - 0.473 to 0.500
+     - 0.481 to 0.500
+     - 0.459 to 0.524
+     - 0.468 to 0.524
 
-The rated load keeps the whole locked band at every corner and temperature.
-The least load keeps the band from power-up but settles below 0.45 VDD, down
-to 0.426 VDD at ss and 125 C. Its lines carry little but the driver's own
-drains, and there the NMOS lines take more charge than the PMOS lines give
-back, so the rail settles low. The driver's PMOS lines are to be padded to
-match, sized from the charge bench. Until then the row
-``midrail_settled_low`` stands on ``signoff/pending`` with these figures.
+The driver keeps the whole locked band at every corner and temperature, with
+both loads. The rated load settles within 0.481 to 0.504 VDD. The least load
+carries little but the driver's own lines, so each edge moves the rail by a
+larger share and it ripples over 0.465 to 0.529 VDD. Before the driver's
+PMOS lines were padded, the least load settled at 0.426 to 0.494 VDD, below
+the band, because the lower pair's drains take more charge from HVDD than the
+upper pair's drains give back. The padding of the datasheet centres it.
 
 The data the flip-flops hold moves the rail by under 0.01 VDD, as rule 1
 expects of clocked devices next to the rails.
 
-One point takes about a minute on one core for all six cases: 53 s at tt
-and 27 C, and 166 s of processor time for the three temperatures at ss. The
-bench's ``minutes`` is 10.
+One point of ``signoff sim signoff/central.toml midrail -j 1`` runs all six
+cases on one core. It took 64 s at tt and -40 C, 62 s at ss and -40 C, and
+104 s at tt and 27 C and 94 s at ss and 125 C while a fault run and OpenROAD
+shared the machine. The bench's ``minutes`` is 10.
 
 Clock stop
 ----------
@@ -127,8 +259,9 @@ because breakpoints all through the stop would hold the time step at
 nanoseconds; a first deck that kept them did not finish within 10 minutes.
 The loads hold 0.
 
-The figures below come from ``signoff sim signoff/central.toml clockstop``
-at both corners. Each range covers the clock stopped low and high.
+The figures below come from ``signoff sim signoff/central.toml clockstop
+--corner typ_3p30V_27C,slow_3p00V_125C`` with the padded driver. Each range
+covers the clock stopped low and high.
 
 .. list-table::
    :header-rows: 1
@@ -140,43 +273,44 @@ at both corners. Each range covers the clock stopped low and high.
      - At the end of the stop (VDD)
    * - tt, 3.3 V
      - -40
-     - 0.477 to 0.500
-     - 0.441 to 0.500
+     - 0.482 to 0.500
+     - 0.488 to 0.500
      - 0.500
    * - tt, 3.3 V
      - 27
-     - 0.481 to 0.500
-     - 0.458 to 0.500
+     - 0.480 to 0.500
+     - 0.489 to 0.500
      - 0.500
    * - tt, 3.3 V
      - 125
-     - 0.475 to 0.500
-     - 0.424 to 0.500
+     - 0.477 to 0.500
+     - 0.490 to 0.500
      - 0.500
    * - ss, 3.0 V
      - -40
-     - 0.477 to 0.500
-     - 0.452 to 0.500
+     - 0.480 to 0.500
+     - 0.486 to 0.500
      - 0.500
    * - ss, 3.0 V
      - 27
-     - 0.475 to 0.500
-     - 0.451 to 0.500
+     - 0.479 to 0.500
+     - 0.463 to 0.500
      - 0.500
    * - ss, 3.0 V
      - 125
-     - 0.477 to 0.500
-     - 0.419 to 0.500
+     - 0.480 to 0.500
+     - 0.459 to 0.500
      - 0.500
 
 The keeper brings the rail to 0.500 VDD within the stop in every case, and
-it never rose above 0.501 VDD. The lowest values are where the running rail
-stood when the clock stopped, so the least load misses the 0.45 VDD of the
-spec row ``clockstop_low`` for the same reason as it misses the settled
-band. The row stands on ``signoff/pending``. Stored states, and the
-operating point with HVDD unforced at 150 C, come with the latch.
+it never rose above 0.501 VDD, so both spec rows ``clockstop_low`` and
+``clockstop_high`` pass. The lowest values are where the running rail stood
+when the clock stopped. The least load stopped low at ss and 125 C enters
+the stop at 0.459 VDD, the closest to the 0.45 VDD limit. Stored states, and
+the operating point with HVDD unforced at 150 C, come with the latch.
 
-One point takes under a minute on one core for the four runs.
+One point takes under a minute on one core for the four runs: 58 s at ss
+and 125 C.
 
 The unbalanced-capacitor fault
 ------------------------------
@@ -200,3 +334,184 @@ C_P : C_N of 150 : 100, 100 : 150 and 100 : 100, and holds the settled rail
 within 0.01 VDD of 0.600, 0.400 and 0.500. It measured 0.597, 0.403 and
 0.500. A line counted twice, or the two lines swapped, moves the fixed point
 by 0.1 VDD or more.
+
+The ratio bench
+---------------
+
+``benches/ratio.sp`` checks equations (1) and (4) on the extracted driver
+with ideal capacitors, at both corners and at -40, 27 and 125 C. It first
+measures what the driver itself puts on HVDD, then runs eight free cases
+and compares each with its prediction. ``damask.midrail`` reads the bench's
+log and makes the prediction, as the bench's ``post`` step.
+
+The held run holds HVDD at 0.45 VDD for three clock cycles, steps it to
+0.55 VDD with the clock stopped, and runs three more cycles. It reads the
+charge that the holding source gives on each edge, less the steady current
+at the end of the half period. On an edge that charge is
+C_N V_H - C_P (VDD - V_H), so the two levels give C_P and C_N of the rising
+edge (CKPB and CKN) and of the falling edge (CKP and CKNB). The steady
+current at the two levels gives G_K and V_K, and the step gives C_D once the
+two lines that sit on HVDD are taken off.
+
+Each free case ramps VDD in 20 ns with CLK low, and the clock starts at
+40 ns for 40 cycles. The bench reads HVDD just before the first edge, at
+the end of the half period after it, and just before each of the last ten
+edges, whose mean is the settled level. The prediction starts from the level
+read before the first edge, applies equation (1) to each edge with the
+driver's own capacitances added and the keeper's exponential between edges,
+and takes the settled level from the periodic solution. The PMOS lines'
+capacitors go to VDD and the NMOS lines' to VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - C_A : C_B (fF)
+     - Each PMOS line : each NMOS line (fF)
+     - Paper's equation (2) (VDD)
+   * - 0
+     - 200 : 200
+     - none added
+     - 0.500
+   * - 1
+     - 200 : 200
+     - 200 : 200
+     - 0.500
+   * - 2
+     - 320 : 80
+     - 200 : 200
+     - 0.650
+   * - 3
+     - 240 : 160
+     - 200 : 200
+     - 0.550
+   * - 4
+     - 160 : 240
+     - 200 : 200
+     - 0.450
+   * - 5
+     - 200 : 200
+     - 200 : 160
+     - 0.526
+   * - 6
+     - 200 : 200
+     - 160 : 200
+     - 0.474
+   * - 7
+     - 200 : 200
+     - 240 : 160
+     - 0.550
+
+The cases keep every first edge and settled level inside the driver's
+working range of 0.43 to 0.70 VDD (design review, finding 9).
+``damask.midrail`` refuses a case whose prediction falls outside it.
+
+For each case the bench prints the paper's level, the measured and
+predicted first-edge and settled levels, and their differences
+``first_edge_difference`` and ``settled_difference`` in shares of VDD. The
+spec rows ``ratio_first_edge`` and ``ratio_settled`` hold every difference
+within 0.01 VDD at every corner and temperature.
+
+Measured ratios
+~~~~~~~~~~~~~~~
+
+The figures below come from ``make plot``, which runs ``signoff sim
+signoff/central.toml ratio --corner typ_3p30V_27C,slow_3p00V_125C`` on the
+extracted driver. The line capacitances are those of the rising edge
+(CKPB : CKN) and of the falling edge (CKP : CKNB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Rising edge (fF)
+     - Falling edge (fF)
+     - C_D (fF)
+     - G_K (uS)
+     - First edge, measured less predicted (VDD)
+     - Settled, measured less predicted (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 7.94 : 9.01
+     - 7.06 : 5.46
+     - 63.6
+     - 3.47
+     - -0.0055 to +0.0004
+     - -0.0044 to +0.0018
+   * - tt, 3.3 V
+     - 27
+     - 6.91 : 7.73
+     - 7.55 : 5.71
+     - 62.6
+     - 2.70
+     - -0.0054 to 0.0000
+     - -0.0049 to +0.0007
+   * - tt, 3.3 V
+     - 125
+     - 5.65 : 6.16
+     - 9.59 : 7.59
+     - 58.4
+     - 1.99
+     - -0.0056 to -0.0003
+     - -0.0051 to +0.0017
+   * - ss, 3.0 V
+     - -40
+     - 6.87 : 7.49
+     - 6.09 : 4.87
+     - 63.6
+     - 2.66
+     - -0.0058 to +0.0001
+     - -0.0054 to +0.0025
+   * - ss, 3.0 V
+     - 27
+     - 6.08 : 6.78
+     - 6.52 : 5.06
+     - 62.8
+     - 2.09
+     - -0.0058 to +0.0001
+     - -0.0057 to -0.0006
+   * - ss, 3.0 V
+     - 125
+     - 6.23 : 6.71
+     - 8.46 : 6.67
+     - 59.0
+     - 1.58
+     - -0.0058 to +0.0001
+     - -0.0056 to +0.0013
+
+Every difference lies within 0.006 VDD, so both rows pass everywhere. At
+4 : 1 (case 2) the first edge lies 0.0054 to 0.0058 VDD below its
+prediction. At 1 : 1 with nothing added (case 0) the first edge matches
+equation (1) within 0.0005 VDD and the settled level within 0.0025 VDD. It
+differs from the paper's 0.500 VDD by up to 0.026 VDD (ss, -40 C), because
+HVDD does not start at the divider. The two lines that sit on HVDD while CLK
+is low, C_D and the driver's devices, which conduct while the supply ramps,
+all act on it, and the bench read 0.494 to 0.529 VDD before the first edge.
+For the same reason case 2 starts at 0.625 to 0.653 VDD rather
+than at the 0.800 VDD of the divider, and its first edge lands near
+0.56 VDD where the paper's equation gives 0.650 VDD.
+
+The driver alone takes more charge on the NMOS line than it returns on the
+PMOS line at the rising edge, and less at the falling edge. Over a cycle the
+two nearly cancel. In both edges the line driven through the driver's
+inverter, CKN on the rising edge and CKP on the falling edge, exchanges the
+larger charge.
+
+.. figure:: midrail_ratio.png
+   :alt: Measured against predicted mid rail for the eight cases at six
+         corner points, all close to the diagonal
+
+   Measured against predicted mid rail of the ratio bench, first edge and
+   settled, at both corners and three temperatures. ``doc/ratio_plot.py``
+   generated the picture from the runs of ``make plot``.
+
+The same bench on an ideal driver of switches, resistors and capacitors of
+known value (``tests/cases/ideal_driver.spice``, run by
+``tests/test_midrail.py``) recovers each line's capacitance within 1.5%, the
+driver's 50 fF on HVDD within 0.2% and its 2 uS keeper exactly, and every
+case within 0.0003 VDD of its prediction. A line counted twice, or the rising
+and falling edges swapped, fails that test.
+
+One point of the bench takes about 45 s on one core at tt and 27 C. Its
+``minutes`` is 5.

@@ -10,7 +10,7 @@ damask-rows is a 3.3 V standard-cell library for IHP SG13G2, built only from the
 | `damask_nand2_1` | Y = !(A & B) | 2.40 x 5.04 |
 | `damask_tap_1` | NWell tie to VDD, substrate tie to VSS | 0.96 x 5.04 |
 | `damask_fill_1`, `damask_fill_2`, `damask_fill_4` | row fill of 1, 2 and 4 sites | 0.48, 0.96 and 1.92 x 5.04 |
-| `damask_hsdrv_1` | half-swing clock driver: CKN, CKNB, CKP, CKPB and the mid rail HVDD from CLK | 35.04 x 5.04 |
+| `damask_hsdrv_1` | half-swing clock driver: CKN, CKNB, CKP, CKPB and the mid rail HVDD from CLK | 36.00 x 5.04 |
 | `damask_hscap_1` | mid-rail capacitor slice on HVDD | 15.84 x 5.04 |
 
 The C2MOS latch, the flip-flops and the other core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`, the cells in `doc/cells.rst`.
@@ -50,6 +50,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 | `make verilog` | writes `build/verilog/damask.v` with delays from the typical Liberty |
 | `make block` | places and routes the block `hsreg8` with OpenROAD and writes its GDS under `build/block/hsreg8/` |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
+| `make plot` | runs the ratio bench at both corners with `signoff sim` and draws `doc/midrail_ratio.png`; installs matplotlib into `.venv` first |
 | `make clean` | removes `build/` |
 | `make distclean` | removes `build/` and `.venv` |
 
@@ -59,13 +60,13 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser, Liberty and Verilog writers, half-swing clock sizing |
+| `damask/` | the Python package: template, schematic and recipe readers, layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners |
 | `tests/faults/` | planted faults that the whole run must catch |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
-| `doc/` | the row template, the cell datasheet, characterisation, blocks, the mid-rail band and the design review record |
+| `doc/` | the row template, the cell datasheet, characterisation, blocks, the mid-rail band and the design review record, with the script of the mid-rail plot |
 | `lef/` | the committed library LEF |
 | `lib/` | the committed Liberty of each corner |
 | `block/` | the netlist and settings of each routed block |
