@@ -39,8 +39,10 @@ Until then the clock lines carry no load.
    :alt: The routed block hsreg8 in KLayout
 
 The figures below come from ``make block`` in this tree on the 8-core
-development machine. OpenROAD took 110 s, of which pin access took 109 s,
-and the GDS merge under a second.
+development machine. Detailed routing's pin access takes most of
+OpenROAD's time: 105 s in that run, and 151 s of 155 s in a second run that
+shared the machine with simulations. Both runs wrote the same DEF. The GDS
+merge takes under a second.
 
 .. list-table::
    :header-rows: 1
