@@ -189,7 +189,7 @@ Findings of the design review
      - Built. ``tests/faults/unbalanced_caps.patch`` makes CA eight times
        CB, and the whole run must fail ``midrail_high``. In
        ``signoff run signoff/central.toml --only faults`` the least excess
-       was at ss -40 C, 0.639 VDD against the 0.60 limit.
+       was at ss -40 C, 0.642 VDD against the 0.60 limit.
    * - 9
      - The ratio study counts the wrong capacitors.
      - medium

@@ -320,8 +320,9 @@ slice to an eighth of CA's gate area. The ``[[fault]]`` entry remakes the
 cells and their extraction with it, and the whole run must then fail
 ``midrail_high``. In ``signoff run signoff/central.toml --only faults`` every
 case failed at every corner and temperature. The smallest excess over the
-0.60 VDD limit was at ss and -40 C: the least load peaked at 0.639 VDD and
-the rated load at 0.666 VDD.
+0.60 VDD limit was at ss and -40 C: the least load peaked at 0.642 VDD and
+the rated load at 0.667 VDD, with the padded driver. That run took 333 s on
+the 8-core development machine.
 
 The fixed point on ideal elements
 ---------------------------------
