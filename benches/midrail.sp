@@ -1,48 +1,31 @@
 * Mid rail of the half-swing clock driver from power-up
 .param period=20n ramp=20n
-.param nmos_w=1.4u pmos_w=1.6u
 .param flops=16 slices=23 wire=100f data=0
 
-* A clocked inverter as the C2MOS latch plans it, clocked devices next to the
-* rails, as wide as n of them side by side
-.subckt clocked_inverter nclock pclock in out vdd vss n=1
-xnc a nclock vss vss sg13_hv_nmos w={nmos_w * n} l=0.45u
-xnd out in a vss sg13_hv_nmos w={nmos_w * n} l=0.45u
-xpc b pclock vdd vdd sg13_hv_pmos w={pmos_w * n} l=0.40u
-xpd out in b vdd sg13_hv_pmos w={pmos_w * n} l=0.40u
-.ends
-
-* The clocked devices of n flip-flops: master in and hold, slave in and hold
-.subckt flop_load ckn cknb ckp ckpb d m nm s ns vdd vss n=1
-xmaster_in cknb ckp d m vdd vss clocked_inverter n={n}
-xmaster_hold ckn ckpb nm m vdd vss clocked_inverter n={n}
-xslave_in ckn ckpb m s vdd vss clocked_inverter n={n}
-xslave_hold cknb ckp ns s vdd vss clocked_inverter n={n}
-.ends
-
-* Supply ramp, with the clock on from the start
+* Supply ramp, with the clock on from the start; CLK first rises at 10 ns
 vvdd vdd 0 pwl(0 0 {ramp} {vdd})
 vvss vss 0 0
 vunit unit 0 pulse(0 1 {period/2} 0.2n 0.2n {period/2 - 0.2n} {period})
 bclk clk 0 v = v(vdd) * v(unit)
 
-* The driver, its slices, the loads and the wire of every line
+* The driver, its slices and the wire of every line
 xdriver clk ckn cknb ckp ckpb hvdd vdd vss damask_hsdrv_1
 xslices hvdd vdd vss damask_hscap_1 m={slices}
-xloads ckn cknb ckp ckpb d m nm s ns vdd vss flop_load n={flops}
 cckn ckn 0 {wire}
 ccknb cknb 0 {wire}
 cckp ckp 0 {wire}
 cckpb ckpb 0 {wire}
 
-* Data held at 0 (data = 0), at 1 (1), or new every cycle (2) with the
-* flip-flop's nodes following it; data moves on the clock's falling edge
+* The load: flip-flops of two C2MOS latches, each latch instance standing for
+* as many latches as there are flip-flops. The master is open while CLK = 0 and
+* so takes the clock lines crossed; the slave is open while CLK = 1.
+xmaster d cknb ckn ckpb ckp m vdd vss damask_c2latch_1 m={flops}
+xslave m ckn cknb ckp ckpb q vdd vss damask_c2latch_1 m={flops}
+
+* Data held at 0 (data = 0), at 1 (1), or new every cycle (2); new data comes
+* on the falling edge, when the master opens
 vnew new 0 pulse(0 1 {period} 0.2n 0.2n {period - 0.2n} {2 * period})
 bd d 0 v = v(vdd) * (data == 2 ? v(new) : data)
-bm m 0 v = v(d)
-bnm nm 0 v = v(vdd) - v(d)
-bs s 0 v = v(vdd) * (data == 2 ? 1 - v(new) : data)
-bns ns 0 v = v(vdd) - v(s)
 
 .control
 * The rated load is 16 flip-flops and 100 fF of wire a line with 23 slices from
@@ -89,6 +72,22 @@ foreach case 0 1 2 3 4 5
   meas tran bottom min v(ckpb) from=0.62u to=2.62u
   let swing = (top - bottom) / vdd_end
   echo "ckpb_swing_ratio = $&swing"
+
+  * Over the last 100 cycles, Q 5 ns after each rising edge must hold the data
+  * of 5 ns before it; the linearised vectors hold one point a nanosecond
+  let half_level = vdd_end / 2
+  set half = $&half_level
+  linearize v(q) v(d)
+  let errors = 0
+  let k = 31
+  while k < 131
+    let edge = 10 + 20 * k
+    let taken = v(d)[edge - 5] gt $half
+    let shown = v(q)[edge + 5] gt $half
+    let errors = errors + (taken ne shown)
+    let k = k + 1
+  end
+  echo "capture_errors = $&errors"
   destroy all
 end
 quit

@@ -12,6 +12,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import function as logic
+from . import sequential
 
 # Table indices in ns and pF, chosen for thick-oxide cells at 3 to 3.3 V
 SLEWS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2)
@@ -126,19 +127,26 @@ class Cell:
     levels: dict = field(default_factory=dict)
     bias: dict = field(default_factory=dict)
     swings: dict = field(default_factory=dict)
+    latch: object = None
 
     @property
     def inputs(self):
         return sorted({pin for f in self.functions.values() for pin in f.inputs})
 
+    @property
+    def held(self):
+        """Pins outside the functions and their logic level during a combinational arc: a latch's open clock"""
+        return dict(self.latch.open) if self.latch else {}
+
     def swing(self, pin, vdd):
         """Low and high level of a pin, in V: the recipe's swing, else an input's drive levels, else the rails"""
-        low, high = self.swings.get(pin) or (self.levels.get(pin) if pin in self.inputs else None) or (0, "vdd")
+        driven = pin in self.inputs or pin in self.held
+        low, high = self.swings.get(pin) or (self.levels.get(pin) if driven else None) or (0, "vdd")
         return voltage(low, vdd), voltage(high, vdd)
 
     def stated(self):
         """Pins whose swing is not the rails"""
-        return sorted(set(self.swings) | {pin for pin in self.levels if pin in self.inputs})
+        return sorted(set(self.swings) | {pin for pin in self.levels if pin in self.inputs or pin in self.held})
 
     def supplies(self, vdd):
         """Each source that feeds the cell, with its voltage"""
@@ -184,7 +192,7 @@ def read_settings(path):
     return settings
 
 
-def read_cell(name, netlist, functions, levels=None, bias=None, swings=None):
+def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, latch=None):
     """A cell's ports from its extracted netlist and its functions"""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -200,7 +208,10 @@ def read_cell(name, netlist, functions, levels=None, bias=None, swings=None):
     for supply in ("VDD", "VSS", *(bias or {})):
         if supply not in ports:
             raise CharacteriseError(f"{name}: {netlist} has no port {supply}")
-    return Cell(name, ports, functions, netlist, dict(levels or {}), dict(bias or {}), dict(swings or {}))
+    for pin in (latch.open if latch else {}):
+        if pin not in ports:
+            raise CharacteriseError(f"{name}: clock pin {pin} of its latch is not a port of {netlist}")
+    return Cell(name, ports, functions, netlist, dict(levels or {}), dict(bias or {}), dict(swings or {}), latch)
 
 
 @dataclass(frozen=True)
@@ -210,6 +221,7 @@ class Arc:
     output: str
     side: tuple
     sense: str
+    kind: str = "combinational"
 
     @property
     def name(self):
@@ -227,6 +239,8 @@ def cell_arcs(cell):
             for side in sides:
                 sense = "positive_unate" if function({**side, pin: 1}) else "negative_unate"
                 arcs.append(Arc(cell.name, pin, output, tuple(sorted(side.items())), sense))
+    if cell.latch:
+        arcs.append(Arc(cell.name, cell.latch.enable, cell.latch.output, (), "non_unate", "rising_edge"))
     return arcs
 
 
@@ -257,8 +271,8 @@ def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
              f".include {Path(cell.netlist).resolve()}",
              "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}"]
     supplies = _sources(cell, corner, lines)
-    side = dict(arc.side)
-    for pin in cell.inputs:
+    side = {**cell.held, **dict(arc.side)}
+    for pin in sorted(set(cell.inputs) | set(cell.held)):
         if pin == arc.pin:
             continue
         low, high = cell.swing(pin, vdd)
@@ -374,7 +388,10 @@ def run_deck(deck, folder, pdk_root):
 def measure_arc(cell, arc, corner, slews, loads, folder, pdk_root, points=None):
     """Run an arc's deck and convert its log into figures per point"""
     points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
-    deck = arc_deck(cell, arc, corner, points, slews, loads, pdk_root)
+    if arc.kind == "rising_edge":
+        deck = sequential.clock_deck(cell, arc, corner, points, slews, loads, pdk_root)
+    else:
+        deck = arc_deck(cell, arc, corner, points, slews, loads, pdk_root)
     text = run_deck(deck, folder, pdk_root)
     source = Path(folder) / "deck.sp"
     found = parse_points(text, points, source)
@@ -387,7 +404,7 @@ def figures(numbers, arc, corner, slew, load, source, output_swing=None, input_s
     """Delay, slew, energy and input charge of both output edges at one point"""
     low, high = output_swing or (0.0, corner.vdd)
     in_low, in_high = input_swing or (0.0, corner.vdd)
-    first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
+    first, second = ("fall", "rise") if arc.sense == "negative_unate" else ("rise", "fall")
     _, span = window(slew, load)
     leaks = (numbers[5], numbers[11], numbers[12])
     result = {}
@@ -405,11 +422,15 @@ def figures(numbers, arc, corner, slew, load, source, output_swing=None, input_s
         if out_edge == "rise":
             energy -= load * 1e-12 * (high - low) * high
 
+        result[out_edge] = {"delay": delay * 1e9, "slew": output_slew * 1e9, "energy": energy * 1e12}
+
+        # An edge arc opens the latch on both edges, and its pins' charge comes from their own deck
+        if arc.kind != "combinational":
+            continue
         in_edge = "rise" if edge == 0 else "fall"
         capacitance = (-charge if in_edge == "rise" else charge) / (in_high - in_low)
         if capacitance <= 0:
             raise CharacteriseError(f"{source}: {arc.pin} took {charge:g} C on its {in_edge}")
-        result[out_edge] = {"delay": delay * 1e9, "slew": output_slew * 1e9, "energy": energy * 1e12}
         result[f"capacitance_{in_edge}"] = capacitance * 1e12
     return result
 
@@ -497,7 +518,8 @@ def slowest(results):
             merged[point][edge] = max((result[point][edge] for result in results), key=lambda f: f["delay"])
         for edge in ("rise", "fall"):
             key = f"capacitance_{edge}"
-            merged[point][key] = max(result[point][key] for result in results)
+            if key in results[0][point]:
+                merged[point][key] = max(result[point][key] for result in results)
     return merged
 
 
@@ -509,6 +531,7 @@ class ArcTables:
     slews: tuple
     loads: tuple
     points: dict
+    kind: str = "combinational"
 
 
 @dataclass
@@ -520,6 +543,7 @@ class CellFigures:
     arcs: list
     swings: dict = field(default_factory=dict)
     others: list = field(default_factory=list)
+    latch: object = None
 
 
 def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
@@ -540,15 +564,23 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
     def run_leakage(corner, cell):
         started = time.monotonic()
         where = folder(corner, cell, "leakage")
-        text = run_deck(leakage_deck(cell, corner, pdk_root), where, pdk_root)
-        count = 2 ** len(cell.inputs)
-        result = parse_leakage(text, count, where / "deck.sp")
-        report(f"damask: {corner.name} {cell.name} leakage: {count} states, {time.monotonic() - started:.1f} s")
+        if cell.latch:
+            storage = sequential.storage_net(cell.netlist, cell.name, cell.latch.storage)
+            text = run_deck(sequential.leakage_deck(cell, corner, pdk_root, storage), where, pdk_root)
+            result = sequential.parse_leakage(text, corner.vdd, where / "deck.sp")
+        else:
+            text = run_deck(leakage_deck(cell, corner, pdk_root), where, pdk_root)
+            result = parse_leakage(text, 2 ** len(cell.inputs), where / "deck.sp")
+        report(f"damask: {corner.name} {cell.name} leakage: {len(result)} states, "
+               f"{time.monotonic() - started:.1f} s")
         return result
 
+    latches = [(corner, cell) for corner in corners for cell in cells if cell.latch]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         first = {task: pool.submit(run_arc, *task, SLEWS, LOADS, None, "table") for task in tasks}
         leakage = {(corner, cell.name): pool.submit(run_leakage, corner, cell) for corner in corners for cell in cells}
+        timing = {(corner, cell.name): sequential.submit(pool, cell, corner, folder, pdk_root, report)
+                  for corner, cell in latches}
         first = {task: future.result() for task, future in first.items()}
 
         # Add midpoints where the slowest side state's tables bend
@@ -571,6 +603,8 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
                                                                       points, "added")
         second = {task: future.result() for task, future in second.items()}
         leakage = {key: future.result() for key, future in leakage.items()}
+        named = {cell.name: cell for cell in cells}
+        timing = {key: sequential.collect(futures, named[key[1]]) for key, futures in timing.items()}
 
     figures = {}
     for corner in corners:
@@ -582,12 +616,12 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
                 results = [{**first[(corner, cell, arc)], **second.get((corner, cell, arc), {})} for arc in arcs]
                 senses = {arc.sense for arc in arcs}
                 sense = senses.pop() if len(senses) == 1 else "non_unate"
-                arc_tables.append(ArcTables(pin, output, sense, slews, loads, slowest(results)))
+                arc_tables.append(ArcTables(pin, output, sense, slews, loads, slowest(results), arcs[0].kind))
             swings = {pin: cell.swing(pin, corner.vdd) for pin in cell.stated()}
-            others = [port for port in cell.ports
-                      if port not in ("VDD", "VSS", *cell.inputs, *cell.functions)]
-            figures[corner.name].append(CellFigures(cell.name, cell.inputs, cell.functions,
-                                                    leakage[(corner, cell.name)], arc_tables, swings, others))
+            inputs = sorted(set(cell.inputs) | set(cell.held))
+            others = [port for port in cell.ports if port not in ("VDD", "VSS", *inputs, *cell.functions)]
+            figures[corner.name].append(CellFigures(cell.name, inputs, cell.functions, leakage[(corner, cell.name)],
+                                                    arc_tables, swings, others, timing.get((corner, cell.name))))
     return figures
 
 

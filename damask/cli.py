@@ -11,7 +11,8 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import layout as cell_layout
-from . import characterise, lef, liberty, magic, netlist, outline, recipe, verilog
+from . import characterise, lef, liberty, magic, netlist, outline, recipe, sequential, verilog
+from .function import Function
 from .template import TEMPLATE, TemplateError
 
 VIEWS = {"mag": ".mag", "gds": ".gds", "lef": ".lef"}
@@ -128,6 +129,14 @@ def main(argv=None):
     return 0
 
 
+def _logic(plan):
+    """Functions of a cell for the characteriser, and its latch if it is one"""
+    if not plan.latch:
+        return plan.function, None
+    latch = sequential.from_recipe(plan.latch)
+    return {latch.output: Function(latch.data)}, latch
+
+
 def write_liberty(args):
     """Characterise and write one Liberty file per corner"""
     started = time.monotonic()
@@ -139,12 +148,15 @@ def write_liberty(args):
         names = args.names or cell_names(args.cells)
         plans = {name: recipe.read(Path(args.cells) / f"{name}.toml") for name in names}
         settings = characterise.read_settings(args.config)
-        cells = [characterise.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", plans[name].function,
-                                        swings=plans[name].swing, **settings.get(name, {}))
-                 for name in names if plans[name].function]
+        logical = [name for name in names if plans[name].function or plans[name].latch]
+        cells = []
+        for name in logical:
+            functions, latch = _logic(plans[name])
+            cells.append(characterise.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", functions,
+                                                swings=plans[name].swing, latch=latch, **settings.get(name, {})))
         physical = {name: [port for port in netlist.read(Path(args.cells) / f"{name}.spice").ports
                            if port not in ("VDD", "VSS")]
-                    for name in names if not plans[name].function}
+                    for name in names if name not in logical}
         corners = characterise.read_corners(args.spec)
         areas = liberty.lef_areas(Path(args.out) / "lef" / "damask.lef")
         missing = [name for name in names if name not in areas]

@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import characterise
+from . import characterise, sequential
 from . import function as logic
 
 INDENT = "  "
@@ -39,21 +39,82 @@ def footprint(name):
     return re.sub(r"_\d+$", "", name.removeprefix("damask_"))
 
 
+def constraint_table(kind, slews, values, depth):
+    """A constraint by data transition (rows) and enable transition (columns)"""
+    pad = INDENT * depth
+    grid = [[values[(i, j)] for j in range(len(slews))] for i in range(len(slews))]
+    return [f"{pad}{kind} (constraint_template) {{", f'{pad}{INDENT}index_1 ("{row(slews)}");',
+            f'{pad}{INDENT}index_2 ("{row(slews)}");', f"{pad}{INDENT}values ( \\",
+            ", \\\n".join(f'{pad}{INDENT * 2}"{row(line)}"' for line in grid) + " \\",
+            f"{pad}{INDENT});", f"{pad}}}"]
+
+
+def constraint_groups(latch, depth):
+    """Setup and hold of the data pin against the enable's closing edge"""
+    pad = INDENT * depth
+    lines = []
+    for kind, tables in (("setup_falling", latch.setup), ("hold_falling", latch.hold)):
+        lines += [f"{pad}timing () {{", f'{pad}{INDENT}related_pin : "{latch.enable}";',
+                  f"{pad}{INDENT}timing_type : {kind};"]
+        for edge in ("rise", "fall"):
+            lines += constraint_table(f"{edge}_constraint", latch.data_slews, tables[edge], depth + 1)
+        lines.append(f"{pad}}}")
+    return lines
+
+
+def clock_pin(figures, pin, depth):
+    """A clock pin of a latch: its charge, its level and, on the enable, the shortest open pulse"""
+    pad = INDENT * depth
+    latch = figures.latch
+    charge = latch.pins[pin]
+    largest_slew = max(arc.slews[-1] for arc in figures.arcs)
+    lines = [f"{pad}pin ({pin}) {{", f'{pad}{INDENT}direction : "input";']
+    if pin == latch.enable:
+        lines.append(f"{pad}{INDENT}clock : true;")
+    if pin in figures.swings:
+        lines.append(f"{pad}{INDENT}input_voltage : {swing_name(*figures.swings[pin])};")
+    lines.append(f"{pad}{INDENT}capacitance : {number((charge['rise'] + charge['fall']) / 2)};")
+    for edge in ("rise", "fall"):
+        low, high = charge[f"{edge}_range"]
+        lines += [f"{pad}{INDENT}{edge}_capacitance : {number(charge[edge])};",
+                  f"{pad}{INDENT}{edge}_capacitance_range ({number(low)}, {number(high)});"]
+    lines.append(f"{pad}{INDENT}max_transition : {number(largest_slew)};")
+    if pin == latch.enable:
+        lines += [f"{pad}{INDENT}timing () {{", f'{pad}{INDENT * 2}related_pin : "{pin}";',
+                  f"{pad}{INDENT * 2}timing_type : min_pulse_width;",
+                  f"{pad}{INDENT * 2}rise_constraint (pulse_template) {{",
+                  f'{pad}{INDENT * 3}index_1 ("{row(latch.clock_slews)}");',
+                  f'{pad}{INDENT * 3}values ("{row(latch.pulse)}");',
+                  f"{pad}{INDENT * 2}}}", f"{pad}{INDENT}}}"]
+    return lines + [f"{pad}}}"]
+
+
 def cell_group(figures, area):
     pad = INDENT * 2
+    latch = figures.latch
     worst = max(figures.leakage)
     lines = [f"{INDENT}cell ({figures.name}) {{",
              f"{pad}area : {number(area)};",
              f'{pad}cell_footprint : "{footprint(figures.name)}";',
              f"{pad}cell_leakage_power : {number(worst)};"]
-    for state, value in zip(logic.states(figures.inputs), figures.leakage):
+    if latch:
+        conditions = [sequential.when(state, latch) for state in sequential.LEAKAGE_STATES]
+    else:
+        conditions = [logic.when(state) for state in logic.states(figures.inputs)]
+    for condition, value in zip(conditions, figures.leakage, strict=True):
         lines += [f"{pad}leakage_power () {{",
-                  f'{pad}{INDENT}when : "{logic.when(state)}";',
+                  f'{pad}{INDENT}when : "{condition}";',
                   f"{pad}{INDENT}value : {number(value)};",
                   f"{pad}}}"]
+    if latch:
+        lines += [f"{pad}latch (IQ, IQN) {{", f'{pad}{INDENT}enable : "{latch.enable}";',
+                  f'{pad}{INDENT}data_in : "{latch.data}";', f"{pad}}}"]
 
     # Input pins
     for pin in figures.inputs:
+        if latch and pin in latch.pins:
+            lines += clock_pin(figures, pin, 2)
+            continue
         groups = [arc for arc in figures.arcs if arc.pin == pin]
         largest_slew = max(arc.slews[-1] for arc in groups)
         lines += [f"{pad}pin ({pin}) {{", f'{pad}{INDENT}direction : "input";']
@@ -70,12 +131,15 @@ def cell_group(figures, area):
             lines.append(f"{pad}{INDENT}{edge}_capacitance : {number(means[edge])};")
             lines.append(f"{pad}{INDENT}{edge}_capacitance_range ({number(ranges[edge][0])}, "
                          f"{number(ranges[edge][1])});")
-        lines += [f"{pad}{INDENT}max_transition : {number(largest_slew)};", f"{pad}}}"]
+        lines.append(f"{pad}{INDENT}max_transition : {number(largest_slew)};")
+        if latch and pin == latch.data:
+            lines += constraint_groups(latch, 3)
+        lines.append(f"{pad}}}")
 
     # Output pins
     for output in sorted(figures.functions):
         groups = [arc for arc in figures.arcs if arc.output == output]
-        text = figures.functions[output].text.replace(" ", "")
+        text = "IQ" if latch else figures.functions[output].text.replace(" ", "")
         lines += [f"{pad}pin ({output}) {{",
                   f'{pad}{INDENT}direction : "output";',
                   f'{pad}{INDENT}function : "{text}";',
@@ -84,10 +148,10 @@ def cell_group(figures, area):
                   f"{pad}{INDENT}max_capacitance : {number(max(arc.loads[-1] for arc in groups))};"]
         for arc in groups:
             grid = lambda edge, kind: [[arc.points[(s, c)][edge][kind] for c in arc.loads] for s in arc.slews]
-            lines += [f"{pad}{INDENT}timing () {{",
-                      f'{pad}{INDENT * 2}related_pin : "{arc.pin}";',
-                      f"{pad}{INDENT * 2}timing_sense : {arc.sense};",
-                      f"{pad}{INDENT * 2}timing_type : combinational;"]
+            lines += [f"{pad}{INDENT}timing () {{", f'{pad}{INDENT * 2}related_pin : "{arc.pin}";']
+            if arc.kind == "combinational":
+                lines.append(f"{pad}{INDENT * 2}timing_sense : {arc.sense};")
+            lines.append(f"{pad}{INDENT * 2}timing_type : {arc.kind};")
             for kind, edge, figure in (("cell_rise", "rise", "delay"), ("rise_transition", "rise", "slew"),
                                        ("cell_fall", "fall", "delay"), ("fall_transition", "fall", "slew")):
                 lines += table(kind, "delay_template", arc.slews, arc.loads, grid(edge, figure), 3)
@@ -182,6 +246,16 @@ def library(corner, cells, physical, areas):
               f"{pad}{INDENT}variable_2 : total_output_net_capacitance;",
               f'{pad}{INDENT}index_1 ("{row(slews)}");',
               f'{pad}{INDENT}index_2 ("{row(loads)}");',
+              f"{pad}}}",
+              f"{pad}lu_table_template (constraint_template) {{",
+              f"{pad}{INDENT}variable_1 : constrained_pin_transition;",
+              f"{pad}{INDENT}variable_2 : related_pin_transition;",
+              f'{pad}{INDENT}index_1 ("{row(sequential.CONSTRAINT_SLEWS)}");',
+              f'{pad}{INDENT}index_2 ("{row(sequential.CONSTRAINT_SLEWS)}");',
+              f"{pad}}}",
+              f"{pad}lu_table_template (pulse_template) {{",
+              f"{pad}{INDENT}variable_1 : related_pin_transition;",
+              f'{pad}{INDENT}index_1 ("{row(sequential.CONSTRAINT_SLEWS)}");',
               f"{pad}}}",
               f"{pad}power_lut_template (energy_template) {{",
               f"{pad}{INDENT}variable_1 : input_transition_time;",

@@ -7,6 +7,7 @@ from pathlib import Path
 from .function import Function, FunctionError
 
 KINDS = ("logic", "tracks", "tap", "fill")
+LATCH_KEYS = ("enable", "data", "output", "storage", "open")
 
 
 class RecipeError(ValueError):
@@ -24,6 +25,29 @@ class Recipe:
     over: dict = field(default_factory=dict)
     max_width: float = 0.0
     swing: dict = field(default_factory=dict)
+    latch: dict = field(default_factory=dict)
+
+
+def _latch(data, functions, source):
+    """A latch's pins, its storage node and the clock levels that open it"""
+    latch = data.get("latch", {})
+    if not latch:
+        return {}
+    if not isinstance(latch, dict) or set(latch) != set(LATCH_KEYS):
+        raise RecipeError(f"{source}: latch must give exactly {', '.join(LATCH_KEYS)}")
+    if functions:
+        raise RecipeError(f"{source}: a latch takes its function from the latch table, not from function")
+    if not all(isinstance(latch[key], str) and latch[key] for key in LATCH_KEYS[:4]):
+        raise RecipeError(f"{source}: latch enable, data, output and storage must name pins and a net")
+    opened = latch["open"]
+    if not isinstance(opened, dict) or not opened or not all(v in (0, 1) and not isinstance(v, bool)
+                                                             for v in opened.values()):
+        raise RecipeError(f"{source}: latch open must give each clock pin 0 or 1")
+    if opened.get(latch["enable"]) != 1:
+        raise RecipeError(f"{source}: the latch opens with its enable {latch['enable']} at 1")
+    if latch["data"] in opened or latch["output"] in opened:
+        raise RecipeError(f"{source}: latch open lists the data or output pin")
+    return dict(latch)
 
 
 def parse(text, source="recipe"):
@@ -31,7 +55,8 @@ def parse(text, source="recipe"):
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RecipeError(f"{source}: {error}") from None
-    unknown = set(data) - {"kind", "columns", "function", "sites", "island", "island_net", "over", "swing", "max_width"}
+    unknown = set(data) - {"kind", "columns", "function", "sites", "island", "island_net", "over", "swing", "max_width",
+                       "latch"}
     if unknown:
         raise RecipeError(f"{source}: unknown keys {sorted(unknown)}")
     kind = data.get("kind")
@@ -75,14 +100,15 @@ def parse(text, source="recipe"):
         raise RecipeError(f"{source}: function must map each output to an expression")
     if kind == "logic" and not functions:
         raise RecipeError(f"{source}: a logic cell needs a function for each output")
-    if kind not in ("logic", "tracks") and functions:
+    if kind not in ("logic", "tracks") and (functions or "latch" in data):
         raise RecipeError(f"{source}: a {kind} has no function")
+    latch = _latch(data, functions, source)
     try:
         parsed = {output: Function(text) for output, text in functions.items()}
     except FunctionError as error:
         raise RecipeError(f"{source}: {error}") from None
     return Recipe(kind, [tuple(column) for column in columns], parsed, sites, island, island_net, over,
-                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()})
+                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()}, latch)
 
 
 def read(path):

@@ -36,6 +36,9 @@ def specify(cell_group):
     for pin in sorted(cell_group.find("pin"), key=lambda p: p.arguments[0]):
         output = pin.arguments[0]
         for timing in pin.find("timing"):
+            # Constraints and pulse widths carry no delay
+            if not timing.find("cell_rise"):
+                continue
             related = timing.attributes["related_pin"]
             rise = delay(cell_group, output, related, "cell_rise")
             fall = delay(cell_group, output, related, "cell_fall")

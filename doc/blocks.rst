@@ -10,11 +10,12 @@ The block hsreg8
 ----------------
 
 ``block/hsreg8/hsreg8.v`` is the structural netlist. The half-swing driver
-makes the four clock lines and the mid rail HVDD from CLK, and two capacitor
-slices hold the mid rail. Each of the four bits gates its data with EN in a
-``damask_nand2_1`` and restores it with a ``damask_inv_1``. Two C2MOS
-latches per bit join the netlist, on the clock lines, when the latch exists.
-Until then the clock lines carry no load.
+makes the four clock lines and the mid rail HVDD from CLK, and four capacitor
+slices hold the mid rail, as rule 2 asks for the routed clock lines. Each of
+the four bits gates its data with EN in a ``damask_nand2_1``, restores it
+with a ``damask_inv_1`` and stores it in two ``damask_c2latch_1``. The master
+takes the clock lines crossed and is open while CLK = 0, the slave is open
+while CLK = 1, so the register shifts on the rising edge of CLK.
 
 .. list-table::
    :header-rows: 1
@@ -38,11 +39,10 @@ Until then the clock lines carry no load.
 .. image:: hsreg8.png
    :alt: The routed block hsreg8 in KLayout
 
-The figures below come from ``make block`` in this tree on the 8-core
-development machine. Detailed routing's pin access takes most of
-OpenROAD's time: 105 s in that run, and 151 s of 155 s in a second run that
-shared the machine with simulations. Both runs wrote the same DEF. The GDS
-merge takes under a second.
+The figures below come from a run of the flow of ``make block`` in this
+tree on the 8-core development machine, which took 90 s. Detailed routing's
+pin access takes most of OpenROAD's time, 85 s of it. The GDS merge takes
+under a second.
 
 .. list-table::
    :header-rows: 1
@@ -50,16 +50,18 @@ merge takes under a second.
    * - Figure
      - Value
    * - Die
-     - 48.00 x 35.28 um
+     - 48.00 x 45.36 um
    * - Core
-     - 38.40 x 25.20 um, five rows
+     - 38.40 x 35.28 um, seven rows
    * - Cell area without fills
-     - 491 um², 51% of the core
+     - 927 um², 68% of the core
    * - Cells
-     - the driver, 2 slices, 4 NAND2, 4 inverters, 15 taps, 48
-       ``damask_fill_4``, 1 ``damask_fill_2``, 3 ``damask_fill_1``
+     - the driver, 4 slices, 8 latches, 4 NAND2, 4 inverters, 20 taps, 40
+       ``damask_fill_4``, 4 ``damask_fill_2``, 9 ``damask_fill_1``
    * - Signal wire
-     - 115 um with 44 vias, no routing violation
+     - 675 um with 123 vias, no routing violation
+   * - Clock nets, pins and wire
+     - CKN 30.3 fF, CKNB 29.0 fF, CKP 28.9 fF, CKPB 29.4 fF
 
 The flow
 --------

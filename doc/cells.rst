@@ -28,6 +28,11 @@ Cells
      - A in, B in, Y out
      - two NMOS in series of 1.20, two PMOS in parallel of 1.60
      - 2.40 x 5.04
+   * - ``damask_c2latch_1``
+     - C2MOS latch, Q follows D while CLK = 1; see below
+     - D, CKN, CKNB, CKP, CKPB in, Q out
+     - 12 devices, see below
+     - 6.24 x 5.04
    * - ``damask_tap_1``
      - NWell tie to VDD, substrate tie to VSS
      - none but the rails
@@ -295,6 +300,187 @@ channel in saturation carries I = K (V_SG - V_T)², so each diode conducts
 gives 0.698 uA at V_SG = 1.65 V and 0.992 uA at 1.85 V. Their ratio gives
 V_T = 0.608 V, so the keeper conducts 2 x 2 x 0.698 / 1.042 = 2.68 uS. The
 bench's 8 nA between the two held levels gives 2.70 uS.
+
+C2MOS latch
+-----------
+
+``damask_c2latch_1`` is a static latch on the split clocks of the half-swing
+driver. It is open while CLK = 1, when CKN and CKP sit at their high level
+and CKNB and CKPB at their low level. The latch has no HVDD pin. Connect its
+clock pins to the driver's lines of the same name for a latch open while
+CLK = 1, and crossed (CKN to CKNB, CKNB to CKN, CKP to CKPB, CKPB to CKP)
+for one open while CLK = 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level while closed
+     - Level while open
+   * - D
+     - input
+     - any
+     - any
+   * - CKN
+     - input
+     - VSS
+     - HVDD
+   * - CKNB
+     - input
+     - HVDD
+     - VSS
+   * - CKP
+     - input
+     - HVDD
+     - VDD
+   * - CKPB
+     - input
+     - VDD
+     - HVDD
+   * - Q
+     - output
+     - the stored bit
+     - D
+
+An input clocked inverter from D to the storage node S is gated by CKN and
+CKPB. An internal inverter on S feeds a clocked feedback inverter, gated by
+CKNB and CKP, that holds S while the latch is closed, and a separate output
+inverter drives Q. The feedback never takes Q, so a heavy load on Q cannot
+undo a capture (design review, finding 12). In both clocked inverters the
+clocked devices sit next to the rails and the data devices next to S, so a
+clock pin's charge does not follow the stored bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS (w x l, um)
+     - PMOS (w x l, um)
+   * - input and feedback clocked devices
+     - 1.15 x 0.45 on CKN and CKNB
+     - 1.70 x 0.45 on CKPB and CKP
+   * - input and feedback data devices
+     - 1.30 x 0.45
+     - 1.45 x 0.40
+   * - internal inverter
+     - 0.60 x 0.45
+     - 0.80 x 0.40
+   * - output inverter
+     - 0.80 x 0.45
+     - 1.60 x 0.40
+
+The clocked devices are sized for equal charge on each NMOS clock pin and
+its PMOS partner of the same phase. An NMOS gate switched from VSS to HVDD
+takes more charge than a PMOS gate of the same area switched from VDD to
+HVDD, and the extracted CKN also carries more wire. Equal drawn gates of
+1.30 x 0.45 and 1.45 x 0.40 um gave the PMOS pins 0.71 to 0.72 of the NMOS
+pins' charge on the extracted cell. With the sizes above, a clock edge at
+0.1 ns moves 4.13 to 4.26 fC on CKN and CKPB and 3.94 to 4.20 fC on CKNB and
+CKP at tt and 27 C, holding 0 or 1, so each PMOS pin takes 0.94 to 1.00 of
+its partner's charge (``signoff sim`` of a pin-charge deck on the extracted
+latch at both corners).
+
+The characteriser drives the four clock pins together, each on its own
+swing, and states the swings in ``input_voltage`` groups. The figures below
+come from the committed Liberty, read at a slew of 0.1 ns and a load of
+25 fF, with the constraints at 0.2 ns on both pins. The kit's
+``sg13g2_dlhq_1`` at 1.2 V and 25 C stands beside it for comparison.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, 3.3 V, 27 C
+     - slow, 3.0 V, 125 C
+     - ``sg13g2_dlhq_1``, 1.2 V, 25 C
+   * - CKN (GATE) to Q, rise and fall (ps)
+     - 426, 730
+     - 691, 1093
+     - 256, 256
+   * - D to Q, rise and fall (ps)
+     - 386, 709
+     - 653, 1092
+     - 282, 251
+   * - Setup and hold of D rising (ps)
+     - 297, -295
+     - 471, -469
+     - not compared
+   * - Setup and hold of D falling (ps)
+     - 555, -553
+     - 783, -781
+     - not compared
+   * - Shortest open pulse (ps)
+     - 621
+     - 855
+     - not compared
+   * - CKN and D capacitance (fF)
+     - 2.56, 5.82
+     - 2.43, 5.57
+     - 2.28, 2.28
+   * - Energy of Q rise plus fall from CKN (fJ)
+     - 383
+     - 299
+     - 26.7
+   * - Leakage, leakiest state (pW)
+     - 2.31
+     - 252
+     - 369
+   * - Area (um²)
+     - 31.45
+     - 31.45
+     - 30.84
+
+Setup plus hold is close to zero at every point: the latch decides at one
+moment, when its input inverter closes. Q falls slower than it rises, since
+its NMOS of 0.80 um is the weaker side of the output inverter.
+
+Derate at the band edges
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The Liberty holds the latch's timing with the mid rail at VDD/2. Where the
+driver's mid rail sits elsewhere in its band, one clocked device of each
+clocked inverter sees less than half of VDD on its gate. Q rises slower with
+the mid rail low, because CKN opens the input NMOS by less, and falls slower
+with it high, because CKPB opens the input PMOS by less. ``benches/derate.sp``
+measures the delays into 25 fF with clock edges of 0.2 ns and the lines on
+the swings that a mid rail of 0.40, 0.50 and 0.60 VDD gives them
+(``signoff sim signoff/central.toml derate`` at both corners, -40 and
+125 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - CKN to Q rise at 0.40 VDD
+     - CKN to Q fall at 0.60 VDD
+     - D to Q rise at 0.40 VDD
+     - D to Q fall at 0.60 VDD
+   * - tt, 3.3 V, -40 C
+     - 585 ps, +42%
+     - 1261 ps, +76%
+     - 480 ps, +47%
+     - 1191 ps, +82%
+   * - tt, 3.3 V, 125 C
+     - 817 ps, +46%
+     - 1362 ps, +58%
+     - 725 ps, +49%
+     - 1307 ps, +60%
+   * - ss, 3.0 V, -40 C
+     - 860 ps, +59%
+     - 2080 ps, +108%
+     - 746 ps, +67%
+     - 2009 ps, +117%
+   * - ss, 3.0 V, 125 C
+     - 1182 ps, +60%
+     - 1963 ps, +72%
+     - 1084 ps, +65%
+     - 1912 ps, +75%
+
+Each share is against the same delay with the mid rail at 0.50 VDD in the
+same run. The other edge of each arc is faster at that band edge. Derate the
+latch's Liberty delays by these shares where the mid rail can sit at a band
+edge: by up to 67% on Q rising and 117% on Q falling at ss.
 
 Timing, power and leakage
 -------------------------

@@ -145,6 +145,70 @@ simulates the new rows and columns. An index holds 2 to 13 points, each
 slew between 0.01 and 5 ns and each load between 0.0005 and 1 pF, and the
 characteriser refuses any other index.
 
+Latches
+-------
+
+A cell whose recipe has a ``[latch]`` table is characterised as a latch. The
+table names the enable pin (CKN), the data pin (D), the output (Q), the
+schematic's storage node (S) and the level of each clock pin that opens the
+latch. The four clock pins move together in every run, each on its own
+swing, and all times are taken from CKN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - How it is measured
+   * - D to Q
+     - ``combinational``, ``positive_unate``
+     - as a combinational arc, with the clock pins held open
+   * - CKN to Q
+     - ``rising_edge``
+     - the latch closes, D takes the new value, and the latch opens with
+       the table's clock slew into the table's load; Q rises, then falls
+   * - Setup and hold
+     - ``setup_falling`` and ``hold_falling`` of D against CKN, 4 x 4 tables
+       of D slew by clock slew
+     - a search of the offset between D's and CKN's 50% crossings, judged on
+       the storage node 3 ns after everything has moved
+   * - Pulse width
+     - ``min_pulse_width`` of CKN, by clock slew
+     - a search of the open pulse that still takes new data; the wider of
+       the two data values
+   * - Clock pin capacitance
+     - ``capacitance`` of each clock pin, with ranges
+     - charge over the pin's swing on its rising and its falling edge, with
+       the latch holding 0 and holding 1, at a clock slew of 0.1 ns
+   * - Leakage
+     - one ``leakage_power`` per state
+     - open with D at 0 and at 1, and closed holding either bit under
+       either D, each closed state started from its bit by a node set
+
+The constraint indices are 0.05, 0.2, 0.8 and 3.2 ns on both axes. Each
+search runs in one ngspice deck per table with a control loop. The first
+point starts from the bracket -1 to 3 ns, and each further point from its
+neighbour's result plus or minus 0.25 ns. Where an end of the bracket does
+not fall on its side, the bracket widens, doubling each time, at most 8
+times. It then halves until it is narrower than 2 ps, at most 16 times, and
+the passing end is the table's value. A bracket that never closes stops the
+characterisation; the search never returns its last guess.
+
+Constraint tables have no load axis, so the table is searched with 1 fF on
+Q. The characteriser repeats the setup search of D rising at one table point
+with 100 fF on Q, the rated load, and stops if that needs more setup than
+the table states. At the typical corner it needed 0.291 ns against the
+table's 0.297 ns, because the storage node, not Q, feeds the feedback.
+
+``signoff`` does not simulate the latch's setup, hold and pulse width. Its
+own choice of input steps never moves the four clock pins together under
+``legal``, so the latch has ``vectors`` in the sign-off configuration, and
+with vectors ``signoff`` leaves the constraints out. The row
+``damask:tool:latch_constraints`` on ``signoff/pending`` records this. The
+tests of ``tests/test_sequential.py`` stand in: the search finds known
+offsets on a made-up storage node to within 2 ps, a search that never closes
+fails, and one clock-to-Q delay agrees with a deck set by hand.
+
 Runs
 ----
 

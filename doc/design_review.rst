@@ -19,15 +19,16 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The library holds the row template, eight cells so far (``damask_inv_1``,
+The library holds the row template, nine cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
-driver ``damask_hsdrv_1`` and the capacitor slice ``damask_hscap_1``), the
-characteriser, the block flow with a first ``hsreg8``, the ``drive``,
-``keeper``, ``midrail``, ``clockstop`` and ``ratio`` benches and the
-unbalanced-capacitor fault. No latch exists yet. So findings 8 and 9 are
-covered, findings 1, 2, 3, 4, 5, 6, 7 and 11 in part, and the others not
-yet. The status column names the part whose issue brings each test. When you build one of
-these parts, you build its tests with it and update its rows here.
+driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
+C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
+``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio`` and
+``edges`` benches, and the unbalanced-capacitor and inner-clock-pair faults.
+So findings 1, 2, 4, 5, 8 and 9 are covered, findings 3, 6, 7, 11 and 12 in
+part, and the others not yet. The status column names the part whose issue
+brings each test. When you build one of these parts, you build its tests
+with it and update its rows here.
 
 Findings of the design review
 -----------------------------
@@ -56,10 +57,16 @@ Findings of the design review
      - ``midrail`` with loads holding all zeros, all ones and toggling
        data. A planted patch that moves the clocked pair inward must fail
        the settled band.
-     - Partly. ``midrail`` runs its loads holding 0, holding 1 and with
-       new data every cycle, and the data moved the rail by under 0.01 VDD
-       (see the mid-rail page). The loads are modelled clocked inverters
-       until the latch exists; the planted patch comes with the latch.
+     - Built. ``damask_c2latch_1`` has its clocked devices next to the
+       rails. ``midrail`` runs flip-flops of real latches holding 0,
+       holding 1 and with new data every cycle, and the data moved the rail
+       by under 0.01 VDD. ``tests/faults/inner_clock_pair.patch`` moves the
+       clocked pairs next to the storage node; it shifted the settled rail
+       by up to 0.04 VDD either way and failed ``midrail_settled_high`` at
+       0.558 VDD (least load holding 0, tt 125 C) and
+       ``midrail_settled_low`` at 0.448 VDD (rated load holding 1, tt
+       125 C). At the other points it stayed inside the band. See the
+       mid-rail page.
    * - 2
      - Body effect starves the lower-pair PMOS.
      - high
@@ -74,9 +81,11 @@ Findings of the design review
      - The ``edges`` bench runs a shift register with HVDD forced to 0.40
        and 0.60 VDD at ss -40 C and must show zero errors. A drive-current
        bench measures the driver at the band edges.
-     - Partly. The driver's lower PMOS devices sit in an HVDD island, and
+     - Built. The driver's lower PMOS devices sit in an HVDD island, and
        the ``drive`` bench gives 11.6 uA per um at 0.40 VDD at ss -40 C
-       (see the datasheet). The ``edges`` bench comes with the C2MOS latch.
+       (see the datasheet). The ``edges`` bench shifts 20 bits through a
+       register of 8 latches with HVDD held at 0.40, 0.60 and 0.50 VDD at ss
+       -40 C and made no error; its spec row ``edges_errors`` allows none.
    * - 3
      - The fixed point counts the driver's drains and the wire.
      - high
@@ -109,12 +118,13 @@ Findings of the design review
      - ``make block`` legalises ``hsreg8``. A unit test checks each cell's
        width against the tap pitch and the slices' CA + CB against the
        rated load.
-     - Partly. The generator refuses any cell wider than the tap pitch
+     - Built. The generator refuses any cell wider than the tap pitch
        allows, and a unit test holds that check at its limit.
-       ``make block`` legalises and routes ``hsreg8`` with the driver and
-       two slices of 15.84 um. Unit tests check every cell against the
-       block's tap spacing, the slice width at its limit, and CA + CB of
-       the slices against the rated load and against hsreg8's clock nets.
+       ``make block`` legalises and routes ``hsreg8`` with the driver, four
+       slices of 15.84 um and eight latches. Unit tests check every cell
+       against the block's tap spacing, the slice width at its limit, and
+       CA + CB of the slices against the rated load and against hsreg8's
+       clock nets.
    * - 5
      - Sign-off drives the half-swing pins rail to rail.
      - high
@@ -128,12 +138,16 @@ Findings of the design review
        states the derate at the band edges.
      - ``signoff run signoff/central.toml --only logic,liberty,arcs``. One
        CKN to Q point is compared with a hand-set ngspice run.
-     - Partly. The driver has ``levels`` and ``bias`` in the sign-off
-       configuration, the characteriser drives it with the same levels and
-       HVDD held at VDD/2, and its Liberty has ``output_voltage`` groups.
-       ``logic``, ``liberty`` and ``arcs`` pass for it. ``legal``,
-       ``input_voltage`` and the hand-set CKN to Q run come with the C2MOS
-       latch.
+     - Built. The driver has ``levels`` and ``bias``, and the latch
+       ``levels``, ``legal``, ``start`` and ``vectors`` in the sign-off
+       configuration. The characteriser drives both on the same levels,
+       and the Liberty has ``input_voltage`` and ``output_voltage`` groups.
+       ``logic``, ``liberty`` and ``arcs`` pass for both. A hand-set deck
+       (``tests/cases/latch_clock_delay.sp``) gives CKN to Q of 468.5 and
+       775.9 ps at 0.2 ns and 25 fF against the Liberty's 468.4 and
+       775.4 ps. The datasheet states the derate at the band edges, up to
+       117% at ss. ``signoff`` does not simulate the latch's constraints,
+       which stands on the pending list as ``damask:tool:latch_constraints``.
    * - 6
      - The mid-rail benches break the CI budget.
      - high
@@ -148,10 +162,12 @@ Findings of the design review
        ``minutes`` is set from measured time.
      - Each CI stage is timed, and ``signoff sim`` of ``midrail`` is timed
        at every corner.
-     - Partly. ``midrail`` runs 130 cycles on modelled loads, its six
-       cases one after another in one deck, in about a minute a point
-       (see the mid-rail page), with ``minutes`` at 10. Real flip-flops
-       come with the latch.
+     - Partly. ``midrail`` runs 130 cycles with its six cases one after
+       another in one deck. Each load is two latch instances as wide as the
+       number of flip-flops, so real latches cost no more than modelled
+       ones; a point takes about a minute on one core (see the mid-rail
+       page), with ``minutes`` at 10. The CI stages come with the routed
+       ``hsreg8``.
    * - 7
      - A clock stop at 125 C loses stored states.
      - high
@@ -170,10 +186,10 @@ Findings of the design review
        the free mid rail within 0.45 to 0.55 VDD against 4 nA at 150 C at
        tt and ss, as the clock-stop equation of the mid-rail page
        predicts. The ``clockstop`` bench stops the clock low and high for
-       10 ms, the rail stays within 0.459 to 0.501 VDD and ends at
-       0.500 VDD in every case, and both ``clockstop`` rows pass.
-       Flip-flops holding 0 and 1 and the operating point with HVDD
-       unforced come with the latch.
+       10 ms with latches holding 0 and 1 while their data turns over, and
+       the rows ``clockstop_low``, ``clockstop_high`` and
+       ``clockstop_held`` pass (see the mid-rail page). The operating point
+       with HVDD unforced is not built yet.
    * - 8
      - The capacitor fault is too weak with MOS capacitors.
      - medium
@@ -189,7 +205,7 @@ Findings of the design review
      - Built. ``tests/faults/unbalanced_caps.patch`` makes CA eight times
        CB, and the whole run must fail ``midrail_high``. In
        ``signoff run signoff/central.toml --only faults`` the least excess
-       was at ss -40 C, 0.642 VDD against the 0.60 limit.
+       was at ss -40 C, 0.644 VDD against the 0.60 limit.
    * - 9
      - The ratio study counts the wrong capacitors.
      - medium
@@ -232,8 +248,9 @@ Findings of the design review
        20 minutes on 2 cores.
      - ``make lib`` on two cores, with the time of each deck logged.
      - Partly. ``make lib`` prints the time of each deck and of the whole
-       run. Constraint tables and their seeded searches come with the C2MOS
-       latch with Liberty arcs.
+       run. The latch's setup and hold tables are 4 x 4, each search
+       seeded from its neighbour (see the characterisation guide). The
+       time on two cores is in CI's log.
 
 Findings 12 to 14, from the second review of the plan
 -----------------------------------------------------
@@ -276,7 +293,10 @@ Until that issue closes the case, it stands as a row of the pending list,
        small internal inverter on the storage node, and Q comes from a
        separate output inverter. The setup search also runs at the rated
        load. The C2MOS latch with Liberty arcs builds this rule.
-     - Not built yet. Pending under
+     - Partly. The latch takes its feedback from an internal inverter on
+       the storage node, and the characteriser repeats the setup search with
+       100 fF on Q (0.291 ns against 0.297 ns at 1 fF, tt 27 C). The
+       flip-flop's slave comes with the flip-flop. Pending under
        ``damask:review:case1_latch_feedback``.
    * - 13
      - The clock-stop bench can pass with a keeper that does not hold the

@@ -166,25 +166,29 @@ one after another.
      - 2
      - held at 0, held at 1, new every cycle
 
-Until the C2MOS latch exists, each flip-flop is modelled by its four clocked
-inverters as the latch plans them, with the clocked devices next to the rails
-and the data devices next to the storage node. An NMOS is 1.4 x 0.45 um and a
-PMOS 1.6 x 0.40 um, so both take the same gate area. Ideal sources hold each
-flip-flop's data and storage nodes, and in the third case they change on
-every falling clock edge.
+Each flip-flop is a master ``damask_c2latch_1``, open while CLK = 0 on the
+clock lines crossed, and a slave, open while CLK = 1. The extracted latch
+stands in the deck twice, once as the master and once as the slave, each
+instance as wide as the number of flip-flops (``m``), so every flip-flop
+holds the same bit and the charge on each line is that of real latches. In
+the third case the data turns over on every falling edge, when the master
+opens.
 
 For each case the bench prints the figures of the locked rows,
 ``vh_min_ratio`` and ``vh_max_ratio`` from the end of the ramp, and
 ``vh_settled_min_ratio`` and ``vh_settled_max_ratio`` over the last 100
 cycles, each as a share of VDD. It also prints the swing of each clock line
-over the last 100 cycles.
+over the last 100 cycles, and ``capture_errors``, the number of the last 100
+rising edges after which Q, 5 ns on, did not show the bit that D held 5 ns
+before the edge. The project's spec row ``midrail_capture`` allows none.
 
 Measured band
 -------------
 
 The figures below come from ``signoff sim signoff/central.toml midrail
 --corner typ_3p30V_27C,slow_3p00V_125C`` on the extracted cells, with the
-padded driver. Each range covers the three data cases of its load.
+padded driver and real latches. Each range covers the three data cases of
+its load.
 
 .. list-table::
    :header-rows: 1
@@ -197,51 +201,53 @@ padded driver. Each range covers the three data cases of its load.
      - Least, settled (VDD)
    * - tt, 3.3 V
      - -40
-     - 0.474 to 0.504
-     - 0.481 to 0.504
-     - 0.463 to 0.527
-     - 0.467 to 0.527
+     - 0.475 to 0.507
+     - 0.487 to 0.507
+     - 0.464 to 0.530
+     - 0.474 to 0.530
    * - tt, 3.3 V
      - 27
-     - 0.475 to 0.503
-     - 0.481 to 0.503
-     - 0.462 to 0.527
-     - 0.465 to 0.527
+     - 0.476 to 0.507
+     - 0.487 to 0.507
+     - 0.463 to 0.532
+     - 0.473 to 0.532
    * - tt, 3.3 V
      - 125
-     - 0.475 to 0.502
-     - 0.481 to 0.502
-     - 0.463 to 0.529
-     - 0.468 to 0.529
+     - 0.476 to 0.506
+     - 0.487 to 0.506
+     - 0.464 to 0.534
+     - 0.476 to 0.534
    * - ss, 3.0 V
      - -40
-     - 0.472 to 0.503
-     - 0.482 to 0.503
-     - 0.460 to 0.522
-     - 0.465 to 0.522
+     - 0.472 to 0.506
+     - 0.487 to 0.506
+     - 0.461 to 0.525
+     - 0.469 to 0.525
    * - ss, 3.0 V
      - 27
-     - 0.473 to 0.502
-     - 0.482 to 0.502
-     - 0.460 to 0.524
-     - 0.466 to 0.524
+     - 0.473 to 0.505
+     - 0.487 to 0.505
+     - 0.461 to 0.526
+     - 0.471 to 0.526
    * - ss, 3.0 V
      - 125
-     - 0.473 to 0.500
-     - 0.481 to 0.500
-     - 0.459 to 0.524
-     - 0.468 to 0.524
+     - 0.474 to 0.503
+     - 0.486 to 0.503
+     - 0.460 to 0.530
+     - 0.474 to 0.530
 
 The driver keeps the whole locked band at every corner and temperature, with
-both loads. The rated load settles within 0.481 to 0.504 VDD. The least load
-carries little but the driver's own lines, so each edge moves the rail by a
-larger share and it ripples over 0.465 to 0.529 VDD. Before the driver's
-PMOS lines were padded, the least load settled at 0.426 to 0.494 VDD, below
-the band, because the lower pair's drains take more charge from HVDD than the
-upper pair's drains give back. The padding of the datasheet centres it.
+both loads, and no flip-flop lost a bit. The rated load settles within 0.486
+to 0.507 VDD. The least load carries little but the driver's own lines, so
+each edge moves the rail by a larger share and it ripples over 0.469 to
+0.534 VDD. Before the driver's PMOS lines were padded, the least load of
+modelled clocked devices settled at 0.426 to 0.494 VDD, below the band,
+because the lower pair's drains take more charge from HVDD than the upper
+pair's drains give back. The padding of the datasheet centres it.
 
 The data the flip-flops hold moves the rail by under 0.01 VDD, as rule 1
-expects of clocked devices next to the rails.
+expects of clocked devices next to the rails. The planted fault
+``inner_clock_pair`` below shows what the opposite placement does.
 
 One point of ``signoff sim signoff/central.toml midrail -j 1`` runs all six
 cases on one core. It took 64 s at tt and -40 C, 62 s at ss and -40 C, and
@@ -251,17 +257,22 @@ shared the machine. The bench's ``minutes`` is 10.
 Clock stop
 ----------
 
-``benches/clockstop.sp`` runs the same driver, slices and loads for 20
-cycles after the supply ramp, stops the clock low or high, and holds it there
-for 10 ms. It prints the lowest and highest mid rail through the stop and the
-mid rail at its end. The clock's pulse source ends after its 20 pulses,
-because breakpoints all through the stop would hold the time step at
-nanoseconds; a first deck that kept them did not finish within 10 minutes.
-The loads hold 0.
+``benches/clockstop.sp`` runs the same driver and slices for 20 cycles
+after the supply ramp and then holds the clock for 10 ms, low, or high after
+one more rising edge. Its load is two groups of flip-flops of real latches,
+one holding 0 and one holding 1. One microsecond into the stop each group's
+data turns over, so every latch that is closed through the stop sees the
+other bit on its input. The bench prints the lowest and highest mid rail
+through the stop, the mid rail at its end, and ``held_errors``, the number
+of closed latches (the slaves when the clock stops low, the masters when it
+stops high) that end the stop without their group's bit. The clock's pulse
+source ends after its 20 pulses, because breakpoints all through the stop
+would hold the time step at nanoseconds; a first deck that kept them did not
+finish within 10 minutes.
 
 The figures below come from ``signoff sim signoff/central.toml clockstop
---corner typ_3p30V_27C,slow_3p00V_125C`` with the padded driver. Each range
-covers the clock stopped low and high.
+--corner typ_3p30V_27C,slow_3p00V_125C``. Each range covers the clock
+stopped low and high.
 
 .. list-table::
    :header-rows: 1
@@ -273,44 +284,68 @@ covers the clock stopped low and high.
      - At the end of the stop (VDD)
    * - tt, 3.3 V
      - -40
-     - 0.482 to 0.500
-     - 0.488 to 0.500
+     - 0.489 to 0.506
+     - 0.468 to 0.528
      - 0.500
    * - tt, 3.3 V
      - 27
-     - 0.480 to 0.500
-     - 0.489 to 0.500
+     - 0.489 to 0.506
+     - 0.469 to 0.529
      - 0.500
    * - tt, 3.3 V
      - 125
-     - 0.477 to 0.500
-     - 0.490 to 0.500
+     - 0.489 to 0.505
+     - 0.469 to 0.531
      - 0.500
    * - ss, 3.0 V
      - -40
-     - 0.480 to 0.500
-     - 0.486 to 0.500
+     - 0.489 to 0.505
+     - 0.466 to 0.522
      - 0.500
    * - ss, 3.0 V
      - 27
-     - 0.479 to 0.500
-     - 0.463 to 0.500
+     - 0.489 to 0.504
+     - 0.469 to 0.524
      - 0.500
    * - ss, 3.0 V
      - 125
-     - 0.480 to 0.500
-     - 0.459 to 0.500
+     - 0.489 to 0.503
+     - 0.467 to 0.524
      - 0.500
 
-The keeper brings the rail to 0.500 VDD within the stop in every case, and
-it never rose above 0.501 VDD, so both spec rows ``clockstop_low`` and
-``clockstop_high`` pass. The lowest values are where the running rail stood
-when the clock stopped. The least load stopped low at ss and 125 C enters
-the stop at 0.459 VDD, the closest to the 0.45 VDD limit. Stored states, and
-the operating point with HVDD unforced at 150 C, come with the latch.
+The keeper brings the rail to 0.500 VDD by the end of every stop, the rail
+stays within 0.466 to 0.531 VDD through it, and every closed latch kept its
+bit, so the spec rows ``clockstop_low``, ``clockstop_high`` and
+``clockstop_held`` pass. The extremes are where the running rail stood at
+the last clock edge. The operating point with HVDD unforced at 150 C, and a
+restart from it, are not built yet.
 
-One point takes under a minute on one core for the four runs: 58 s at ss
-and 125 C.
+Two settings of the deck keep the simulator honest through the stop. The
+clock stops by the end of its pulses or by one more edge of 0.2 ns, since a
+clock step in zero time at the stop let a closed master glitch into its open
+slave in an earlier version of the deck. The deck also integrates by Gear's
+method and ties every node to ground through 1 Tohm, since the supply ramp
+otherwise stopped with "timestep too small" at -40 and 27 C.
+
+One point takes about two minutes on one core for the four runs.
+
+Band edges
+----------
+
+``benches/edges.sp`` checks that the latches work across the whole band. It
+drives the driver with HVDD held by an ideal source at 0.40, 0.60 and 0.50
+VDD, loads every line with 100 fF of wire and 12 idle flip-flops, and runs
+a 4-bit shift register of 8 latches, each bit a master open while CLK = 0
+and a slave open while CLK = 1. D carries a fixed pattern of 24 bits, one a
+cycle. For every rising edge from the fourth on, Q 9 ns after the edge must
+show the bit that D held 5 ns before the edge three cycles earlier, and the
+bench prints the number of wrong bits out of 20. The project's spec row
+``edges_errors`` allows none, at ss, 3.0 V and -40 C, where the lower pair's
+PMOS is weakest (design review, finding 2).
+
+In ``signoff sim signoff/central.toml edges`` the register made no error at
+any of the three levels. The run took 77 s on one core. The bench's
+``minutes`` is 5.
 
 The unbalanced-capacitor fault
 ------------------------------
@@ -320,9 +355,33 @@ slice to an eighth of CA's gate area. The ``[[fault]]`` entry remakes the
 cells and their extraction with it, and the whole run must then fail
 ``midrail_high``. In ``signoff run signoff/central.toml --only faults`` every
 case failed at every corner and temperature. The smallest excess over the
-0.60 VDD limit was at ss and -40 C: the least load peaked at 0.642 VDD and
-the rated load at 0.667 VDD, with the padded driver. That run took 333 s on
-the 8-core development machine.
+0.60 VDD limit was at ss and -40 C: the least load peaked at 0.644 VDD and
+the rated load at 0.669 VDD, with the padded driver and real latches. The
+fault run of both planted faults took 1,293 s on four cores.
+
+The inner-clock-pair fault
+--------------------------
+
+The planted fault ``tests/faults/inner_clock_pair.patch`` moves the clocked
+devices of both clocked inverters of ``damask_c2latch_1`` next to its
+storage node and the data devices next to the rails, as finding 1 of the
+design review describes. It also reorders the latch recipe's columns, so
+the fault copy draws and extracts cleanly. Each clock pin's charge then
+follows the stored bit. The ``[[fault]]`` entry remakes the cells and their
+extraction with the patch, and the whole run must then fail
+``midrail_settled_high``.
+
+In ``signoff run signoff/central.toml --only faults`` the highest settled
+rail of the register holding 0 rose by 0.015 to 0.036 VDD against the run
+without the patch, and the lowest of the register holding 1 fell by 0.013
+to 0.041 VDD, the most at the rated load. The rail left the settled band only at tt
+and 125 C: the least load holding 0 reached 0.558 VDD, over the 0.55 VDD of
+``midrail_settled_high``, and the rated load holding 1 fell to 0.448 VDD,
+under the 0.45 VDD of ``midrail_settled_low``. At the other five points it
+stayed inside the band, up to 0.550 VDD and down to 0.451 VDD. The fault
+is caught, with 0.008 VDD to spare. Finding 1 expected 0.55 to 0.57 VDD and
+0.44 to 0.47 VDD for the reviewer's latch; the drawn latch's clocked devices
+couple less into the storage node.
 
 The fixed point on ideal elements
 ---------------------------------

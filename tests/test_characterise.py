@@ -278,8 +278,10 @@ def test_specify_delays_are_the_typical_table_at_their_point():
             table = values[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
             assert float(value) == pytest.approx(table, abs=0.0006)
         checked += 1
-    arcs = sum(len(pin.find("timing")) for cell in cells.values() for pin in cell.find("pin"))
-    print(f"{checked} specify paths against {arcs} Liberty arcs")
+    # Setup, hold and pulse width carry no delay
+    arcs = sum(1 for cell in cells.values() for pin in cell.find("pin") for timing in pin.find("timing")
+               if timing.find("cell_rise"))
+    print(f"{checked} specify paths against {arcs} Liberty delay arcs")
     assert checked == arcs > 0
 
 

@@ -1,5 +1,6 @@
 """Mid-rail equation and the ratio bench"""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -152,3 +153,58 @@ def test_ratio_bench_measures_an_ideal_driver(tmp_path):
               f"settled {settled:.4f} against {prediction.settled:.4f} VDD")
         assert first == pytest.approx(prediction.first, abs=0.002)
         assert settled == pytest.approx(prediction.settled, abs=0.002)
+
+
+# The benches' own counts on ideal cells
+
+def run_bench(tmp_path, bench, latch=None):
+    """A bench deck on the ideal driver, slice and latch, with the latch text changed if asked"""
+    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    driver_cell = (ROOT / "tests" / "cases" / "ideal_driver.spice").read_text()
+    cells = (ROOT / "tests" / "cases" / "ideal_latch.spice").read_text()
+    if latch:
+        assert latch[0] in cells
+        cells = cells.replace(*latch)
+    (tmp_path / "deck.sp").write_text(f"* {bench} bench on ideal cells\n.param vdd={VDD}\n{driver_cell}\n{cells}\n{body}")
+    print(f"{bench}: running on ideal cells")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout
+
+
+def counts(text, name):
+    found = [float(value) for value in re.findall(rf"^{name}\s*=\s*(\S+)", text, re.M)]
+    print(f"{name}: {found}")
+    return found
+
+
+NEVER_OPENS = ("vt={vdd / 4}", "vt={vdd * 4}")
+
+
+def test_midrail_counts_no_lost_bit_on_working_latches(tmp_path):
+    assert counts(run_bench(tmp_path, "midrail"), "capture_errors") == [0] * 6
+
+
+def test_midrail_counts_the_bits_of_latches_that_never_open(tmp_path):
+    # Held at 0 the stuck register shows the right bit; held at 1 it misses all 100,
+    # and with new data every cycle it misses every other one
+    assert counts(run_bench(tmp_path, "midrail", NEVER_OPENS), "capture_errors") == [0, 100, 50] * 2
+
+
+def test_clockstop_counts_no_lost_state_on_working_latches(tmp_path):
+    assert counts(run_bench(tmp_path, "clockstop"), "held_errors") == [0] * 4
+
+
+def test_clockstop_counts_latches_that_leak_to_their_turned_data(tmp_path):
+    # A closed input that leaks in 100 us lets the data turned over in the stop
+    # into both groups' storage nodes
+    assert counts(run_bench(tmp_path, "clockstop", ("roff=1e12", "roff=1e8")), "held_errors") == [2] * 4
+
+
+def test_edges_counts_no_error_on_working_latches(tmp_path):
+    assert counts(run_bench(tmp_path, "edges"), "errors") == [0] * 3
+
+
+def test_edges_counts_every_bit_that_a_stuck_register_drops(tmp_path):
+    # The 20 bits judged hold 10 ones, which a register stuck at 0 loses
+    assert counts(run_bench(tmp_path, "edges", NEVER_OPENS), "errors") == [10] * 3

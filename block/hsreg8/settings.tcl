@@ -2,7 +2,7 @@
 # The driver takes 36.00 um of its row, so 80 sites hold it, an end cap at
 # each side and the spare site before it
 set core_sites 80
-set core_rows 5
+set core_rows 7
 set core_space {5.04 5.04 4.80 4.80}
 set density 0.5
 set strap_pitch 14.4

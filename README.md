@@ -12,8 +12,9 @@ damask-rows is a 3.3 V standard-cell library for IHP SG13G2, built only from the
 | `damask_fill_1`, `damask_fill_2`, `damask_fill_4` | row fill of 1, 2 and 4 sites | 0.48, 0.96 and 1.92 x 5.04 |
 | `damask_hsdrv_1` | half-swing clock driver: CKN, CKNB, CKP, CKPB and the mid rail HVDD from CLK | 36.00 x 5.04 |
 | `damask_hscap_1` | mid-rail capacitor slice on HVDD | 15.84 x 5.04 |
+| `damask_c2latch_1` | C2MOS latch on the driver's split clocks, open while CLK = 1 | 6.24 x 5.04 |
 
-The C2MOS latch, the flip-flops and the other core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`, the cells in `doc/cells.rst`.
+The flip-flops and the other core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`, the cells in `doc/cells.rst`.
 
 ## Tools you need
 
@@ -60,7 +61,7 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations |
+| `damask/` | the Python package: template, schematic and recipe readers, layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its latch part, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners |
