@@ -20,7 +20,7 @@ ROUTE_THREADS := 2
 SHELL := bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: cells extract lib verilog block test check views plot clean distclean
+.PHONY: cells extract lib verilog block blockrail test check views plot clean distclean
 
 # Make the project environment
 # It is made again from nothing whenever pyproject.toml changes, and pip keeps
@@ -56,11 +56,19 @@ block: verilog
 	  --lef $(PLATFORM)/lef/sg13g2_tech.lef --lef lef/damask.lef --gds-dir build/gds \
 	  --map $(PLATFORM)/sg13g2.map --top $(BLOCK) --out $(BLOCK_OUT)/$(BLOCK).gds
 
+# Simulate the routed block's mid rail from power-up on Magic's extraction of its GDS
+blockrail: block
+	$(PYTHON) flow/blockrail.py --block $(BLOCK) --gds $(BLOCK_OUT)/$(BLOCK).gds --jobs $(JOBS)
+
 test: block
 	$(PYTHON) -m pytest -q
 
-check: block test
-	signoff run $(CONFIG)
+# Build once, run the tests, then the whole sign-off run, each step timed
+check:
+	@start=$$(date +%s) && $(MAKE) --no-print-directory block && \
+	  echo "make: build took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(PYTHON) -m pytest -q && echo "make: tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && signoff run $(CONFIG) && echo "make: whole run took $$(( $$(date +%s) - start )) s"
 
 views: verilog
 	cp build/lef/damask.lef lef/damask.lef

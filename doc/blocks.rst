@@ -141,6 +141,10 @@ labels the block's ports and VDD and VSS on datatype 2 of their metal, which
 Magic reads as ports. It refuses a DEF whose cell is missing from the LEF or
 whose GDS is missing, and writes no file then.
 
+``tests/test_clocknets.py`` holds the four clock nets of the report to
+rule 1 of the mid rail, and ``make blockrail`` simulates the routed block's
+mid rail on Magic's extraction of its GDS. The mid-rail page gives both.
+
 The net report takes the wire capacitance from OpenRCX. On D, EN and Q it
 lies 12% to 30% below Magic's extraction of the merged GDS, less the pins'
 wiring inside the cells. ``tests/test_block.py`` holds that comparison.

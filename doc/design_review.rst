@@ -25,8 +25,8 @@ driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
 C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
 ``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio`` and
 ``edges`` benches, and the unbalanced-capacitor and inner-clock-pair faults.
-So findings 1, 2, 4, 5, 8 and 9 are covered, findings 3, 6, 7, 11 and 12 in
-part, and the others not yet. The status column names the part whose issue
+So findings 1, 2, 3, 4, 5, 8 and 9 are covered, findings 6, 7, 11, 12 and 14
+in part, and the others not yet. The status column names the part whose issue
 brings each test. When you build one of these parts, you build its tests
 with it and update its rows here.
 
@@ -98,14 +98,15 @@ Findings of the design review
        benched.
      - ``midrail`` at the minimum and the rated load. A project test reads
        the routed capacitance of the four clock nets.
-     - Partly. The driver pads each PMOS line with a PMOS gate of
-       1.70 x 0.45 um. ``midrail`` runs the rated and the least load, and
-       both keep the locked band at every corner and temperature, the least
-       load settling within 0.465 to 0.529 VDD (see the mid-rail page).
+     - Built. The driver pads each PMOS line with a PMOS gate of
+       1.70 x 0.45 um. ``midrail`` runs the rated and the least load of
+       real latches, and both keep the locked band at every corner and
+       temperature, the least load settling within 0.469 to 0.534 VDD.
        ``make block`` writes each routed net's capacitance from OpenRCX,
-       and a test compares it with Magic's extraction. The test of the four
-       clock nets against rule 1 comes with the routed ``hsreg8``, whose
-       clock nets carry no load until the latch exists.
+       and ``tests/test_clocknets.py`` holds the four clock nets of
+       ``hsreg8`` to rule 1: ratios 0.970 and 0.996. ``make blockrail``
+       runs the routed block's mid rail, settled within 0.489 to 0.548 VDD
+       (see the mid-rail page).
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
@@ -258,11 +259,10 @@ Findings 12 to 14, from the second review of the plan
 A second review of the same plan filed three more cases, which the review
 record numbers 12 to 14 and which were first filed here as cases 1 to 3.
 Each names a way in which a check of the plan could pass while the circuit
-fails. Nothing in them was simulated by the project, because the latch, the
-driver, the clock-stop bench and the block do not exist yet. For each case
-the table states the rule that the issue of the named part must build.
-Until that issue closes the case, it stands as a row of the pending list,
-``signoff/pending``, under the key given in the status column.
+fails. For each case the table states the rule that the issue of the named
+part must build and what is built so far. Until that issue closes the case,
+it stands as a row of the pending list, ``signoff/pending``, under the key
+given in the status column.
 
 .. list-table::
    :header-rows: 1
@@ -341,7 +341,10 @@ Until that issue closes the case, it stands as a row of the pending list,
        network with the coupling between the four nets, and ``midrail``
        also runs on that network. The ``hsreg8`` block routing and the
        mid-rail band bench build this rule.
-     - Not built yet. Pending under
+     - Partly. ``make blockrail`` runs the mid rail on Magic's
+       extraction of the routed ``hsreg8``, couplings included, and it
+       settles 0.02 to 0.03 VDD above the bench with the same load. Rule 3
+       on switched charge comes with the charge bench. Pending under
        ``damask:review:case3_switched_charge``.
 
 Findings 15 to 17, from the review of the changes
@@ -349,8 +352,7 @@ Findings 15 to 17, from the review of the changes
 
 One more review read the plan as changed for findings 12 to 14. Its three
 findings below give the reviewer's figures from schematic decks of its own
-sizing. The project has simulated none of them, because the driver, its
-slices, the latch and the benches do not exist yet. Each stands as a row of
+sizing, which are not project results. Each stands as a row of
 ``signoff/pending`` under the key in the status column until the issue that
 builds its part closes it.
 
@@ -380,8 +382,7 @@ builds its part closes it.
      - The ``charge`` bench, with a planted case at 9% imbalance that must
        fail, and its spec rows on the rated load and on the routed clock
        network.
-     - Not built yet. Comes with the mid-rail band bench and the ``hsreg8``
-       block routing. Pending under
+     - Not built yet. Comes with the charge bench. Pending under
        ``damask:review:finding15_charge_held_rail``.
    * - 16
      - The routed mid-rail case breaks the CI budget.
@@ -395,9 +396,11 @@ builds its part closes it.
        are budgeted.
      - Each bench's time at every corner is logged in CI, and the bench's
        ``minutes`` is set from it.
-     - Not built yet. Comes with the mid-rail band bench and the ``hsreg8``
-       block routing. Pending under
-       ``damask:review:finding16_routed_modelled_loads``.
+     - Partly. ``make blockrail`` runs the routed ``hsreg8`` whole, its
+       8 real latches included, in 12 runs of 130 cycles that took 4 minutes
+       on six cores; CI does not run it. ``midrail`` stands for each group
+       of flip-flops with one latch instance as wide as the group. Pending
+       under ``damask:review:finding16_routed_modelled_loads``.
    * - 17
      - The DC keeper check cannot reach the corner it names.
      - medium
@@ -411,6 +414,5 @@ builds its part closes it.
        ``no_corners``. It writes its own decks on the extracted netlists at
        all five process corners at 150 C.
      - The DC rows of ``clockstop`` at ff, sf, fs, tt and ss.
-     - Not built yet. Comes with the driver and capacitor slice and the
-       clock-stop bench. Pending under
-       ``damask:review:finding17_keeper_all_corners``.
+     - Not built yet. Comes with the DC part of the clock-stop bench.
+       Pending under ``damask:review:finding17_keeper_all_corners``.

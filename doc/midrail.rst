@@ -347,6 +347,90 @@ In ``signoff sim signoff/central.toml edges`` the register made no error at
 any of the three levels. The run took 77 s on one core. The bench's
 ``minutes`` is 5.
 
+The routed block
+----------------
+
+Rule 1 allows 8% between the switched charge of a PMOS line and its NMOS
+partner, the two lines that meet on one edge: CKPB and CKN on CLK rising,
+CKP and CKNB on CLK falling. With HVDD at VDD/2 both lines swing by VDD/2,
+so their charges keep the ratio of their capacitances. ``damask.clocknets``
+reads the block flow's net report and refuses a pair whose total
+capacitance, pins and wire, differs by more than 8%, or a report that lacks
+a clock net. ``tests/test_clocknets.py`` runs it on the routed ``hsreg8``.
+Capacitance misses what the lines couple into each other (design review,
+finding 14), which the charge bench is to judge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - PMOS net (fF)
+     - NMOS net (fF)
+     - Ratio
+   * - CKPB and CKN
+     - 29.418
+     - 30.326
+     - 0.970
+   * - CKP and CKNB
+     - 28.855
+     - 28.968
+     - 0.996
+
+The figures come from ``make block`` on this tree, pins from the Liberty and
+wire from OpenRCX.
+
+``make blockrail`` extracts the routed block's GDS with Magic, flat and with
+every wire's capacitance, and simulates it from the supply ramp with the
+clock running from the start for 130 cycles, EN high and D held at 0 or at
+1. It prints the mid rail as shares of VDD, and Q at the end, which must
+show D's level.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - From power-up (VDD)
+     - Settled (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 0.475 to 0.548
+     - 0.492 to 0.548
+   * - tt, 3.3 V
+     - 27
+     - 0.474 to 0.547
+     - 0.492 to 0.547
+   * - tt, 3.3 V
+     - 125
+     - 0.469 to 0.548
+     - 0.494 to 0.548
+   * - ss, 3.0 V
+     - -40
+     - 0.473 to 0.540
+     - 0.489 to 0.540
+   * - ss, 3.0 V
+     - 27
+     - 0.472 to 0.540
+     - 0.489 to 0.540
+   * - ss, 3.0 V
+     - 125
+     - 0.470 to 0.543
+     - 0.491 to 0.543
+
+Each range covers D held at 0 and at 1, and Q ended on D's level in all 12
+runs. The block keeps the locked band, but the top of its ripple comes
+within 0.002 VDD of the settled band's 0.55 VDD at tt. The twelve runs took
+4 minutes on six cores.
+
+As a second simulation, a copy of ``benches/midrail.sp`` with its cases
+set to the block's load (4 flip-flops, 4 slices and 9 fF of wire a line),
+run with ``signoff sim`` on the extracted cells, settled at 0.473 to 0.520 VDD at tt and 0.471 to 0.515 VDD at ss, both at
+27 C. The routed block sits 0.02 to 0.03 VDD higher, with a ripple of the
+same size. The bench puts each line's wire to ground, while the routed lines
+also couple to each other and to the data path, which moves the charge that
+each edge exchanges without moving the capacitance that the net report
+gives.
+
 The unbalanced-capacitor fault
 ------------------------------
 

@@ -40,7 +40,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 
 `make cells` builds the library: `.mag`, GDS and LEF of every cell under `build/`, with Magic's log of each cell in `build/log/`. On first use it also makes the project's Python environment `.venv` and installs the generator with its test tools there. It makes `.venv` again from nothing when `pyproject.toml` changes, and otherwise leaves it alone. Nothing is installed into your own Python or HOME. `.venv` is made with `python3` from your PATH, which must be Python 3.11 or later with the `venv` module. Set `BASE_PYTHON` to use another one.
 
-`make check` extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`), routes the block `hsreg8` (`build/block/hsreg8/`), runs pytest and then `signoff run signoff/central.toml`, which writes its reports under `build/signoff/`. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
+`make check` builds everything once: it extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`) and routes the block `hsreg8` (`build/block/hsreg8/`). It then runs pytest and `signoff run signoff/central.toml`, which writes its reports under `build/signoff/`. It prints the time of each step, and stops at the first that fails. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
 
 ## Other targets
 
@@ -50,6 +50,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 | `make lib` | characterises the cells and writes `build/lib/damask_typ_3p30V_27C.lib` and `build/lib/damask_slow_3p00V_125C.lib` |
 | `make verilog` | writes `build/verilog/damask.v` with delays from the typical Liberty |
 | `make block` | places and routes the block `hsreg8` with OpenROAD and writes its GDS under `build/block/hsreg8/` |
+| `make blockrail` | extracts the routed `hsreg8` with Magic and simulates its mid rail from power-up at both corners and -40, 27 and 125 C, with D held at 0 and at 1 |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
 | `make plot` | runs the ratio bench at both corners with `signoff sim` and draws `doc/midrail_ratio.png`; installs matplotlib into `.venv` first |
 | `make clean` | removes `build/` |
@@ -71,5 +72,5 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 | `lef/` | the committed library LEF |
 | `lib/` | the committed Liberty of each corner |
 | `block/` | the netlist and settings of each routed block |
-| `flow/` | the OpenROAD block flow and the KLayout merge and picture scripts |
+| `flow/` | the OpenROAD block flow, the KLayout merge and picture scripts, and the block's mid-rail run |
 | `verilog/` | the committed Verilog models with delays |
