@@ -63,11 +63,14 @@ blockrail: block
 test: block
 	$(PYTHON) -m pytest -q
 
-# Build once, run the tests, then the whole sign-off run, each step timed
+# Build once, then judge in stages, each timed: the tests, the drawn views and
+# models of the configuration's cells and block, then the whole run
 check:
 	@start=$$(date +%s) && $(MAKE) --no-print-directory block && \
 	  echo "make: build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(PYTHON) -m pytest -q && echo "make: tests took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && signoff run $(CONFIG) --only drawn,models && \
+	  echo "make: stage 1, drawn and models, took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run $(CONFIG) && echo "make: whole run took $$(( $$(date +%s) - start )) s"
 
 views: verilog

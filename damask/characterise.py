@@ -287,8 +287,6 @@ def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
     first, second = ("rise", "fall") if arc.sense == "positive_unate" else ("fall", "rise")
     in_threshold = in_low + (in_high - in_low) * DELAY_THRESHOLD
     out_level = lambda share: out_low + (out_high - out_low) * share
-    energy = lambda edge: " + ".join(f"{level:.6g} * energy_{name}{edge}" for name, level in supplies)
-    power = lambda edge: " + ".join(f"{level:.6g} * power_{name}{edge}" for name, level in supplies)
     for i, j in points:
         ramp, span = window(slews[i], loads[j])
         t1 = START + span
@@ -300,29 +298,39 @@ def arc_deck(cell, arc, corner, points, slews, loads, pdk_root):
                   f"alterparam width={span - ramp:.6g}n",
                   "reset",
                   f"tran {step / 10:.6g}n {stop} 0 {step:.6g}n"]
-        for edge, (in_edge, out_edge, begin, end) in enumerate((("rise", first, START, t1), ("fall", second, t1, t2)), 1):
-            high, low = (SLEW_HIGH, SLEW_LOW) if out_edge == "fall" else (SLEW_LOW, SLEW_HIGH)
-            lines += [
-                f"meas tran delay{edge} trig v({pin}) val={in_threshold:.6g} td={begin:.6g}n {in_edge}=1"
-                f" targ v({output}) val={out_level(DELAY_THRESHOLD):.6g} td={begin:.6g}n {out_edge}=1",
-                f"meas tran slew{edge} trig v({output}) val={out_level(high):.6g} td={begin:.6g}n {out_edge}=1"
-                f" targ v({output}) val={out_level(low):.6g} td={begin:.6g}n {out_edge}=1",
-                f"meas tran charge{edge} integ i(v{pin}) from={begin:.6g}n to={end:.6g}n",
-                f"meas tran settled{edge} find v({output}) at={end:.6g}n",
-            ]
-            for name, _ in supplies:
-                lines += [f"meas tran energy_{name}{edge} integ i(v{name}) from={begin:.6g}n to={end:.6g}n",
-                          f"meas tran power_{name}{edge} find i(v{name}) at={begin:.6g}n"]
-            # Sources take current into their positive node, so what they give is negative
-            lines += [f"let supply{edge} = -({energy(edge)})", f"let leak{edge} = -({power(edge)})"]
-        for name, _ in supplies:
-            lines.append(f"meas tran power_{name}3 find i(v{name}) at={t2:.6g}n")
-        lines.append(f"let leak3 = -({power(3)})")
-        values = " ".join(f"$&{name}{edge}" for edge in (1, 2)
-                          for name in ("delay", "slew", "supply", "charge", "settled", "leak"))
-        lines += [f"echo POINT {i} {j} {values} $&leak3", "destroy all"]
+        edges = (("rise", first, START, t1), ("fall", second, t1, t2))
+        lines += point_measures(i, j, pin, in_threshold, output, out_level, edges, t2, supplies)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def point_measures(i, j, pin, in_threshold, output, out_level, edges, stop, supplies):
+    """Measures of two output edges at one table point, and the POINT line that reports them.
+    edges are (input edge, output edge, window start, window end) in ns."""
+    energy = lambda edge: " + ".join(f"{level:.6g} * energy_{name}{edge}" for name, level in supplies)
+    power = lambda edge: " + ".join(f"{level:.6g} * power_{name}{edge}" for name, level in supplies)
+    lines = []
+    for edge, (in_edge, out_edge, begin, end) in enumerate(edges, 1):
+        high, low = (SLEW_HIGH, SLEW_LOW) if out_edge == "fall" else (SLEW_LOW, SLEW_HIGH)
+        lines += [
+            f"meas tran delay{edge} trig v({pin}) val={in_threshold:.6g} td={begin:.6g}n {in_edge}=1"
+            f" targ v({output}) val={out_level(DELAY_THRESHOLD):.6g} td={begin:.6g}n {out_edge}=1",
+            f"meas tran slew{edge} trig v({output}) val={out_level(high):.6g} td={begin:.6g}n {out_edge}=1"
+            f" targ v({output}) val={out_level(low):.6g} td={begin:.6g}n {out_edge}=1",
+            f"meas tran charge{edge} integ i(v{pin}) from={begin:.6g}n to={end:.6g}n",
+            f"meas tran settled{edge} find v({output}) at={end:.6g}n",
+        ]
+        for name, _ in supplies:
+            lines += [f"meas tran energy_{name}{edge} integ i(v{name}) from={begin:.6g}n to={end:.6g}n",
+                      f"meas tran power_{name}{edge} find i(v{name}) at={begin:.6g}n"]
+        # Sources take current into their positive node, so what they give is negative
+        lines += [f"let supply{edge} = -({energy(edge)})", f"let leak{edge} = -({power(edge)})"]
+    for name, _ in supplies:
+        lines.append(f"meas tran power_{name}3 find i(v{name}) at={stop:.6g}n")
+    lines.append(f"let leak3 = -({power(3)})")
+    values = " ".join(f"$&{name}{edge}" for edge in (1, 2)
+                      for name in ("delay", "slew", "supply", "charge", "settled", "leak"))
+    return lines + [f"echo POINT {i} {j} {values} $&leak3", "destroy all"]
 
 
 def _refuse_errors(text, source):

@@ -126,8 +126,6 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
     in_threshold = low + (high - low) * base.DELAY_THRESHOLD
     out_low, out_high = cell.swing(arc.output, vdd)
     out_level = lambda share: out_low + (out_high - out_low) * share
-    energy = lambda edge: " + ".join(f"{level:.6g} * energy_{name}{edge}" for name, level in supplies)
-    power = lambda edge: " + ".join(f"{level:.6g} * power_{name}{edge}" for name, level in supplies)
     for i, j in points:
         ramp, span = base.window(slews[i], loads[j])
         t1 = base.START
@@ -141,27 +139,9 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
         lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam load={loads[j]:.6g}p"]
         lines += [f"alterparam t{k}={value:.6g}n" for k, value in enumerate((t1, t2, t3, t4, t5, t6), 1)]
         lines += ["reset", f"tran {step / 10:.6g}n {t7 + 0.01:.6g}n 0 {step:.6g}n"]
-        for edge, (out_edge, begin, end) in enumerate((("rise", t3, t4), ("fall", t6, t7)), 1):
-            high_share, low_share = (base.SLEW_HIGH, base.SLEW_LOW) if out_edge == "fall" else \
-                (base.SLEW_LOW, base.SLEW_HIGH)
-            lines += [
-                f"meas tran delay{edge} trig v({enable}) val={in_threshold:.6g} td={begin:.6g}n rise=1"
-                f" targ v({output}) val={out_level(base.DELAY_THRESHOLD):.6g} td={begin:.6g}n {out_edge}=1",
-                f"meas tran slew{edge} trig v({output}) val={out_level(high_share):.6g} td={begin:.6g}n "
-                f"{out_edge}=1 targ v({output}) val={out_level(low_share):.6g} td={begin:.6g}n {out_edge}=1",
-                f"meas tran charge{edge} integ i(v{enable}) from={begin:.6g}n to={end:.6g}n",
-                f"meas tran settled{edge} find v({output}) at={end:.6g}n",
-            ]
-            for name, _ in supplies:
-                lines += [f"meas tran energy_{name}{edge} integ i(v{name}) from={begin:.6g}n to={end:.6g}n",
-                          f"meas tran power_{name}{edge} find i(v{name}) at={begin:.6g}n"]
-            lines += [f"let supply{edge} = -({energy(edge)})", f"let leak{edge} = -({power(edge)})"]
-        for name, _ in supplies:
-            lines.append(f"meas tran power_{name}3 find i(v{name}) at={t7:.6g}n")
-        lines.append(f"let leak3 = -({power(3)})")
-        values = " ".join(f"$&{name}{edge}" for edge in (1, 2)
-                          for name in ("delay", "slew", "supply", "charge", "settled", "leak"))
-        lines += [f"echo POINT {i} {j} {values} $&leak3", "destroy all"]
+        # The enable rises at both edges, opening the latch on new data
+        edges = (("rise", "rise", t3, t4), ("rise", "fall", t6, t7))
+        lines += base.point_measures(i, j, enable, in_threshold, output, out_level, edges, t7, supplies)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 

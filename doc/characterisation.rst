@@ -200,6 +200,10 @@ with 100 fF on Q, the rated load, and stops if that needs more setup than
 the table states. At the typical corner it needed 0.291 ns against the
 table's 0.297 ns, because the storage node, not Q, feeds the feedback.
 
+In CI on two cores the latch's decks took 432 s at the typical corner and
+461 s at the slow corner, the four constraint tables 72 to 103 s each, and
+the whole library 732 s (``.ci/run`` on a clean clone).
+
 ``signoff`` does not simulate the latch's setup, hold and pulse width. Its
 own choice of input steps never moves the four clock pins together under
 ``legal``, so the latch has ``vectors`` in the sign-off configuration, and

@@ -2,9 +2,9 @@
 
 import os
 import re
-import subprocess
 from pathlib import Path
 
+import handdeck
 import pytest
 
 from damask import characterise, liberty, verilog
@@ -286,17 +286,7 @@ def test_specify_delays_are_the_typical_table_at_their_point():
 
 
 def test_inverter_delay_matches_a_deck_set_by_hand(tmp_path):
-    netlist = EXTRACTED / "damask_inv_1.spice"
-    assert netlist.is_file(), "run make extract first"
-    deck = (CASES / "inv_1_delay.sp").read_text()
-    deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"]).replace("NETLIST", str(netlist))
-    (tmp_path / "deck.sp").write_text(deck)
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    hand = {name: float(value) * 1e9 for name, value in re.findall(r"^(rise|fall)\s*=\s*(\S+)", run.stdout, re.M)}
-    assert set(hand) == {"rise", "fall"}, run.stdout
+    hand = handdeck.delays(tmp_path, "inv_1_delay.sp", EXTRACTED / "damask_inv_1.spice")
 
     timing = liberty.read(TYPICAL).one("cell", "damask_inv_1").one("pin", "Y").one("timing")
     table = {}

@@ -1,10 +1,9 @@
 """Latch characterisation tests"""
 
-import os
-import re
 import subprocess
 from pathlib import Path
 
+import handdeck
 import pytest
 
 from damask import characterise, liberty, recipe, sequential
@@ -214,17 +213,8 @@ def test_search_whose_bracket_never_closes_fails(tmp_path):
 # Against the built library
 
 def test_latch_clock_to_q_matches_a_deck_set_by_hand(tmp_path):
-    netlist = EXTRACTED / "damask_c2latch_1.spice"
-    assert netlist.is_file() and BUILT_TYPICAL.is_file(), "run make lib first"
-    deck = (CASES / "latch_clock_delay.sp").read_text()
-    deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"]).replace("NETLIST", str(netlist))
-    (tmp_path / "deck.sp").write_text(deck)
-    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
-    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert run.returncode == 0, run.stdout + run.stderr
-    hand = {name: float(value) * 1e9 for name, value in re.findall(r"^(rise|fall)\s*=\s*(\S+)", run.stdout, re.M)}
-    assert set(hand) == {"rise", "fall"}, run.stdout
+    assert BUILT_TYPICAL.is_file(), "run make lib first"
+    hand = handdeck.delays(tmp_path, "latch_clock_delay.sp", EXTRACTED / "damask_c2latch_1.spice")
 
     pin = liberty.read(BUILT_TYPICAL).one("cell", "damask_c2latch_1").one("pin", "Q")
     timing = next(t for t in pin.find("timing") if t.attributes["related_pin"] == "CKN")

@@ -1,0 +1,23 @@
+"""Decks set by hand"""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+CASES = Path(__file__).parent / "cases"
+
+
+def delays(tmp_path, case, netlist):
+    """Rise and fall delays in ns that a hand-set deck of tests/cases measures on an extracted cell"""
+    assert netlist.is_file(), "run make extract first"
+    deck = (CASES / case).read_text()
+    deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"]).replace("NETLIST", str(netlist))
+    (tmp_path / "deck.sp").write_text(deck)
+    osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
+    (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    found = {name: float(value) * 1e9 for name, value in re.findall(r"^(rise|fall)\s*=\s*(\S+)", run.stdout, re.M)}
+    assert set(found) == {"rise", "fall"}, run.stdout
+    return found
