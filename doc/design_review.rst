@@ -23,12 +23,12 @@ The library holds the row template, nine cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
 driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
 C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
-``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio`` and
-``edges`` benches, and the unbalanced-capacitor and inner-clock-pair faults.
-So findings 1, 2, 3, 4, 5, 8 and 9 are covered, findings 6, 7, 11, 12 and 14
-in part, and the others not yet. The status column names the part whose issue
-brings each test. When you build one of these parts, you build its tests
-with it and update its rows here.
+``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio``
+and ``edges`` benches, and the unbalanced-capacitor and inner-clock-pair
+faults. So findings 1, 2, 3, 4, 5, 8 and 9 are covered, findings 6, 7, 11,
+12, 13, 14 and 16 in part, and the others not yet. The status column names
+the part whose issue brings each test. When you build one of these parts,
+you build its tests with it and update its rows here.
 
 Findings of the design review
 -----------------------------
@@ -318,7 +318,10 @@ given in the status column.
        and both stored bits. HVDD must stay within the settled band there,
        and the clock must restart from that state. The driver and
        capacitor slice builds this rule.
-     - Not built yet. Pending under
+     - Partly. ``clockstop`` stops the clock for 10 ms at -40, 27 and
+       125 C with latches holding 0 and 1, and every state was kept. The
+       operating point with HVDD unforced at 150 C and the restart from it
+       are not built yet. Pending under
        ``damask:review:case2_keeper_unforced``.
    * - 14
      - Matching the total capacitance of the clock nets does not match the

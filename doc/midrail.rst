@@ -250,9 +250,9 @@ expects of clocked devices next to the rails. The planted fault
 ``inner_clock_pair`` below shows what the opposite placement does.
 
 One point of ``signoff sim signoff/central.toml midrail -j 1`` runs all six
-cases on one core. It took 64 s at tt and -40 C, 62 s at ss and -40 C, and
-104 s at tt and 27 C and 94 s at ss and 125 C while a fault run and OpenROAD
-shared the machine. The bench's ``minutes`` is 10.
+cases on one core. With real latches it took 65 s at tt and 27 C, and 103 s
+at tt and 27 C and 118 s at ss and -40 C while other simulations shared the
+machine. The bench's ``minutes`` is 10.
 
 Clock stop
 ----------
@@ -327,7 +327,8 @@ slave in an earlier version of the deck. The deck also integrates by Gear's
 method and ties every node to ground through 1 Tohm, since the supply ramp
 otherwise stopped with "timestep too small" at -40 and 27 C.
 
-One point takes about two minutes on one core for the four runs.
+One point takes 103 s on one core for the four runs, at tt and 27 C while
+other simulations shared the machine.
 
 Band edges
 ----------

@@ -253,7 +253,9 @@ gate columns from left to right, each as an NMOS and a PMOS device with the
 same gate net. A device with ``ng`` fingers takes ``ng`` neighbouring
 columns. A logic cell's recipe also gives the function of each output in
 Liberty's syntax, for example ``Y = "!(A & B)"`` in its ``[function]``
-table, which the characteriser reads.
+table, which the characteriser reads. A latch gives a ``[latch]`` table in
+its place, with its enable, data and output pins, its storage node and the
+clock levels that open it (see the characterisation guide).
 
 You give device sizes in the schematic, and the layout follows them. Each
 finger is ``w/ng`` wide, and it must lie on the grid, be no narrower than the
