@@ -90,6 +90,11 @@ oxide and the taller row cost.
      - 2.12
      - ``sg13g2_nand2_1``
      - 7.26
+   * - ``damask_c2latch_1``
+     - 31.45
+     - 7.52
+     - ``sg13g2_dlhq_1``
+     - 30.84
    * - ``damask_tap_1``
      - 4.84
      - 0.28
