@@ -9,9 +9,10 @@ module damask_c2latch_1 (Q, CKN, CKNB, CKP, CKPB, D);
   // Power-up state, as the sign-off starts the storage node at VDD
   initial state = 1'b0;
 
-  // Transparent while CLK = 1, when CKN is high and CKPB low
-  always @(CKN or CKPB or D)
-    if (CKN && !CKPB)
+  // Transparent while CLK = 1, when CKN and CKP are high; CKNB and CKPB are
+  // their complements from the same driver
+  always @(CKN or CKP or D)
+    if (CKN && CKP)
       state = D;
   assign Q = state;
 endmodule

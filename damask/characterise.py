@@ -128,6 +128,7 @@ class Cell:
     bias: dict = field(default_factory=dict)
     swings: dict = field(default_factory=dict)
     latch: object = None
+    driven: list = field(default_factory=list)
 
     @property
     def inputs(self):
@@ -188,11 +189,15 @@ def read_settings(path):
         levels = {pin: tuple(pair) for pin, pair in table.get("levels", {}).items()}
         if any(len(pair) != 2 for pair in levels.values()):
             raise CharacteriseError(f"{path}: each level of {table.get('name')} needs a low and a high")
-        settings[table["name"]] = {"levels": levels, "bias": dict(table.get("bias", {}))}
+        # An open bias pin is a signal that the sign-off's fixture drives from the cell's other pins, and
+        # the characteriser drives it itself from the recipe's swing
+        bias = {pin: value for pin, value in table.get("bias", {}).items() if value != "open"}
+        driven = sorted(pin for pin, value in table.get("bias", {}).items() if value == "open")
+        settings[table["name"]] = {"levels": levels, "bias": bias, "driven": driven}
     return settings
 
 
-def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, latch=None):
+def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, latch=None, driven=None):
     """A cell's ports from its extracted netlist and its functions"""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -211,7 +216,8 @@ def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, lat
     for pin in (latch.open if latch else {}):
         if pin not in ports:
             raise CharacteriseError(f"{name}: clock pin {pin} of its latch is not a port of {netlist}")
-    return Cell(name, ports, functions, netlist, dict(levels or {}), dict(bias or {}), dict(swings or {}), latch)
+    return Cell(name, ports, functions, netlist, dict(levels or {}), dict(bias or {}), dict(swings or {}), latch,
+                list(driven or []))
 
 
 @dataclass(frozen=True)
@@ -391,6 +397,96 @@ def run_deck(deck, folder, pdk_root):
     if result.returncode != 0:
         raise CharacteriseError(f"{folder / 'deck.sp'}: ngspice exited with {result.returncode}")
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode, for searches that choose each run from the ones before. It keeps
+    everything ngspice printed in run.log and refuses any error line, as run_deck does."""
+
+    DONE = "@@done"
+
+    def __init__(self, deck, folder, pdk_root):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        for stale in self.folder.iterdir():
+            if stale.is_file():
+                stale.unlink()
+        (self.folder / ".spiceinit").write_text(spiceinit(pdk_root))
+        (self.folder / "deck.sp").write_text(deck)
+        self.source = self.folder / "deck.sp"
+        self.log = open(self.folder / "run.log", "w")
+        self.transients = 0
+        environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+        self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
+        self.command("set wr_singlescale")
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, error, trace):
+        if error is None:
+            self.close()
+        else:
+            self.process.kill()
+            self.process.wait()
+            self.log.close()
+
+    def command(self, text):
+        """Send one command and return what ngspice printed for it"""
+        self.process.stdin.write(f"{text}\necho {self.DONE}\n")
+        self.process.stdin.flush()
+        lines = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.DONE:
+                break
+            lines.append(line)
+        else:
+            raise CharacteriseError(f"{self.source}: ngspice stopped during {text!r}")
+        output = "".join(lines)
+        _refuse_errors(output, self.source)
+        for line in lines:
+            if "no such command" in line:
+                raise CharacteriseError(f"{self.source}: ngspice reported {line.strip()!r}")
+        return output
+
+    def transient(self, parameters, stop, step, vectors):
+        """Set the parameters, run a transient to stop ns with steps of at most step ns, and return the time in
+        ns and each vector's values"""
+        for name, value in parameters.items():
+            self.command(f"alterparam {name}={value:.9g}")
+        self.command("reset")
+        self.command(f"tran {step / 10:.6g}n {stop:.6g}n 0 {step:.6g}n")
+        self.transients += 1
+        waves = self.folder / "waves.txt"
+        waves.unlink(missing_ok=True)
+        self.command(f"wrdata {waves.name} " + " ".join(vectors))
+        times, columns = [], [[] for _ in vectors]
+        if not waves.is_file():
+            raise CharacteriseError(f"{self.source}: ngspice wrote no waveforms")
+        for line in waves.read_text().splitlines():
+            fields = line.split()
+            try:
+                numbers = [float(field) for field in fields]
+            except ValueError:
+                raise CharacteriseError(f"{self.source}: cannot read the waveform line {line.strip()!r}") from None
+            if len(numbers) != len(vectors) + 1:
+                raise CharacteriseError(f"{self.source}: cannot read the waveform line {line.strip()!r}")
+            times.append(numbers[0] * 1e9)
+            for column, value in zip(columns, numbers[1:]):
+                column.append(value)
+        self.command("destroy all")
+        return times, dict(zip(vectors, columns))
+
+    def close(self):
+        self.process.stdin.write("quit\n")
+        self.process.stdin.close()
+        rest = self.process.stdout.read()
+        self.log.write(rest)
+        self.log.close()
+        if self.process.wait() != 0:
+            raise CharacteriseError(f"{self.source}: ngspice exited with {self.process.returncode}")
 
 
 def measure_arc(cell, arc, corner, slews, loads, folder, pdk_root, points=None):

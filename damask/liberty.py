@@ -98,7 +98,7 @@ def cell_group(figures, area):
              f'{pad}cell_footprint : "{footprint(figures.name)}";',
              f"{pad}cell_leakage_power : {number(worst)};"]
     if latch:
-        conditions = [sequential.when(state, latch) for state in sequential.LEAKAGE_STATES]
+        conditions = [sequential.when(state, latch.data, latch.named) for state in sequential.LEAKAGE_STATES]
     else:
         conditions = [logic.when(state) for state in logic.states(figures.inputs)]
     for condition, value in zip(conditions, figures.leakage, strict=True):

@@ -6,40 +6,34 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import characterise as base
+from . import constraints
 
 # Constraint tables: data pin transition by enable transition, in ns
 CONSTRAINT_SLEWS = (0.05, 0.2, 0.8, 3.2)
 
-# Search of a constraint, in ns: the first bracket, how often it may widen,
-# the resolution and the most halvings
-FIRST_BRACKET = (-1.0, 3.0)
-SEED_WIDTH = 0.25
-WIDENINGS = 8
-RESOLUTION = 0.002
-HALVINGS = 16
-
-# The enable's closing edge sits here in a constraint run, and the storage
-# node is judged this long after everything has moved, in ns
-CLOSING_EDGE = 12.0
+# A constraint run centres its earlier edge this long after the start, and
+# judges the latch this long after everything has moved, in ns
+FIRST_EDGE = 0.3
 JUDGE_AFTER = 3.0
+
+# Regeneration time of the latch's storage loop, in ns, for the margin of a
+# constraint run
+REGENERATION = 0.07
+
+# Load on the output of the constraint tables, and the rated load and table
+# point of the repeated setup search, in pF
+LIGHT_LOAD = 0.001
+RATED_LOAD = 0.1
+RATED_POINT = (1, 1)
 
 # Edge of the data pin when it is not the measured one, in ns
 DATA_RAMP = 0.1
-
-# Rated load on the output for the repeated setup search, in pF
-RATED_LOAD = 0.1
-
-# The enable's pulse in a pulse-width run opens here, in ns
-PULSE_AT = 6.0
 
 # Clock transition of the clock-pin charge run, in ns
 PIN_SLEW = 0.1
 
 # Leakage states: open, data, stored bit; an open latch stores its data
 LEAKAGE_STATES = ((1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 0, 1), (0, 1, 1))
-
-CONSTRAINT_LINE = re.compile(r"^(CONSTRAINT|OPEN)\s")
-
 
 @dataclass(frozen=True)
 class Latch:
@@ -59,7 +53,7 @@ class LatchFigures:
     enable: str
     data: str
     output: str
-    open: dict
+    named: dict
     data_slews: tuple
     clock_slews: tuple
     setup: dict
@@ -146,126 +140,171 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
     return "\n".join(lines)
 
 
-def _run_block(storage, passes_high, threshold):
-    """Run at offset x and leave passed = 1 where the storage node ends on the wanted side"""
-    # ngspice reads > and < in a let line as redirection
-    compare = "gt" if passes_high else "lt"
-    return [
-        "alterparam offset=$&x",
-        "let stop = (stop_base + abs(x)) * 1e-9",
-        "reset",
-        "tran $&tstep $&stop",
-        f"let final = v(x1.{storage})[length(v(x1.{storage})) - 1]",
-        f"let good = final {compare} {threshold:.6g}",
-        "set passed = $&good",
-        "destroy all",
-    ]
+def data_levels(edge, vdd):
+    """Old and new level of the data pin on its rising or falling edge"""
+    return (0.0, vdd) if edge == "rise" else (vdd, 0.0)
 
 
-def search_control(points, storage, passes_high, threshold, label):
-    """ngspice control lines of a bracketed bisection at every point, each seeded from the one before.
-    points are (i, j, parameter lines, stop_base in ns, step in ns). A larger offset passes."""
-    run = _run_block(storage, passes_high, threshold)
-    lines = [f"let seed = {(FIRST_BRACKET[0] + FIRST_BRACKET[1]) / 2:.6g}",
-             f"let first_width = {(FIRST_BRACKET[1] - FIRST_BRACKET[0]) / 2:.6g}"]
-    for number, (i, j, parameters, stop_base, step) in enumerate(points):
-        width = "first_width" if number == 0 else f"{SEED_WIDTH:.6g}"
-        lines += [f"* {label} point {i} {j}", *parameters,
-                  f"let stop_base = {stop_base:.6g}", f"let tstep = {step * 1e-9:.6g}",
-                  f"let width = {width}", "let lo = seed - width", "let hi = seed + width",
-                  "let found_hi = 0", "let found_lo = 0", "let tries = 0",
-                  # Widen upwards until the upper end passes
-                  f"while tries < {WIDENINGS}", "let x = hi", *run,
-                  "if $passed", "let found_hi = 1", "break", "end",
-                  "let lo = hi", "let hi = hi + width", "let width = width * 2", "let tries = tries + 1", "end",
-                  # Widen downwards until the lower end fails
-                  "let tries = 0", f"let width = {width}",
-                  f"while tries < {WIDENINGS}", "let x = lo", *run,
-                  "if $passed", "let hi = lo", "let lo = lo - width", "let width = width * 2",
-                  "let tries = tries + 1", "else", "let found_lo = 1", "break", "end", "end",
-                  "let closed = found_hi * found_lo",
-                  "if closed",
-                  "let halvings = 0",
-                  f"while halvings < {HALVINGS}",
-                  f"if hi - lo < {RESOLUTION:.6g}", "break", "end",
-                  "let x = (lo + hi) / 2", *run,
-                  "if $passed", "let hi = x", "else", "let lo = x", "end",
-                  "let halvings = halvings + 1", "end",
-                  f"echo CONSTRAINT {i} {j} $&hi $&lo",
-                  "let seed = hi",
-                  "else",
-                  f"echo OPEN {i} {j} $&found_hi $&found_lo",
-                  "end"]
-    return lines
+def _ramps(*slews):
+    return [slew / (base.SLEW_HIGH - base.SLEW_LOW) for slew in slews]
 
 
-def constraint_deck(cell, corner, kind, edge, data_slews, clock_slews, pdk_root, storage, load=0.001, only=None):
-    """Setup or hold of the data pin's rising or falling edge against the enable's closing edge"""
+def _timescale(*ramps):
+    """Time in ns that scales the storage node's stay in the middle band into a margin: the latch's own
+    regeneration, lengthened by slow edges that keep the node there longer on every run"""
+    return REGENERATION + max(ramps) / 4
+
+
+def _step(*ramps):
+    return max(0.005, min(min(ramps) / 10, 0.05))
+
+
+def constraint_circuit(cell, corner, edge, pdk_root):
+    """The latch with its enable closing once and its data pin moving once, each edge timed by a parameter"""
     latch, vdd = cell.latch, corner.vdd
-    lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} {kind} of {latch.data} {edge} against "
+    lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} setup and hold of {latch.data} {edge} against "
                                                f"{latch.enable} falling, at {corner.name}")
-    lines.append(".param offset=0 dramp=0.1 cramp=0.1")
-    closing = CLOSING_EDGE
-    # The enable's 50% crossing sits at the closing edge, the data pin's at the offset before it
-    # (setup) or after it (hold)
-    lines.append(f"vunit unit 0 pwl(0 1 {{({closing} - cramp / 2) * 1e-9}} 1 {{({closing} + cramp / 2) * 1e-9}} 0)")
+    lines.append(f".param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load={LIGHT_LOAD:.6g}")
+    lines.append("vunit unit 0 pwl(0 1 {(tclock - cramp / 2) * 1e-9} 1 {(tclock + cramp / 2) * 1e-9} 0)")
     _clock_sources(cell, vdd, lines)
-    old, new = (0.0, vdd) if edge == "rise" else (vdd, 0.0)
-    centre = f"({closing} - offset)" if kind == "setup" else f"({closing} + offset)"
+    old, new = data_levels(edge, vdd)
     data = latch.data.lower()
-    lines.append(f"v{data} {data} 0 pwl(0 {old:.6g} {{max({centre} - dramp / 2, 0.01) * 1e-9}} {old:.6g} "
-                 f"{{max({centre} + dramp / 2, 0.02) * 1e-9}} {new:.6g})")
-    lines.append(f"cload {latch.output.lower()} 0 {load:.6g}p")
-    lines.append(".option klu method=gear reltol=1e-4")
-    lines.append(".control")
-
-    # Setup passes where the node took the new data, hold where it kept the old; the
-    # storage node holds the complement of the data that it took
-    kept = new if kind == "setup" else old
-    passes_high = kept == 0.0
-    points = []
-    for i, data_slew in enumerate(data_slews):
-        for j, clock_slew in enumerate(clock_slews):
-            if only is not None and (i, j) not in only:
-                continue
-            dramp, cramp = data_slew / (base.SLEW_HIGH - base.SLEW_LOW), clock_slew / (base.SLEW_HIGH - base.SLEW_LOW)
-            stop_base = closing + cramp / 2 + dramp + JUDGE_AFTER
-            step = max(0.005, min(min(dramp, cramp) / 10, 0.05))
-            points.append((i, j, [f"alterparam dramp={dramp:.6g}", f"alterparam cramp={cramp:.6g}"],
-                           stop_base, step))
-    lines += search_control(points, storage, passes_high, vdd / 2, f"{kind} {edge}")
-    lines += ["quit", ".endc", ".end", ""]
+    lines.append(f"v{data} {data} 0 pwl(0 {old:.6g} {{(tdata - dramp / 2) * 1e-9}} {old:.6g} "
+                 f"{{(tdata + dramp / 2) * 1e-9}} {new:.6g})")
+    lines.append(f"cload {latch.output.lower()} 0 {{load * 1e-12}}")
+    lines += [".option klu method=gear reltol=1e-4", ".end", ""]
     return "\n".join(lines)
 
 
-def pulse_deck(cell, corner, new, clock_slews, pdk_root, storage):
-    """Shortest open pulse of the enable that takes new data, at each enable transition"""
+def pulse_circuit(cell, corner, pdk_root):
+    """The latch closed on old data, which then changes, and opened by one pulse of parameter width"""
     latch, vdd = cell.latch, corner.vdd
-    lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} pulse width of {latch.enable} taking "
-                                               f"{latch.data} = {new}, at {corner.name}")
-    # The offset is the pulse's width between its 50% crossings. A pulse shorter than
-    # the ramp becomes a triangle that does not reach the open level.
-    lines.append(".param offset=1 cramp=0.1")
+    lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} pulse width of {latch.enable}, at {corner.name}")
+    # A pulse shorter than its ramp is a triangle that does not reach the open level
+    lines.append(f".param topen=3 width=1 cramp=0.1 tdata=1 old=0 new={vdd:.6g}")
     clamp = lambda start: f"min(1, max(0, (time - ({start}) * 1e-9) / (cramp * 1e-9)))"
-    lines.append(f"bunit unit 0 v = 1 - {clamp('1')} + {clamp(f'{PULSE_AT} - cramp / 2')} "
-                 f"- {clamp(f'{PULSE_AT} + offset - cramp / 2')}")
+    lines.append(f"bunit unit 0 v = 1 - {clamp(FIRST_EDGE)} + {clamp('topen - cramp / 2')} "
+                 f"- {clamp('topen + max(width, 0) - cramp / 2')}")
     _clock_sources(cell, vdd, lines)
-    old_level, new_level = (0.0, vdd) if new else (vdd, 0.0)
     data = latch.data.lower()
-    lines.append(f"v{data} {data} 0 pwl(0 {old_level:.6g} {{(2 + cramp) * 1e-9}} {old_level:.6g} "
-                 f"{{(2 + cramp) * 1e-9 + {DATA_RAMP}n}} {new_level:.6g})")
-    lines.append(f"cload {latch.output.lower()} 0 0.001p")
-    lines.append(".option klu method=gear reltol=1e-4")
-    lines.append(".control")
-    points = []
-    for j, clock_slew in enumerate(clock_slews):
-        cramp = clock_slew / (base.SLEW_HIGH - base.SLEW_LOW)
-        step = max(0.005, min(cramp / 10, 0.05))
-        points.append((0, j, [f"alterparam cramp={cramp:.6g}"], PULSE_AT + cramp + JUDGE_AFTER, step))
-    # The node holds the complement of the data it took
-    lines += search_control(points, storage, not new, vdd / 2, f"pulse {new}")
-    lines += ["quit", ".endc", ".end", ""]
+    lines.append(f"v{data} {data} 0 pwl(0 {{old}} {{(tdata - {DATA_RAMP / 2:.6g}) * 1e-9}} {{old}} "
+                 f"{{(tdata + {DATA_RAMP / 2:.6g}) * 1e-9}} {{new}})")
+    lines.append(f"cload {latch.output.lower()} 0 {LIGHT_LOAD:.6g}p")
+    lines += [".option klu method=gear reltol=1e-4", ".end", ""]
     return "\n".join(lines)
+
+
+def _judged(cell, vdd, storage, times, waves, kept, timescale):
+    """The run's outcome, where the latch must hold the data level kept: Q on it, the storage node on its
+    complement"""
+    high = kept > vdd / 2
+    out_low, out_high = cell.swing(cell.latch.output, vdd)
+    output = f"v({cell.latch.output.lower()})"
+    return constraints.judge(times, waves.get(output), waves.get(f"v(x1.{storage})"), out_high if high else out_low,
+                             (out_low, out_high), 0.0 if high else vdd, (0.0, vdd), timescale)
+
+
+def constraint_run(session, cell, vdd, storage, kind, edge, offset, dramp, cramp, load):
+    """Outcome of one setup or hold run: the data edge offset ns before (setup) or after (hold) the enable's
+    closing edge, between their 50% crossings"""
+    gap = -offset if kind == "setup" else offset
+    clock = max(FIRST_EDGE + cramp / 2, FIRST_EDGE + dramp / 2 - gap)
+    data = clock + gap
+    stop = max(clock + cramp / 2, data + dramp / 2) + JUDGE_AFTER
+    times, waves = session.transient({"tclock": clock, "tdata": data, "dramp": dramp, "cramp": cramp, "load": load},
+                                     stop, _step(dramp, cramp), _vectors(cell, storage))
+    old, new = data_levels(edge, vdd)
+    return _judged(cell, vdd, storage, times, waves, new if kind == "setup" else old, _timescale(dramp, cramp))
+
+
+def pulse_run(session, cell, vdd, storage, new, width, cramp):
+    """Outcome of one pulse of the enable, width ns between its 50% crossings, that must take new data"""
+    data = FIRST_EDGE + cramp + 0.3 + DATA_RAMP / 2
+    opening = data + DATA_RAMP / 2 + 0.3 + cramp / 2
+    stop = opening + max(width, 0) + cramp / 2 + JUDGE_AFTER
+    levels = (0.0, vdd) if new else (vdd, 0.0)
+    times, waves = session.transient({"topen": opening, "width": width, "cramp": cramp, "tdata": data,
+                                      "old": levels[0], "new": levels[1]}, stop, _step(cramp), _vectors(cell, storage))
+    return _judged(cell, vdd, storage, times, waves, levels[1], _timescale(cramp))
+
+
+def _vectors(cell, storage):
+    return [f"v({cell.latch.output.lower()})", f"v(x1.{storage})"]
+
+
+def _search(session, label, point, evaluate, prediction, slope):
+    """One point's search, stopping the characterisation with the deck and point where it cannot close"""
+    try:
+        return constraints.search(evaluate, prediction, slope)
+    except constraints.SearchError as error:
+        raise base.CharacteriseError(f"{session.source}: {label} at point {point}: {error}") from None
+
+
+def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, report):
+    """Setup and hold tables of one data edge, searched point by point in one ngspice session; on the rising
+    edge also setup at the rated load. Hold starts from its neighbours' holds, and setup from minus the hold
+    of its point, moved by the sum of setup and hold that its neighbours showed, since both limits come from
+    the same decision of the latch."""
+    vdd = corner.vdd
+    found = {"setup": {}, "hold": {}}
+    runs = {"setup": [], "hold": []}
+    seconds = {"setup": 0.0, "hold": 0.0}
+    slopes = {"setup": None, "hold": None}
+    sums = {}
+    rated = None
+    with base.Session(constraint_circuit(cell, corner, edge, pdk_root), folder, pdk_root) as session:
+        def point_search(kind, point, prediction, load=LIGHT_LOAD):
+            dramp, cramp = _ramps(slews[point[0]], slews[point[1]])
+            started = time.monotonic()
+            result = _search(session, f"{kind} {edge}", point, lambda offset: constraint_run(
+                session, cell, vdd, storage, kind, edge, offset, dramp, cramp, load), prediction, slopes[kind])
+            seconds[kind] += time.monotonic() - started
+            return result
+
+        for point in [(i, j) for i in range(len(slews)) for j in range(len(slews))]:
+            hold = point_search("hold", point, constraints.predict(found["hold"], *point, slews, slews))
+            setup = point_search("setup", point, -hold.passing + (constraints.predict(sums, *point, slews, slews) or 0))
+            for kind, result in (("setup", setup), ("hold", hold)):
+                found[kind][point] = result.passing
+                runs[kind].append(result.runs)
+                slopes[kind] = result.slope
+            sums[point] = setup.passing + hold.passing
+        if edge == "rise":
+            rated = point_search("setup", RATED_POINT, found["setup"][RATED_POINT], RATED_LOAD).passing
+    for kind in ("setup", "hold"):
+        count, total = len(found[kind]), sum(runs[kind])
+        report(f"damask: {corner.name} {cell.name} {kind}_{edge}: {count} points, {total} transients, "
+               f"{total / count:.2f} a point, {seconds[kind]:.1f} s; by point, row by row: "
+               + " ".join(str(number) for number in runs[kind]))
+    if rated is not None:
+        report(f"damask: {corner.name} {cell.name} setup_{edge} at point {RATED_POINT}: {rated:.4f} ns with "
+               f"{RATED_LOAD * 1e3:g} fF on {cell.latch.output}, {found['setup'][RATED_POINT]:.4f} ns with "
+               f"{LIGHT_LOAD * 1e3:g} fF")
+    return found["setup"], found["hold"], {kind: sum(numbers) for kind, numbers in runs.items()}, rated
+
+
+def pulse_tables(cell, corner, slews, folder, pdk_root, storage, report):
+    """Shortest open pulse of the enable that takes each data value, at each enable transition"""
+    vdd = corner.vdd
+    found = {0: {}, 1: {}}
+    runs, slope = 0, None
+    with base.Session(pulse_circuit(cell, corner, pdk_root), folder, pdk_root) as session:
+        for new in (0, 1):
+            for j, slew in enumerate(slews):
+                cramp, = _ramps(slew)
+                point = (0, j)
+                prediction = constraints.predict(found[new], 0, j, (0.0,), slews)
+                if prediction is None and found[1 - new]:
+                    prediction = found[1 - new][point]
+                result = _search(session, f"pulse {new}", point, lambda width: pulse_run(
+                    session, cell, vdd, storage, new, width, cramp), prediction, slope)
+                found[new][point] = result.passing
+                runs += result.runs
+                slope = result.slope
+    count = len(found[0]) + len(found[1])
+    report(f"damask: {corner.name} {cell.name} pulse tables: {count} points, {runs} transients, "
+           f"{runs / count:.2f} a point")
+    return found[0], found[1]
 
 
 def pins_deck(cell, corner, clock_slew, pdk_root):
@@ -323,40 +362,6 @@ def leakage_deck(cell, corner, pdk_root, storage):
                   f"echo LEAK {number} $&leak $&node", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def parse_constraints(text, points, source):
-    """The smallest passing offset at each point, in ns; a bracket that never closed fails"""
-    base._refuse_errors(text, source)
-    found = {}
-    for line in text.splitlines():
-        if not CONSTRAINT_LINE.match(line):
-            continue
-        fields = line.split()
-        try:
-            key = (int(fields[1]), int(fields[2]))
-        except (IndexError, ValueError):
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
-        if fields[0] == "OPEN":
-            raise base.CharacteriseError(f"{source}: the search at point {key} never closed its bracket "
-                                         f"within {WIDENINGS} widenings")
-        try:
-            passing, failing = float(fields[3]), float(fields[4])
-        except (IndexError, ValueError):
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
-        if len(fields) != 5 or key in found:
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}")
-        if not failing < passing or passing - failing > 2 * RESOLUTION:
-            raise base.CharacteriseError(f"{source}: the search at point {key} ended between {failing} and "
-                                         f"{passing} ns, wider than its resolution")
-        found[key] = passing
-    missing = [key for key in points if key not in found]
-    if missing:
-        raise base.CharacteriseError(f"{source}: no constraint at points {missing}")
-    extra = [key for key in found if key not in points]
-    if extra:
-        raise base.CharacteriseError(f"{source}: constraints at points it did not run {extra}")
-    return found
 
 
 def worst_pulse(*tables):
@@ -425,11 +430,11 @@ def parse_leakage(text, vdd, source):
     return [found[number] for number in range(len(LEAKAGE_STATES))]
 
 
-def when(state, latch):
-    """Liberty condition of a leakage state"""
+def when(state, data_pin, clocks):
+    """Liberty condition of a leakage state, naming the given clock pins with the level that opens the latch"""
     opened, data, stored = state
-    clock = " & ".join((pin if level == opened else f"!{pin}") for pin, level in sorted(latch.open.items()))
-    parts = [clock, latch.data if data else f"!{latch.data}"]
+    clock = " & ".join((pin if level == opened else f"!{pin}") for pin, level in sorted(clocks.items()))
+    parts = [clock, data_pin if data else f"!{data_pin}"]
     if not opened:
         parts.append("IQ" if stored else "!IQ")
     return " & ".join(parts)
@@ -439,50 +444,47 @@ def submit(pool, cell, corner, folder, pdk_root, report):
     """Queue every constraint, pulse-width and clock-pin run of a latch at one corner"""
     storage = storage_net(cell.netlist, cell.name, cell.latch.storage)
     slews = CONSTRAINT_SLEWS
-    every = [(i, j) for i in range(len(slews)) for j in range(len(slews))]
 
-    def run(name, deck, parse):
+    def timed(name, work):
         def job():
             started = time.monotonic()
-            where = folder(corner, cell, name)
-            text = base.run_deck(deck, where, pdk_root)
-            result = parse(text, where / "deck.sp")
+            result = work(folder(corner, cell, name))
             report(f"damask: {corner.name} {cell.name} {name}: {time.monotonic() - started:.1f} s")
             return result
         return pool.submit(job)
 
     futures = {}
-    for kind in ("setup", "hold"):
-        for edge in ("rise", "fall"):
-            deck = constraint_deck(cell, corner, kind, edge, slews, slews, pdk_root, storage)
-            futures[(kind, edge)] = run(f"{kind}_{edge}", deck, lambda text, source: parse_constraints(text, every,
-                                                                                                      source))
-    rated = [(1, 1)]
-    deck = constraint_deck(cell, corner, "setup", "rise", slews, slews, pdk_root, storage, load=RATED_LOAD,
-                           only=set(rated))
-    futures["rated"] = run("setup_rise_rated_load", deck, lambda text, source: parse_constraints(text, rated, source))
-    pulses = [(0, j) for j in range(len(slews))]
-    for new in (0, 1):
-        deck = pulse_deck(cell, corner, new, slews, pdk_root, storage)
-        futures[("pulse", new)] = run(f"pulse_{new}", deck, lambda text, source: parse_constraints(text, pulses,
-                                                                                                  source))
+    for edge in ("rise", "fall"):
+        futures[edge] = timed(f"setup_hold_{edge}", lambda where, edge=edge: constraint_tables(
+            cell, corner, edge, slews, where, pdk_root, storage, report))
+    futures["pulse"] = timed("pulse", lambda where: pulse_tables(cell, corner, slews, where, pdk_root, storage, report))
     deck = pins_deck(cell, corner, PIN_SLEW, pdk_root)
-    futures["pins"] = run("clock_pins", deck, lambda text, source: parse_pins(text, cell, corner.vdd, source))
+    futures["pins"] = timed("clock_pins", lambda where: parse_pins(base.run_deck(deck, where, pdk_root), cell,
+                                                                   corner.vdd, where / "deck.sp"))
     return futures
+
+
+def check_rated(cell, light, rated):
+    """The table is searched at a light load on the output. It must not promise less setup than the rated load
+    needs, beyond the search's resolution; a rated load that needs less leaves the table on the safe side."""
+    if rated > light + constraints.RESOLUTION:
+        raise base.CharacteriseError(f"{cell.name}: setup of {cell.latch.data} rising is {light:.4g} ns at "
+                                     f"{LIGHT_LOAD * 1e3:g} fF but {rated:.4g} ns with {RATED_LOAD * 1e3:g} fF on "
+                                     f"{cell.latch.output}")
 
 
 def collect(futures, cell):
     """The latch's figures from its finished runs"""
     results = {key: future.result() for key, future in futures.items()}
-    # The table is searched at 1 fF on the output. It must not promise less setup than the
-    # rated load needs; a rated load that needs less leaves the table on the safe side.
-    light, rated = results[("setup", "rise")][(1, 1)], results["rated"][(1, 1)]
-    if rated > light + 2 * RESOLUTION:
-        raise base.CharacteriseError(f"{cell.name}: setup of {cell.latch.data} rising is {light:.4g} ns at 1 fF "
-                                     f"but {rated:.4g} ns with {RATED_LOAD * 1e3:g} fF on {cell.latch.output}")
-    pulse = worst_pulse(results[("pulse", 0)], results[("pulse", 1)])
-    return LatchFigures(cell.latch.enable, cell.latch.data, cell.latch.output, dict(cell.latch.open),
-                        CONSTRAINT_SLEWS, CONSTRAINT_SLEWS,
-                        {edge: results[("setup", edge)] for edge in ("rise", "fall")},
-                        {edge: results[("hold", edge)] for edge in ("rise", "fall")},
+    setup, hold = {}, {}
+    for edge in ("rise", "fall"):
+        setup[edge], hold[edge], _, rated = results[edge]
+        if edge == "rise":
+            light = setup[edge][RATED_POINT]
+            check_rated(cell, light, rated)
+    pulse = worst_pulse(*results["pulse"])
+    # The leakage conditions leave out the clock pins that the sign-off's fixture drives from the others
+    named = {pin: level for pin, level in cell.latch.open.items() if pin not in cell.driven}
+    return LatchFigures(cell.latch.enable, cell.latch.data, cell.latch.output, named,
+                        CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, setup, hold,
                         [pulse[(0, j)] for j in range(len(CONSTRAINT_SLEWS))], results["pins"], (light, rated))

@@ -316,6 +316,11 @@ clock pins to the driver's lines of the same name for a latch open while
 CLK = 1, and crossed (CKN to CKNB, CKNB to CKN, CKP to CKPB, CKPB to CKP)
 for one open while CLK = 0.
 
+The latch expects CKNB and CKPB from the same driver as CKN and CKP. Its
+Liberty and its sign-off take CKNB and CKPB as the complements of CKN and CKP,
+each on its own swing, so the timing holds only where the four pins come
+from one driver's lines.
+
 .. list-table::
    :header-rows: 1
 
@@ -408,16 +413,16 @@ come from the committed Liberty, read at a slew of 0.1 ns and a load of
      - 653, 1092
      - 282, 251
    * - Setup and hold of D rising (ps)
-     - 297, -295
-     - 471, -469
+     - 297, -279
+     - 470, -430
      - not compared
    * - Setup and hold of D falling (ps)
-     - 555, -553
-     - 783, -781
+     - 556, -546
+     - 784, -770
      - not compared
    * - Shortest open pulse (ps)
-     - 621
-     - 855
+     - 619
+     - 852
      - not compared
    * - CKN and D capacitance (fF)
      - 2.56, 5.82
@@ -436,9 +441,13 @@ come from the committed Liberty, read at a slew of 0.1 ns and a load of
      - 31.45
      - 30.84
 
-Setup plus hold is close to zero at every point: the latch decides at one
-moment, when its input inverter closes. Q falls slower than it rises, since
-its NMOS of 0.80 um is the weaker side of the output inverter.
+Setup and hold of each data edge lie close to each other, because the
+latch decides at one moment, when its input inverter closes. Setup is the
+last data edge that the storage node still takes. Hold is a little longer
+than minus that, since a data edge just after the moment of decision can
+still send Q a glitch of half its swing or more, which counts as a failure
+(see the characterisation guide). Q falls slower than it rises, since its
+NMOS of 0.80 um is the weaker side of the output inverter.
 
 Derate at the band edges
 ~~~~~~~~~~~~~~~~~~~~~~~~

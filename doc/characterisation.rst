@@ -151,8 +151,9 @@ Latches
 A cell whose recipe has a ``[latch]`` table is characterised as a latch. The
 table names the enable pin (CKN), the data pin (D), the output (Q), the
 schematic's storage node (S) and the level of each clock pin that opens the
-latch. The four clock pins move together in every run, each on its own
-swing, and all times are taken from CKN.
+latch. The recipe's ``[swing]`` table gives each clock pin its own swing.
+The four clock pins move together in every run, as the driver's lines do,
+and all times are taken from CKN.
 
 .. list-table::
    :header-rows: 1
@@ -170,8 +171,7 @@ swing, and all times are taken from CKN.
    * - Setup and hold
      - ``setup_falling`` and ``hold_falling`` of D against CKN, 4 x 4 tables
        of D slew by clock slew
-     - a search of the offset between D's and CKN's 50% crossings, judged on
-       the storage node 3 ns after everything has moved
+     - a search of the offset between D's and CKN's 50% crossings
    * - Pulse width
      - ``min_pulse_width`` of CKN, by clock slew
      - a search of the open pulse that still takes new data; the wider of
@@ -185,39 +185,156 @@ swing, and all times are taken from CKN.
      - open with D at 0 and at 1, and closed holding either bit under
        either D, each closed state started from its bit by a node set
 
-The constraint indices are 0.05, 0.2, 0.8 and 3.2 ns on both axes. Each
-search runs in one ngspice deck per table with a control loop. The first
-point starts from the bracket -1 to 3 ns, and each further point from its
-neighbour's result plus or minus 0.25 ns. Where an end of the bracket does
-not fall on its side, the bracket widens, doubling each time, at most 8
-times. It then halves until it is narrower than 2 ps, at most 16 times, and
-the passing end is the table's value. A bracket that never closes stops the
-characterisation; the search never returns its last guess.
+The constraint indices are 0.05, 0.2, 0.8 and 3.2 ns on both axes.
+
+When a constraint point passes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A run of a setup, hold or pulse-width search passes only where both of
+these hold:
+
+* the storage node ends on the side of the data that the latch must keep,
+  the new data for setup and pulse width and the old data for hold, 3 ns
+  after everything has moved;
+* Q, which must stand (hold) or move once (setup and pulse width), never
+  moves back from the level it must end at by half its swing or more.
+
+The second condition is what ``signoff`` judges when it simulates a
+constraint: it looks at Q, not at an inner node. A storage node that dips
+and recovers can pass Q's inverter a glitch past half the swing, and such a
+point fails here as it fails there. In the typical corner the hold of D
+rising at a D slew of 0.05 ns and a CKN slew of 0.2 ns moved from -296.9 ps,
+where ``signoff`` saw Q glitch by 57% of its swing, to -278.7 ps.
+
+The search
+~~~~~~~~~~
+
+Each run gives a margin as well as its verdict. It is positive where the run
+passes and shrinks towards the limit. Where the storage node ends on the
+wrong side, the margin is minus the exponential of the time the node last
+spent in the middle half of its swing, over a time scale of 70 ps plus a
+quarter of the slower ramp. That time grows without bound where the latch
+hangs between its two states. Otherwise the margin is the smaller of that
+exponential and the share by which Q's move back stays under one half.
+
+The tables of one data edge are searched point by point in one ngspice
+session, row by row, and Python chooses each run from the ones before. At
+each point hold is searched first and setup second.
+
+#. The first hold of a table starts from the bracket -1 to 3 ns. Every
+   other hold starts from a prediction: the bilinear step from three
+   searched neighbours, else a straight line in slew through two along its
+   row or column, else its one neighbour.
+#. Setup starts from minus the hold of the same point, moved by the sum of
+   setup and hold that the same prediction gives from its neighbours. Both
+   limits come from the same decision of the latch, so this sum changes
+   little across the table.
+#. The first run sits at the prediction. The next runs step towards the
+   other side by the slope of the margin that the previous point ended
+   with, then by the secant of this point's own runs, within a narrow
+   bracket of 10 ps that doubles at each step, at most 8 times on each
+   side. A prediction that misses by more than that reach gives way to the
+   first bracket.
+#. Once runs lie on both sides, regula falsi on the margins places each
+   next run a little past the estimated limit, so that the following run
+   can close the bracket from the other side. An end that stays twice has
+   its margin halved (the Illinois step), and where a run has not halved
+   the bracket, the next run halves it.
+#. The search stops when the passing and the failing run lie less than
+   2 ps apart, and the passing end is the table's value.
+
+A search stops the characterisation, with the deck and the point, where it
+cannot close its bracket within its widenings or takes 30 runs. The pulse
+width is searched in the same way, in a session of its own, with each data
+value's first point starting from the bracket -1 to 3 ns or from the other
+data value's result.
 
 Constraint tables have no load axis, so the table is searched with 1 fF on
-Q. The characteriser repeats the setup search of D rising at one table point
-with 100 fF on Q, the rated load, and stops if that needs more setup than
-the table states. At the typical corner it needed 0.291 ns against the
-table's 0.297 ns, because the storage node, not Q, feeds the feedback.
+Q. The characteriser repeats the setup search of D rising at one table
+point with 100 fF on Q, the rated load, and stops if that needs more than
+the table's value plus the search's resolution of 2 ps. Hold is not
+repeated, since a heavier Q only filters a glitch, so the light load gives
+the longer hold (design review, finding 19). In the run of ``make lib``
+that wrote the committed Liberty, the rated load needed 0.290 ns against the
+table's 0.297 ns at the typical corner, and 0.457 ns against 0.470 ns at
+the slow one, because the storage node, not Q, feeds the feedback.
 
-In CI on two cores the latch's decks took 432 s at the typical corner and
-461 s at the slow corner, the four constraint tables 72 to 103 s each, and
-the whole library 732 s (``.ci/run`` on a clean clone).
+Cost of the search
+~~~~~~~~~~~~~~~~~~
 
-``signoff`` does not simulate the latch's setup, hold and pulse width. Its
-own choice of input steps never moves the four clock pins together under
-``legal``, so the latch has ``vectors`` in the sign-off configuration, and
-with vectors ``signoff`` leaves the constraints out. The row
-``damask:tool:latch_constraints`` on ``signoff/pending`` records this. The
-tests of ``tests/test_sequential.py`` stand in: the search finds known
-offsets on a made-up storage node to within 2 ps, a search that never closes
-fails, and one clock-to-Q delay agrees with a deck set by hand.
+``make lib`` prints the number of transients and the time of each
+constraint table. In the run of the latch alone on two cores (``damask lib
+damask_c2latch_1 --jobs 2`` under ``taskset`` on two otherwise idle cores),
+the tables took these transients. ``make lib`` gives the same counts, since
+the search is deterministic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - ``typ_3p30V_27C``
+     - ``slow_3p00V_125C``
+   * - hold of D rising
+     - 89
+     - 97
+   * - setup of D rising
+     - 77
+     - 85
+   * - hold of D falling
+     - 109
+     - 112
+   * - setup of D falling
+     - 85
+     - 73
+   * - transients a point, over the four tables
+     - 5.6
+     - 5.7
+   * - pulse width, both data values, 8 points
+     - 92
+     - 91
+
+The architecture asks for three transients a point or fewer, and this
+stands open on ``signoff/pending``. ``make lib`` also prints each point's
+transients. In that run the nine points of a table that have three searched
+neighbours took 4.2 a point at the typical corner and 4.1 at the slow one,
+the six other points of the first row and column 6.9 and 6.8, and the first
+point of a table, which starts from the first bracket, 5 to 21. Near a setup
+limit the margin steps from one side to the other within the resolution,
+because the latch hangs between its states only over a small fraction of a
+picosecond, so the last runs halve the bracket.
+
+The latch's characterisation at both corners took 184 s on two cores in
+that run. The same command on the tree before this search, run just before
+it on the same two cores, took 445 s. That search halved a bracket in an
+ngspice control loop, took 10.9 transients a point at the typical corner and
+11.5 at the slow one, and 100 and 102 for the pulse widths. Each constraint
+run now also starts its earlier edge 0.3 ns after the operating point
+instead of at 12 ns, which shortens every transient.
+
+How ``signoff`` checks the latch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff`` moves at most two input pins at once. So CKN and CKP are the
+latch's signal clock pins in ``signoff/central.toml``, with ``levels`` on
+their own swings and ``legal = "!(CKN ^ CKP)"``, and CKNB and CKPB are
+``bias = "open"`` pins that the configuration's ``fixture`` drives as their
+ideal complements (CKNB = VDD/2 - CKN, CKPB = 3/2 VDD - CKP). In this form
+``signoff`` simulates setup, hold and pulse width of the latch as the
+characteriser takes them. The Verilog model opens on CKN and CKP.
+
+``signoff`` gives a bias pin no swing, so it does not check the capacitance
+of CKNB and CKPB. ``tests/test_sequential.py`` compares both with a
+pin-charge deck set by hand (``tests/cases/latch_pin_charge.sp``) within
+5%, and fails a doubled value (design review, finding 21).
 
 Runs
 ----
 
 Each arc is one ngspice deck that sweeps its whole table in one run, with a
-transient per point. Leakage is one more deck per cell with an operating
+transient per point. A latch's constraint searches run in an ngspice session
+in pipe mode instead, one for each data edge with its setup and hold tables
+and one for the pulse-width tables, since each run depends on the ones
+before. Leakage is one more deck per cell with an operating
 point per input state. Every run has its own folder with a ``.spiceinit``
 that loads the kit's OSDI models and sets one thread. A pool of workers
 runs one deck per core, and the characteriser prints the time of each deck.
@@ -229,6 +346,8 @@ of these happens:
 * its log holds an error, "timestep too small", a singular matrix or a
   measurement out of its interval, even where it printed every figure;
 * a point or a figure is missing, printed twice or cannot be read;
+* a constraint run's Q or storage-node waveform is missing, garbled or not
+  a number;
 * an output has not settled within 2% of its rail at the end of its
   window;
 * a pin takes no charge on its edge.

@@ -25,9 +25,9 @@ driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
 C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
 ``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio``
 and ``edges`` benches, and the unbalanced-capacitor and inner-clock-pair
-faults. So findings 1, 2, 3, 4, 5, 8 and 9 are covered, findings 6, 7, 11,
-12, 13, 14 and 16 in part, and the others not yet. The status column names
-the part whose issue brings each test. When you build one of these parts,
+faults. So findings 1, 2, 3, 4, 5, 8, 9 and 19 are covered, findings 6, 7,
+11, 12, 13, 14, 16 and 21 in part, and the others not yet. The status column
+names the part whose issue brings each test. When you build one of these parts,
 you build its tests with it and update its rows here.
 
 Findings of the design review
@@ -139,16 +139,17 @@ Findings of the design review
        states the derate at the band edges.
      - ``signoff run signoff/central.toml --only logic,liberty,arcs``. One
        CKN to Q point is compared with a hand-set ngspice run.
-     - Built. The driver has ``levels`` and ``bias``, and the latch
-       ``levels``, ``legal``, ``start`` and ``vectors`` in the sign-off
-       configuration. The characteriser drives both on the same levels,
-       and the Liberty has ``input_voltage`` and ``output_voltage`` groups.
-       ``logic``, ``liberty`` and ``arcs`` pass for both. A hand-set deck
+     - Built. The driver has ``levels`` and ``bias``. The latch has
+       ``levels`` and ``legal`` on CKN and CKP, with CKNB and CKPB as open
+       bias pins that a ``fixture`` drives as their complements, and
+       ``start``. The characteriser drives both on the same levels, and the
+       Liberty has ``input_voltage`` and ``output_voltage`` groups.
+       ``logic``, ``liberty`` and ``arcs`` pass for both, the latch's
+       setup, hold and pulse width included. A hand-set deck
        (``tests/cases/latch_clock_delay.sp``) gives CKN to Q of 468.5 and
        775.9 ps at 0.2 ns and 25 fF against the Liberty's 468.4 and
        775.4 ps. The datasheet states the derate at the band edges, up to
-       117% at ss. ``signoff`` does not simulate the latch's constraints,
-       which stands on the pending list as ``damask:tool:latch_constraints``.
+       117% at ss.
    * - 6
      - The mid-rail benches break the CI budget.
      - high
@@ -249,9 +250,11 @@ Findings of the design review
        20 minutes on 2 cores.
      - ``make lib`` on two cores, with the time of each deck logged.
      - Partly. ``make lib`` prints the time of each deck and of the whole
-       run. The latch's setup and hold tables are 4 x 4, each search
-       seeded from its neighbour (see the characterisation guide). The
-       time on two cores is in CI's log.
+       run, and the transients of each constraint table. The latch's setup
+       and hold tables are 4 x 4, each search starting from a prediction
+       of its neighbours (see the characterisation guide). They take 5.6
+       transients a point at the typical corner and 5.7 at the slow one,
+       against the three of the architecture's budget.
 
 Findings 12 to 14, from the second review of the plan
 -----------------------------------------------------
@@ -295,9 +298,9 @@ given in the status column.
        load. The C2MOS latch with Liberty arcs builds this rule.
      - Partly. The latch takes its feedback from an internal inverter on
        the storage node, and the characteriser repeats the setup search with
-       100 fF on Q (0.291 ns against 0.297 ns at 1 fF, tt 27 C). The
-       flip-flop's slave comes with the flip-flop. Pending under
-       ``damask:review:case1_latch_feedback``.
+       100 fF on Q (0.290 ns against 0.297 ns at 1 fF, tt 27 C, in
+       ``make lib``). The flip-flop's slave comes with the flip-flop. Pending
+       under ``damask:review:case1_latch_feedback``.
    * - 13
      - The clock-stop bench can pass with a keeper that does not hold the
        mid rail. Rule 4 promises that a stored state survives any stop at
@@ -419,3 +422,95 @@ builds its part closes it.
      - The DC rows of ``clockstop`` at ff, sf, fs, tt and ss.
      - Not built yet. Comes with the DC part of the clock-stop bench.
        Pending under ``damask:review:finding17_keeper_all_corners``.
+
+Findings 18 to 22, from the review after the central wave
+---------------------------------------------------------
+
+A review of the plan as changed after the central wave was built, when the
+latch's constraints moved under ``signoff`` and the budgets were cut, filed
+five more findings. It worked by reading and by arithmetic on the central
+wave's measured times.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 6 25 22 20 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - 18
+     - The cut budgets do not add up.
+     - high
+     - From the slowest central run, 3,003 s on two cores, the named cuts
+       leave 2,124 s, over the 35 minutes, before the parts still to come
+       are added.
+     - Every part has its own budget in one-core seconds, and the parts
+       add up to 55 minutes on two cores.
+     - Each issue's closing note gives every part's time against its
+       budget, and CI runs on two cores.
+     - Not built yet. Comes with the issue about CI headroom.
+   * - 19
+     - A hold search repeated at the rated load cannot agree with the
+       table.
+     - medium
+     - Judged on Q, the latch still fails a hold at 1 fF at -281.8 ps,
+       where Q moves by 57% of its swing. At 100 fF Q filters the dip and
+       the search lands near -297 ps, more than the 2 ps resolution away,
+       so a two-sided repeat would stop the characterisation.
+     - Only setup is searched again at the rated load, and it must be no
+       later than the table's value plus the search's resolution. The
+       light-load hold is the bound.
+     - A characteriser test with a made-up node whose rated-load setup
+       lies just past the bound.
+     - Built. The characteriser repeats only setup at 100 fF and stops
+       where it needs more than the table's value plus 2 ps.
+       ``tests/test_sequential.py`` stops the run on a made-up node whose
+       rated-load setup lies 4.5 ps later, and checks the bound 0.1 ps to
+       either side of it. In the run of ``make lib`` that wrote the
+       committed Liberty, the rated load needed 0.290 ns against the table's
+       0.297 ns at tt 27 C, and 0.457 ns against 0.470 ns at ss 125 C.
+   * - 20
+     - A capacitance match cannot hold ``kojima16``'s grouped clock nets to
+       rule 1.
+     - high
+     - Four nets routed as a group put CKN beside CKNB. 150 fF a line with
+       40 fF between CKN and CKNB gives a capacitance ratio of 1.000 and a
+       held charge ratio of 0.87, which settles near 0.47 VDD.
+     - The ``charge`` bench on the block's extracted network guards
+       rule 1, and the clock-net check weights each coupling by the
+       relative swing of its two lines.
+     - ``charge`` rows on ``kojima16``, and a clock-net test with a coupled
+       pair that must fail.
+     - Not built yet. Comes with the charge bench and ``kojima16``.
+   * - 21
+     - The capacitances of CKNB and CKPB become figures that nothing checks.
+     - medium
+     - As ``bias = "open"`` pins they get no swing from ``signoff``, so its
+       charge-over-swing comparison covers D, CKN and CKP only, and a
+       doubled value would pass every check.
+     - Both capacitances are compared once with a second simulation, and a
+       test fails a doubled value.
+     - A pin-charge deck on the extracted latch and flip-flop against their
+       Liberty.
+     - Built for the latch. ``tests/cases/latch_pin_charge.sp``, set by
+       hand, drives two latches, one holding each bit, with ideal clock
+       lines. ``tests/test_sequential.py`` holds the typical Liberty's
+       capacitances of CKNB and CKPB within 5% of it and fails them
+       doubled: CKNB 2.526 fF against 2.542 fF, CKPB 2.512 fF against
+       2.515 fF. The flip-flop's comes with the flip-flop.
+   * - 22
+     - The ratio bench's real-load case has no row of its own.
+     - medium
+     - Printed under the ideal-capacitor figure names, the case falls
+       under the 0.01 VDD rows that real gates are not expected to meet.
+       Printed under new names with no row, it breaks the rule that every
+       printed case is judged.
+     - The real-load case has its own figure names and a row with a stated
+       limit.
+     - The ``ratio`` real-load row at both corners and three temperatures.
+     - Not built yet. Comes with the issue about the keeper at every
+       process corner.

@@ -8,8 +8,8 @@ from pathlib import Path
 CASES = Path(__file__).parent / "cases"
 
 
-def delays(tmp_path, case, netlist):
-    """Rise and fall delays in ns that a hand-set deck of tests/cases measures on an extracted cell"""
+def measures(tmp_path, case, netlist):
+    """Every figure that a hand-set deck of tests/cases measures on an extracted cell, by name"""
     assert netlist.is_file(), "run make extract first"
     deck = (CASES / case).read_text()
     deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"]).replace("NETLIST", str(netlist))
@@ -18,6 +18,11 @@ def delays(tmp_path, case, netlist):
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")
     run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True)
     assert run.returncode == 0, run.stdout + run.stderr
-    found = {name: float(value) * 1e9 for name, value in re.findall(r"^(rise|fall)\s*=\s*(\S+)", run.stdout, re.M)}
-    assert set(found) == {"rise", "fall"}, run.stdout
-    return found
+    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", run.stdout, re.M)}
+
+
+def delays(tmp_path, case, netlist):
+    """Rise and fall delays in ns that a hand-set deck of tests/cases measures on an extracted cell"""
+    found = measures(tmp_path, case, netlist)
+    assert {"rise", "fall"} <= set(found), found
+    return {edge: found[edge] * 1e9 for edge in ("rise", "fall")}

@@ -1,12 +1,12 @@
 """Latch characterisation tests"""
 
-import subprocess
+import os
 from pathlib import Path
 
 import handdeck
 import pytest
 
-from damask import characterise, liberty, recipe, sequential
+from damask import characterise, constraints, liberty, recipe, sequential
 from damask.characterise import CharacteriseError
 from damask.function import Function
 
@@ -17,7 +17,6 @@ EXTRACTED = ROOT / "build" / "extracted"
 LATCH = sequential.Latch("CKN", "D", "Q", "S", {"CKN": 1, "CKNB": 0, "CKP": 1, "CKPB": 0})
 LEVELS = {"CKN": (0, "vdd/2"), "CKNB": (0, "vdd/2"), "CKP": ("vdd/2", "vdd"), "CKPB": ("vdd/2", "vdd")}
 PORTS = ["D", "CKN", "CKNB", "CKP", "CKPB", "Q", "VDD", "VSS"]
-EVERY = [(i, j) for i in range(2) for j in range(2)]
 
 
 def latch_cell(netlist=Path("latch.spice")):
@@ -82,45 +81,6 @@ def test_storage_node_must_be_one_net_of_the_netlist(tmp_path):
 
 # Reading the runs
 
-def constraint_log(*lines):
-    return "\n".join(["Circuit: * latch", *lines, ""])
-
-
-def test_constraints_are_read_as_the_passing_end():
-    found = sequential.parse_constraints(constraint_log(
-        "CONSTRAINT 0 0 0.240234 0.238281", "CONSTRAINT 0 1 0.3 0.299", "CONSTRAINT 1 0 -0.5 -0.501",
-        "CONSTRAINT 1 1 0.1 0.0995"), EVERY, "deck.sp")
-    assert found == {(0, 0): 0.240234, (0, 1): 0.3, (1, 0): -0.5, (1, 1): 0.1}
-
-
-@pytest.mark.parametrize("lines, words", [
-    (("CONSTRAINT 0 0 0.24 0.238", "OPEN 0 1 0 1"), "never closed its bracket"),
-    (("CONSTRAINT 0 1 0.24 0.238",), "no constraint at points"),
-    (("CONSTRAINT 0 0 0.24 0.238", "CONSTRAINT 0 0 0.24 0.238"), "cannot read"),
-    (("CONSTRAINT 0 0 0.24",), "cannot read"),
-    (("CONSTRAINT 0 0 0.24 0.2", "CONSTRAINT 0 1 0.24 0.238"), "wider than its resolution"),
-    (("CONSTRAINT 0 0 0.238 0.24", "CONSTRAINT 0 1 0.24 0.238"), "wider than its resolution"),
-    (("CONSTRAINT 0 0 0.24 0.238", "CONSTRAINT 0 1 0.24 0.238", "CONSTRAINT 3 3 0.24 0.238"), "did not run"),
-    (("Error: timestep too small", "CONSTRAINT 0 0 0.24 0.238"), "ngspice reported"),
-])
-def test_open_garbled_or_missing_search_fails(lines, words):
-    with pytest.raises(CharacteriseError, match=words):
-        sequential.parse_constraints(constraint_log(*lines), [(0, 0), (0, 1)], "deck.sp")
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_pulse_width_is_the_wider_of_both_data_in_either_order(order):
-    zero = {(0, 0): 0.26, (0, 1): 0.41}
-    one = {(0, 0): 0.31, (0, 1): 0.38}
-    tables = (zero, one) if order == 0 else (one, zero)
-    assert sequential.worst_pulse(*tables) == {(0, 0): 0.31, (0, 1): 0.41}
-
-
-def test_pulse_tables_of_different_points_fail():
-    with pytest.raises(CharacteriseError, match="different points"):
-        sequential.worst_pulse({(0, 0): 0.26}, {(0, 1): 0.31})
-
-
 PIN_LINES = [f"PIN {pin} {held} {4.125e-15 + held * 1.65e-16:.6g} {-4.125e-15:.6g}"
              for held in (0, 1) for pin in ("CKN", "CKNB", "CKP", "CKPB")]
 
@@ -164,50 +124,99 @@ def test_wrong_state_or_garbled_leakage_fails(lines, words):
 
 
 def test_leakage_conditions_name_the_clock_the_data_and_the_stored_bit():
-    assert sequential.when((1, 0, 0), LATCH) == "CKN & !CKNB & CKP & !CKPB & !D"
-    assert sequential.when((0, 1, 0), LATCH) == "!CKN & CKNB & !CKP & CKPB & D & !IQ"
+    assert sequential.when((1, 0, 0), "D", LATCH.open) == "CKN & !CKNB & CKP & !CKPB & !D"
+    assert sequential.when((0, 1, 0), "D", {"CKN": 1, "CKP": 1}) == "!CKN & !CKP & D & !IQ"
 
 
-# The search on a made-up storage node
+def test_clock_pins_that_the_fixture_drives_are_read_from_the_configuration(tmp_path):
+    config = tmp_path / "config.toml"
+    config.write_text('[[cell]]\nname = "latch"\nlevels = {CKN = [0, "vdd/2"]}\n'
+                      'bias = {CKNB = "open", HVDD = "vdd/2"}\n')
+    settings = characterise.read_settings(config)["latch"]
+    assert settings["bias"] == {"HVDD": "vdd/2"} and settings["driven"] == ["CKNB"]
 
-SEARCH_DECK = """* search on a node that switches at a known offset
-.param offset=0 threshold=0.5 stuck=0
-.subckt made_up
-bs s 0 v = (stuck == 0 && offset > threshold) ? 3.3 : 0
+
+# The search on a made-up storage node, in an ngspice session
+
+MADE_UP = """* made-up latch whose storage node takes the new data where it came early enough
+.param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load=0.001 threshold=0.3 extra=0 stuck=0
+.subckt made_up q
+bs s 0 v = (stuck == 0 && tclock - tdata > threshold + (load > 0.05 ? extra : 0)) ? 0 : 3.3
 rs s 0 1k
+bq q 0 v = 3.3 - v(s)
 .ends
-x1 made_up
-.control
-{control}
-quit
-.endc
+x1 q made_up
 .end
 """
 
 
-def run_search(tmp_path, points):
-    control = "\n".join(sequential.search_control(points, "s", True, 1.65, "made up"))
-    (tmp_path / "deck.sp").write_text(SEARCH_DECK.format(control=control))
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:]
-    return run.stdout
+def made_up_search(session, prediction=None, load=sequential.LIGHT_LOAD, slope=None):
+    cell = latch_cell()
+    evaluate = lambda offset: sequential.constraint_run(session, cell, 3.3, "s", "setup", "rise", offset, 0.1, 0.1,
+                                                        load)
+    return sequential._search(session, "setup rise", (0, 0), evaluate, prediction, slope)
 
 
-def test_search_finds_known_offsets_from_its_neighbours_seed(tmp_path):
+def test_search_finds_known_offsets_in_ngspice_from_the_first_bracket_and_its_neighbours(tmp_path):
     thresholds = [0.5, 2.7, -3.0, -2.99]
-    points = [(0, j, [f"alterparam threshold={value}"], 1.0, 0.1) for j, value in enumerate(thresholds)]
-    found = sequential.parse_constraints(run_search(tmp_path, points), [(0, j) for j in range(4)], "deck.sp")
-    print(f"search: {found} against {thresholds}")
-    for j, value in enumerate(thresholds):
-        assert value <= found[(0, j)] <= value + sequential.RESOLUTION
+    found = []
+    with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+        for threshold in thresholds:
+            session.command(f"alterparam threshold={threshold}")
+            result = made_up_search(session, found[-1].passing if found else None, slope=found[-1].slope if found
+                                    else None)
+            found.append(result)
+        print(f"search: {[round(r.passing, 5) for r in found]} against {thresholds}, "
+              f"{session.transients} transients")
+    for threshold, result in zip(thresholds, found):
+        assert threshold - 1e-6 < result.passing < threshold + constraints.RESOLUTION
 
 
-def test_search_whose_bracket_never_closes_fails(tmp_path):
-    points = [(0, 0, ["alterparam stuck=1"], 1.0, 0.1)]
-    text = run_search(tmp_path, points)
-    assert "CONSTRAINT" not in text
-    with pytest.raises(CharacteriseError, match="never closed its bracket"):
-        sequential.parse_constraints(text, [(0, 0)], "deck.sp")
+def test_search_whose_bracket_never_closes_stops_the_run(tmp_path):
+    with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+        session.command("alterparam stuck=1")
+        with pytest.raises(CharacteriseError, match="never closed its bracket"):
+            made_up_search(session)
+
+
+def test_session_refuses_an_ngspice_error(tmp_path):
+    with pytest.raises(CharacteriseError, match="no such command"):
+        with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+            session.command("bogus_command")
+
+
+def test_session_whose_ngspice_stops_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="ngspice stopped"):
+        with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+            session.command("quit")
+
+
+def test_session_refuses_a_missing_vector(tmp_path):
+    with pytest.raises(CharacteriseError):
+        with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+            session.transient({"tclock": 1.0}, 2.0, 0.05, ["v(q)", "v(x1.nothing)"])
+
+
+# The setup search again at the rated load
+
+@pytest.mark.parametrize("rated, stops", [(0.300 + constraints.RESOLUTION - 1e-4, False),
+                                          (0.300 + constraints.RESOLUTION + 1e-4, True)])
+def test_rated_setup_past_the_table_by_its_resolution_stops_the_run(rated, stops):
+    if stops:
+        with pytest.raises(CharacteriseError, match="with 100 fF on Q"):
+            sequential.check_rated(latch_cell(), 0.300, rated)
+    else:
+        sequential.check_rated(latch_cell(), 0.300, rated)
+
+
+def test_made_up_node_whose_rated_setup_lies_past_the_bound_stops_the_run(tmp_path):
+    with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+        session.command(f"alterparam extra={2 * constraints.RESOLUTION + 0.0005}")
+        light = made_up_search(session)
+        rated = made_up_search(session, light.passing, sequential.RATED_LOAD, light.slope)
+    print(f"made-up setup {light.passing:.5f} ns light, {rated.passing:.5f} ns rated")
+    with pytest.raises(CharacteriseError, match="with 100 fF on Q"):
+        sequential.check_rated(latch_cell(), light.passing, rated.passing)
 
 
 # Against the built library
@@ -237,3 +246,29 @@ def test_latch_liberty_states_its_constraints_and_levels():
     assert cell.one("pin", "CKN").one("timing").attributes["timing_type"] == "min_pulse_width"
     for pin in LATCH.clocks:
         assert cell.one("pin", pin).attributes["input_voltage"].startswith("swing_")
+
+
+def agrees(stated, measured, share=0.05):
+    """A Liberty capacitance within a share of the second simulation's"""
+    return abs(stated - measured) <= share * measured
+
+
+def test_cknb_and_ckpb_capacitance_match_a_second_simulation(tmp_path):
+    # signoff drives CKNB and CKPB from its fixture and gives them no swing of their own, so their
+    # Liberty capacitance is compared here with a pin-charge deck set by hand (design review, finding 21)
+    assert BUILT_TYPICAL.is_file(), "run make lib first"
+    found = handdeck.measures(tmp_path, "latch_pin_charge.sp", EXTRACTED / "damask_c2latch_1.spice")
+    cell = liberty.read(BUILT_TYPICAL).one("cell", "damask_c2latch_1")
+    for pin in ("CKNB", "CKPB"):
+        # Two latches, one holding each bit, over a swing of 1.65 V, in pF
+        measured = (-found[f"{pin.lower()}_rise"] + found[f"{pin.lower()}_fall"]) / 2 / 2 / 1.65 * 1e12
+        stated = float(cell.one("pin", pin).attributes["capacitance"])
+        print(f"{pin}: Liberty {stated * 1e3:.4g} fF, hand deck {measured * 1e3:.4g} fF")
+        assert agrees(stated, measured)
+        assert not agrees(2 * stated, measured)
+
+
+@pytest.mark.parametrize("stated, measured, expected", [(1.0, 1.0, True), (1.049, 1.0, True), (1.051, 1.0, False),
+                                                        (0.951, 1.0, True), (0.949, 1.0, False), (2.0, 1.0, False)])
+def test_capacitance_agreement_holds_to_five_percent_either_way(stated, measured, expected):
+    assert agrees(stated, measured) == expected
