@@ -380,8 +380,8 @@ def spiceinit(pdk_root):
     return "\n".join(lines) + "\n"
 
 
-def run_deck(deck, folder, pdk_root):
-    """Run one deck in its own folder with one thread; return its log"""
+def _run_folder(deck, folder, pdk_root):
+    """An emptied run folder holding the deck and a .spiceinit of one thread, and ngspice's environment"""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for stale in folder.iterdir():
@@ -389,7 +389,12 @@ def run_deck(deck, folder, pdk_root):
             stale.unlink()
     (folder / ".spiceinit").write_text(spiceinit(pdk_root))
     (folder / "deck.sp").write_text(deck)
-    environment = {**os.environ, "OMP_NUM_THREADS": "1"}
+    return folder, {**os.environ, "OMP_NUM_THREADS": "1"}
+
+
+def run_deck(deck, folder, pdk_root):
+    """Run one deck in its own folder with one thread; return its log"""
+    folder, environment = _run_folder(deck, folder, pdk_root)
     with open(folder / "run.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
                                 stdin=subprocess.DEVNULL, env=environment)
@@ -406,17 +411,10 @@ class Session:
     DONE = "@@done"
 
     def __init__(self, deck, folder, pdk_root):
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        for stale in self.folder.iterdir():
-            if stale.is_file():
-                stale.unlink()
-        (self.folder / ".spiceinit").write_text(spiceinit(pdk_root))
-        (self.folder / "deck.sp").write_text(deck)
+        self.folder, environment = _run_folder(deck, folder, pdk_root)
         self.source = self.folder / "deck.sp"
         self.log = open(self.folder / "run.log", "w")
         self.transients = 0
-        environment = {**os.environ, "OMP_NUM_THREADS": "1"}
         self.process = subprocess.Popen(["ngspice", "-p", "deck.sp"], cwd=self.folder, stdin=subprocess.PIPE,
                                         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, env=environment)
         self.command("set wr_singlescale")
