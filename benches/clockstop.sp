@@ -40,6 +40,9 @@ vd1 d1 0 pwl(0 0 {ramp} {vdd} {run + 1e-6} {vdd} {run + 1.0002e-6} 0)
 .option method=gear rshunt=1e12
 
 .control
+* Keep only the nets that the figures read
+save vdd hvdd q0 q1 m0 m1
+
 * The rated load stopped low and high, then the least load of one flip-flop in
 * each group and 2 slices
 foreach case 0 1 2 3
@@ -55,7 +58,10 @@ foreach case 0 1 2 3
   let held = $case - 2 * floor($case / 2)
   alterparam level=$&held
   reset
-  tran 10n 10.4m 0 1u
+  * Steps of up to 50 us through the stop, where the mid rail drifts over
+  * milliseconds; 1 us took 10,000 time points a case and left every figure
+  * within 0.0002 VDD of this
+  tran 10n 10.4m 0 50u
   let vdd_end = v(vdd)[length(v(vdd)) - 1]
   let ratio = v(hvdd) / vdd_end
   * Through the 10 ms stop, and at its end

@@ -28,6 +28,9 @@ vnew new 0 pulse(0 1 {period} 0.2n 0.2n {period - 0.2n} {2 * period})
 bd d 0 v = v(vdd) * (data == 2 ? v(new) : data)
 
 .control
+* Keep only the nets that the figures read
+save vdd hvdd ckn cknb ckp ckpb q d
+
 * The rated load is 16 flip-flops and 100 fF of wire a line with 23 slices from
 * rule 2, the least load one flip-flop with 2 slices
 * Cases 0 to 2 take the rated load, 3 to 5 the least; each holds data 0, 1 and 2

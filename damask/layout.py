@@ -17,8 +17,7 @@ class LayoutError(ValueError):
 class Label:
     text: str
     layer: str
-    x: float
-    y: float
+    box: tuple
 
 
 @dataclass
@@ -32,6 +31,8 @@ class Layout:
     hints: dict = field(default_factory=dict)
     pins: dict = field(default_factory=dict)
     lef_class: str = "CORE"
+    # LEF pins are the label areas, and the rest of each net is obstruction
+    pins_are_labels: bool = False
 
     def add(self, layer, x1, y1, x2, y2):
         box = tuple(_snap(v) for v in (x1, y1, x2, y2))
@@ -139,10 +140,10 @@ def _rails(layout, template):
     half = template.rail_width / 2
     layout.add("metal1", 0, -half, width, half)
     layout.add("metal1", 0, height - half, width, height + half)
-    layout.labels.append(Label("VSS", "metal1", _snap(width / 2), 0))
-    layout.labels.append(Label("VDD", "metal1", _snap(width / 2), height))
     layout.pins["VSS"] = [(0, -half, width, half)]
     layout.pins["VDD"] = [(0, height - half, width, height + half)]
+    for rail in RAILS:
+        layout.labels.append(Label(rail, "metal1", layout.pins[rail][0]))
 
 
 def _frame(layout, template):
@@ -282,7 +283,8 @@ def _build_logic(schematic, recipe, template):
             x1, y1, x2, y2 = pad[1] if pad else boxes[0]
             # keep a pad's label off its poly contact, where Magic would move it
             y = (y2 + template.pad_y + template.contact / 2) / 2 if pad else (y1 + y2) / 2
-            layout.labels.append(Label(net, "metal1", _snap((x1 + x2) / 2), _snap(y)))
+            x, y = _snap((x1 + x2) / 2), _snap(y)
+            layout.labels.append(Label(net, "metal1", (x, y, x, y)))
 
     missing = [p for p in schematic.ports if p not in layout.pins]
     if missing:

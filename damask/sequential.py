@@ -287,9 +287,10 @@ def pulse_tables(cell, corner, slews, folder, pdk_root, storage, report):
     """Shortest open pulse of the enable that takes each data value, at each enable transition"""
     vdd = corner.vdd
     found = {0: {}, 1: {}}
-    runs, slope = 0, None
+    runs, slope = {0: 0, 1: 0}, None
     with base.Session(pulse_circuit(cell, corner, pdk_root), folder, pdk_root) as session:
         for new in (0, 1):
+            started = time.monotonic()
             for j, slew in enumerate(slews):
                 cramp, = _ramps(slew)
                 point = (0, j)
@@ -299,11 +300,11 @@ def pulse_tables(cell, corner, slews, folder, pdk_root, storage, report):
                 result = _search(session, f"pulse {new}", point, lambda width: pulse_run(
                     session, cell, vdd, storage, new, width, cramp), prediction, slope)
                 found[new][point] = result.passing
-                runs += result.runs
+                runs[new] += result.runs
                 slope = result.slope
-    count = len(found[0]) + len(found[1])
-    report(f"damask: {corner.name} {cell.name} pulse tables: {count} points, {runs} transients, "
-           f"{runs / count:.2f} a point")
+            count = len(found[new])
+            report(f"damask: {corner.name} {cell.name} pulse taking {new}: {count} points, {runs[new]} transients, "
+                   f"{runs[new] / count:.2f} a point, {time.monotonic() - started:.1f} s")
     return found[0], found[1]
 
 

@@ -27,8 +27,10 @@ STRAP = 0.20
 VIA = 0.20
 METAL1_SPACE = RULES["M1.b"]
 METAL2_SPACE = 0.21
-# Via1 needs 0.05 of metal beyond its cut of 0.19 at a line end
+# Via1 needs 0.05 of metal beyond its cut of 0.19 at a line end, and Via2 the same
 VIA_REACH = 0.19 / 2 + 0.05
+# A pin is the piece of its strap over this many Metal2 tracks at the strap's middle
+PIN_TRACKS = 2
 
 POLY_NECK = 0.40
 PAD_POLY = RULES["Cnt.d"] * 2 + 0.16
@@ -218,18 +220,36 @@ def build(schematic, recipe, template):
             x = _via_x(terminal, width)
             layout.add("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
     _rails(layout, template)
+    layout.pins_are_labels = True
+    outputs = set(recipe.function) | ({recipe.latch["output"]} if recipe.latch else set())
     for net in schematic.ports:
         if net in RAILS:
             continue
         if net not in nets:
             raise LayoutError(f"{schematic.name}: port {net} touches no device")
-        boxes = [box for n, box in metal1 if n == net] + [strap for n, strap in straps if n == net]
-        layout.pins[net] = boxes
-        first = nets[net][0].box
         strap = next(strap for n, strap in straps if n == net)
-        layout.labels.append(Label(net, "metal1", _snap((first[0] + first[2]) / 2),
-                                   _label_y(first, (strap[1] + strap[3]) / 2)))
+        # An output keeps its whole strap as pin, since a block taps the line along its length
+        pin = strap if net in outputs else _pin_window(strap, template, schematic.name, net)
+        layout.pins[net] = [pin]
+        layout.labels.append(Label(net, "metal2", pin))
     return layout
+
+
+def _pin_window(strap, template, cell, net):
+    """The piece of a strap that a router reaches, over Metal2 tracks at its middle"""
+    # OpenROAD's pin access took minutes over straps as long as the driver's, so
+    # only this piece is pin and the rest of the strap obstruction
+    x1, y1, x2, y2 = strap
+    tracks = [x for x in template.metal2_tracks(x2) if x1 + VIA_REACH - 1e-9 <= x <= x2 - VIA_REACH + 1e-9]
+    if not tracks:
+        raise LayoutError(f"{cell}: the Metal2 strap of {net} holds no Via2 on a Metal2 track")
+    if len(tracks) <= PIN_TRACKS:
+        return strap
+    middle = (x1 + x2) / 2
+    runs = [tracks[k:k + PIN_TRACKS] for k in range(len(tracks) - PIN_TRACKS + 1)]
+    chosen = min(runs, key=lambda run: abs((run[0] + run[-1]) / 2 - middle))
+    half = template.site_width / 2
+    return (max(x1, _snap(chosen[0] - half)), y1, min(x2, _snap(chosen[-1] + half)), y2)
 
 
 def _covered(recipe, devices, template, cell):
@@ -420,13 +440,6 @@ def _check_spacing(metal1, cell):
         for other, second in metal1[k + 1:]:
             if other != net and _near(box, second, METAL1_SPACE):
                 raise LayoutError(f"{cell}: Metal1 of {net} and {other} stand closer than M1.b")
-
-
-def _label_y(box, via_y):
-    """A label height on a terminal, at the end away from its via"""
-    # Magic moves a label that sits on a contact or via onto that layer, so keep it at an end
-    low, high = box[1] + 0.04, box[3] - 0.04
-    return _snap(low if abs(low - via_y) > abs(high - via_y) else high)
 
 
 def _wells(layout, template, row_end, island_start, fingers, recipe):

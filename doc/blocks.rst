@@ -58,9 +58,13 @@ the rows next to it. In the run below the wire of CKN and of CKPB spans
    :alt: The routed block hsreg8 in KLayout
 
 The figures below come from a run of the flow of ``make block`` in this
-tree on the 8-core development machine, which took 111 s. Detailed
-routing's pin access takes most of OpenROAD's time, 109 s of it. The GDS
-merge takes under a second.
+tree on two otherwise idle cores of the 8-core development machine, which
+took 53 s. Detailed routing's pin access takes 51 s of it, on the driver's
+four clock lines, which are whole pins so that the clock wire can tap them
+along their length (cell datasheet, section Cells). The flow of the tree
+before the driver's CLK and HVDD pins became pieces of their lines, run
+just after on the same cores, took 146 s, 144 s of it in pin access. The
+GDS merge takes under a second.
 
 .. list-table::
    :header-rows: 1
@@ -77,9 +81,9 @@ merge takes under a second.
      - the driver, 4 slices, 8 latches, 4 NAND2, 4 inverters, 15 taps, 20
        ``damask_fill_4``, 5 ``damask_fill_2``, 11 ``damask_fill_1``
    * - Signal wire
-     - 440 um with 109 vias, no routing violation
+     - 448 um with 109 vias, no routing violation
    * - Clock nets, pins and wire
-     - CKN 26.5 fF, CKNB 29.1 fF, CKP 28.4 fF, CKPB 25.8 fF
+     - CKN 26.6 fF, CKNB 28.9 fF, CKP 28.4 fF, CKPB 25.4 fF
 
 The flow
 --------

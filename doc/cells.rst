@@ -60,8 +60,15 @@ the bands 0.11 um from a neighbouring cell's diffusion, which the kit's DRC
 refuses.
 
 Every cell also has VDD and VSS, Metal1 rails 0.44 um wide on its top and
-bottom edges. Signal pins are Metal1, and each holds a Via1 on a Metal2
-track.
+bottom edges. A logic cell's signal pins are Metal1, and each holds a Via1
+on a Metal2 track. The latch, the driver and the slice join their nets on
+horizontal Metal2 lines. In their LEF an output keeps its whole line as its
+pin, since a block taps a clock line along its length. Every other pin is
+the piece of its line over the two Metal2 tracks nearest its middle, or the
+whole line where it holds no more than two, and the rest of every net is
+obstruction. The driver's CLK and HVDD lines are 24.3 and 19.5 um long, and
+while they were whole pins OpenROAD's pin access spent most of the block
+flow's time on them (Blocks, section The block hsreg8).
 
 Area and wiring
 ---------------

@@ -143,7 +143,22 @@ line at the midpoint by more than 5% and 2 ps, which are the bounds that
 ``signoff`` allows, that midpoint joins the index. A second run then
 simulates the new rows and columns. An index holds 2 to 13 points, each
 slew between 0.01 and 5 ns and each load between 0.0005 and 1 pF, and the
-characteriser refuses any other index.
+characteriser refuses any other index. ``make lib`` prints the points and
+the time of each table's first and second run.
+
+The driver's tables bend at every scale, so its second run is long. In the
+run of ``make lib`` that wrote the committed Liberty it added 7 to 72
+points a table, 241 over the driver's four tables at both corners, on top
+of 392 in the first run. The fall delay of CKNB and CKPB crosses zero at
+slow input slews, where the line falls before CLK reaches half its swing,
+and near that crossing the cubic leaves the straight line by up to 65 ps.
+A one-off run of the driver's four arc decks on a 13 x 13 grid, the
+present indices with every midpoint and a few more, tried the 4,096 index
+pairs made of the present indices with any of their midpoints. Of the
+1,142 pairs whose second run stays within 13 points, none adds fewer than
+182 points there, and none takes fewer points in all than the present 633.
+So the driver keeps the library's indices, and the target of few added
+points stands open on ``signoff/pending``.
 
 Latches
 -------
@@ -289,9 +304,12 @@ the search is deterministic.
    * - transients a point, over the four tables
      - 5.6
      - 5.7
-   * - pulse width, both data values, 8 points
-     - 92
-     - 91
+   * - pulse width taking 0, 4 points
+     - 50
+     - 44
+   * - pulse width taking 1, 4 points
+     - 42
+     - 47
 
 The architecture asks for three transients a point or fewer, and this
 stands open on ``signoff/pending``. ``make lib`` also prints each point's

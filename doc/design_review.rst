@@ -26,7 +26,7 @@ C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
 ``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio``
 and ``edges`` benches, and the unbalanced-capacitor and inner-clock-pair
 faults. So findings 1, 2, 3, 4, 5, 8, 9 and 19 are covered, findings 6, 7,
-11, 12, 13, 14, 16 and 21 in part, and the others not yet. The status column
+11, 12, 13, 14, 16, 18 and 21 in part, and the others not yet. The status column
 names the part whose issue brings each test. When you build one of these parts,
 you build its tests with it and update its rows here.
 
@@ -104,9 +104,9 @@ Findings of the design review
        temperature, the least load settling within 0.469 to 0.534 VDD.
        ``make block`` writes each routed net's capacitance from OpenRCX,
        and ``tests/test_clocknets.py`` holds the four clock nets of
-       ``hsreg8`` to rule 1: ratios 0.971 and 0.975, with the driver's
+       ``hsreg8`` to rule 1: ratios 0.957 and 0.983, with the driver's
        loads placed next to it. ``make blockrail`` runs the routed block's
-       mid rail, settled within 0.488 to 0.546 VDD (see the mid-rail page).
+       mid rail, settled within 0.486 to 0.546 VDD (see the mid-rail page).
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
@@ -452,7 +452,14 @@ wave's measured times.
        add up to 55 minutes on two cores.
      - Each issue's closing note gives every part's time against its
        budget, and CI runs on two cores.
-     - Not built yet. Comes with the issue about CI headroom.
+     - Built in part. The clock-stop deck now takes steps of up to 50 us,
+       and the driver's CLK and HVDD pins are short pieces of their lines.
+       One ``clockstop`` point went from 95 s to 25 s on one core, and pin
+       access in ``hsreg8`` from 144 s to 51 s. Four targets stay unmet and
+       stand on ``signoff/pending``: a ``midrail`` point takes 108 s on one
+       core against 60 s, pin access 51 s against 10 s, the latch's
+       constraint search 5.6 transients a point against three, and the
+       driver's second run adds 241 points.
    * - 19
      - A hold search repeated at the rated load cannot agree with the
        table.

@@ -250,9 +250,8 @@ expects of clocked devices next to the rails. The planted fault
 ``inner_clock_pair`` below shows what the opposite placement does.
 
 One point of ``signoff sim signoff/central.toml midrail -j 1`` runs all six
-cases on one core. With real latches it took 65 s at tt and 27 C, and 103 s
-at tt and 27 C and 118 s at ss and -40 C while other simulations shared the
-machine. The bench's ``minutes`` is 10.
+cases on one core. `Time steps of the decks`_ gives its time. The bench's
+``minutes`` is 10.
 
 Clock stop
 ----------
@@ -327,8 +326,135 @@ slave in an earlier version of the deck. The deck also integrates by Gear's
 method and ties every node to ground through 1 Tohm, since the supply ramp
 otherwise stopped with "timestep too small" at -40 and 27 C.
 
-One point takes 103 s on one core for the four runs, at tt and 27 C while
-other simulations shared the machine.
+One point runs the four cases on one core. `Time steps of the decks`_ gives
+its time. The bench's ``minutes`` is 5.
+
+Time steps of the decks
+-----------------------
+
+Every sign-off runs ``midrail`` and ``clockstop`` at six points each, and
+``midrail`` again at six points for each of its two fault entries, so these
+two decks take most of the sign-off's simulation time. Each deck keeps only
+the nets that its figures read.
+
+``clockstop.sp`` takes steps of up to 50 us, where it took 1 us. Through
+the 10 ms stop the mid rail drifts over milliseconds, and the 1 us limit
+took 10,000 time points a case. ``midrail.sp`` keeps the default limit of
+1 ns, which ngspice takes from the print step, for the reason in `A faster
+midrail deck`_.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two runs of ``signoff sim signoff/central.toml midrail clockstop -j 4`` on
+the same extracted cells compare the decks, one with the decks before this
+change and one with ``clockstop.sp`` as it is now. Each range covers the
+clock stopped low and high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Rated, before (VDD)
+     - Rated, now (VDD)
+     - Least, before (VDD)
+     - Least, now (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 0.489 to 0.506
+     - 0.489 to 0.506
+     - 0.468 to 0.528
+     - 0.468 to 0.528
+   * - tt, 3.3 V
+     - 27
+     - 0.489 to 0.506
+     - 0.489 to 0.506
+     - 0.469 to 0.529
+     - 0.469 to 0.529
+   * - tt, 3.3 V
+     - 125
+     - 0.489 to 0.505
+     - 0.489 to 0.505
+     - 0.469 to 0.531
+     - 0.469 to 0.531
+   * - ss, 3.0 V
+     - -40
+     - 0.489 to 0.505
+     - 0.489 to 0.505
+     - 0.466 to 0.522
+     - 0.466 to 0.522
+   * - ss, 3.0 V
+     - 27
+     - 0.489 to 0.504
+     - 0.489 to 0.504
+     - 0.469 to 0.524
+     - 0.469 to 0.524
+   * - ss, 3.0 V
+     - 125
+     - 0.489 to 0.503
+     - 0.489 to 0.503
+     - 0.467 to 0.524
+     - 0.467 to 0.524
+
+The mid rail ended every stop at 0.500 VDD and every closed latch kept its
+bit in both runs. Over all six points and four cases, the largest
+difference of any figure was 0.0002 VDD, in the highest mid rail through
+the stop at ss and -40 C (0.499991 before, 0.500193 now).
+
+The whole run of ``signoff run signoff/central.toml`` with ``midrail.sp``
+as it is now printed the same ``midrail`` figures as the run before this
+change at every point, since keeping fewer nets changes no time point.
+
+A faster midrail deck
+~~~~~~~~~~~~~~~~~~~~~
+
+Between the edges of a ``midrail`` run the nodes stand still for about 6 ns
+of each 10 ns half period, and there the 1 ns limit takes a quarter of the
+run's time points. A deck with steps of up to 5 ns stopped with "timestep
+too small" at node CKPB in two of six points, at tt and -40 and 125 C.
+Tied to ground through 1 Tohm at every node, as ``clockstop.sp`` is, it
+ran all six points of ``signoff sim`` in about a fifth less time, and its
+rated-load figures stayed within 0.0014 VDD of the slower deck. The least
+load's did not: its mid-rail figures moved by up to 0.0029 VDD and the
+swing of a clock line by up to 0.033 VDD. They are extremes of spikes about
+0.1 ns long at each edge, when the lines of the least load swing past the
+rails with charge coupled from CLK, and both decks sample those spikes at
+steps of 10 to 80 ps. In a trial at tt and 27 C the shunt alone moved the
+slower deck's least-load swing by 0.003 VDD. In the whole sign-off run
+that deck stopped with "timestep too small" at node CKPB again, under both
+planted faults, and so neither fault entry could fail its row. Looser
+tolerances did no better in trials at tt and 27 C: a ``reltol`` of 2e-3 or
+a ``chgtol`` of 1e-13 stopped runs the same way or lost a captured bit, and
+Gear's method was slower. So ``midrail`` keeps its 1 ns limit, and its time
+stands open on ``signoff/pending``.
+
+Time of the decks
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/central.toml clockstop -j 1`` and ``signoff sim
+signoff/central.toml midrail -j 1`` ran side by side on separate cores of
+the 8-core development machine, once on the tree before this change and
+once on it, with other measurements on the remaining cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, six points on one core
+     - Before (s)
+     - Now (s)
+     - Budget (s)
+   * - ``clockstop``
+     - 570
+     - 148
+     - 360
+   * - ``midrail``
+     - 644
+     - 651
+     - 360
+
+A ``midrail`` point takes about 108 s on one core, and each of its two
+fault entries runs the six points again.
 
 Band edges
 ----------
@@ -369,18 +495,18 @@ finding 14), which the charge bench is to judge.
      - NMOS net (fF)
      - Ratio
    * - CKPB and CKN
-     - 25.755
-     - 26.534
-     - 0.971
+     - 25.423
+     - 26.562
+     - 0.957
    * - CKP and CKNB
-     - 28.403
-     - 29.134
-     - 0.975
+     - 28.387
+     - 28.884
+     - 0.983
 
 The figures come from ``make block`` on this tree, pins from the Liberty and
 wire from OpenRCX. Each pair's pins lie at the same offsets in every bit
-(the Blocks guide gives the floorplan), so the pair's wires differ by 0.5
-and 0.7 fF, and the pins' own difference, 0.75 fF, sets most of the ratio.
+(the Blocks guide gives the floorplan), so the pair's wires differ by 0.39
+and 0.25 fF, and the pins' own difference, 0.75 fF, sets most of the ratio.
 
 ``make blockrail`` extracts the routed block's GDS with Magic, flat and with
 every wire's capacitance, and simulates it from the supply ramp with the
@@ -397,37 +523,39 @@ show D's level.
      - Settled (VDD)
    * - tt, 3.3 V
      - -40
-     - 0.471 to 0.546
-     - 0.490 to 0.546
+     - 0.471 to 0.545
+     - 0.489 to 0.545
    * - tt, 3.3 V
      - 27
-     - 0.470 to 0.546
-     - 0.491 to 0.546
+     - 0.469 to 0.545
+     - 0.490 to 0.545
    * - tt, 3.3 V
      - 125
-     - 0.470 to 0.546
-     - 0.492 to 0.546
+     - 0.469 to 0.546
+     - 0.491 to 0.546
    * - ss, 3.0 V
      - -40
-     - 0.470 to 0.539
-     - 0.488 to 0.539
+     - 0.469 to 0.538
+     - 0.487 to 0.538
    * - ss, 3.0 V
      - 27
-     - 0.469 to 0.538
-     - 0.488 to 0.538
+     - 0.468 to 0.538
+     - 0.486 to 0.538
    * - ss, 3.0 V
      - 125
-     - 0.467 to 0.541
-     - 0.489 to 0.541
+     - 0.466 to 0.540
+     - 0.488 to 0.540
 
 Each range covers D held at 0 and at 1, and Q ended on D's level in all 12
 runs. The block keeps the locked band, but the top of its ripple comes
 within 0.004 VDD of the settled band's 0.55 VDD at tt. The twelve runs took
-4 minutes 22 s on six cores.
+4 minutes on six cores.
 
 As a second simulation, a copy of ``benches/midrail.sp`` with its cases
 set to the block's load (4 flip-flops, 4 slices and 7.3 fF of wire a line,
-the mean of the four nets), run with ``signoff sim`` on the extracted cells,
+the mean of the four nets as they were routed while the driver's CLK and
+HVDD pins were whole lines; they now take 7.2 fF), run with ``signoff sim``
+on the extracted cells,
 settled at 0.473 to 0.519 VDD at tt and 0.471 to 0.515 VDD at ss, both at
 27 C. The routed block sits 0.02 to 0.03 VDD higher, with a ripple of the
 same size. The bench puts each line's wire to ground, while the routed lines

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from damask import hsclock, layout, netlist, recipe, tracks
+from damask import hsclock, layout, magic, netlist, recipe, tracks
 from damask.template import TEMPLATE
 
 ROOT = Path(__file__).parent.parent
@@ -144,3 +144,49 @@ def test_drive_bench_divides_by_the_schematic_widths():
     assert len(found) == 8
     for name, width in found:
         assert float(width) == pytest.approx(devices[name].w), name
+
+
+def test_long_strap_gives_a_pin_over_two_tracks_at_its_middle():
+    # The strap holds tracks 0.72 to 9.36, and the pair 5.04 and 5.52 centres nearest its middle at 5.05
+    window = tracks._pin_window((0.5, 1.0, 9.6, 1.2), TEMPLATE, "case", "N")
+    print(f"window {window}")
+    assert window == (4.8, 1.0, 5.76, 1.2)
+
+
+def test_strap_of_two_tracks_stays_whole_and_of_three_is_cut():
+    # Via2 needs 0.145 um of strap beyond a track's centre: 0.24 and 0.72 fit in 0.095 to 0.865
+    assert tracks._pin_window((0.095, 1.0, 0.865, 1.2), TEMPLATE, "case", "N") == (0.095, 1.0, 0.865, 1.2)
+    window = tracks._pin_window((0.095, 1.0, 1.345, 1.2), TEMPLATE, "case", "N")
+    print(f"three tracks: {window}")
+    assert window[2] - window[0] < 1.345 - 0.095
+
+
+def test_strap_just_short_of_a_track_is_refused():
+    tracks._pin_window((0.095, 1.0, 0.385, 1.2), TEMPLATE, "case", "N")
+    with pytest.raises(layout.LayoutError, match="holds no Via2"):
+        tracks._pin_window((0.1, 1.0, 0.385, 1.2), TEMPLATE, "case", "N")
+
+
+def test_driver_inputs_are_pieces_of_their_straps_and_outputs_whole_lines():
+    cell = built("damask_hsdrv_1")
+    straps = [shape[1:] for shape in cell.shapes if shape[0] == "metal2"]
+    assert cell.pins_are_labels
+    for label in cell.labels:
+        if label.text in layout.RAILS:
+            assert label.layer == "metal1" and label.box == cell.pins[label.text][0]
+            continue
+        x1, y1, x2, y2 = label.box
+        strap = next(s for s in straps if s[0] <= x1 and x2 <= s[2] and (s[1], s[3]) == (y1, y2))
+        print(f"{label.text}: pin {x2 - x1:.2f} um of a {strap[2] - strap[0]:.2f} um strap")
+        assert label.layer == "metal2" and cell.pins[label.text] == [label.box]
+        if label.text in ("CLK", "HVDD"):
+            assert x2 - x1 <= tracks.PIN_TRACKS * TEMPLATE.site_width + 1e-9
+        else:
+            assert label.box == strap
+
+
+def test_only_tracks_cells_write_pins_from_their_labels():
+    driver = magic.script(built("damask_hsdrv_1"), TEMPLATE, {})
+    inverter = magic.script(built("damask_inv_1"), TEMPLATE, {})
+    assert "lef write damask_hsdrv_1 -toplayer -pinonly" in driver
+    assert "lef write damask_inv_1 -toplayer\n" in inverter
