@@ -72,7 +72,9 @@ echo "lower_pmos_060_ua_per_um = $&lower_pmos_060"
 echo "lower_nmos_060_ua_per_um = $&lower_nmos_060"
 echo "upper_pmos_060_ua_per_um = $&upper_pmos_060"
 echo "upper_nmos_060_ua_per_um = $&upper_nmos_060"
-tran 5p 41n
+* Steps of up to 50 ps: without a limit ngspice holds every step to the 5 ps
+* print step, finer than its own control needs for the edges timed here
+tran 5p 41n 0 50p
 quit
 .endc
 .end

@@ -54,7 +54,9 @@ echo "hold_max_ratio = $&hold_max"
 echo "hold_conductance_us = $&conductance"
 echo "keeper_ua = $&keeper_ua"
 echo "keeper_step_ua = $&keeper_step_ua"
-tran 5p 41n
+* Steps of up to 50 ps: without a limit ngspice holds every step to the 5 ps
+* print step, finer than its own control needs for the supply currents averaged here
+tran 5p 41n 0 50p
 quit
 .endc
 .end

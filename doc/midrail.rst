@@ -334,14 +334,33 @@ Time steps of the decks
 
 Every sign-off runs ``midrail`` and ``clockstop`` at six points each, and
 ``midrail`` again at six points for each of its two fault entries, so these
-two decks take most of the sign-off's simulation time. Each deck keeps only
-the nets that its figures read.
+two decks take most of the sign-off's simulation time. ``midrail.sp`` and
+``clockstop.sp`` keep only the nets that their figures read. Three decks
+take a larger time step than before.
 
-``clockstop.sp`` takes steps of up to 50 us, where it took 1 us. Through
-the 10 ms stop the mid rail drifts over milliseconds, and the 1 us limit
-took 10,000 time points a case. ``midrail.sp`` keeps the default limit of
-1 ns, which ngspice takes from the print step, for the reason in `A faster
-midrail deck`_.
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Largest step, before
+     - Largest step, now
+   * - ``clockstop.sp``
+     - 1 us
+     - 50 us
+   * - ``drive.sp``
+     - 5 ps, the print step
+     - 50 ps
+   * - ``keeper.sp``
+     - 5 ps, the print step
+     - 50 ps
+
+Through the 10 ms stop of ``clockstop`` the mid rail drifts over
+milliseconds, and the 1 us limit took 10,000 time points a case. The
+``drive`` and ``keeper`` decks run 41 ns with no limit of their own, so
+ngspice held every step to their 5 ps print step, where its own control
+takes larger steps between the edges. ``midrail.sp`` keeps the default
+limit of 1 ns, which ngspice takes from the print step, for the reason in
+`A faster midrail deck`_.
 
 Figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -402,6 +421,14 @@ bit in both runs. Over all six points and four cases, the largest
 difference of any figure was 0.0002 VDD, in the highest mid rail through
 the stop at ss and -40 C (0.499991 before, 0.500193 now).
 
+Two runs of ``signoff sim signoff/central.toml drive keeper -j 2`` compare
+``drive.sp`` and ``keeper.sp`` the same way. The slowest edge of ``drive``
+moved by 6.2 ps at most, 0.16%, at ss and 27 C (3.9336 ns before, 3.9274 ns
+now), and no single edge by more than 4.5 ps. The driver's supply current
+of ``keeper`` moved by 0.03% at most, and its keeper share with it. The
+figures from the operating point, the held mid rail, the keeper current and
+the drive per um, are the same.
+
 The whole run of ``signoff run signoff/central.toml`` with ``midrail.sp``
 as it is now printed the same ``midrail`` figures as the run before this
 change at every point, since keeping fewer nets changes no time point.
@@ -432,10 +459,12 @@ stands open on ``signoff/pending``.
 Time of the decks
 ~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/central.toml clockstop -j 1`` and ``signoff sim
-signoff/central.toml midrail -j 1`` ran side by side on separate cores of
-the 8-core development machine, once on the tree before this change and
-once on it, with other measurements on the remaining cores.
+``signoff sim signoff/central.toml clockstop -j 1``, the same for
+``midrail``, and for ``drive keeper edges derate``, ran side by side on
+separate cores of the 8-core development machine, once on the tree before
+this change and once on it, with other measurements on the remaining cores.
+The last run on this tree ran alone, after the step of ``drive`` and
+``keeper`` changed.
 
 .. list-table::
    :header-rows: 1
@@ -452,6 +481,10 @@ once on it, with other measurements on the remaining cores.
      - 644
      - 651
      - 360
+   * - ``drive``, ``keeper``, ``edges`` and ``derate``
+     - 485
+     - 209
+     - 500
 
 A ``midrail`` point takes about 108 s on one core, and each of its two
 fault entries runs the six points again.
