@@ -452,10 +452,15 @@ wave's measured times.
        add up to 55 minutes on two cores.
      - Each issue's closing note gives every part's time against its
        budget, and CI runs on two cores.
-     - Built in part. The clock-stop deck now takes steps of up to 50 us,
-       and the driver's CLK and HVDD pins are short pieces of their lines.
-       One ``clockstop`` point went from 95 s to 25 s on one core, and pin
-       access in ``hsreg8`` from 144 s to 51 s. Four targets stay unmet and
+     - Built in part. ``.ci/run`` on a clean clone of commit 550ef47 beside
+       a copy of the shared folder, under ``taskset`` on two otherwise idle
+       cores, took 2,098 s and ended SIGNOFF PASS, within the 35 minutes
+       of the central wave: build 547 s, tests 44 s, stage 1 76 s, whole
+       run 1,410 s. The clock-stop deck now takes steps of up to 50 us, the
+       drive and keeper decks steps of up to 50 ps, and the driver's CLK
+       and HVDD pins are short pieces of their lines. One ``clockstop``
+       point went from 95 s to 25 s on one core, and pin access in
+       ``hsreg8`` from 144 s to 51 s. Four targets stay unmet and
        stand on ``signoff/pending``: a ``midrail`` point takes 108 s on one
        core against 60 s, pin access 51 s against 10 s, the latch's
        constraint search 5.6 transients a point against three, and the
