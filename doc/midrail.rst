@@ -452,9 +452,9 @@ slower deck's least-load swing by 0.003 VDD. In the whole sign-off run
 that deck stopped with "timestep too small" at node CKPB again, under both
 planted faults, and so neither fault entry could fail its row. Looser
 tolerances did no better in trials at tt and 27 C: a ``reltol`` of 2e-3 or
-a ``chgtol`` of 1e-13 stopped runs the same way or lost a captured bit, and
-Gear's method was slower. So ``midrail`` keeps its 1 ns limit, and its time
-stands open on ``signoff/pending``.
+a ``chgtol`` of 1e-13 stopped runs the same way, and Gear's method was
+slower. So ``midrail`` keeps its 1 ns limit, and its time stands open on
+``signoff/pending``.
 
 Time of the decks
 ~~~~~~~~~~~~~~~~~
