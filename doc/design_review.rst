@@ -501,6 +501,7 @@ wave's measured times.
      - ``charge`` rows on ``kojima16``, and a clock-net test with a coupled
        pair that must fail.
      - Not built yet. Comes with the charge bench and ``kojima16``.
+       Pending under ``damask:review:finding20_grouped_clock_nets``.
    * - 21
      - The capacitances of CKNB and CKPB become figures that nothing checks.
      - medium
@@ -528,4 +529,4 @@ wave's measured times.
        limit.
      - The ``ratio`` real-load row at both corners and three temperatures.
      - Not built yet. Comes with the issue about the keeper at every
-       process corner.
+       process corner. Pending under ``damask:review:finding22_ratio_real_load``.
