@@ -457,8 +457,9 @@ wave's measured times.
        cores, took 2,098 s and ended SIGNOFF PASS: build 547 s, tests 44 s,
        stage 1 76 s, whole run 1,410 s. The same run of commit 5886c85,
        whose code is the same, took 2,147 s (build 566 s, tests 45 s,
-       stage 1 102 s, whole run 1,410 s), so the central wave sits at the
-       35 minutes with no margin. The clock-stop deck now takes steps of
+       stage 1 102 s, whole run 1,410 s), and that of commit 87a9820
+       1,976 s (build 585 s, tests 43 s, stage 1 87 s, whole run 1,236 s),
+       so the central wave sits at the 35 minutes with no margin. The clock-stop deck now takes steps of
        up to 50 us, the drive and keeper decks steps of up to 50 ps, and
        the driver's CLK and HVDD pins are short pieces of their lines. One ``clockstop``
        point went from 95 s to 25 s on one core, and pin access in
@@ -466,7 +467,7 @@ wave's measured times.
        stand on ``signoff/pending``: a ``midrail`` point takes 108 s on one
        core against 60 s, pin access 51 s against 10 s, the latch's
        constraint search 5.6 transients a point against three, the
-       driver's second run adds 241 points, and CI takes 35 to 36 minutes
+       driver's second run adds 241 points, and CI takes 33 to 36 minutes
        against 35.
    * - 19
      - A hold search repeated at the rated load cannot agree with the
