@@ -9,7 +9,7 @@ PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLOCK ?= hsreg8
 BLOCK_OUT := build/block/$(BLOCK)
 
-# OpenROAD's tapcell sets a row's own taps twice this far apart, so every
+# OpenROAD's tapcell sets a row's own taps at most twice this far apart, so every
 # diffusion lies within 19.5 um of a tie in its own row (LU.a and LU.b allow 20 um)
 TAP_DISTANCE := 19
 

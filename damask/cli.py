@@ -11,7 +11,7 @@ from dataclasses import replace
 from pathlib import Path
 
 from . import layout as cell_layout
-from . import characterise, lef, liberty, magic, netlist, outline, recipe, sequential, verilog
+from . import characterise, decks, lef, liberty, magic, netlist, outline, recipe, sequential, verilog
 from .function import Function
 from .template import TEMPLATE, TemplateError
 
@@ -147,24 +147,24 @@ def write_liberty(args):
     try:
         names = args.names or cell_names(args.cells)
         plans = {name: recipe.read(Path(args.cells) / f"{name}.toml") for name in names}
-        settings = characterise.read_settings(args.config)
+        settings = decks.read_settings(args.config)
         logical = [name for name in names if plans[name].function or plans[name].latch]
         cells = []
         for name in logical:
             functions, latch = _logic(plans[name])
-            cells.append(characterise.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", functions,
+            cells.append(decks.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", functions,
                                                 swings=plans[name].swing, latch=latch, **settings.get(name, {})))
         physical = {name: [port for port in netlist.read(Path(args.cells) / f"{name}.spice").ports
                            if port not in ("VDD", "VSS")]
                     for name in names if name not in logical}
-        corners = characterise.read_corners(args.spec)
+        corners = decks.read_corners(args.spec)
         areas = liberty.lef_areas(Path(args.out) / "lef" / "damask.lef")
         missing = [name for name in names if name not in areas]
         if missing:
             raise liberty.LibertyError(f"build/lef/damask.lef has no MACRO {', '.join(missing)}")
         figures = characterise.characterise(cells, corners, Path(args.out) / "characterise", pdk_root,
                                             jobs=args.jobs, report=lambda line: print(line, flush=True))
-    except (recipe.RecipeError, netlist.NetlistError, characterise.CharacteriseError, liberty.LibertyError) as error:
+    except (recipe.RecipeError, netlist.NetlistError, decks.CharacteriseError, liberty.LibertyError) as error:
         print(f"damask: FAILED {error}", file=sys.stderr)
         return 1
     folder = Path(args.out) / "lib"

@@ -5,7 +5,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import characterise as base
+from . import decks
 from . import constraints
 
 # Constraint tables: data pin transition by enable transition, in ns
@@ -67,16 +67,21 @@ def from_recipe(table):
     return Latch(table["enable"], table["data"], table["output"], table["storage"], dict(table["open"]))
 
 
+def clock_arc(cell):
+    """The latch's enable to output, taken on the enable's rising edge"""
+    return decks.Arc(cell.name, cell.latch.enable, cell.latch.output, (), "non_unate", "rising_edge")
+
+
 def storage_net(netlist, name, storage):
     """The storage node's net as the extracted netlist spells it"""
     text = Path(netlist).read_text()
     match = re.search(rf"^\.subckt\s+{re.escape(name)}\b.*?^\.ends", text, re.M | re.S | re.I)
     if not match:
-        raise base.CharacteriseError(f"{netlist}: no .subckt {name}")
+        raise decks.CharacteriseError(f"{netlist}: no .subckt {name}")
     nets = {token for line in match.group(0).splitlines()[1:] for token in line.split()[1:]}
     found = [net for net in nets if net.lower() == storage.lower()]
     if len(found) != 1:
-        raise base.CharacteriseError(f"{netlist}: the storage node {storage} of {name} is not one net there")
+        raise decks.CharacteriseError(f"{netlist}: the storage node {storage} of {name} is not one net there")
     return found[0].lower()
 
 
@@ -89,7 +94,7 @@ def clock_level(cell, pin, opened, vdd):
 def _header(cell, corner, pdk_root, title):
     lines = [title, corner.header(pdk_root), f".include {Path(cell.netlist).resolve()}",
              "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}"]
-    supplies = base._sources(cell, corner, lines)
+    supplies = decks.sources(cell, corner, lines)
     return lines, supplies
 
 
@@ -117,12 +122,12 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
     lines.append(".control")
     enable = arc.pin.lower()
     low, high = cell.swing(arc.pin, vdd)
-    in_threshold = low + (high - low) * base.DELAY_THRESHOLD
+    in_threshold = low + (high - low) * decks.DELAY_THRESHOLD
     out_low, out_high = cell.swing(arc.output, vdd)
     out_level = lambda share: out_low + (out_high - out_low) * share
     for i, j in points:
-        ramp, span = base.window(slews[i], loads[j])
-        t1 = base.START
+        ramp, span = decks.window(slews[i], loads[j])
+        t1 = decks.START
         t2 = t1 + ramp + 0.5
         t3 = t2 + 1.0
         t4 = t3 + span
@@ -135,7 +140,7 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
         lines += ["reset", f"tran {step / 10:.6g}n {t7 + 0.01:.6g}n 0 {step:.6g}n"]
         # The enable rises at both edges, opening the latch on new data
         edges = (("rise", "rise", t3, t4), ("rise", "fall", t6, t7))
-        lines += base.point_measures(i, j, enable, in_threshold, output, out_level, edges, t7, supplies)
+        lines += decks.point_measures(i, j, enable, in_threshold, output, out_level, edges, t7, supplies)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -146,7 +151,7 @@ def data_levels(edge, vdd):
 
 
 def _ramps(*slews):
-    return [slew / (base.SLEW_HIGH - base.SLEW_LOW) for slew in slews]
+    return [slew / (decks.SLEW_HIGH - decks.SLEW_LOW) for slew in slews]
 
 
 def _timescale(*ramps):
@@ -237,7 +242,7 @@ def _search(session, label, point, evaluate, prediction, slope):
     try:
         return constraints.search(evaluate, prediction, slope)
     except constraints.SearchError as error:
-        raise base.CharacteriseError(f"{session.source}: {label} at point {point}: {error}") from None
+        raise decks.CharacteriseError(f"{session.source}: {label} at point {point}: {error}") from None
 
 
 def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, report):
@@ -252,7 +257,7 @@ def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, repo
     slopes = {"setup": None, "hold": None}
     sums = {}
     rated = None
-    with base.Session(constraint_circuit(cell, corner, edge, pdk_root), folder, pdk_root) as session:
+    with decks.Session(constraint_circuit(cell, corner, edge, pdk_root), folder, pdk_root) as session:
         def point_search(kind, point, prediction, load=LIGHT_LOAD):
             dramp, cramp = _ramps(slews[point[0]], slews[point[1]])
             started = time.monotonic()
@@ -288,7 +293,7 @@ def pulse_tables(cell, corner, slews, folder, pdk_root, storage, report):
     vdd = corner.vdd
     found = {0: {}, 1: {}}
     runs, slope = {0: 0, 1: 0}, None
-    with base.Session(pulse_circuit(cell, corner, pdk_root), folder, pdk_root) as session:
+    with decks.Session(pulse_circuit(cell, corner, pdk_root), folder, pdk_root) as session:
         for new in (0, 1):
             started = time.monotonic()
             for j, slew in enumerate(slews):
@@ -313,8 +318,8 @@ def pins_deck(cell, corner, clock_slew, pdk_root):
     latch, vdd = cell.latch, corner.vdd
     lines = [f"* {cell.name} clock pin charge, at {corner.name}", corner.header(pdk_root),
              f".include {Path(cell.netlist).resolve()}"]
-    base._sources(cell, corner, lines)
-    ramp = clock_slew / (base.SLEW_HIGH - base.SLEW_LOW)
+    decks.sources(cell, corner, lines)
+    ramp = clock_slew / (decks.SLEW_HIGH - decks.SLEW_LOW)
     # Open, closed from 2 ns, open from 12 ns, closed from 22 ns; the second cycle is measured
     lines.append(f"vunit unit 0 pwl(0 1 2n 1 {2 + ramp:.6g}n 0 12n 0 {12 + ramp:.6g}n 1 22n 1 {22 + ramp:.6g}n 0)")
     for held in (0, 1):
@@ -369,13 +374,13 @@ def worst_pulse(*tables):
     """At each enable transition, the widest of the pulses that each data value needs"""
     keys = set(tables[0])
     if any(set(table) != keys for table in tables):
-        raise base.CharacteriseError("pulse-width searches ran at different points")
+        raise decks.CharacteriseError("pulse-width searches ran at different points")
     return {key: max(table[key] for table in tables) for key in sorted(keys)}
 
 
 def parse_pins(text, cell, vdd, source):
     """Each clock pin's rising and falling capacitance in pF, over both stored bits"""
-    base._refuse_errors(text, source)
+    decks.refuse_errors(text, source)
     found = {}
     for line in text.splitlines():
         if not line.startswith("PIN "):
@@ -384,9 +389,9 @@ def parse_pins(text, cell, vdd, source):
         try:
             pin, held, up, down = fields[1], int(fields[2]), float(fields[3]), float(fields[4])
         except (IndexError, ValueError):
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
+            raise decks.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
         if len(fields) != 5 or (pin, held) in found or pin not in cell.latch.open:
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}")
+            raise decks.CharacteriseError(f"{source}: cannot read {line.strip()!r}")
         found[(pin, held)] = (up, down)
     pins = {}
     for pin in cell.latch.clocks:
@@ -394,41 +399,27 @@ def parse_pins(text, cell, vdd, source):
         rises, falls = [], []
         for held in (0, 1):
             if (pin, held) not in found:
-                raise base.CharacteriseError(f"{source}: no charge of {pin} holding {held}")
+                raise decks.CharacteriseError(f"{source}: no charge of {pin} holding {held}")
             up, down = found[(pin, held)]
             rises.append(up / (high - low) * 1e12)
             falls.append(-down / (high - low) * 1e12)
         if min(rises + falls) <= 0:
-            raise base.CharacteriseError(f"{source}: {pin} took no charge on an edge")
+            raise decks.CharacteriseError(f"{source}: {pin} took no charge on an edge")
         pins[pin] = {"rise": sum(rises) / 2, "fall": sum(falls) / 2,
                      "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls))}
     return pins
 
 
-def parse_leakage(text, vdd, source):
+def latch_leakage(text, vdd, source):
     """Leakage power in pW of each state, refusing a closed state that settled on the other bit"""
-    base._refuse_errors(text, source)
-    found = {}
-    for line in text.splitlines():
-        if not line.startswith("LEAK"):
-            continue
-        fields = line.split()
-        try:
-            number, power, node = int(fields[1]), float(fields[2]), float(fields[3])
-        except (IndexError, ValueError):
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
-        if len(fields) != 4 or number in found or not 0 <= number < len(LEAKAGE_STATES):
-            raise base.CharacteriseError(f"{source}: cannot read {line.strip()!r}")
+    states = decks.parse_leakage(text, len(LEAKAGE_STATES), source, extra=1)
+    for number, (power, node) in enumerate(states):
         stored = LEAKAGE_STATES[number][2]
         wanted = (1 - stored) * vdd
         if abs(node - wanted) > 0.1 * vdd:
-            raise base.CharacteriseError(f"{source}: state {number} holds its storage node at {node:.3g} V, "
-                                         f"not {wanted:.3g} V")
-        found[number] = power * 1e12
-    missing = [number for number in range(len(LEAKAGE_STATES)) if number not in found]
-    if missing:
-        raise base.CharacteriseError(f"{source}: no leakage for states {missing}")
-    return [found[number] for number in range(len(LEAKAGE_STATES))]
+            raise decks.CharacteriseError(f"{source}: state {number} holds its storage node at {node:.3g} V, "
+                                          f"not {wanted:.3g} V")
+    return [power for power, _ in states]
 
 
 def when(state, data_pin, clocks):
@@ -447,12 +438,8 @@ def submit(pool, cell, corner, folder, pdk_root, report):
     slews = CONSTRAINT_SLEWS
 
     def timed(name, work):
-        def job():
-            started = time.monotonic()
-            result = work(folder(corner, cell, name))
-            report(f"damask: {corner.name} {cell.name} {name}: {time.monotonic() - started:.1f} s")
-            return result
-        return pool.submit(job)
+        where = folder(corner, cell, name)
+        return pool.submit(f"{corner.name} {cell.name} {name}", lambda: work(where))
 
     futures = {}
     for edge in ("rise", "fall"):
@@ -460,7 +447,7 @@ def submit(pool, cell, corner, folder, pdk_root, report):
             cell, corner, edge, slews, where, pdk_root, storage, report))
     futures["pulse"] = timed("pulse", lambda where: pulse_tables(cell, corner, slews, where, pdk_root, storage, report))
     deck = pins_deck(cell, corner, PIN_SLEW, pdk_root)
-    futures["pins"] = timed("clock_pins", lambda where: parse_pins(base.run_deck(deck, where, pdk_root), cell,
+    futures["pins"] = timed("clock_pins", lambda where: parse_pins(decks.run_deck(deck, where, pdk_root), cell,
                                                                    corner.vdd, where / "deck.sp"))
     return futures
 
@@ -469,9 +456,9 @@ def check_rated(cell, light, rated):
     """The table is searched at a light load on the output. It must not promise less setup than the rated load
     needs, beyond the search's resolution; a rated load that needs less leaves the table on the safe side."""
     if rated > light + constraints.RESOLUTION:
-        raise base.CharacteriseError(f"{cell.name}: setup of {cell.latch.data} rising is {light:.4g} ns at "
-                                     f"{LIGHT_LOAD * 1e3:g} fF but {rated:.4g} ns with {RATED_LOAD * 1e3:g} fF on "
-                                     f"{cell.latch.output}")
+        raise decks.CharacteriseError(f"{cell.name}: setup of {cell.latch.data} rising is {light:.4g} ns at "
+                                      f"{LIGHT_LOAD * 1e3:g} fF but {rated:.4g} ns with {RATED_LOAD * 1e3:g} fF on "
+                                      f"{cell.latch.output}")
 
 
 def collect(futures, cell):

@@ -84,6 +84,9 @@ class Template:
     tap_psd_margin: float = 0.10
     tap_width: float = 0.96
     tap_pitch_limit: float = 40.0
+    # Room between two taps of a block row, whose taps the block flow sets closer
+    # together than the latch-up rules need
+    widest_cell: float = 36.96
 
     @property
     def activ_margin(self):
@@ -109,12 +112,13 @@ class Template:
         return round(gates * self.column_pitch + 2 * self.first_column, 3)
 
     def check_width(self, width):
-        """Refuse a cell width off the site grid or wider than the tap pitch allows"""
+        """Refuse a cell width off the site grid or wider than the room between two taps"""
         sites = width / self.site_width
         if abs(sites - round(sites)) > 1e-6:
             raise TemplateError(f"cell width {width} um is not a multiple of the site width {self.site_width} um")
-        if width > self.tap_pitch_limit - self.tap_width:
-            raise TemplateError(f"cell width {width} um does not fit between taps {self.tap_pitch_limit} um apart (LU.a, LU.b)")
+        if width > self.widest_cell + 1e-9:
+            raise TemplateError(f"cell width {width} um is more than the {self.widest_cell} um between two taps "
+                                "of a block row")
 
     def validate(self):
         """Check every number against the rule it records"""
@@ -179,6 +183,8 @@ class Template:
         need(self.pad_width >= via and self.wire_width >= via, f"pins narrower than a Via1 with its enclosure ({via} um)")
         need(self.pad_height >= rule["V1.a"] + 2 * rule["V1.c1"], "gate pad shorter than a Via1 with its end enclosure")
         need(self.tap_pitch_limit <= 2 * min(rule["LU.a"], rule["LU.b"]) + 1e-9, "tap pitch is over twice the LU.a or LU.b distance")
+        need(self.widest_cell <= self.tap_pitch_limit - self.tap_width + 1e-9,
+             f"widest cell {self.widest_cell} um does not fit between taps {self.tap_pitch_limit} um apart (LU.a, LU.b)")
         tie_side = (self.tap_width - self.tap_tie_width) / 2
         need(self.pmos_top - self.tap_well_tie - self.nwell_bottom >= rule["NW.e1.digibnd"] - 1e-9, "well tie is inside NW.e1 of the well edge")
         need(self.nwell_bottom - self.nmos_bottom - self.tap_substrate_tie >= rule["NW.f1.digibnd"] - 1e-9, "substrate tie is inside NW.f1 of the well")

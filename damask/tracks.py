@@ -3,8 +3,8 @@
 import math
 from dataclasses import dataclass
 
-from .layout import RAILS, Label, Layout, LayoutError, _cuts, _orient, _rails, _snap, _strip_limits, minimum_width
-from .template import RULES, TemplateError
+from .geometry import RAILS, Label, Layout, LayoutError, check_width, cuts, minimum_width, orient, rails, snap, strip_limits
+from .template import RULES
 
 # Pad centres of gates that do not share the NMOS pad, in um: a PMOS gate, an
 # NMOS gate alone in its column, and an island gate below its channel
@@ -57,15 +57,43 @@ class Terminal:
 
 def build(schematic, recipe, template):
     """Shapes, labels and hints of a cell whose nets run on Metal2 tracks"""
-    devices = schematic.devices
-    wire = template.wire_width / 2
     for rail in RAILS:
         if rail not in schematic.ports:
             raise LayoutError(f"{schematic.name}: port {rail} is missing")
 
-    # Place the fingers slot by slot
-    fingers, x = [], template.first_column
-    slots = []
+    # Place the fingers and size the cell
+    fingers, slots, row_end = _place_fingers(schematic, recipe, template)
+    fingers += _lay_over(schematic, recipe, template, slots)
+    island_start, right = _place_island(schematic, recipe, template, fingers, slots, row_end)
+    width = snap(right + template.first_column)
+    if recipe.max_width and width > recipe.max_width + 1e-9:
+        raise LayoutError(f"{schematic.name}: {width} um wide, more than the {recipe.max_width} um its recipe allows")
+    check_width(schematic.name, width, template)
+    _check_placed(schematic, recipe, fingers, template)
+
+    # Draw wells, diffusion, ties and gates
+    layout = Layout(schematic.name, width, template.height, list(schematic.ports))
+    _wells(layout, template, row_end, island_start, fingers, recipe)
+    terminals = _draw_diffusion(layout, schematic, fingers, template)
+    if island_start is not None:
+        terminals.append(_tie_island(layout, recipe, template, island_start))
+        terminals.append(_tie_well(layout, schematic, recipe, template, slots))
+    shared = _shared_gates(fingers, schematic.devices)
+    for finger in fingers:
+        terminals += _gate(layout, finger, schematic.devices, shared, template)
+
+    # Join the nets on tracks and label the pins
+    metal1, straps, nets = _wire_tracks(schematic, terminals, width, template)
+    _emit(layout, metal1, straps, nets)
+    rails(layout, template)
+    _label_pins(layout, schematic, recipe, straps, nets, template)
+    return layout
+
+
+def _place_fingers(schematic, recipe, template):
+    """Fingers of the NMOS and PMOS rows, slot by slot; the slots' spans and the row's end"""
+    devices = schematic.devices
+    fingers, slots, x = [], [], template.first_column
     for index, (nmos, pmos) in enumerate(recipe.columns):
         span = max([_span(devices, name, template, schematic.name) for name in (nmos, pmos) if name] or [1])
         slots.append((x, x + span * template.column_pitch))
@@ -76,9 +104,13 @@ def build(schematic, recipe, template):
                 finger.alone = row == "n" and not pmos
                 fingers.append(finger)
         x += span * template.column_pitch
-    row_end = x
+    return fingers, slots, x
 
-    # Lay PMOS fingers over columns that hold NMOS alone
+
+def _lay_over(schematic, recipe, template, slots):
+    """PMOS fingers laid over columns that hold NMOS alone"""
+    devices = schematic.devices
+    fingers = []
     for name, first in sorted(recipe.over.items()):
         span = _span(devices, name, template, schematic.name)
         if first + span > len(recipe.columns) or any(recipe.columns[k][1] for k in range(first, first + span)):
@@ -86,38 +118,38 @@ def build(schematic, recipe, template):
         finger = _finger(devices, name, "p", first, slots[first][0], span, template, schematic.name)
         finger.over = True
         fingers.append(finger)
-    island_start = None
-    if recipe.island:
-        # Leave NW.b1 of PWell to the row's well, then the tie
-        island_tie = row_end + 3 * template.column_pitch
-        island_start = island_tie + template.column_pitch
-        x = island_start
-        for name in recipe.island:
-            span = _span(devices, name, template, schematic.name)
-            fingers.append(_finger(devices, name, "i", len(slots), x, span, template, schematic.name))
-            slots.append((x, x + span * template.column_pitch))
-            x += span * template.column_pitch
-        x += 3 * template.column_pitch
-    width = _snap(x + template.first_column)
-    if recipe.max_width and width > recipe.max_width + 1e-9:
-        raise LayoutError(f"{schematic.name}: {width} um wide, more than the {recipe.max_width} um its recipe allows")
-    try:
-        template.check_width(width)
-    except TemplateError as error:
-        raise LayoutError(f"{schematic.name}: {error}") from None
-    _check_placed(schematic, recipe, fingers, template)
+    return fingers
 
-    layout = Layout(schematic.name, width, template.height, list(schematic.ports))
-    _wells(layout, template, row_end, island_start, fingers, recipe)
-    terminals = []
 
-    # Draw diffusion and contacts, strip by strip
-    strip_low, strip_high = _strip_limits(template)
+def _place_island(schematic, recipe, template, fingers, slots, row_end):
+    """Fingers of the island right of the row, added to fingers and slots; the island's first slot and the
+    right end of the devices"""
+    if not recipe.island:
+        return None, row_end
+
+    # Leave NW.b1 of PWell to the row's well, then the tie
+    island_tie = row_end + 3 * template.column_pitch
+    island_start = island_tie + template.column_pitch
+    x = island_start
+    for name in recipe.island:
+        span = _span(schematic.devices, name, template, schematic.name)
+        fingers.append(_finger(schematic.devices, name, "i", len(slots), x, span, template, schematic.name))
+        slots.append((x, x + span * template.column_pitch))
+        x += span * template.column_pitch
+    return island_start, x + 3 * template.column_pitch
+
+
+def _draw_diffusion(layout, schematic, fingers, template):
+    """Diffusion and contacts, strip by strip; the Metal1 terminal of each contact column"""
+    devices = schematic.devices
+    wire = template.wire_width / 2
+    strip_low, strip_high = strip_limits(template)
     half = template.contact / 2 + template.activ_enclosure
     gate_nets = {devices[f.name].gate for f in fingers}
+    terminals = []
     for row in ("n", "p", "i"):
         for strip in _strips([f for f in fingers if f.row == row]):
-            sides = _orient([f.name for f in strip], devices)
+            sides = orient([f.name for f in strip], devices)
             nets = [sides[0][0]] + [side[1] for side in sides]
             columns = [strip[0].left] + [f.right for f in strip]
             layer = "hvndiff" if row == "n" else "hvpdiff"
@@ -133,61 +165,70 @@ def build(schematic, recipe, template):
                     sum(n == net for n in nets) == 1
                 if inside:
                     continue
-                cuts = _cuts(max(bottom + template.activ_enclosure, strip_low),
-                             min(top - template.activ_enclosure, strip_high), template)
-                if not cuts:
+                bottoms = cuts(max(bottom + template.activ_enclosure, strip_low),
+                              min(top - template.activ_enclosure, strip_high), template)
+                if not bottoms:
                     raise LayoutError(f"{schematic.name}: no contact fits on net {net} at x = {x:g}")
                 cut = "hvndc" if row == "n" else "hvpdc"
-                for y in cuts:
+                for y in bottoms:
                     layout.add(cut, x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
-                box = (_snap(x - wire), _snap(cuts[0] - RULES["M1.c1"]), _snap(x + wire),
-                       _snap(cuts[-1] + template.contact + RULES["M1.c1"]))
+                box = (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
+                       snap(bottoms[-1] + template.contact + RULES["M1.c1"]))
                 terminals.append(Terminal(net, box))
+    return terminals
 
-    # Tie the island to its net
-    if island_start is not None:
-        x = island_start - template.column_pitch
-        tie = template.tap_tie_width / 2
-        bottom, top = _island_active()
-        top = min(top, template.psd_bottom - RULES["pSD.d"])
-        layout.add("hvnsd", x - tie, bottom, x + tie, top)
-        cuts = _cuts(max(bottom + template.activ_enclosure, strip_low), top - template.activ_enclosure, template)
-        for y in cuts:
-            layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
-        terminals.append(Terminal(recipe.island_net, (_snap(x - wire), _snap(cuts[0] - RULES["M1.c1"]),
-                                                      _snap(x + wire),
-                                                      _snap(cuts[-1] + template.contact + RULES["M1.c1"]))))
 
-    # Tie the VDD well too: once the cell ties one well, the sign-off judges every body
-    if island_start is not None:
-        empty = [k for k, (nmos, pmos) in enumerate(recipe.columns)
-                 if not nmos and not pmos and k not in _covered(recipe, devices, template, schematic.name)]
-        if not empty:
-            raise LayoutError(f"{schematic.name}: a cell with an island needs an empty column for its VDD tie")
-        x = _snap((slots[empty[0]][0] + slots[empty[0]][1]) / 2)
-        tie = template.tap_tie_width / 2
-        bottom, top = _snap(template.pmos_top - template.tap_well_tie), template.pmos_top
-        layout.add("hvnsd", x - tie, bottom, x + tie, top)
-        cuts = _cuts(bottom + template.activ_enclosure, min(top - template.activ_enclosure, strip_high), template)
-        for y in cuts:
-            layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
-        terminals.append(Terminal("VDD", (_snap(x - wire), _snap(cuts[0] - RULES["M1.c1"]), _snap(x + wire),
-                                          _snap(cuts[-1] + template.contact + RULES["M1.c1"]))))
-        gap = RULES["pSD.d1"]
-        hole = (_snap(x - tie - gap), _snap(bottom - gap), _snap(x + tie + gap), _snap(top + gap))
-        layout.hints["PSD"] = [
-            (0, template.psd_bottom, hole[0], layout.height),
-            (hole[2], template.psd_bottom, layout.width, layout.height),
-            (hole[0], template.psd_bottom, hole[2], hole[1]),
-            (hole[0], hole[3], hole[2], layout.height),
-        ]
+def _tie_island(layout, recipe, template, island_start):
+    """The island's tie to its net, left of its first slot"""
+    x = island_start - template.column_pitch
+    tie = template.tap_tie_width / 2
+    wire = template.wire_width / 2
+    bottom, top = _island_active()
+    top = min(top, template.psd_bottom - RULES["pSD.d"])
+    layout.add("hvnsd", x - tie, bottom, x + tie, top)
+    bottoms = cuts(max(bottom + template.activ_enclosure, strip_limits(template)[0]), top - template.activ_enclosure,
+                   template)
+    if not bottoms:
+        raise LayoutError(f"{layout.name}: no contact fits on the island's tie")
+    for y in bottoms:
+        layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
+    return Terminal(recipe.island_net, (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
+                                        snap(bottoms[-1] + template.contact + RULES["M1.c1"])))
 
-    # Draw gates with a pad each
-    shared = _shared_gates(fingers, devices)
-    for finger in fingers:
-        terminals += _gate(layout, finger, devices, shared, template)
 
-    # Wire rails straight to their edge, then every other net on a track
+def _tie_well(layout, schematic, recipe, template, slots):
+    """A VDD tie in the row's well, in the first empty column, with its hole in the pSD band"""
+    # Once the cell ties one well, the sign-off judges every body
+    empty = [k for k, (nmos, pmos) in enumerate(recipe.columns)
+             if not nmos and not pmos and k not in _covered(recipe, schematic.devices, template, schematic.name)]
+    if not empty:
+        raise LayoutError(f"{schematic.name}: a cell with an island needs an empty column for its VDD tie")
+    x = snap((slots[empty[0]][0] + slots[empty[0]][1]) / 2)
+    tie = template.tap_tie_width / 2
+    wire = template.wire_width / 2
+    bottom, top = snap(template.pmos_top - template.tap_well_tie), template.pmos_top
+    layout.add("hvnsd", x - tie, bottom, x + tie, top)
+    bottoms = cuts(bottom + template.activ_enclosure, min(top - template.activ_enclosure, strip_limits(template)[1]),
+                   template)
+    if not bottoms:
+        raise LayoutError(f"{layout.name}: no contact fits on the VDD tie")
+    for y in bottoms:
+        layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
+    gap = RULES["pSD.d1"]
+    hole = (snap(x - tie - gap), snap(bottom - gap), snap(x + tie + gap), snap(top + gap))
+    layout.hints["PSD"] = [
+        (0, template.psd_bottom, hole[0], layout.height),
+        (hole[2], template.psd_bottom, layout.width, layout.height),
+        (hole[0], template.psd_bottom, hole[2], hole[1]),
+        (hole[0], hole[3], hole[2], layout.height),
+    ]
+    return Terminal("VDD", (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
+                            snap(bottoms[-1] + template.contact + RULES["M1.c1"])))
+
+
+def _wire_tracks(schematic, terminals, width, template):
+    """Rails wired straight to their edge and every other net on a Metal2 track: the Metal1 shapes, each net's
+    strap and each net's terminals"""
     metal1 = [(t.net, t.box) for t in terminals]
     for terminal in terminals:
         if terminal.net in RAILS:
@@ -209,17 +250,23 @@ def build(schematic, recipe, template):
         metal1 += [(net, box) for box in stubs]
         straps.append((net, strap))
     _check_spacing(metal1, schematic.name)
+    return metal1, straps, nets
 
-    # Emit metal, vias, pins and labels
+
+def _emit(layout, metal1, straps, nets):
+    """Metal1, the Metal2 straps and a Via1 on each terminal"""
     for net, box in metal1:
         layout.add("metal1", *box)
     for net, strap in straps:
         layout.add("metal2", *strap)
         y = (strap[1] + strap[3]) / 2
         for terminal in nets[net]:
-            x = _via_x(terminal, width)
+            x = _via_x(terminal, layout.width)
             layout.add("via1", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-    _rails(layout, template)
+
+
+def _label_pins(layout, schematic, recipe, straps, nets, template):
+    """A pin and label on each signal port's strap"""
     layout.pins_are_labels = True
     outputs = set(recipe.function) | ({recipe.latch["output"]} if recipe.latch else set())
     for net in schematic.ports:
@@ -232,7 +279,6 @@ def build(schematic, recipe, template):
         pin = strap if net in outputs else _pin_window(strap, template, schematic.name, net)
         layout.pins[net] = [pin]
         layout.labels.append(Label(net, "metal2", pin))
-    return layout
 
 
 def _pin_window(strap, template, cell, net):
@@ -249,7 +295,7 @@ def _pin_window(strap, template, cell, net):
     runs = [tracks[k:k + PIN_TRACKS] for k in range(len(tracks) - PIN_TRACKS + 1)]
     chosen = min(runs, key=lambda run: abs((run[0] + run[-1]) / 2 - middle))
     half = template.site_width / 2
-    return (max(x1, _snap(chosen[0] - half)), y1, min(x2, _snap(chosen[-1] + half)), y2)
+    return (max(x1, snap(chosen[0] - half)), y1, min(x2, snap(chosen[-1] + half)), y2)
 
 
 def _covered(recipe, devices, template, cell):
@@ -276,22 +322,22 @@ def _finger(devices, name, row, slot, left, span, template, cell):
     if device.polarity != wanted:
         where = {"n": "NMOS row", "p": "PMOS row", "i": "island"}[row]
         raise LayoutError(f"{cell}: {name} stands in the {where} but is not of that kind")
-    return Finger(name, row, slot, _snap(left), _snap(left + span * template.column_pitch), device.w / device.ng,
+    return Finger(name, row, slot, snap(left), snap(left + span * template.column_pitch), device.w / device.ng,
                   device.l)
 
 
 def _island_active():
     """Lowest and highest active in the island"""
     enclosure = RULES["NW.c1.digibnd"]
-    return _snap(ISLAND_BOTTOM + enclosure), _snap(ISLAND_TOP - enclosure)
+    return snap(ISLAND_BOTTOM + enclosure), snap(ISLAND_TOP - enclosure)
 
 
 def _rows(template):
     """Active bottom and top of a finger of width w in each row"""
     return {
-        "n": lambda w: (template.nmos_bottom, _snap(template.nmos_bottom + w)),
-        "p": lambda w: (_snap(template.pmos_top - w), template.pmos_top),
-        "i": lambda w: (_island_active()[0], _snap(_island_active()[0] + w)),
+        "n": lambda w: (template.nmos_bottom, snap(template.nmos_bottom + w)),
+        "p": lambda w: (snap(template.pmos_top - w), template.pmos_top),
+        "i": lambda w: (_island_active()[0], snap(_island_active()[0] + w)),
     }
 
 
@@ -323,7 +369,7 @@ def _check_placed(schematic, recipe, fingers, template):
             raise LayoutError(f"{schematic.name}: {name} has ng={device.ng} and needs as many neighbouring columns")
         bottom, top = _limits(template)[found[0].row]
         if all(f.alone for f in found):
-            top = _snap(template.nwell_bottom - RULES["NW.d1.digibnd"])
+            top = snap(template.nwell_bottom - RULES["NW.d1.digibnd"])
         finger = device.w / device.ng
         if finger > top - bottom + 1e-6:
             raise LayoutError(f"{schematic.name}: {name} has {finger:g} um a finger; its row holds {top - bottom:g} um")
@@ -371,7 +417,7 @@ def _gate(layout, finger, devices, shared, template):
     if finger.alone:
         pad_y = PMOS_PAD_Y
     if finger.over:
-        pad_y = _snap(bottom - OVER_PAD_DROP)
+        pad_y = snap(bottom - OVER_PAD_DROP)
     if finger.row == "n":
         layout.add("poly", centre - neck / 2, top + end, centre + neck / 2, pad_y + PAD_POLY / 2)
     else:
@@ -380,8 +426,8 @@ def _gate(layout, finger, devices, shared, template):
     layout.add("poly", centre - PAD_POLY / 2, pad_y - PAD_POLY / 2, centre + PAD_POLY / 2, pad_y + PAD_POLY / 2)
     c = template.contact / 2
     layout.add("pc", centre - c, pad_y - c, centre + c, pad_y + c)
-    box = (_snap(centre - template.pad_width / 2), _snap(pad_y - template.pad_height / 2),
-           _snap(centre + template.pad_width / 2), _snap(pad_y + template.pad_height / 2))
+    box = (snap(centre - template.pad_width / 2), snap(pad_y - template.pad_height / 2),
+           snap(centre + template.pad_width / 2), snap(pad_y + template.pad_height / 2))
     return [Terminal(devices[finger.name].gate, box)]
 
 
@@ -402,25 +448,25 @@ def _via_x(terminal, width):
     keeps half of M2.b from the cell side"""
     centre = (terminal.box[0] + terminal.box[2]) / 2
     clear = METAL2_SPACE / 2 + VIA_REACH
-    return _snap(min(max(centre, clear), width - clear))
+    return snap(min(max(centre, clear), width - clear))
 
 
 def _tracks(net, terminals, metal1, straps, width):
     """Each track that can take a net, with its stubs and strap, shortest stubs first"""
     xs = [_via_x(t, width) for t in terminals]
-    strap_x = (_snap(min(xs) - VIA_REACH), _snap(max(xs) + VIA_REACH))
+    strap_x = (snap(min(xs) - VIA_REACH), snap(max(xs) + VIA_REACH))
     if strap_x[1] - strap_x[0] < 0.75:
         middle = (strap_x[0] + strap_x[1]) / 2
-        strap_x = (_snap(middle - 0.375), _snap(middle + 0.375))
+        strap_x = (snap(middle - 0.375), snap(middle + 0.375))
     found = []
     for y in TRACKS:
-        strap = (strap_x[0], _snap(y - STRAP / 2), strap_x[1], _snap(y + STRAP / 2))
+        strap = (strap_x[0], snap(y - STRAP / 2), strap_x[1], snap(y + STRAP / 2))
         if any(other != net and _near(strap, box, METAL2_SPACE) for other, box in straps):
             continue
         stubs = []
         for terminal in terminals:
             x1, y1, x2, y2 = terminal.box
-            stub = (x1, _snap(min(y1, y - VIA_REACH)), x2, _snap(max(y2, y + VIA_REACH)))
+            stub = (x1, snap(min(y1, y - VIA_REACH)), x2, snap(max(y2, y + VIA_REACH)))
             if any(other != net and _near(stub, box, METAL1_SPACE) for other, box in metal1):
                 break
             stubs.append(stub)
@@ -456,13 +502,13 @@ def _wells(layout, template, row_end, island_start, fingers, recipe):
     # The row's well stops short of the island, whose well keeps NW.b1 from it and
     # from the well kept along the right side; a band over the island would leave
     # generated nBuLay too narrow (NBL.a) where two drivers meet across a rail
-    row_well = _snap(row_end + half + enclosure)
+    row_well = snap(row_end + half + enclosure)
     layout.add("nwell", 0, template.nwell_bottom, row_well, height)
-    layout.add("nwell", _snap(width - EDGE_WELL), template.nwell_bottom, width, height)
+    layout.add("nwell", snap(width - EDGE_WELL), template.nwell_bottom, width, height)
     island = [f for f in fingers if f.row == "i"]
     tie = island_start - template.column_pitch - template.tap_tie_width / 2 - RULES["NW.e1.digibnd"]
-    left = _snap(min(tie, island[0].left - half - enclosure))
-    right = _snap(max(f.right for f in island) + half + enclosure)
+    left = snap(min(tie, island[0].left - half - enclosure))
+    right = snap(max(f.right for f in island) + half + enclosure)
     if left - row_well < ISLAND_GAP - 1e-9 or width - EDGE_WELL - right < ISLAND_GAP - 1e-9 or \
             height - ISLAND_TOP < ISLAND_GAP - 1e-9 or 2 * ISLAND_BOTTOM < ISLAND_GAP - 1e-9:
         raise LayoutError(f"{layout.name}: the island stands closer than NW.b1 ({ISLAND_GAP} um) to a VDD well")

@@ -170,12 +170,14 @@ rail that the driver makes itself is judged only by the mid-rail benches.
 
 The lower pair's PMOS devices and the keeper's lower PMOS sit in an NWell
 island tied to HVDD, 1.80 um of PWell (NW.b1) from every VDD well, so that
-their bodies sit on their sources. The row's NWell stops short of the island,
-and a strip of it runs along the cell's right side, so that a neighbour on
-either side keeps its well. The plan had the row's NWell run on along the top
-edge above the island. That band and the well of a row above leave a
-generated nBuLay narrower than NBL.a where two drivers meet across a rail, so
-the driver has no band.
+their bodies sit on their sources. The row's NWell covers the driver's row
+devices, holds a VDD tie of its own and stops short of the island. A strip of
+the row's well runs along the cell's right side, so that a neighbour on the
+right keeps its well. No band of the row's well runs along the top edge above
+the island. Such a band and the well of a row above would leave a generated
+nBuLay narrower than NBL.a where two drivers meet across a rail. The
+architecture takes the driver's well as drawn here, so the well is no longer
+an open item on the pending list.
 
 The keeper is two diode-connected PMOS devices of 0.30 x 7.00 um in series
 from VDD to VSS, with HVDD between them. It holds the mid rail while the

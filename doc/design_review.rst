@@ -119,8 +119,9 @@ Findings of the design review
      - ``make block`` legalises ``hsreg8``. A unit test checks each cell's
        width against the tap pitch and the slices' CA + CB against the
        rated load.
-     - Built. The generator refuses any cell wider than the tap pitch
-       allows, and a unit test holds that check at its limit.
+     - Built. The generator refuses any cell wider than the room between
+       two taps of a block row, and unit tests hold that check at its limit
+       and a fill and a driver just past it.
        ``make block`` legalises and routes ``hsreg8`` with the driver, four
        slices of 15.84 um and eight latches. Unit tests check every cell
        against the block's tap spacing, the slice width at its limit, and

@@ -185,6 +185,10 @@ only, the table says so.
      - 40.0
      - LU.a and LU.b, 20.00 each. Halfway between two taps at this pitch, a
        diffusion is no further from a tie than these rules allow.
+   * - Widest cell
+     - 36.96
+     - The room between two taps of a block row, which the block flow sets
+       closer together than the tap pitch limit. No cell may be wider.
 
 A finger is at most as wide as its region, from the NMOS bottom edge to the
 NMOS top limit, or from the PMOS bottom limit to the PMOS top edge.
@@ -193,9 +197,12 @@ Taps and the pSD band
 ---------------------
 
 Logic cells carry no ties, so every row needs taps. The block flow places
-``damask_tap_1`` in each row, and the gap between two taps is at most the tap
-pitch limit less the tap width. The generator refuses a cell wider than that
-gap, so every cell fits between two taps.
+``damask_tap_1`` in each row, closer together than the tap pitch limit. The
+generator refuses a cell wider than the widest cell of the table above, so
+that a cell fits between two taps. The routed ``hsreg8`` sets the taps of its
+middle row closer still and leaves 36.48 um between them, so a cell of the
+widest width would fit no row of it. The pending list names this as
+``damask:template:widest_cell``.
 
 The tap is two sites wide and holds no devices. Its only ports are VDD and
 VSS. At the centre of the tap, a substrate tie in P+ Activ starts at the NMOS
@@ -371,7 +378,7 @@ example "NWell edge is inside NW.d1 of the NMOS region". The generator then
 stops with "template refused" and that message. The function ``template``
 returns the template with some numbers changed and validated, so you can try
 a change before you record it. ``Template.check_width`` refuses a cell width
-off the site grid or wider than the tap pitch limit allows.
+off the site grid or wider than the widest cell.
 
 The outline step
 ----------------

@@ -10,7 +10,7 @@ from dataclasses import replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from damask import characterise  # noqa: E402
+from damask import decks  # noqa: E402
 
 TEMPERATURES = (-40, 27, 125)
 CYCLES_SETTLED = 100
@@ -88,8 +88,8 @@ def run_point(block, netlist, hvdd, corner, data, folder, pdk_root):
     deck = DECK.format(block=block, header=corner.header(pdk_root), netlist=netlist.resolve(), hvdd=hvdd)
     deck = deck.replace(".param data=0", f".param data={data}")
     where = folder / f"{corner.name}_{corner.temp:g}C_data{data}"
-    text = characterise.run_deck(deck, where, pdk_root)
-    characterise._refuse_errors(text, where / "deck.sp")
+    text = decks.run_deck(deck, where, pdk_root)
+    decks.refuse_errors(text, where / "deck.sp")
     found = {name: float(value) for name, value in FIGURE.findall(text)}
     if len(found) != 5:
         raise BlockRailError(f"{where / 'deck.sp'}: printed {sorted(found)}, not all five figures")
@@ -118,13 +118,13 @@ def main(argv=None):
         netlist = extract(args.gds, args.block, args.out, pdk_root)
         hvdd = mid_rail_net(netlist)
         print(f"blockrail: extracted {netlist}, mid rail {hvdd}", flush=True)
-        points = [(replace(corner, temp=float(temp)), data) for corner in characterise.read_corners(args.spec)
+        points = [(replace(corner, temp=float(temp)), data) for corner in decks.read_corners(args.spec)
                   for temp in TEMPERATURES for data in (0, 1)]
         with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
             futures = [pool.submit(run_point, args.block, netlist, hvdd, corner, data, args.out, pdk_root)
                        for corner, data in points]
             results = [future.result() for future in futures]
-    except (BlockRailError, characterise.CharacteriseError) as error:
+    except (BlockRailError, decks.CharacteriseError) as error:
         print(f"blockrail: {error}", file=sys.stderr)
         return 1
     failed = False

@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from damask import liberty
+from damask.template import TEMPLATE
 
 ROOT = Path(__file__).parent.parent
 BLOCK = ROOT / "build" / "block" / "hsreg8"
@@ -73,6 +74,41 @@ def routed_points(net):
             points.append((x, y))
     assert points, f"no routed point for net {net}"
     return points
+
+
+def widest_room(cells):
+    """The widest room between two neighbouring taps of one row, in um"""
+    rows = {}
+    for cell, x, y in cells.values():
+        if cell == "damask_tap_1":
+            rows.setdefault(y, []).append(x)
+    rooms = [b - a - TEMPLATE.tap_width for xs in rows.values() for a, b in zip(sorted(xs), sorted(xs)[1:])]
+    assert rooms, "no row holds two taps"
+    return max(rooms)
+
+
+@pytest.mark.parametrize("taps, room", [
+    ([0.0, 37.92], 36.96), ([0.0, 18.24, 37.44], 18.24), ([0.0, 37.44, 55.68], 36.48),
+    ([55.68, 0.0, 37.44], 36.48), ([0.0, 18.24, 55.68], 36.48)])
+def test_widest_room_is_the_widest_gap_of_any_row(taps, room):
+    cells = {f"tap_{k}": ("damask_tap_1", x, 5.04) for k, x in enumerate(taps)}
+    cells["other"] = ("damask_tap_1", 100.0, 10.08)
+    cells["driver"] = ("damask_hsdrv_1", 60.0, 5.04)
+    assert widest_room(cells) == pytest.approx(room)
+
+
+def test_widest_room_needs_two_taps_in_a_row():
+    with pytest.raises(AssertionError, match="no row holds two taps"):
+        widest_room({"tap": ("damask_tap_1", 0.0, 5.04), "other": ("damask_tap_1", 40.0, 10.08)})
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss damask:template:widest_cell: hsreg8's widest room between "
+                                       "taps is 36.48 um")
+def test_widest_cell_fits_between_two_taps_of_the_routed_block():
+    room = widest_room(placed_cells())
+    print(f"widest room between two taps of hsreg8: {room:.2f} um; the template takes cells up to "
+          f"{TEMPLATE.widest_cell} um")
+    assert TEMPLATE.widest_cell <= room + 1e-9
 
 
 def test_clock_loads_and_slices_sit_next_to_the_driver():

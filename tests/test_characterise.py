@@ -7,48 +7,48 @@ from pathlib import Path
 import handdeck
 import pytest
 
-from damask import characterise, liberty, verilog
+from damask import characterise, combinational, decks, liberty, verilog
 from damask import function as logic
-from damask.characterise import CharacteriseError
+from damask.decks import CharacteriseError
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 TYPICAL = ROOT / "lib" / "damask_typ_3p30V_27C.lib"
 EXTRACTED = ROOT / "build" / "extracted"
 POINTS = [(0, 0), (0, 1), (1, 0), (1, 1)]
-CORNER = characterise.Corner("typ_3p30V_27C", "tt", 3.3, 27)
-INVERTER_ARC = characterise.Arc("damask_inv_1", "A", "Y", (), "negative_unate")
+CORNER = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
+INVERTER_ARC = decks.Arc("damask_inv_1", "A", "Y", (), "negative_unate")
 
 
 # Index limits
 
 def test_library_indices_lie_within_limits():
-    characterise.check_index(characterise.SLEWS, characterise.SLEW_LIMITS, "ns", "slew")
-    characterise.check_index(characterise.LOADS, characterise.LOAD_LIMITS, "pF", "load")
+    combinational.check_index(combinational.SLEWS, combinational.SLEW_LIMITS, "ns", "slew")
+    combinational.check_index(combinational.LOADS, combinational.LOAD_LIMITS, "pF", "load")
 
 
 @pytest.mark.parametrize("values, limits", [
-    ((0.05, 5.0), characterise.SLEW_LIMITS),
-    ((0.01, 0.2), characterise.SLEW_LIMITS),
-    ((0.0005, 1.0), characterise.LOAD_LIMITS),
+    ((0.05, 5.0), combinational.SLEW_LIMITS),
+    ((0.01, 0.2), combinational.SLEW_LIMITS),
+    ((0.0005, 1.0), combinational.LOAD_LIMITS),
 ])
 def test_index_at_its_limits_is_taken(values, limits):
-    characterise.check_index(values, limits, "", "test")
+    combinational.check_index(values, limits, "", "test")
 
 
 @pytest.mark.parametrize("values, limits, words", [
-    ((0.05, 5.001), characterise.SLEW_LIMITS, "outside"),
-    ((0.0099, 0.2), characterise.SLEW_LIMITS, "outside"),
-    ((0.001, 1.001), characterise.LOAD_LIMITS, "outside"),
-    ((0.00049, 0.2), characterise.LOAD_LIMITS, "outside"),
-    ((0.1, 0.1, 0.2), characterise.SLEW_LIMITS, "rise strictly"),
-    ((0.2, 0.1), characterise.SLEW_LIMITS, "rise strictly"),
-    ((0.1,), characterise.SLEW_LIMITS, "points"),
-    (tuple(0.1 + 0.1 * k for k in range(14)), characterise.SLEW_LIMITS, "points"),
+    ((0.05, 5.001), combinational.SLEW_LIMITS, "outside"),
+    ((0.0099, 0.2), combinational.SLEW_LIMITS, "outside"),
+    ((0.001, 1.001), combinational.LOAD_LIMITS, "outside"),
+    ((0.00049, 0.2), combinational.LOAD_LIMITS, "outside"),
+    ((0.1, 0.1, 0.2), combinational.SLEW_LIMITS, "rise strictly"),
+    ((0.2, 0.1), combinational.SLEW_LIMITS, "rise strictly"),
+    ((0.1,), combinational.SLEW_LIMITS, "points"),
+    (tuple(0.1 + 0.1 * k for k in range(14)), combinational.SLEW_LIMITS, "points"),
 ])
 def test_index_past_a_limit_is_refused(values, limits, words):
     with pytest.raises(CharacteriseError, match=words):
-        characterise.check_index(values, limits, "", "test")
+        combinational.check_index(values, limits, "", "test")
 
 
 # Functions and arcs
@@ -94,7 +94,7 @@ def test_slowest_side_state_wins_in_either_order(order):
     states = [point(0.30, 0.10, 0.004), point(0.20, 0.15, 0.005)]
     if order:
         states.reverse()
-    merged = characterise.slowest(states)[(0.1, 0.01)]
+    merged = combinational.slowest(states)[(0.1, 0.01)]
     assert merged["rise"] == {"delay": 0.30, "slew": 0.60, "energy": pytest.approx(0.90)}
     assert merged["fall"] == {"delay": 0.15, "slew": 0.30, "energy": pytest.approx(0.45)}
     assert merged["capacitance_rise"] == 0.005
@@ -119,7 +119,7 @@ def test_bend_just_past_its_share(offset, bent):
     xs = [0.0, 1.0, 2.0, 3.0]
     ys = [offset + x * x for x in xs]
     # The cubic gives offset + 2.25 at 1.5 and the line offset + 2.5, so 5% falls at offset 2.75
-    found = characterise.bent_intervals(xs, ys)
+    found = combinational.bent_intervals(xs, ys)
     assert (1 in found) == bool(bent)
 
 
@@ -128,13 +128,13 @@ def test_bend_just_past_its_floor(scale, bent):
     xs = [0.0, 1.0, 2.0, 3.0]
     ys = [scale * x * x for x in xs]
     # At interval 1 the gap is scale / 4 against a floor of 0.002 ns, and the share is far above 5%
-    assert (1 in characterise.bent_intervals(xs, ys)) == bent
+    assert (1 in combinational.bent_intervals(xs, ys)) == bent
 
 
 def test_straight_table_gets_no_point():
     slews, loads = (0.1, 0.2, 0.4, 0.8), (0.01, 0.02, 0.04)
     table = {(s, c): 0.05 + s + 3 * c for s in slews for c in loads}
-    assert characterise.added_points(slews, loads, [table]) == (slews, loads)
+    assert combinational.added_points(slews, loads, [table]) == (slews, loads)
 
 
 # Runs that fail
@@ -148,18 +148,18 @@ def test_straight_table_gets_no_point():
 def test_failed_run_names_its_deck(log, words):
     text = (CASES / log).read_text()
     with pytest.raises(CharacteriseError, match=f"deck_{log}.sp.*{words}"):
-        characterise.parse_points(text, POINTS, f"deck_{log}.sp")
+        decks.parse_points(text, POINTS, f"deck_{log}.sp")
 
 
 def test_full_log_is_read():
-    found = characterise.parse_points((CASES / "ngspice_full.out").read_text(), POINTS, "deck.sp")
+    found = decks.parse_points((CASES / "ngspice_full.out").read_text(), POINTS, "deck.sp")
     assert sorted(found) == POINTS and len(found[(0, 0)]) == 13
 
 
 def test_nonzero_exit_fails_though_every_measurement_printed(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", f"{CASES / 'fake_ngspice'}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(CharacteriseError, match=r"run1/deck.sp: ngspice exited with 1"):
-        characterise.run_deck("* empty\n.end\n", tmp_path / "run1", "/nonexistent")
+        decks.run_deck("* empty\n.end\n", tmp_path / "run1", "/nonexistent")
 
 
 def numbers(settled_fall, settled_rise):
@@ -170,7 +170,7 @@ def numbers(settled_fall, settled_rise):
 @pytest.mark.parametrize("fall, rise, fails", [
     (0.066, 3.3, False), (0.0661, 3.3, True), (0.0, 3.234, False), (0.0, 3.2339, True)])
 def test_output_must_settle_in_its_window(fall, rise, fails):
-    call = lambda: characterise.figures(numbers(fall, rise), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
+    call = lambda: decks.figures(numbers(fall, rise), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
     if fails:
         with pytest.raises(CharacteriseError, match="deck.sp: Y stood at"):
             call()
@@ -179,8 +179,8 @@ def test_output_must_settle_in_its_window(fall, rise, fails):
 
 
 def test_energy_takes_off_the_load_on_a_rising_output():
-    result = characterise.figures(numbers(0.0, 3.3), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
-    _, span = characterise.window(0.1, 0.01)
+    result = decks.figures(numbers(0.0, 3.3), INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
+    _, span = decks.window(0.1, 0.01)
     leakage = 3.3e-11 * span * 1e-9
     # 1e-14 C from 3.3 V is 33 fJ; 10 fF charged to 3.3 V takes 108.9 fJ from the supply
     assert result["fall"]["energy"] == pytest.approx((3.3e-14 - leakage) * 1e12, rel=1e-9)
@@ -191,40 +191,40 @@ def test_pin_must_take_charge():
     bad = numbers(0.0, 3.3)
     bad[3] = 1e-14
     with pytest.raises(CharacteriseError, match="A took"):
-        characterise.figures(bad, INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
+        decks.figures(bad, INVERTER_ARC, CORNER, 0.1, 0.01, "deck.sp")
 
 
 # Missing or garbled inputs
 
 def test_missing_or_garbled_specification_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no such specification"):
-        characterise.read_corners(tmp_path / "none.toml")
+        decks.read_corners(tmp_path / "none.toml")
     (tmp_path / "bad.toml").write_text("[[corner]]\nname = \"typ\"\nvdd = 3.3\n")
     with pytest.raises(CharacteriseError, match="lacks or garbles"):
-        characterise.read_corners(tmp_path / "bad.toml")
+        decks.read_corners(tmp_path / "bad.toml")
     (tmp_path / "empty.toml").write_text("kind = \"cells\"\n")
     with pytest.raises(CharacteriseError, match="no \\[\\[corner\\]\\]"):
-        characterise.read_corners(tmp_path / "empty.toml")
+        decks.read_corners(tmp_path / "empty.toml")
 
 
 def test_corner_of_the_specification_is_read():
-    corners = characterise.read_corners(ROOT / "signoff" / "damask.limits.toml")
+    corners = decks.read_corners(ROOT / "signoff" / "damask.limits.toml")
     assert [(c.name, c.process, c.vdd, c.temp, c.res) for c in corners] == [
         ("typ_3p30V_27C", "tt", 3.3, 27.0, "typ"), ("slow_3p00V_125C", "ss", 3.0, 125.0, "wcs")]
 
 
 def test_process_without_diode_section_is_refused():
     with pytest.raises(CharacteriseError, match="no diode section"):
-        characterise.Corner("x", "sf", 3.3, 27).header("/nonexistent")
+        decks.Corner("x", "sf", 3.3, 27).header("/nonexistent")
 
 
 def test_missing_netlist_or_port_fails(tmp_path):
     functions = {"Y": logic.Function("!A")}
     with pytest.raises(CharacteriseError, match="make extract"):
-        characterise.read_cell("damask_inv_1", tmp_path / "none.spice", functions)
+        decks.read_cell("damask_inv_1", tmp_path / "none.spice", functions)
     (tmp_path / "inv.spice").write_text(".subckt damask_inv_1 A Z VDD VSS\n.ends\n")
     with pytest.raises(CharacteriseError, match="pin Y"):
-        characterise.read_cell("damask_inv_1", tmp_path / "inv.spice", functions)
+        decks.read_cell("damask_inv_1", tmp_path / "inv.spice", functions)
 
 
 @pytest.mark.parametrize("text, words", [
@@ -232,15 +232,30 @@ def test_missing_netlist_or_port_fails(tmp_path):
     ("LEAK 0 1e-12\nLEAK 1 x\n", "cannot read"),
     ("LEAK 0 1e-12\nLEAK 0 1e-12\nLEAK 1 1e-12\n", "cannot read"),
     ("LEAK 0 1e-12\nError: singular matrix\nLEAK 1 1e-12\n", "singular matrix"),
+    ("LEAK 0 1e-12\nLEAK 1 1e-12\nLEAK 2 1e-12\n", "cannot read"),
+    ("LEAK 0 1e-12\nLEAK 1 1e-12 3.3\n", "cannot read"),
 ])
 def test_garbled_leakage_fails(text, words):
     with pytest.raises(CharacteriseError, match=f"leak.sp.*{words}"):
-        characterise.parse_leakage(text, 2, "leak.sp")
+        decks.parse_leakage(text, 2, "leak.sp")
 
 
 def test_leakage_is_supply_power_in_picowatts():
-    assert characterise.parse_leakage("LEAK 0 6.6e-12\nLEAK 1 9.9e-11\n", 2, "leak.sp") == [
-        pytest.approx(6.6), pytest.approx(99.0)]
+    assert decks.parse_leakage("LEAK 0 6.6e-12\nLEAK 1 9.9e-11\n", 2, "leak.sp") == [
+        (pytest.approx(6.6),), (pytest.approx(99.0),)]
+
+
+def test_run_pool_reports_each_run_and_passes_a_failure_on():
+    said = []
+    with decks.RunPool(2, said.append) as pool:
+        counted = pool.submit("case one", lambda: [1, 2, 3], lambda result: f"{len(result)} points")
+        plain = pool.submit("case two", lambda: "done")
+        failed = pool.submit("case three", lambda: decks.refuse_errors("Error: singular matrix", "deck.sp"))
+    assert counted.result() == [1, 2, 3] and plain.result() == "done"
+    with pytest.raises(CharacteriseError, match="singular matrix"):
+        failed.result()
+    assert sorted(re.sub(r"[\d.]+ s$", "T s", line) for line in said) == [
+        "damask: case one: 3 points, T s", "damask: case two: T s"]
 
 
 def test_garbled_liberty_fails(tmp_path):
@@ -330,29 +345,29 @@ def width_area(width, length):
 
 @pytest.mark.parametrize("text, value", [("vdd/2", 1.65), ("vdd*3/8", 1.2375), (0, 0.0), ("vdd - 0.3", 3.0)])
 def test_level_reads_as_volts(text, value):
-    assert characterise.voltage(text, 3.3) == pytest.approx(value)
+    assert decks.voltage(text, 3.3) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["vdd/0", "vss/2", "vdd**2", "abs(vdd)", "", "vdd/"])
 def test_garbled_level_fails(text):
     with pytest.raises(CharacteriseError, match="level"):
-        characterise.voltage(text, 3.3)
+        decks.voltage(text, 3.3)
 
 
 def test_missing_or_garbled_configuration_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="no such configuration"):
-        characterise.read_settings(tmp_path / "none.toml")
+        decks.read_settings(tmp_path / "none.toml")
     (tmp_path / "bad.toml").write_text('[[cell]]\nname = "x"\nlevels = {Y = [0]}\n')
     with pytest.raises(CharacteriseError, match="low and a high"):
-        characterise.read_settings(tmp_path / "bad.toml")
+        decks.read_settings(tmp_path / "bad.toml")
     (tmp_path / "broken.toml").write_text('[[cell]\n')
     with pytest.raises(CharacteriseError, match="broken.toml"):
-        characterise.read_settings(tmp_path / "broken.toml")
+        decks.read_settings(tmp_path / "broken.toml")
 
 
 def test_recipe_swing_comes_before_drive_levels_and_rails():
     functions = {"Y": logic.Function("A")}
-    cell = characterise.Cell("c", ["A", "Y", "B", "VDD", "VSS"], functions, Path("x"),
+    cell = decks.Cell("c", ["A", "Y", "B", "VDD", "VSS"], functions, Path("x"),
                              levels={"A": (0, "vdd/2"), "Y": ("vdd/8", "vdd*3/8")}, swings={"Y": ("vdd/2", "vdd")})
     assert cell.swing("Y", 3.0) == (1.5, 3.0)
     assert cell.swing("A", 3.0) == (0.0, 1.5)
@@ -361,6 +376,6 @@ def test_recipe_swing_comes_before_drive_levels_and_rails():
 
 
 def test_driver_settings_are_read_from_the_configuration():
-    settings = characterise.read_settings(ROOT / "signoff" / "central.toml")
+    settings = decks.read_settings(ROOT / "signoff" / "central.toml")
     assert settings["damask_hsdrv_1"]["bias"] == {"HVDD": "vdd/2"}
     assert set(settings["damask_hsdrv_1"]["levels"]) == {"CKN", "CKNB", "CKP", "CKPB"}

@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from damask import cli, layout, magic, netlist, outline, recipe
+from damask import cli, columns, geometry, layout, magic, netlist, outline, recipe
 from damask.template import TEMPLATE
 
 ROOT = Path(__file__).parent.parent
@@ -33,6 +33,21 @@ def test_cells_fill_whole_sites(name, width):
     TEMPLATE.check_width(cell.width)
 
 
+def test_fill_just_past_the_room_between_taps_is_refused():
+    schematic = netlist.read(CELLS / "damask_fill_1.spice")
+    sites = round(TEMPLATE.widest_cell / TEMPLATE.site_width)
+    taken = layout.build(schematic, recipe.Recipe("fill", [], {}, sites=sites), TEMPLATE)
+    print(f"fill of {sites} sites: {taken.width} um")
+    with pytest.raises(layout.LayoutError, match="damask_fill_1: cell width 37.44 um is more than"):
+        layout.build(schematic, recipe.Recipe("fill", [], {}, sites=sites + 1), TEMPLATE)
+
+
+def test_unknown_layout_kind_is_refused():
+    schematic = netlist.read(CELLS / "damask_fill_1.spice")
+    with pytest.raises(layout.LayoutError, match="no layout kind 'nokind'"):
+        layout.build(schematic, recipe.Recipe("nokind", [], {}, sites=1), TEMPLATE)
+
+
 def test_schematic_size_moves_the_layout():
     schematic = netlist.read(CELLS / "damask_inv_1.spice")
     before = activ(drawn("damask_inv_1", schematic=schematic), "hvndiff")
@@ -52,7 +67,7 @@ def test_device_wider_than_its_row_is_refused():
 
 
 def test_device_narrower_than_a_contact_row_is_refused():
-    least = layout.minimum_width(TEMPLATE)
+    least = geometry.minimum_width(TEMPLATE)
     schematic = netlist.read(CELLS / "damask_inv_1.spice")
     schematic.devices["XMN"].w = least
     drawn("damask_inv_1", schematic=schematic)
@@ -84,21 +99,21 @@ def test_pins_off_every_metal2_track_are_refused():
 def test_pin_access_at_the_via_enclosure():
     x = TEMPLATE.metal2_track_offset
     side = 0.19 / 2 + 0.01
-    cell = layout.Layout("probe", 0.48, 5.04, ["A", "VDD", "VSS"])
+    cell = geometry.Layout("probe", 0.48, 5.04, ["A", "VDD", "VSS"])
     cell.pins["A"] = [(x - side, 1.8, x + side, 2.1)]
-    layout.check_pin_access(cell, TEMPLATE)
+    columns.check_pin_access(cell, TEMPLATE)
     cell.pins["A"] = [(x - side + 0.005, 1.8, x + side, 2.1)]
     with pytest.raises(layout.LayoutError, match="pin A misses"):
-        layout.check_pin_access(cell, TEMPLATE)
+        columns.check_pin_access(cell, TEMPLATE)
     cell.pins["A"] = [(x - side, 1.8, x + side, 1.8 + 0.285)]
     with pytest.raises(layout.LayoutError, match="pin A misses"):
-        layout.check_pin_access(cell, TEMPLATE)
+        columns.check_pin_access(cell, TEMPLATE)
     end = 0.19 / 2 + 0.05
     cell.pins["A"] = [(x - end, 2.34, x + end, 2.60)]
-    layout.check_pin_access(cell, TEMPLATE)
+    columns.check_pin_access(cell, TEMPLATE)
     cell.pins["A"] = [(x - end + 0.005, 2.34, x + end, 2.60)]
     with pytest.raises(layout.LayoutError, match="pin A misses"):
-        layout.check_pin_access(cell, TEMPLATE)
+        columns.check_pin_access(cell, TEMPLATE)
 
 
 def test_garbled_recipe_fails():
@@ -233,5 +248,5 @@ def test_shared_contact_column_fits_the_narrower_finger(left, right):
 @pytest.mark.parametrize("changes", [{"nmos_bottom": 0.34}, {"pmos_top": 4.70}])
 def test_least_width_takes_the_worse_row(changes):
     print(f"least finger width with {changes}")
-    assert layout.minimum_width(replace(TEMPLATE, **changes)) == pytest.approx(0.36)
-    assert layout.minimum_width(TEMPLATE) == pytest.approx(0.30)
+    assert geometry.minimum_width(replace(TEMPLATE, **changes)) == pytest.approx(0.36)
+    assert geometry.minimum_width(TEMPLATE) == pytest.approx(0.30)

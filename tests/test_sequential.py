@@ -6,8 +6,8 @@ from pathlib import Path
 import handdeck
 import pytest
 
-from damask import characterise, constraints, liberty, recipe, sequential
-from damask.characterise import CharacteriseError
+from damask import characterise, combinational, constraints, decks, liberty, recipe, sequential
+from damask.decks import CharacteriseError
 from damask.function import Function
 
 ROOT = Path(__file__).parent.parent
@@ -20,7 +20,7 @@ PORTS = ["D", "CKN", "CKNB", "CKP", "CKPB", "Q", "VDD", "VSS"]
 
 
 def latch_cell(netlist=Path("latch.spice")):
-    return characterise.Cell("damask_c2latch_1", PORTS, {"Q": Function("D")}, netlist, dict(LEVELS), {}, {}, LATCH)
+    return decks.Cell("damask_c2latch_1", PORTS, {"Q": Function("D")}, netlist, dict(LEVELS), {}, {}, LATCH)
 
 
 # Recipe
@@ -65,8 +65,8 @@ def test_data_arc_holds_the_clock_open():
     cell = latch_cell()
     arcs = characterise.cell_arcs(cell)
     assert [(arc.pin, arc.kind) for arc in arcs] == [("D", "combinational"), ("CKN", "rising_edge")]
-    corner = characterise.Corner("typ_3p30V_27C", "tt", 3.3, 27)
-    deck = characterise.arc_deck(cell, arcs[0], corner, [(0, 0)], (0.1,), (0.01,), "/pdk")
+    corner = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
+    deck = combinational.arc_deck(cell, arcs[0], corner, [(0, 0)], (0.1,), (0.01,), "/pdk")
     for source in ("vckn ckn 0 1.65", "vcknb cknb 0 0", "vckp ckp 0 3.3", "vckpb ckpb 0 1.65"):
         assert source in deck.splitlines()
 
@@ -109,7 +109,7 @@ LEAK_LINES = ["LEAK 0 2.0e-12 3.3", "LEAK 1 1.8e-12 1e-9", "LEAK 2 2.0e-12 3.3",
 
 
 def test_latch_leakage_is_read_in_picowatts():
-    assert sequential.parse_leakage("\n".join(LEAK_LINES), 3.3, "deck.sp") == pytest.approx([2.0, 1.8, 2.0, 2.3,
+    assert sequential.latch_leakage("\n".join(LEAK_LINES), 3.3, "deck.sp") == pytest.approx([2.0, 1.8, 2.0, 2.3,
                                                                                               1.7, 1.8])
 
 
@@ -117,10 +117,11 @@ def test_latch_leakage_is_read_in_picowatts():
     ([*LEAK_LINES[:4], "LEAK 4 1.7e-12 3.3", LEAK_LINES[5]], "holds its storage node"),
     (LEAK_LINES[:5], "no leakage for states \\[5\\]"),
     ([*LEAK_LINES[:5], "LEAK 5 garbled 1e-9"], "cannot read"),
+    ([*LEAK_LINES[:5], "LEAK 5 1.8e-12"], "cannot read"),
 ])
 def test_wrong_state_or_garbled_leakage_fails(lines, words):
     with pytest.raises(CharacteriseError, match=words):
-        sequential.parse_leakage("\n".join(lines), 3.3, "deck.sp")
+        sequential.latch_leakage("\n".join(lines), 3.3, "deck.sp")
 
 
 def test_leakage_conditions_name_the_clock_the_data_and_the_stored_bit():
@@ -132,7 +133,7 @@ def test_clock_pins_that_the_fixture_drives_are_read_from_the_configuration(tmp_
     config = tmp_path / "config.toml"
     config.write_text('[[cell]]\nname = "latch"\nlevels = {CKN = [0, "vdd/2"]}\n'
                       'bias = {CKNB = "open", HVDD = "vdd/2"}\n')
-    settings = characterise.read_settings(config)["latch"]
+    settings = decks.read_settings(config)["latch"]
     assert settings["bias"] == {"HVDD": "vdd/2"} and settings["driven"] == ["CKNB"]
 
 
@@ -160,7 +161,7 @@ def made_up_search(session, prediction=None, load=sequential.LIGHT_LOAD, slope=N
 def test_search_finds_known_offsets_in_ngspice_from_the_first_bracket_and_its_neighbours(tmp_path):
     thresholds = [0.5, 2.7, -3.0, -2.99]
     found = []
-    with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+    with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
         for threshold in thresholds:
             session.command(f"alterparam threshold={threshold}")
             result = made_up_search(session, found[-1].passing if found else None, slope=found[-1].slope if found
@@ -173,7 +174,7 @@ def test_search_finds_known_offsets_in_ngspice_from_the_first_bracket_and_its_ne
 
 
 def test_search_whose_bracket_never_closes_stops_the_run(tmp_path):
-    with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+    with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
         session.command("alterparam stuck=1")
         with pytest.raises(CharacteriseError, match="never closed its bracket"):
             made_up_search(session)
@@ -181,19 +182,19 @@ def test_search_whose_bracket_never_closes_stops_the_run(tmp_path):
 
 def test_session_refuses_an_ngspice_error(tmp_path):
     with pytest.raises(CharacteriseError, match="no such command"):
-        with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+        with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
             session.command("bogus_command")
 
 
 def test_session_whose_ngspice_stops_fails(tmp_path):
     with pytest.raises(CharacteriseError, match="ngspice stopped"):
-        with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+        with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
             session.command("quit")
 
 
 def test_session_refuses_a_missing_vector(tmp_path):
     with pytest.raises(CharacteriseError):
-        with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+        with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
             session.transient({"tclock": 1.0}, 2.0, 0.05, ["v(q)", "v(x1.nothing)"])
 
 
@@ -210,7 +211,7 @@ def test_rated_setup_past_the_table_by_its_resolution_stops_the_run(rated, stops
 
 
 def test_made_up_node_whose_rated_setup_lies_past_the_bound_stops_the_run(tmp_path):
-    with characterise.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
+    with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
         session.command(f"alterparam extra={2 * constraints.RESOLUTION + 0.0005}")
         light = made_up_search(session)
         rated = made_up_search(session, light.passing, sequential.RATED_LOAD, light.slope)

@@ -39,6 +39,7 @@ def test_template_holds():
     ({"pmos_top": 4.705}, "pSD above the well tie"),
     ({"tap_width": 1.00}, "site width"),
     ({"tap_pitch_limit": 40.005}, "LU.a or LU.b"),
+    ({"widest_cell": 39.045}, "widest cell .* does not fit between taps"),
     ({"pad_y": 1.003}, "grid"),
 ])
 def test_template_just_past_a_rule_is_refused(changes, words):
@@ -59,6 +60,7 @@ def test_template_just_past_a_rule_is_refused(changes, words):
     {"pad_width": 0.21},
     {"tap_well_tie": 0.68},
     {"first_column": 0.235},
+    {"widest_cell": 39.04},
 ])
 def test_template_at_a_rule_is_taken(changes):
     print(f"taking {changes}")
@@ -71,10 +73,10 @@ def test_cell_width_off_the_site_grid_is_refused():
         TEMPLATE.check_width(1.45)
 
 
-def test_cell_wider_than_the_tap_pitch_is_refused():
-    TEMPLATE.check_width(38.88)
-    with pytest.raises(TemplateError, match="between taps"):
-        TEMPLATE.check_width(39.36)
+def test_cell_wider_than_the_room_between_taps_is_refused():
+    TEMPLATE.check_width(36.96)
+    with pytest.raises(TemplateError, match="36.96 um between two taps of a block row"):
+        TEMPLATE.check_width(37.44)
 
 
 def test_metal2_tracks_sit_at_site_centres():

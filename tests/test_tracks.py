@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from damask import hsclock, layout, magic, netlist, recipe, tracks
+from damask import geometry, hsclock, layout, magic, netlist, recipe, tracks
 from damask.template import TEMPLATE
 
 ROOT = Path(__file__).parent.parent
@@ -40,7 +40,7 @@ def test_driver_island_keeps_nw_b1_from_every_vdd_well():
 
 def island_case(start):
     """A layout, finger and recipe whose island starts start um right of the row's last column"""
-    cell = layout.Layout("case", 20.16, TEMPLATE.height, ["VDD", "VSS"])
+    cell = geometry.Layout("case", 20.16, TEMPLATE.height, ["VDD", "VSS"])
     finger = tracks.Finger("XMP", "i", 0, 5.0 + start, 5.96 + start, 1.0, 0.4)
     plan = recipe.Recipe("tracks", [], {}, island=["XMP"], island_net="HVDD")
     return cell, finger, plan
@@ -68,9 +68,9 @@ def test_slice_at_its_width_limit_is_taken_and_past_it_refused():
 
 
 def block_tap_span():
-    """Room between two taps of a block row, from the tap distance of the Makefile"""
+    """Room between two taps of a block row as the architecture counts it, from the tap distance of the Makefile"""
     distance = float(re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1])
-    # OpenROAD sets a row's own taps twice the distance apart, on whole sites
+    # Taps twice the distance apart, on whole sites; the routed hsreg8 sets them closer (tests/test_block.py)
     pitch = int(2 * distance / TEMPLATE.site_width) * TEMPLATE.site_width
     return pitch - TEMPLATE.tap_width
 
@@ -81,6 +81,45 @@ def test_every_cell_fits_between_the_taps_of_a_block_row():
         width = built(path.stem).width
         print(f"{path.stem}: {width} um of {room:.2f} um")
         assert width <= room + 1e-9
+
+
+def test_template_refuses_what_does_not_fit_between_the_taps():
+    assert TEMPLATE.widest_cell == pytest.approx(block_tap_span())
+
+
+def test_driver_one_column_wider_is_taken_and_two_refused():
+    schematic = netlist.read(CELLS / "damask_hsdrv_1.spice")
+    plan = recipe.read(CELLS / "damask_hsdrv_1.toml")
+    wider = layout.build(schematic, replace(plan, columns=plan.columns + [["", ""]]), TEMPLATE)
+    print(f"driver with one more column: {wider.width} um")
+    assert wider.width == pytest.approx(TEMPLATE.widest_cell)
+    with pytest.raises(layout.LayoutError, match="37.92 um is more than the 36.96 um between two taps"):
+        layout.build(schematic, replace(plan, columns=plan.columns + [["", ""]] * 2), TEMPLATE)
+
+
+@pytest.mark.parametrize("psd_bottom, fits", [(1.65, True), (1.645, False)])
+def test_island_tie_just_short_of_a_contact_is_refused(psd_bottom, fits):
+    cell = geometry.Layout("case", 20.16, TEMPLATE.height, ["VDD", "VSS"])
+    plan = recipe.Recipe("tracks", [["", ""]], {}, island_net="HVDD")
+    tie = lambda: tracks._tie_island(cell, plan, replace(TEMPLATE, psd_bottom=psd_bottom), 10.0)
+    if fits:
+        assert tie().net == "HVDD"
+    else:
+        with pytest.raises(layout.LayoutError, match="no contact fits on the island's tie"):
+            tie()
+
+
+@pytest.mark.parametrize("well_tie, fits", [(0.30, True), (0.295, False)])
+def test_well_tie_just_short_of_a_contact_is_refused(well_tie, fits):
+    cell = geometry.Layout("case", 20.16, TEMPLATE.height, ["VDD", "VSS"])
+    plan = recipe.Recipe("tracks", [["", ""]], {})
+    schematic = netlist.read(CELLS / "damask_fill_1.spice")
+    tie = lambda: tracks._tie_well(cell, schematic, plan, replace(TEMPLATE, tap_well_tie=well_tie), [(0.24, 1.2)])
+    if fits:
+        assert tie().net == "VDD"
+    else:
+        with pytest.raises(layout.LayoutError, match="no contact fits on the VDD tie"):
+            tie()
 
 
 def test_slice_holds_equal_drawn_gates():
@@ -172,7 +211,7 @@ def test_driver_inputs_are_pieces_of_their_straps_and_outputs_whole_lines():
     straps = [shape[1:] for shape in cell.shapes if shape[0] == "metal2"]
     assert cell.pins_are_labels
     for label in cell.labels:
-        if label.text in layout.RAILS:
+        if label.text in geometry.RAILS:
             assert label.layer == "metal1" and label.box == cell.pins[label.text][0]
             continue
         x1, y1, x2, y2 = label.box

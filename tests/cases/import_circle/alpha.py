@@ -1,0 +1,7 @@
+"""Made-up module that imports beta, which imports it back"""
+
+from . import beta
+
+
+def twice(value):
+    return beta.once(value) * 2

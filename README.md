@@ -62,7 +62,7 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its latch part and constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations |
+| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and latch parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners |
