@@ -460,7 +460,10 @@ wave's measured times.
        whose code is the same, took 2,147 s (build 566 s, tests 45 s,
        stage 1 102 s, whole run 1,410 s), and that of commit 87a9820
        1,976 s (build 585 s, tests 43 s, stage 1 87 s, whole run 1,236 s),
-       so the central wave sits at the 35 minutes with no margin. The clock-stop deck now takes steps of
+       so the central wave sits at the 35 minutes with no margin. Commit
+       9c5835c, which splits the generator's and the characteriser's
+       modules and shortens one test deck, took 2,062 s (build 533 s,
+       tests 34 s, stage 1 84 s, whole run 1,392 s). The clock-stop deck now takes steps of
        up to 50 us, the drive and keeper decks steps of up to 50 ps, and
        the driver's CLK and HVDD pins are short pieces of their lines. One ``clockstop``
        point went from 95 s to 25 s on one core, and pin access in
