@@ -1,6 +1,7 @@
 """Cells of paired columns"""
 
-from .geometry import RAILS, Label, Layout, LayoutError, check_width, cuts, minimum_width, orient, rails, snap, strip_limits
+from .geometry import (RAILS, Label, Layout, LayoutError, check_width, cuts, minimum_width, orient, psd_band, rails, snap,
+                       strip_limits)
 from .template import GRID, RULES
 
 
@@ -235,13 +236,8 @@ def build_tap(schematic, recipe, template):
     margin = template.tap_psd_margin
     gap = RULES["pSD.d1"]
     hole = (snap(x1 - gap), snap(n_bottom - gap), snap(x2 + gap), snap(n_top + gap))
-    layout.hints["PSD"] = [
-        (snap(x1 - margin), snap(bottom - margin), snap(x2 + margin), snap(top + margin)),
-        (0, template.psd_bottom, hole[0], template.height),
-        (hole[2], template.psd_bottom, width, template.height),
-        (hole[0], template.psd_bottom, hole[2], hole[1]),
-        (hole[0], hole[3], hole[2], template.height),
-    ]
+    layout.hints["PSD"] = [(snap(x1 - margin), snap(bottom - margin), snap(x2 + margin), snap(top + margin)),
+                           *psd_band(layout, template, hole)]
     return layout
 
 

@@ -91,6 +91,16 @@ def minimum_width(template):
     return snap(max(nmos, pmos))
 
 
+def psd_band(layout, template, hole):
+    """The row's pSD band, from the pSD bottom edge to the top edge, with a hole around a well tie"""
+    return [
+        (0, template.psd_bottom, hole[0], layout.height),
+        (hole[2], template.psd_bottom, layout.width, layout.height),
+        (hole[0], template.psd_bottom, hole[2], hole[1]),
+        (hole[0], hole[3], hole[2], layout.height),
+    ]
+
+
 def rails(layout, template):
     """VSS and VDD rails on the bottom and top edges, with their labels and pins"""
     width, height = layout.width, layout.height

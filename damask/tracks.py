@@ -3,7 +3,8 @@
 import math
 from dataclasses import dataclass
 
-from .geometry import RAILS, Label, Layout, LayoutError, check_width, cuts, minimum_width, orient, rails, snap, strip_limits
+from .geometry import (RAILS, Label, Layout, LayoutError, check_width, cuts, minimum_width, orient, psd_band, rails, snap,
+                       strip_limits)
 from .template import RULES
 
 # Pad centres of gates that do not share the NMOS pad, in um: a PMOS gate, an
@@ -142,7 +143,6 @@ def _place_island(schematic, recipe, template, fingers, slots, row_end):
 def _draw_diffusion(layout, schematic, fingers, template):
     """Diffusion and contacts, strip by strip; the Metal1 terminal of each contact column"""
     devices = schematic.devices
-    wire = template.wire_width / 2
     strip_low, strip_high = strip_limits(template)
     half = template.contact / 2 + template.activ_enclosure
     gate_nets = {devices[f.name].gate for f in fingers}
@@ -165,15 +165,9 @@ def _draw_diffusion(layout, schematic, fingers, template):
                     sum(n == net for n in nets) == 1
                 if inside:
                     continue
-                bottoms = cuts(max(bottom + template.activ_enclosure, strip_low),
-                              min(top - template.activ_enclosure, strip_high), template)
-                if not bottoms:
-                    raise LayoutError(f"{schematic.name}: no contact fits on net {net} at x = {x:g}")
-                cut = "hvndc" if row == "n" else "hvpdc"
-                for y in bottoms:
-                    layout.add(cut, x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
-                box = (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
-                       snap(bottoms[-1] + template.contact + RULES["M1.c1"]))
+                box = _contacts(layout, "hvndc" if row == "n" else "hvpdc", x,
+                                max(bottom + template.activ_enclosure, strip_low),
+                                min(top - template.activ_enclosure, strip_high), template, f"net {net} at x = {x:g}")
                 terminals.append(Terminal(net, box))
     return terminals
 
@@ -182,18 +176,12 @@ def _tie_island(layout, recipe, template, island_start):
     """The island's tie to its net, left of its first slot"""
     x = island_start - template.column_pitch
     tie = template.tap_tie_width / 2
-    wire = template.wire_width / 2
     bottom, top = _island_active()
     top = min(top, template.psd_bottom - RULES["pSD.d"])
     layout.add("hvnsd", x - tie, bottom, x + tie, top)
-    bottoms = cuts(max(bottom + template.activ_enclosure, strip_limits(template)[0]), top - template.activ_enclosure,
-                   template)
-    if not bottoms:
-        raise LayoutError(f"{layout.name}: no contact fits on the island's tie")
-    for y in bottoms:
-        layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
-    return Terminal(recipe.island_net, (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
-                                        snap(bottoms[-1] + template.contact + RULES["M1.c1"])))
+    box = _contacts(layout, "hvnsc", x, max(bottom + template.activ_enclosure, strip_limits(template)[0]),
+                    top - template.activ_enclosure, template, "the island's tie")
+    return Terminal(recipe.island_net, box)
 
 
 def _tie_well(layout, schematic, recipe, template, slots):
@@ -205,25 +193,26 @@ def _tie_well(layout, schematic, recipe, template, slots):
         raise LayoutError(f"{schematic.name}: a cell with an island needs an empty column for its VDD tie")
     x = snap((slots[empty[0]][0] + slots[empty[0]][1]) / 2)
     tie = template.tap_tie_width / 2
-    wire = template.wire_width / 2
     bottom, top = snap(template.pmos_top - template.tap_well_tie), template.pmos_top
     layout.add("hvnsd", x - tie, bottom, x + tie, top)
-    bottoms = cuts(bottom + template.activ_enclosure, min(top - template.activ_enclosure, strip_limits(template)[1]),
-                   template)
-    if not bottoms:
-        raise LayoutError(f"{layout.name}: no contact fits on the VDD tie")
-    for y in bottoms:
-        layout.add("hvnsc", x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
+    box = _contacts(layout, "hvnsc", x, bottom + template.activ_enclosure,
+                    min(top - template.activ_enclosure, strip_limits(template)[1]), template, "the VDD tie")
     gap = RULES["pSD.d1"]
     hole = (snap(x - tie - gap), snap(bottom - gap), snap(x + tie + gap), snap(top + gap))
-    layout.hints["PSD"] = [
-        (0, template.psd_bottom, hole[0], layout.height),
-        (hole[2], template.psd_bottom, layout.width, layout.height),
-        (hole[0], template.psd_bottom, hole[2], hole[1]),
-        (hole[0], hole[3], hole[2], layout.height),
-    ]
-    return Terminal("VDD", (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
-                            snap(bottoms[-1] + template.contact + RULES["M1.c1"])))
+    layout.hints["PSD"] = psd_band(layout, template, hole)
+    return Terminal("VDD", box)
+
+
+def _contacts(layout, cut, x, low, high, template, where):
+    """A column of contacts centred between low and high; the Metal1 box over them"""
+    bottoms = cuts(low, high, template)
+    if not bottoms:
+        raise LayoutError(f"{layout.name}: no contact fits on {where}")
+    for y in bottoms:
+        layout.add(cut, x - template.contact / 2, y, x + template.contact / 2, y + template.contact)
+    wire = template.wire_width / 2
+    return (snap(x - wire), snap(bottoms[0] - RULES["M1.c1"]), snap(x + wire),
+            snap(bottoms[-1] + template.contact + RULES["M1.c1"]))
 
 
 def _wire_tracks(schematic, terminals, width, template):

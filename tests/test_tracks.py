@@ -83,7 +83,7 @@ def test_every_cell_fits_between_the_taps_of_a_block_row():
         assert width <= room + 1e-9
 
 
-def test_template_refuses_what_does_not_fit_between_the_taps():
+def test_widest_cell_is_the_room_between_taps_the_architecture_counts():
     assert TEMPLATE.widest_cell == pytest.approx(block_tap_span())
 
 
