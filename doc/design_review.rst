@@ -463,7 +463,9 @@ wave's measured times.
        so the central wave sits at the 35 minutes with no margin. Commit
        9c5835c, which splits the generator's and the characteriser's
        modules and shortens one test deck, took 2,062 s (build 533 s,
-       tests 34 s, stage 1 84 s, whole run 1,392 s). The clock-stop deck now takes steps of
+       tests 34 s, stage 1 84 s, whole run 1,392 s), and commit 1615744,
+       which draws the tracks cells' contact columns through one helper,
+       2,054 s (build 569 s, tests 33 s, stage 1 78 s, whole run 1,352 s). The clock-stop deck now takes steps of
        up to 50 us, the drive and keeper decks steps of up to 50 ps, and
        the driver's CLK and HVDD pins are short pieces of their lines. One ``clockstop``
        point went from 95 s to 25 s on one core, and pin access in
