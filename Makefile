@@ -9,10 +9,6 @@ PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLOCK ?= hsreg8
 BLOCK_OUT := build/block/$(BLOCK)
 
-# OpenROAD's tapcell sets a row's own taps at most twice this far apart, so every
-# diffusion lies within 19.5 um of a tie in its own row (LU.a and LU.b allow 20 um)
-TAP_DISTANCE := 19
-
 # Detailed routing runs on a fixed number of threads so that its result does not
 # depend on the machine
 ROUTE_THREADS := 2
@@ -44,10 +40,13 @@ lib: extract
 verilog: lib
 	$(PYTHON) -m damask.cli verilog
 
+# Place and route the block. OpenROAD's tapcell sets an inner row's taps twice
+# the template's tap distance apart, which is the template's tap pitch.
 block: verilog
 	@test -d "$(PLATFORM)" || { echo "make: FLOW_HOME holds no platforms/ihp-sg13g2"; exit 1; }
 	mkdir -p $(BLOCK_OUT)
-	BLOCK=$(BLOCK) OUT=$(BLOCK_OUT) THREADS=$(ROUTE_THREADS) TAP_DISTANCE=$(TAP_DISTANCE) \
+	distance=$$($(PYTHON) -c 'from damask.template import TEMPLATE; print(TEMPLATE.tap_distance)') && \
+	BLOCK=$(BLOCK) OUT=$(BLOCK_OUT) THREADS=$(ROUTE_THREADS) TAP_DISTANCE=$$distance \
 	  TECH_LEF=$(PLATFORM)/lef/sg13g2_tech.lef CELL_LEF=lef/damask.lef \
 	  LIBERTY=lib/damask_typ_3p30V_27C.lib NETLIST=block/$(BLOCK)/$(BLOCK).v \
 	  RCX_RULES=$(PLATFORM)/rcx_patterns.rules \

@@ -84,14 +84,38 @@ class Template:
     tap_psd_margin: float = 0.10
     tap_width: float = 0.96
     tap_pitch_limit: float = 40.0
-    # Room between two taps of a block row, whose taps the block flow sets closer
-    # together than the latch-up rules need
-    widest_cell: float = 36.96
+    # Tap pitch of a block's inner rows in tap widths, from which the block flow
+    # takes its tap distance
+    tap_pitch_widths: int = 39
 
     @property
     def activ_margin(self):
         """Activ edge to the cell side, for the outermost contact column"""
         return self.first_column - self.contact / 2 - self.activ_enclosure
+
+    @property
+    def tap_pitch(self):
+        """Distance from tap to tap in a block's inner rows"""
+        return round(self.tap_pitch_widths * self.tap_width, 3)
+
+    @property
+    def tap_distance(self):
+        """The distance that OpenROAD's tapcell takes to set inner-row taps one pitch apart"""
+        return round(self.tap_pitch / 2, 3)
+
+    @property
+    def widest_cell(self):
+        """Room between two taps of an inner row"""
+        return round(self.tap_pitch - self.tap_width, 3)
+
+    @property
+    def edge_room(self):
+        """Room between two taps of a core's top or bottom row
+
+        tapcell sets those rows' taps half the pitch apart, rounded down to
+        whole tap widths.
+        """
+        return round((self.tap_pitch_widths // 2 - 1) * self.tap_width, 3)
 
     def metal2_tracks(self, width):
         """Metal2 track x positions inside a cell of this width"""
@@ -118,7 +142,7 @@ class Template:
             raise TemplateError(f"cell width {width} um is not a multiple of the site width {self.site_width} um")
         if width > self.widest_cell + 1e-9:
             raise TemplateError(f"cell width {width} um is more than the {self.widest_cell} um between two taps "
-                                "of a block row")
+                                "of a block's inner row")
 
     def validate(self):
         """Check every number against the rule it records"""
@@ -183,8 +207,12 @@ class Template:
         need(self.pad_width >= via and self.wire_width >= via, f"pins narrower than a Via1 with its enclosure ({via} um)")
         need(self.pad_height >= rule["V1.a"] + 2 * rule["V1.c1"], "gate pad shorter than a Via1 with its end enclosure")
         need(self.tap_pitch_limit <= 2 * min(rule["LU.a"], rule["LU.b"]) + 1e-9, "tap pitch is over twice the LU.a or LU.b distance")
-        need(self.widest_cell <= self.tap_pitch_limit - self.tap_width + 1e-9,
-             f"widest cell {self.widest_cell} um does not fit between taps {self.tap_pitch_limit} um apart (LU.a, LU.b)")
+        if not isinstance(self.tap_pitch_widths, int):
+            raise TemplateError(f"tap pitch of {self.tap_pitch_widths} tap widths is not a whole number")
+        need(self.edge_room > 0, f"tap pitch of {self.tap_pitch_widths} tap widths leaves no room between the taps "
+                                 "of a core's top and bottom rows")
+        need(self.tap_pitch <= self.tap_pitch_limit + 1e-9,
+             f"tap pitch {self.tap_pitch} um is over the {self.tap_pitch_limit} um that LU.a and LU.b allow")
         tie_side = (self.tap_width - self.tap_tie_width) / 2
         need(self.pmos_top - self.tap_well_tie - self.nwell_bottom >= rule["NW.e1.digibnd"] - 1e-9, "well tie is inside NW.e1 of the well edge")
         need(self.nwell_bottom - self.nmos_bottom - self.tap_substrate_tie >= rule["NW.f1.digibnd"] - 1e-9, "substrate tie is inside NW.f1 of the well")

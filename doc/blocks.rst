@@ -104,9 +104,10 @@ netlist, then runs these steps.
        Metal1 and Metal2 tracks fall on the cells' tracks.
    * - Taps
      - ``damask_tap_1`` at both ends of every row and at a distance of
-       19 um, which OpenROAD turns into taps at most 38 um apart in each
-       row. Every diffusion then lies within 19.5 um of a tie in its own
-       row, inside the 20 um of LU.a and LU.b.
+       18.72 um, half the template's tap pitch, which OpenROAD turns into
+       taps 37.44 um apart in the inner rows and 18.24 um apart in the top
+       and bottom rows. Every diffusion then lies within 18.72 um of a tie
+       in its own row, inside the 20 um of LU.a and LU.b.
    * - Fixed cells
      - each instance that the settings place, by row and first site. The
        driver takes 36.00 um of a row, so it goes in a gap of 36.48 um

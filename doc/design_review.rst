@@ -23,10 +23,11 @@ The library holds the row template, nine cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
 driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
 C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
-``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``clockstop``, ``ratio``
-and ``edges`` benches, and the unbalanced-capacitor and inner-clock-pair
-faults. So findings 1, 2, 3, 4, 5, 8, 9 and 19 are covered, findings 6, 7,
-11, 12, 13, 14, 16, 18 and 21 in part, and the others not yet. The status column
+``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``midrail_least``,
+``clockstop``, ``ratio`` and ``edges`` benches, and the unbalanced-capacitor
+and inner-clock-pair faults. So findings 1, 2, 3, 4, 5, 8, 9, 19, 23, 24 and
+25 are covered, findings 6, 7, 11, 12, 13, 14, 16, 18 and 21 in part, and the
+others not yet. The status column
 names the part whose issue brings each test. When you build one of these parts,
 you build its tests with it and update its rows here.
 
@@ -62,11 +63,10 @@ Findings of the design review
        holding 1 and with new data every cycle, and the data moved the rail
        by under 0.01 VDD. ``tests/faults/inner_clock_pair.patch`` moves the
        clocked pairs next to the storage node; it shifted the settled rail
-       by up to 0.04 VDD either way and failed ``midrail_settled_high`` at
-       0.558 VDD (least load holding 0, tt 125 C) and
-       ``midrail_settled_low`` at 0.448 VDD (rated load holding 1, tt
-       125 C). At the other points it stayed inside the band. See the
-       mid-rail page.
+       by up to 0.04 VDD either way, and left the settled band only at tt
+       125 C: 0.558 VDD with the least load holding 0 and 0.448 VDD with
+       the rated load holding 1. Its ``[[fault]]`` entry must fail
+       ``midrail_least_settled_high``, and does. See the mid-rail page.
    * - 2
      - Body effect starves the lower-pair PMOS.
      - high
@@ -165,12 +165,12 @@ Findings of the design review
        ``minutes`` is set from measured time.
      - Each CI stage is timed, and ``signoff sim`` of ``midrail`` is timed
        at every corner.
-     - Partly. ``midrail`` runs 130 cycles with its six cases one after
-       another in one deck. Each load is two latch instances as wide as the
-       number of flip-flops, so real latches cost no more than modelled
-       ones; a point takes about a minute on one core (see the mid-rail
-       page), with ``minutes`` at 10. The CI stages come with the routed
-       ``hsreg8``.
+     - Partly. ``midrail`` at the rated load and ``midrail_least`` at the
+       least load each run 130 cycles with their three cases one after
+       another. Each load is two latch instances as wide as the number of
+       flip-flops, so real latches cost no more than modelled ones. The
+       mid-rail page gives the time of each bench on one core, and every
+       CI stage prints its time.
    * - 7
      - A clock stop at 125 C loses stored states.
      - high
@@ -206,9 +206,10 @@ Findings of the design review
      - ``signoff run --only faults``, with the margin above the first-edge
        band at ss -40 C recorded.
      - Built. ``tests/faults/unbalanced_caps.patch`` makes CA eight times
-       CB, and the whole run must fail ``midrail_high``. In
-       ``signoff run signoff/central.toml --only faults`` the least excess
-       was at ss -40 C, 0.644 VDD against the 0.60 limit.
+       CB, and the whole run must fail ``midrail_high``, the rated load's
+       row. The least excess was at ss -40 C, 0.669 VDD against the 0.60
+       limit, and the least load, which the fault no longer reruns, peaked
+       at 0.644 VDD there (see the mid-rail page).
    * - 9
      - The ratio study counts the wrong capacitors.
      - medium
@@ -537,3 +538,91 @@ wave's measured times.
      - The ``ratio`` real-load row at both corners and three temperatures.
      - Not built yet. Comes with the issue about the keeper at every
        process corner. Pending under ``damask:review:finding22_ratio_real_load``.
+
+Findings 23 to 26, from the review of the split
+-----------------------------------------------
+
+A review of the plan as changed after issues 19 to 21, when the mid-rail
+bench was split by load, four rows were added to the lock and the budget
+table was set again from measured parts, filed four more findings. It worked
+by reading the plan, the lock, ``signoff help`` and the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 3 12 6 25 22 20 14
+
+   * - No.
+     - Finding
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run that covers it
+     - Status
+   * - 23
+     - The tap pitch is not the same in every row.
+     - high
+     - With a distance of 19 um, OpenROAD's ``tapcell`` sets taps 37.44 um
+       apart in inner rows and 18.24 um apart in a core's top and bottom
+       rows, and the routed ``hsreg8`` shows both. A limit read as the room
+       in every row is 17.28 um and refuses the 36.00 um driver. The old
+       36.96 um matches no row.
+     - The template holds the inner-row pitch as a whole number of tap
+       widths, and the flow's distance is derived from it. The generator's
+       limit is that pitch less a tap, 36.48 um. A cell wider than an edge
+       row's room goes in an inner row.
+     - A test that every cell of each routed block sits in a room it fits,
+       failing on a made-up block one site short.
+     - Built. The template holds a pitch of 39 tap widths, 37.44 um, and
+       ``make block`` gives ``tapcell`` half of it, 18.72 um. The routed
+       ``hsreg8`` came out the same as with 19 um, DEF and net report
+       alike. The generator refuses a cell wider than 36.48 um.
+       ``tests/test_block.py`` finds every cell of the routed ``hsreg8``
+       inside the room between its two taps, and fails
+       ``tests/cases/room_one_site_short.def``, where the driver has
+       35.52 um. It also holds the routed inner row's taps to 37.44 um and
+       the top and bottom rows' to 18.24 um. The old test of this finding
+       passed by mistake: its DEF reader skipped every component with a
+       ``SOURCE`` attribute, which all taps have, and stopped on "no row
+       holds two taps". The reader now fails a DEF of which it reads fewer
+       components than the DEF declares.
+   * - 24
+     - The split stops judging lost bits at the least load.
+     - high
+     - The row ``midrail_capture`` reads ``midrail.capture_errors``. After
+       the split the one-flip-flop register prints
+       ``midrail_least.capture_errors``, which no row names, so a capture
+       failure at the least load would pass.
+     - A row ``midrail_least_capture``, at most 0 at -40, 27 and 125 C.
+     - The whole run's spec items.
+     - Built. ``signoff/central.toml`` holds ``midrail_least_capture``
+       beside ``midrail_capture``. In ``signoff sim signoff/central.toml
+       midrail midrail_least`` both rows met 0 at all six points.
+   * - 25
+     - CI breaks between the lock change and the split.
+     - medium
+     - The shared lock already differs from the project's copy, so every
+       whole run fails ``lock`` until it is copied. Copied alone, it adds
+       four rows whose bench does not exist. A fault moved before that
+       bench exists errors, and one left on ``midrail_settled_high`` after
+       the split loses its only catch.
+     - One submission copies the lock, splits the deck, adds the bench and
+       the capture row, and moves both faults.
+     - The whole run of that submission.
+     - Built. One commit copies the lock, splits the deck into
+       ``midrail`` and ``midrail_least`` around one deck body, adds
+       ``midrail_least_capture``, and moves the inner-clock-pair fault to
+       ``midrail_least_settled_high``. The unbalanced-capacitor fault stays
+       on ``midrail_high``, now the rated load's row.
+   * - 26
+     - The characterisation budget leaves out the flip-flop's constraint
+       tables.
+     - medium
+     - The measured 795 to 953 s covers the latch's four tables at 5.6
+       transients a point. The flip-flop's four tables at both corners add
+       about 560 s, over a 1,500 s line before the new logic cells.
+     - Characterisation gets 1,700 s, taken from the whole run's checks,
+       and the total stays 6,630 s.
+     - Each issue's closing note gives the part's time against its line.
+     - The budget line is the architecture's. The flip-flop and its
+       tables are not built yet, so the part is not timed against its new
+       line. It comes with the flip-flop.

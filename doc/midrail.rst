@@ -139,32 +139,41 @@ keeper bench draws 4 nA at 150 C. At ss that gives 4 nA / 1.48 uS = 2.7 mV,
 or 0.0009 VDD, and the bench measured the rail 0.0009 VDD from VDD/2. At tt
 it gives 0.00065 VDD against the 0.00065 VDD measured.
 
-The midrail bench
------------------
+The midrail benches
+-------------------
 
-``benches/midrail.sp`` ramps VDD from 0 in 20 ns with the 50 MHz clock on
-from the start, and runs 130 cycles. It holds the driver, its capacitor
-slices, loads of flip-flops and wire on every clock line, and runs six cases
-one after another.
+``benches/midrail.sp`` and ``benches/midrail_least.sp`` ramp VDD from 0 in
+20 ns with the 50 MHz clock on from the start, and run 130 cycles. Each holds
+the driver, its capacitor slices, a load of flip-flops and wire on every
+clock line, and runs three cases one after another, with the data held at 0,
+held at 1 and new every cycle. The two decks differ only in their load. Both
+include one deck body, ``benches/midrail.inc``, and ``tests/test_midrail.py``
+holds each deck to its load line and that include.
 
 .. list-table::
    :header-rows: 1
 
-   * - Case
+   * - Bench
+     - Load
      - Flip-flops
      - Wire on each line
      - Slices
-     - Data
-   * - rated, three cases
+   * - ``midrail``
+     - rated
      - 16
      - 100 fF
      - 23, from rule 2
-     - held at 0, held at 1, new every cycle
-   * - least, three cases
+   * - ``midrail_least``
+     - least
      - 1
-     - none
+     - 1 fF
      - 2
-     - held at 0, held at 1, new every cycle
+
+The load is split into two benches because a planted fault reruns every
+point of the row it must fail, and each bench then reruns only its own three
+cases. The unbalanced-capacitor fault reruns ``midrail``, the rated load,
+and the inner-clock-pair fault reruns ``midrail_least``, the least load,
+where each shows.
 
 Each flip-flop is a master ``damask_c2latch_1``, open while CLK = 0 on the
 clock lines crossed, and a slave, open while CLK = 1. The extracted latch
@@ -174,21 +183,42 @@ holds the same bit and the charge on each line is that of real latches. In
 the third case the data turns over on every falling edge, when the master
 opens.
 
-For each case the bench prints the figures of the locked rows,
+For each case a bench prints the figures of the locked rows,
 ``vh_min_ratio`` and ``vh_max_ratio`` from the end of the ramp, and
 ``vh_settled_min_ratio`` and ``vh_settled_max_ratio`` over the last 100
 cycles, each as a share of VDD. It also prints the swing of each clock line
 over the last 100 cycles, and ``capture_errors``, the number of the last 100
 rising edges after which Q, 5 ns on, did not show the bit that D held 5 ns
-before the edge. The project's spec row ``midrail_capture`` allows none.
+before the edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Rows on ``midrail``
+     - Rows on ``midrail_least``
+   * - lowest and highest mid rail from the first edge (0.40 to 0.60 VDD)
+     - ``midrail_low``, ``midrail_high``
+     - ``midrail_least_low``, ``midrail_least_high``
+   * - lowest and highest mid rail over the last 100 cycles (0.45 to
+       0.55 VDD)
+     - ``midrail_settled_low``, ``midrail_settled_high``
+     - ``midrail_least_settled_low``, ``midrail_least_settled_high``
+   * - lost bits (none allowed)
+     - ``midrail_capture``
+     - ``midrail_least_capture``
+
+The locked specification holds the band rows, at -40, 27 and 125 C at both
+corners. The two capture rows are the project's, at the same points.
 
 Measured band
 -------------
 
 The figures below come from ``signoff sim signoff/central.toml midrail
---corner typ_3p30V_27C,slow_3p00V_125C`` on the extracted cells, with the
-padded driver and real latches. Each range covers the three data cases of
-its load.
+midrail_least`` on the extracted cells, with the padded driver and real
+latches. Each range covers the three data cases of its load. Every figure
+that the two benches print equals, as printed, the one that the six cases of
+the single deck before the split printed at the same point.
 
 .. list-table::
    :header-rows: 1
@@ -249,9 +279,9 @@ The data the flip-flops hold moves the rail by under 0.01 VDD, as rule 1
 expects of clocked devices next to the rails. The planted fault
 ``inner_clock_pair`` below shows what the opposite placement does.
 
-One point of ``signoff sim signoff/central.toml midrail -j 1`` runs all six
-cases on one core. `Time steps of the decks`_ gives its time. The bench's
-``minutes`` is 10.
+One point of each bench runs its three cases on one core. `Time of the
+decks`_ gives their time. The ``minutes`` of ``midrail`` is 10 and that of
+``midrail_least`` 5.
 
 Clock stop
 ----------
@@ -332,10 +362,11 @@ its time. The bench's ``minutes`` is 5.
 Time steps of the decks
 -----------------------
 
-Every sign-off runs ``midrail`` and ``clockstop`` at six points each, and
-``midrail`` again at six points for each of its two fault entries, so these
-two decks take most of the sign-off's simulation time. ``midrail.sp`` and
-``clockstop.sp`` keep only the nets that their figures read. Three decks
+Every sign-off runs ``midrail``, ``midrail_least`` and ``clockstop`` at six
+points each, and one of the mid-rail benches again at six points for each
+of the two fault entries, so these decks take most of the sign-off's
+simulation time. ``midrail.inc`` and ``clockstop.sp`` keep only the nets that
+their figures read. Three decks
 take a larger time step than before.
 
 .. list-table::
@@ -358,7 +389,7 @@ Through the 10 ms stop of ``clockstop`` the mid rail drifts over
 milliseconds, and the 1 us limit took 10,000 time points a case. The
 ``drive`` and ``keeper`` decks run 41 ns with no limit of their own, so
 ngspice held every step to their 5 ps print step, where its own control
-takes larger steps between the edges. ``midrail.sp`` keeps the default
+takes larger steps between the edges. The mid-rail benches keep the default
 limit of 1 ns, which ngspice takes from the print step, for the reason in
 `A faster midrail deck`_.
 
@@ -430,8 +461,8 @@ figures from the operating point, the held mid rail, the keeper current and
 the drive per um, are the same.
 
 The whole run of ``signoff run signoff/central.toml`` with ``midrail.sp``
-as it is now printed the same ``midrail`` figures as the run before this
-change at every point, since keeping fewer nets changes no time point.
+keeping fewer nets printed the same ``midrail`` figures as the run before
+that change at every point, since keeping fewer nets changes no time point.
 
 A faster midrail deck
 ~~~~~~~~~~~~~~~~~~~~~
@@ -453,18 +484,17 @@ that deck stopped with "timestep too small" at node CKPB again, under both
 planted faults, and so neither fault entry could fail its row. Looser
 tolerances did no better in trials at tt and 27 C: a ``reltol`` of 2e-3 or
 a ``chgtol`` of 1e-13 stopped runs the same way, and Gear's method was
-slower. So ``midrail`` keeps its 1 ns limit, and its time stands open on
-``signoff/pending``.
+slower. So the mid-rail benches keep the 1 ns limit, and the split by load
+brings their time within budget (`Time of the decks`_).
 
 Time of the decks
 ~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/central.toml clockstop -j 1``, the same for
-``midrail``, and for ``drive keeper edges derate``, ran side by side on
-separate cores of the 8-core development machine, once on the tree before
-this change and once on it, with other measurements on the remaining cores.
-The last run on this tree ran alone, after the step of ``drive`` and
-``keeper`` changed.
+The budgets are the architecture's, in seconds of one core. The clock-stop
+and driver decks were timed when their steps changed. ``signoff sim
+signoff/central.toml clockstop -j 1`` and the same for ``drive keeper edges
+derate`` ran side by side on separate cores of the 8-core development
+machine, before and after that change.
 
 .. list-table::
    :header-rows: 1
@@ -476,18 +506,52 @@ The last run on this tree ran alone, after the step of ``drive`` and
    * - ``clockstop``
      - 570
      - 148
-     - 360
-   * - ``midrail``
-     - 644
-     - 651
-     - 360
+     - 200
    * - ``drive``, ``keeper``, ``edges`` and ``derate``
      - 485
      - 209
-     - 500
+     - 300
 
-A ``midrail`` point takes about 108 s on one core, and each of its two
-fault entries runs the six points again.
+The mid-rail benches and their fault entries were timed on one core each,
+before and after the split by load. ``signoff sim signoff/central.toml
+midrail -j 1`` gives a bench's time, and the same for ``midrail_least``. A
+fault entry's time runs from its first deck to its last in ``signoff run
+--only faults -j 1`` on a copy of ``signoff/central.toml`` that holds that
+entry alone. Its build, ``make extract`` in the fault copy, took 14 s more.
+In the first set of runs, three runs on the tree before the split and four
+on the split tree went side by side on separate cores, with a four-core
+``signoff sim`` of both benches on the rest at the start. In the second set,
+two runs went side by side on an otherwise idle machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, six points on one core
+     - Before the split, first set (s)
+     - Split, first set (s)
+     - Split, second set (s)
+   * - ``midrail``
+     - 671, six cases
+     - 358
+     - 328
+   * - ``midrail_least``
+     - in ``midrail``
+     - 311
+     - 310
+   * - ``unbalanced_caps`` fault entry
+     - 650, six cases
+     - 359
+     - 319
+   * - ``inner_clock_pair`` fault entry
+     - 668, six cases
+     - 306
+     - 298
+
+The least load costs nearly as much as the rated load, because each flip-flop
+group is one latch instance as wide as the group, and the driver and the
+slices are the same circuit in both. In the second set the two benches took
+638 s against their budget of 660 s, and the two fault entries 617 s against
+their 660 s. Before the split the two fault entries took 1,318 s.
 
 Band edges
 ----------
@@ -602,11 +666,13 @@ The unbalanced-capacitor fault
 The planted fault ``tests/faults/unbalanced_caps.patch`` shrinks CB of the
 slice to an eighth of CA's gate area. The ``[[fault]]`` entry remakes the
 cells and their extraction with it, and the whole run must then fail
-``midrail_high``. In ``signoff run signoff/central.toml --only faults`` every
-case failed at every corner and temperature. The smallest excess over the
-0.60 VDD limit was at ss and -40 C: the least load peaked at 0.644 VDD and
-the rated load at 0.669 VDD, with the padded driver and real latches. The
-fault run of both planted faults took 1,293 s on four cores.
+``midrail_high``, the rated load's row, so it reruns ``midrail`` alone. In
+``signoff run --only faults`` on a copy of ``signoff/central.toml`` that
+holds this entry alone, every case failed at every corner and temperature,
+with the rated load peaking at 0.669 to 0.701 VDD. The smallest excess over
+the 0.60 VDD limit was at ss and -40 C, 0.669 VDD. The least load, which
+the entry no longer reruns, peaked at 0.644 to 0.677 VDD under the same
+patch before the split.
 
 The inner-clock-pair fault
 --------------------------
@@ -618,19 +684,21 @@ design review describes. It also reorders the latch recipe's columns, so
 the fault copy draws and extracts cleanly. Each clock pin's charge then
 follows the stored bit. The ``[[fault]]`` entry remakes the cells and their
 extraction with the patch, and the whole run must then fail
-``midrail_settled_high``.
+``midrail_least_settled_high``, the least load's row, so it reruns
+``midrail_least`` alone.
 
-In ``signoff run signoff/central.toml --only faults`` the highest settled
-rail of the register holding 0 rose by 0.015 to 0.036 VDD against the run
-without the patch, and the lowest of the register holding 1 fell by 0.013
-to 0.041 VDD, the most at the rated load. The rail left the settled band only at tt
-and 125 C: the least load holding 0 reached 0.558 VDD, over the 0.55 VDD of
-``midrail_settled_high``, and the rated load holding 1 fell to 0.448 VDD,
-under the 0.45 VDD of ``midrail_settled_low``. At the other five points it
-stayed inside the band, up to 0.550 VDD and down to 0.451 VDD. The fault
-is caught, with 0.008 VDD to spare. Finding 1 expected 0.55 to 0.57 VDD and
-0.44 to 0.47 VDD for the reviewer's latch; the drawn latch's clocked devices
-couple less into the storage node.
+Before the split, the same patch raised the highest settled rail of the
+register holding 0 by 0.015 to 0.036 VDD against the run without it, and
+lowered the lowest of the register holding 1 by 0.013 to 0.041 VDD, the
+most at the rated load. The rail left the settled band only at tt and
+125 C: the least load holding 0 reached 0.558 VDD, over the 0.55 VDD limit,
+and the rated load holding 1 fell to 0.448 VDD, under 0.45 VDD. At the other
+five points it stayed inside the band, up to 0.550 VDD and down to
+0.451 VDD. The entry on ``midrail_least_settled_high`` catches the first of
+these, with 0.008 VDD to spare, in ``signoff run --only faults`` on a copy
+of ``signoff/central.toml`` that holds this entry alone. Finding 1 expected
+0.55 to 0.57 VDD and 0.44 to 0.47 VDD for the reviewer's latch. The drawn
+latch's clocked devices couple less into the storage node.
 
 The fixed point on ideal elements
 ---------------------------------

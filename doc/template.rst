@@ -185,10 +185,15 @@ only, the table says so.
      - 40.0
      - LU.a and LU.b, 20.00 each. Halfway between two taps at this pitch, a
        diffusion is no further from a tie than these rules allow.
+   * - Tap pitch
+     - 37.44
+     - 39 tap widths, from tap to tap in a block's inner rows. It stays
+       under the tap pitch limit, and the block flow takes its tap distance
+       from it.
    * - Widest cell
-     - 36.96
-     - The room between two taps of a block row, which the block flow sets
-       closer together than the tap pitch limit. No cell may be wider.
+     - 36.48
+     - The tap pitch less one tap, the room between two taps of an inner
+       row. No cell may be wider.
 
 A finger is at most as wide as its region, from the NMOS bottom edge to the
 NMOS top limit, or from the PMOS bottom limit to the PMOS top edge.
@@ -197,12 +202,33 @@ Taps and the pSD band
 ---------------------
 
 Logic cells carry no ties, so every row needs taps. The block flow places
-``damask_tap_1`` in each row, closer together than the tap pitch limit. The
-generator refuses a cell wider than the widest cell of the table above, so
-that a cell fits between two taps. The routed ``hsreg8`` sets the taps of its
-middle row closer still and leaves 36.48 um between them, so a cell of the
-widest width would fit no row of it. The pending list names this as
-``damask:template:widest_cell``.
+``damask_tap_1`` at both ends of every row and gives OpenROAD's ``tapcell``
+half the template's tap pitch as its distance, 18.72 um. ``tapcell`` then
+sets the taps of a core's inner rows one pitch apart, with the rows offset by
+half a pitch. It sets the taps of the top and bottom rows half a pitch apart,
+rounded down to whole tap widths, 19 tap widths or 18.24 um. So the rooms
+between taps are these.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Taps apart (um)
+     - Room between two taps (um)
+   * - inner rows
+     - 37.44
+     - 36.48
+   * - top and bottom rows of a core
+     - 18.24
+     - 17.28
+
+The generator refuses a cell wider than the widest cell, the room of an
+inner row, so every cell fits some row. A cell wider than the room of the
+top and bottom rows, such as the 36.00 um driver, must go in an inner row.
+``tests/test_block.py`` reads each routed block's DEF and checks that every
+cell sits inside the room between the two taps beside it. It also checks
+that the routed ``hsreg8`` sets its inner row's taps one tap pitch apart and
+its top and bottom rows' taps 18.24 um apart.
 
 The tap is two sites wide and holds no devices. Its only ports are VDD and
 VSS. At the centre of the tap, a substrate tie in P+ Activ starts at the NMOS
@@ -377,8 +403,12 @@ failure and raises ``TemplateError`` with a message that names the rule, for
 example "NWell edge is inside NW.d1 of the NMOS region". The generator then
 stops with "template refused" and that message. The function ``template``
 returns the template with some numbers changed and validated, so you can try
-a change before you record it. ``Template.check_width`` refuses a cell width
-off the site grid or wider than the widest cell.
+a change before you record it. The tap pitch must be a whole number of tap
+widths, no more than the tap pitch limit, and wide enough to leave room
+between the taps of a core's top and bottom rows. ``Template.check_width``
+refuses a cell width off the site grid or wider than the widest cell, with
+"cell width 36.96 um is more than the 36.48 um between two taps of a block's
+inner row".
 
 The outline step
 ----------------

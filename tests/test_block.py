@@ -12,6 +12,8 @@ from damask.template import TEMPLATE
 
 ROOT = Path(__file__).parent.parent
 BLOCK = ROOT / "build" / "block" / "hsreg8"
+CASES = ROOT / "tests" / "cases"
+TAP = "damask_tap_1"
 EXTRACTED = ROOT / "build" / "extracted"
 TYPICAL = ROOT / "lib" / "damask_typ_3p30V_27C.lib"
 UNITS = {"": 1e15, "f": 1.0, "p": 1e3, "a": 1e-3}
@@ -42,21 +44,24 @@ def test_report_holds_every_signal_net_once():
     assert set(report()) == names
 
 
-def routed_def():
-    """The routed DEF's text and its database units per um"""
-    path = BLOCK / "hsreg8.def"
-    assert path.is_file(), "run make block first"
+def routed_def(path=BLOCK / "hsreg8.def"):
+    """A routed DEF's text and its database units per um"""
+    assert path.is_file(), f"{path} is missing; run make block first"
     text = path.read_text()
     units = re.search(r"^UNITS DISTANCE MICRONS (\d+) ;", text, re.M)
     assert units, f"{path}: no UNITS DISTANCE"
     return text, int(units[1])
 
 
-def placed_cells():
-    """Each instance's cell and lower left corner in um"""
-    text, units = routed_def()
-    found = re.findall(r"^\s*- (\S+) (\S+) \+ (?:FIXED|PLACED|FIRM) \( (-?\d+) (-?\d+) \)", text, re.M)
-    assert found, "the routed DEF places no instance"
+def placed_cells(path=BLOCK / "hsreg8.def"):
+    """Each instance's cell and lower left corner in um, every component read"""
+    text, units = routed_def(path)
+    declared = re.search(r"^COMPONENTS (\d+) ;(.*?)^END COMPONENTS", text, re.M | re.S)
+    assert declared, f"{path}: no COMPONENTS section"
+    found = re.findall(r"^\s*- (\S+) (\S+) [^;]*?\+ (?:FIXED|PLACED|FIRM) \( (-?\d+) (-?\d+) \)",
+                       declared[2], re.M)
+    assert found, f"{path}: the DEF places no instance"
+    assert len(found) == int(declared[1]), f"{path}: read {len(found)} of {declared[1]} components"
     return {name: (cell, int(x) / units, int(y) / units) for name, cell, x, y in found}
 
 
@@ -76,39 +81,110 @@ def routed_points(net):
     return points
 
 
-def widest_room(cells):
-    """The widest room between two neighbouring taps of one row, in um"""
+def lef_widths():
+    """Each cell's width in um, from the committed library LEF"""
+    text = (ROOT / "lef" / "damask.lef").read_text()
+    widths = {name: float(width) for name, width in
+              re.findall(r"^MACRO (\S+)\n(?:(?!END ).*\n)*?\s*SIZE ([\d.]+) BY", text, re.M)}
+    assert widths, "lef/damask.lef holds no MACRO with a SIZE"
+    return widths
+
+
+def misfits(cells, widths):
+    """Each cell that does not sit inside the room between the two taps beside it in its row"""
+    taps = {}
+    for cell, x, y in cells.values():
+        if cell == TAP:
+            taps.setdefault(y, []).append(x)
+    found = []
+    for name, (cell, x, y) in sorted(cells.items()):
+        if cell == TAP:
+            continue
+        assert cell in widths, f"{name}: the LEF has no cell {cell}"
+        left = [tap for tap in taps.get(y, []) if tap <= x]
+        right = [tap for tap in taps.get(y, []) if tap > x]
+        if not left or not right:
+            found.append(f"{name} ({cell}) at {x:.2f} um in the row at {y:.2f} um has no tap on its "
+                         f"{'left' if not left else 'right'}")
+            continue
+        start, end = max(left) + TEMPLATE.tap_width, min(right)
+        if x < start - 1e-6 or x + widths[cell] > end + 1e-6:
+            found.append(f"{name} ({cell}, {widths[cell]:.2f} um) at {x:.2f} um does not fit the "
+                         f"{end - start:.2f} um room from {start:.2f} to {end:.2f} um in the row at {y:.2f} um")
+    return found
+
+
+def routed_blocks():
+    return sorted(path.name for path in (ROOT / "block").iterdir() if path.is_dir())
+
+
+@pytest.mark.parametrize("block", routed_blocks())
+def test_every_cell_of_a_routed_block_sits_in_a_room_it_fits(block):
+    cells = placed_cells(ROOT / "build" / "block" / block / f"{block}.def")
+    print(f"{block}: {len(cells)} instances, {sum(cell == TAP for cell, _, _ in cells.values())} of them taps")
+    assert misfits(cells, lef_widths()) == []
+
+
+def test_made_up_block_with_exact_room_passes():
+    assert misfits(placed_cells(CASES / "room_exact.def"), lef_widths()) == []
+
+
+def test_made_up_block_one_site_short_fails():
+    found = misfits(placed_cells(CASES / "room_one_site_short.def"), lef_widths())
+    print(found)
+    assert found == ["driver (damask_hsdrv_1, 36.00 um) at 0.96 um does not fit the 35.52 um room "
+                     "from 0.96 to 36.48 um in the row at 0.00 um"]
+
+
+@pytest.mark.parametrize("taps", [[0.0, 36.96, 74.88], [74.88, 36.96, 0.0], [36.96, 0.0, 74.88]])
+def test_room_is_taken_between_the_nearest_taps_in_any_order(taps):
+    widths = {TAP: TEMPLATE.tap_width, "damask_hsdrv_1": 36.00}
+    cells = {f"tap_{k}": (TAP, x, 0.0) for k, x in enumerate(taps)}
+    cells["driver"] = ("damask_hsdrv_1", 0.96, 0.0)
+    assert misfits(cells, widths) == []
+    cells["driver"] = ("damask_hsdrv_1", 37.92, 0.0)
+    assert misfits(cells, widths) == []
+    cells["driver"] = ("damask_hsdrv_1", 37.44, 0.0)
+    assert len(misfits(cells, widths)) == 1
+
+
+def test_room_needs_a_tap_on_each_side_in_the_cell_row():
+    widths = {TAP: TEMPLATE.tap_width, "damask_inv_1": 1.44}
+    cells = {"tap": (TAP, 0.0, 0.0), "other": (TAP, 40.0, 5.04), "inv": ("damask_inv_1", 0.96, 0.0)}
+    assert misfits(cells, widths) == ["inv (damask_inv_1) at 0.96 um in the row at 0.00 um has no tap on its right"]
+
+
+def test_room_refuses_a_cell_that_the_lef_lacks():
+    cells = {"tap": (TAP, 0.0, 0.0), "right": (TAP, 9.6, 0.0), "odd": ("nokit_inv_1", 0.96, 0.0)}
+    with pytest.raises(AssertionError, match="the LEF has no cell nokit_inv_1"):
+        misfits(cells, lef_widths())
+
+
+@pytest.mark.parametrize("case, words", [("room_garbled.def", "read 2 of 3 components"),
+                                         ("room_absent.def", "is missing")])
+def test_garbled_or_missing_block_fails(case, words):
+    with pytest.raises(AssertionError, match=words):
+        placed_cells(CASES / case)
+
+
+def widest_gaps(cells):
+    """The widest tap-to-tap distance of the core's top and bottom rows and of its inner rows, in um"""
     rows = {}
     for cell, x, y in cells.values():
-        if cell == "damask_tap_1":
+        if cell == TAP:
             rows.setdefault(y, []).append(x)
-    rooms = [b - a - TEMPLATE.tap_width for xs in rows.values() for a, b in zip(sorted(xs), sorted(xs)[1:])]
-    assert rooms, "no row holds two taps"
-    return max(rooms)
+    assert len(rows) >= 3, "the core has no inner row"
+    gaps = {y: max(b - a for a, b in zip(sorted(xs), sorted(xs)[1:])) for y, xs in rows.items() if len(xs) > 1}
+    assert len(gaps) == len(rows), "a row holds a single tap"
+    edges = (min(rows), max(rows))
+    return max(gaps[y] for y in edges), max(gap for y, gap in gaps.items() if y not in edges)
 
 
-@pytest.mark.parametrize("taps, room", [
-    ([0.0, 37.92], 36.96), ([0.0, 18.24, 37.44], 18.24), ([0.0, 37.44, 55.68], 36.48),
-    ([55.68, 0.0, 37.44], 36.48), ([0.0, 18.24, 55.68], 36.48)])
-def test_widest_room_is_the_widest_gap_of_any_row(taps, room):
-    cells = {f"tap_{k}": ("damask_tap_1", x, 5.04) for k, x in enumerate(taps)}
-    cells["other"] = ("damask_tap_1", 100.0, 10.08)
-    cells["driver"] = ("damask_hsdrv_1", 60.0, 5.04)
-    assert widest_room(cells) == pytest.approx(room)
-
-
-def test_widest_room_needs_two_taps_in_a_row():
-    with pytest.raises(AssertionError, match="no row holds two taps"):
-        widest_room({"tap": ("damask_tap_1", 0.0, 5.04), "other": ("damask_tap_1", 40.0, 10.08)})
-
-
-@pytest.mark.xfail(strict=True, reason="listed miss damask:template:widest_cell: hsreg8's widest room between "
-                                       "taps is 36.48 um")
-def test_widest_cell_fits_between_two_taps_of_the_routed_block():
-    room = widest_room(placed_cells())
-    print(f"widest room between two taps of hsreg8: {room:.2f} um; the template takes cells up to "
-          f"{TEMPLATE.widest_cell} um")
-    assert TEMPLATE.widest_cell <= room + 1e-9
+def test_routed_rows_take_the_template_tap_pitch():
+    edge, inner = widest_gaps(placed_cells())
+    print(f"hsreg8: taps up to {edge:.2f} um apart in the top and bottom rows and {inner:.2f} um in the inner row")
+    assert inner == pytest.approx(TEMPLATE.tap_pitch)
+    assert edge == pytest.approx(TEMPLATE.edge_room + TEMPLATE.tap_width)
 
 
 def test_clock_loads_and_slices_sit_next_to_the_driver():

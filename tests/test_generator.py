@@ -38,7 +38,7 @@ def test_fill_just_past_the_room_between_taps_is_refused():
     sites = round(TEMPLATE.widest_cell / TEMPLATE.site_width)
     taken = layout.build(schematic, recipe.Recipe("fill", [], {}, sites=sites), TEMPLATE)
     print(f"fill of {sites} sites: {taken.width} um")
-    with pytest.raises(layout.LayoutError, match="damask_fill_1: cell width 37.44 um is more than"):
+    with pytest.raises(layout.LayoutError, match="damask_fill_1: cell width 36.96 um is more than"):
         layout.build(schematic, recipe.Recipe("fill", [], {}, sites=sites + 1), TEMPLATE)
 
 

@@ -157,9 +157,17 @@ def test_ratio_bench_measures_an_ideal_driver(tmp_path):
 
 # The benches' own counts on ideal cells
 
+def bench_body(bench):
+    """A bench deck less its title line, with the files it includes read in"""
+    lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")[1:]
+    included = [re.fullmatch(r"\.include (\S+)", line) for line in lines]
+    return "\n".join((ROOT / "benches" / found[1]).read_text() if found else line
+                     for line, found in zip(lines, included))
+
+
 def run_bench(tmp_path, bench, latch=None):
     """A bench deck on the ideal driver, slice and latch, with the latch text changed if asked"""
-    body = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n", 1)[1]
+    body = bench_body(bench)
     driver_cell = (ROOT / "tests" / "cases" / "ideal_driver.spice").read_text()
     cells = (ROOT / "tests" / "cases" / "ideal_latch.spice").read_text()
     if latch:
@@ -181,14 +189,25 @@ def counts(text, name):
 NEVER_OPENS = ("vt={vdd / 4}", "vt={vdd * 4}")
 
 
-def test_midrail_counts_no_lost_bit_on_working_latches(tmp_path):
-    assert counts(run_bench(tmp_path, "midrail"), "capture_errors") == [0] * 6
+MIDRAIL_LOADS = {"midrail": ".param flops=16 slices=23 wire=100f", "midrail_least": ".param flops=1 slices=2 wire=1f"}
 
 
-def test_midrail_counts_the_bits_of_latches_that_never_open(tmp_path):
+@pytest.mark.parametrize("bench", MIDRAIL_LOADS)
+def test_midrail_decks_differ_only_in_their_load(bench):
+    lines = [line for line in (ROOT / "benches" / f"{bench}.sp").read_text().splitlines() if line[:1] != "*"]
+    assert lines == [MIDRAIL_LOADS[bench], ".include midrail.inc", ".end"]
+
+
+@pytest.mark.parametrize("bench", MIDRAIL_LOADS)
+def test_midrail_counts_no_lost_bit_on_working_latches(tmp_path, bench):
+    assert counts(run_bench(tmp_path, bench), "capture_errors") == [0] * 3
+
+
+@pytest.mark.parametrize("bench", MIDRAIL_LOADS)
+def test_midrail_counts_the_bits_of_latches_that_never_open(tmp_path, bench):
     # Held at 0 the stuck register shows the right bit; held at 1 it misses all 100,
     # and with new data every cycle it misses every other one
-    assert counts(run_bench(tmp_path, "midrail", NEVER_OPENS), "capture_errors") == [0, 100, 50] * 2
+    assert counts(run_bench(tmp_path, bench, NEVER_OPENS), "capture_errors") == [0, 100, 50]
 
 
 def test_clockstop_counts_no_lost_state_on_working_latches(tmp_path):

@@ -39,7 +39,9 @@ def test_template_holds():
     ({"pmos_top": 4.705}, "pSD above the well tie"),
     ({"tap_width": 1.00}, "site width"),
     ({"tap_pitch_limit": 40.005}, "LU.a or LU.b"),
-    ({"widest_cell": 39.045}, "widest cell .* does not fit between taps"),
+    ({"tap_pitch_widths": 42}, "tap pitch 40.32 um is over the 40.0 um"),
+    ({"tap_pitch_widths": 3}, "no room between the taps of a core's top and bottom rows"),
+    ({"tap_pitch_widths": 39.0}, "not a whole number"),
     ({"pad_y": 1.003}, "grid"),
 ])
 def test_template_just_past_a_rule_is_refused(changes, words):
@@ -60,7 +62,8 @@ def test_template_just_past_a_rule_is_refused(changes, words):
     {"pad_width": 0.21},
     {"tap_well_tie": 0.68},
     {"first_column": 0.235},
-    {"widest_cell": 39.04},
+    {"tap_pitch_widths": 41},
+    {"tap_pitch_widths": 4},
 ])
 def test_template_at_a_rule_is_taken(changes):
     print(f"taking {changes}")
@@ -74,9 +77,21 @@ def test_cell_width_off_the_site_grid_is_refused():
 
 
 def test_cell_wider_than_the_room_between_taps_is_refused():
-    TEMPLATE.check_width(36.96)
-    with pytest.raises(TemplateError, match="36.96 um between two taps of a block row"):
-        TEMPLATE.check_width(37.44)
+    TEMPLATE.check_width(36.48)
+    with pytest.raises(TemplateError, match="36.96 um is more than the 36.48 um between two taps of a block's inner row"):
+        TEMPLATE.check_width(36.96)
+
+
+def test_tap_pitch_gives_the_flow_distance_and_the_rooms_of_each_row():
+    assert TEMPLATE.tap_pitch == pytest.approx(37.44)
+    assert TEMPLATE.tap_distance == pytest.approx(18.72)
+    assert TEMPLATE.widest_cell == pytest.approx(36.48)
+    assert TEMPLATE.edge_room == pytest.approx(17.28)
+
+
+@pytest.mark.parametrize("widths, edge_room", [(38, 17.28), (39, 17.28), (40, 18.24), (4, 0.96)])
+def test_edge_room_is_half_the_pitch_in_whole_tap_widths_less_a_tap(widths, edge_room):
+    assert template(tap_pitch_widths=widths).edge_room == pytest.approx(edge_room)
 
 
 def test_metal2_tracks_sit_at_site_centres():

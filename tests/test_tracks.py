@@ -67,34 +67,21 @@ def test_slice_at_its_width_limit_is_taken_and_past_it_refused():
         layout.build(schematic, replace(plan, max_width=width - 0.005), TEMPLATE)
 
 
-def block_tap_span():
-    """Room between two taps of a block row as the architecture counts it, from the tap distance of the Makefile"""
-    distance = float(re.search(r"^TAP_DISTANCE := ([\d.]+)$", (ROOT / "Makefile").read_text(), re.M)[1])
-    # Taps twice the distance apart, on whole sites; the routed hsreg8 sets them closer (tests/test_block.py)
-    pitch = int(2 * distance / TEMPLATE.site_width) * TEMPLATE.site_width
-    return pitch - TEMPLATE.tap_width
-
-
-def test_every_cell_fits_between_the_taps_of_a_block_row():
-    room = block_tap_span()
+def test_every_cell_fits_between_the_taps_of_an_inner_row():
     for path in sorted(CELLS.glob("*.toml")):
         width = built(path.stem).width
-        print(f"{path.stem}: {width} um of {room:.2f} um")
-        assert width <= room + 1e-9
+        print(f"{path.stem}: {width} um of {TEMPLATE.widest_cell} um")
+        assert width <= TEMPLATE.widest_cell + 1e-9
 
 
-def test_widest_cell_is_the_room_between_taps_the_architecture_counts():
-    assert TEMPLATE.widest_cell == pytest.approx(block_tap_span())
-
-
-def test_driver_one_column_wider_is_taken_and_two_refused():
+def test_driver_as_drawn_is_taken_and_one_column_wider_refused():
     schematic = netlist.read(CELLS / "damask_hsdrv_1.spice")
     plan = recipe.read(CELLS / "damask_hsdrv_1.toml")
-    wider = layout.build(schematic, replace(plan, columns=plan.columns + [["", ""]]), TEMPLATE)
-    print(f"driver with one more column: {wider.width} um")
-    assert wider.width == pytest.approx(TEMPLATE.widest_cell)
-    with pytest.raises(layout.LayoutError, match="37.92 um is more than the 36.96 um between two taps"):
-        layout.build(schematic, replace(plan, columns=plan.columns + [["", ""]] * 2), TEMPLATE)
+    drawn = layout.build(schematic, plan, TEMPLATE)
+    print(f"driver: {drawn.width} um")
+    assert drawn.width == pytest.approx(36.00)
+    with pytest.raises(layout.LayoutError, match="36.96 um is more than the 36.48 um between two taps"):
+        layout.build(schematic, replace(plan, columns=plan.columns + [["", ""]]), TEMPLATE)
 
 
 @pytest.mark.parametrize("psd_bottom, fits", [(1.65, True), (1.645, False)])

@@ -16,6 +16,10 @@ set block [setting BLOCK]
 set out [setting OUT]
 set threads [setting THREADS]
 set tap_distance [setting TAP_DISTANCE]
+if {![string is double -strict $tap_distance] || $tap_distance <= 0} {
+  puts stderr "block: TAP_DISTANCE '$tap_distance' is no positive distance in um"
+  exit 1
+}
 source block/$block/settings.tcl
 file mkdir $out
 set_thread_count $threads
