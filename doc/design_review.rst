@@ -454,28 +454,19 @@ wave's measured times.
        add up to 55 minutes on two cores.
      - Each issue's closing note gives every part's time against its
        budget, and CI runs on two cores.
-     - Built in part. ``.ci/run`` on a clean clone of commit 550ef47 beside
-       a copy of the shared folder, under ``taskset`` on two otherwise idle
-       cores, took 2,098 s and ended SIGNOFF PASS: build 547 s, tests 44 s,
-       stage 1 76 s, whole run 1,410 s. The same run of commit 5886c85,
-       whose code is the same, took 2,147 s (build 566 s, tests 45 s,
-       stage 1 102 s, whole run 1,410 s), and that of commit 87a9820
-       1,976 s (build 585 s, tests 43 s, stage 1 87 s, whole run 1,236 s),
-       so the central wave sits at the 35 minutes with no margin. Commit
-       9c5835c, which splits the generator's and the characteriser's
-       modules and shortens one test deck, took 2,062 s (build 533 s,
-       tests 34 s, stage 1 84 s, whole run 1,392 s), and commit 1615744,
-       which draws the tracks cells' contact columns through one helper,
-       2,054 s (build 569 s, tests 33 s, stage 1 78 s, whole run 1,352 s). The clock-stop deck now takes steps of
-       up to 50 us, the drive and keeper decks steps of up to 50 ps, and
-       the driver's CLK and HVDD pins are short pieces of their lines. One ``clockstop``
-       point went from 95 s to 25 s on one core, and pin access in
-       ``hsreg8`` from 144 s to 51 s. Five targets stay unmet and
-       stand on ``signoff/pending``: a ``midrail`` point takes 108 s on one
-       core against 60 s, pin access 51 s against 10 s, the latch's
-       constraint search 5.6 transients a point against three, the
-       driver's second run adds 241 points, and CI takes 33 to 36 minutes
-       against 35.
+     - Built in part. The mid-rail bench is split by load into
+       ``midrail`` and ``midrail_least``, so each planted fault reruns only
+       the three cases of its own load. ``.ci/run`` on a clean clone of
+       commit 13b6f8a beside a copy of the shared folder, under ``taskset``
+       on two otherwise idle cores, took 1,768 s and ended SIGNOFF PASS:
+       build 577 s, tests 36 s, stage 1 85 s, whole run 1,048 s (spec
+       733 s, faults 313 s). The same run took 1,976 to 2,147 s on five
+       commits before the split. On one core the two mid-rail benches took
+       638 s against their 660 s, and the two fault entries 617 s against
+       their 660 s (see the mid-rail page). Three targets stay unmet and
+       stand on ``signoff/pending``: pin access takes 51 s against 10 s,
+       the latch's constraint search 5.6 transients a point against three,
+       and the driver's second run adds 241 points.
    * - 19
      - A hold search repeated at the rated load cannot agree with the
        table.
@@ -595,8 +586,8 @@ by reading the plan, the lock, ``signoff help`` and the project.
      - A row ``midrail_least_capture``, at most 0 at -40, 27 and 125 C.
      - The whole run's spec items.
      - Built. ``signoff/central.toml`` holds ``midrail_least_capture``
-       beside ``midrail_capture``. In ``signoff sim signoff/central.toml
-       midrail midrail_least`` both rows met 0 at all six points.
+       beside ``midrail_capture``. In the whole run of commit 13b6f8a in
+       CI both rows met 0 at all six points.
    * - 25
      - CI breaks between the lock change and the split.
      - medium
@@ -612,7 +603,11 @@ by reading the plan, the lock, ``signoff help`` and the project.
        ``midrail`` and ``midrail_least`` around one deck body, adds
        ``midrail_least_capture``, and moves the inner-clock-pair fault to
        ``midrail_least_settled_high``. The unbalanced-capacitor fault stays
-       on ``midrail_high``, now the rated load's row.
+       on ``midrail_high``, now the rated load's row. The whole run of that
+       commit (13b6f8a) in CI ended SIGNOFF PASS with the eight locked
+       mid-rail rows and both capture rows met, and each fault caught by
+       its own half: ``inner_clock_pair`` at 0.558 VDD against 0.55 VDD and
+       ``unbalanced_caps`` at 0.669 to 0.701 VDD against 0.60 VDD.
    * - 26
      - The characterisation budget leaves out the flip-flop's constraint
        tables.

@@ -667,10 +667,10 @@ The planted fault ``tests/faults/unbalanced_caps.patch`` shrinks CB of the
 slice to an eighth of CA's gate area. The ``[[fault]]`` entry remakes the
 cells and their extraction with it, and the whole run must then fail
 ``midrail_high``, the rated load's row, so it reruns ``midrail`` alone. In
-``signoff run --only faults`` on a copy of ``signoff/central.toml`` that
-holds this entry alone, every case failed at every corner and temperature,
-with the rated load peaking at 0.669 to 0.701 VDD. The smallest excess over
-the 0.60 VDD limit was at ss and -40 C, 0.669 VDD. The least load, which
+the whole run of ``signoff run signoff/central.toml`` in CI on commit
+13b6f8a, the rated load peaked at 0.669 to 0.701 VDD, over the 0.60 VDD
+limit at every corner and temperature. The smallest excess was at ss and
+-40 C, 0.669 VDD. The least load, which
 the entry no longer reruns, peaked at 0.644 to 0.677 VDD under the same
 patch before the split.
 
@@ -695,8 +695,8 @@ most at the rated load. The rail left the settled band only at tt and
 and the rated load holding 1 fell to 0.448 VDD, under 0.45 VDD. At the other
 five points it stayed inside the band, up to 0.550 VDD and down to
 0.451 VDD. The entry on ``midrail_least_settled_high`` catches the first of
-these, with 0.008 VDD to spare, in ``signoff run --only faults`` on a copy
-of ``signoff/central.toml`` that holds this entry alone. Finding 1 expected
+these, 0.558 VDD at tt and 125 C with 0.008 VDD to spare, in the whole run
+in CI on commit 13b6f8a. Finding 1 expected
 0.55 to 0.57 VDD and 0.44 to 0.47 VDD for the reviewer's latch. The drawn
 latch's clocked devices couple less into the storage node.
 

@@ -180,6 +180,24 @@ def widest_gaps(cells):
     return max(gaps[y] for y in edges), max(gap for y, gap in gaps.items() if y not in edges)
 
 
+def rows_of_taps(*rows):
+    return {f"tap_{y}_{k}": (TAP, x, y) for y, xs in enumerate(rows) for k, x in enumerate(xs)}
+
+
+@pytest.mark.parametrize("edge_row", [[0.0, 18.24, 37.44], [37.44, 18.24, 0.0]])
+@pytest.mark.parametrize("inner_row", [[0.0, 37.44, 55.68], [55.68, 0.0, 37.44]])
+def test_widest_gaps_take_the_widest_of_each_kind_of_row(edge_row, inner_row):
+    assert widest_gaps(rows_of_taps([0.0, 18.24], inner_row, edge_row)) == pytest.approx((19.2, 37.44))
+    assert widest_gaps(rows_of_taps(edge_row, inner_row, [0.0, 18.24])) == pytest.approx((19.2, 37.44))
+
+
+@pytest.mark.parametrize("rows, words", [(([0.0, 18.24], [0.0, 18.24]), "no inner row"),
+                                         (([0.0, 18.24], [0.0], [0.0, 18.24]), "a row holds a single tap")])
+def test_widest_gaps_refuse_a_core_they_cannot_read(rows, words):
+    with pytest.raises(AssertionError, match=words):
+        widest_gaps(rows_of_taps(*rows))
+
+
 def test_routed_rows_take_the_template_tap_pitch():
     edge, inner = widest_gaps(placed_cells())
     print(f"hsreg8: taps up to {edge:.2f} um apart in the top and bottom rows and {inner:.2f} um in the inner row")
