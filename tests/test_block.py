@@ -90,12 +90,18 @@ def lef_widths():
     return widths
 
 
-def misfits(cells, widths):
-    """Each cell that does not sit inside the room between the two taps beside it in its row"""
-    taps = {}
+def taps_by_row(cells):
+    """The x of every tap, by the y of its row, in um"""
+    rows = {}
     for cell, x, y in cells.values():
         if cell == TAP:
-            taps.setdefault(y, []).append(x)
+            rows.setdefault(y, []).append(x)
+    return rows
+
+
+def misfits(cells, widths):
+    """Each cell that does not sit inside the room between the two taps beside it in its row"""
+    taps = taps_by_row(cells)
     found = []
     for name, (cell, x, y) in sorted(cells.items()):
         if cell == TAP:
@@ -169,10 +175,7 @@ def test_garbled_or_missing_block_fails(case, words):
 
 def widest_gaps(cells):
     """The widest tap-to-tap distance of the core's top and bottom rows and of its inner rows, in um"""
-    rows = {}
-    for cell, x, y in cells.values():
-        if cell == TAP:
-            rows.setdefault(y, []).append(x)
+    rows = taps_by_row(cells)
     assert len(rows) >= 3, "the core has no inner row"
     gaps = {y: max(b - a for a, b in zip(sorted(xs), sorted(xs)[1:])) for y, xs in rows.items() if len(xs) > 1}
     assert len(gaps) == len(rows), "a row holds a single tap"
