@@ -54,10 +54,11 @@ block: verilog
 	$(PYTHON) flow/klayout/merge.py --def $(BLOCK_OUT)/$(BLOCK).def \
 	  --lef $(PLATFORM)/lef/sg13g2_tech.lef --lef lef/damask.lef --gds-dir build/gds \
 	  --map $(PLATFORM)/sg13g2.map --top $(BLOCK) --out $(BLOCK_OUT)/$(BLOCK).gds
+	$(PYTHON) -m damask.network --spef $(BLOCK_OUT)/$(BLOCK).spef --out $(BLOCK_OUT)/$(BLOCK)_clocknet.sp
 
-# Simulate the routed block's mid rail from power-up on Magic's extraction of its GDS
-blockrail: block
-	$(PYTHON) flow/blockrail.py --block $(BLOCK) --gds $(BLOCK_OUT)/$(BLOCK).gds --jobs $(JOBS)
+# Simulate the routed block's mid rail from power-up on its extracted clock network
+blockrail: block extract
+	signoff sim $(CONFIG) blockrail -j $(JOBS)
 
 test: block
 	$(PYTHON) -m pytest -q

@@ -1,11 +1,11 @@
 """Mid-rail equation of the half-swing driver"""
 
 import math
-import os
 import re
 import sys
 from dataclasses import dataclass
-from pathlib import Path
+
+from damask import post
 
 # The driver works from the first edge on only with HVDD inside this band
 # (design review, finding 9), in shares of VDD
@@ -201,22 +201,7 @@ def report(text):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        log = Path(argv[0])
-    elif "SIGNOFF_DIR" in os.environ:
-        log = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("midrail: give the ratio bench's log, or run under signoff with SIGNOFF_DIR set", file=sys.stderr)
-        return 2
-    try:
-        lines = report(log.read_text())
-    except (OSError, MidrailError) as error:
-        print(f"midrail: {log}: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    return post.main("midrail", report, (MidrailError,), argv)
 
 
 if __name__ == "__main__":

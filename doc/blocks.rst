@@ -153,7 +153,11 @@ Everything goes to ``build/block/hsreg8/``.
      - the block with every cell's own GDS, written by
        ``flow/klayout/merge.py``
    * - ``hsreg8.spef``
-     - the routed parasitics
+     - the routed parasitics, with coupling, from OpenRCX and the kit
+       platform's RCX rules
+   * - ``hsreg8_clocknet.sp``
+     - the driver's nets as RC with their coupling, and the cells on them,
+       as a SPICE subcircuit for the benches, written by ``damask.network``
    * - ``net_capacitance.txt``
      - each signal net's pin, wire and total capacitance in fF
    * - ``openroad.log``, ``route_drc.rpt``
@@ -165,9 +169,17 @@ labels the block's ports and VDD and VSS on datatype 2 of their metal, which
 Magic reads as ports. It refuses a DEF whose cell is missing from the LEF or
 whose GDS is missing, and writes no file then.
 
-``tests/test_clocknets.py`` holds the four clock nets of the report to
-rule 1 of the mid rail, and ``make blockrail`` simulates the routed block's
-mid rail on Magic's extraction of its GDS. The mid-rail page gives both.
+``damask.network`` reads the SPEF and writes the nets of the driver's pins,
+CLK, the four clock lines and HVDD, as resistors and capacitors. A coupling
+between two nodes of the network stays between them, and a coupling to any
+other net goes to ground. Every cell on those nets comes with it at its own
+pin nodes: the eight latches, with their data nets joined as in the block,
+and the four slices. The subcircuit ``hsreg8_clocknet`` takes the driver's
+pins, the block's CLK pin, VDD, VSS and the data nets that leave the
+latches, in the order that its third comment line lists. The
+``charge_routed`` and ``blockrail`` benches include it, and
+``tests/test_clocknets.py`` holds the four clock nets to rule 1 of the mid
+rail. The mid-rail page gives all three.
 
 The net report takes the wire capacitance from OpenRCX. On D, EN and Q it
 lies 14% to 27% below Magic's extraction of the merged GDS, less the pins'

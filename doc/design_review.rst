@@ -23,11 +23,12 @@ The library holds the row template, nine cells so far (``damask_inv_1``,
 ``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
 driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
 C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
-``hsreg8``, the ``drive``, ``keeper``, ``midrail``, ``midrail_least``,
-``clockstop``, ``ratio`` and ``edges`` benches, and the unbalanced-capacitor
-and inner-clock-pair faults. So findings 1, 2, 3, 4, 5, 8, 9, 19, 23, 24 and
-25 are covered, findings 6, 7, 11, 12, 13, 14, 16, 18 and 21 in part, and the
-others not yet. The status column
+``hsreg8`` and its extracted clock network, the ``drive``, ``keeper``,
+``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
+``blockrail``, ``clockstop``, ``ratio`` and ``edges`` benches, the clock-net
+check, and the unbalanced-capacitor and inner-clock-pair faults. So findings
+1, 2, 3, 4, 5, 8, 9, 14, 15, 16, 19, 23, 24 and 25 are covered, findings 6,
+7, 11, 12, 13, 18, 20 and 21 in part, and the others not yet. The status column
 names the part whose issue brings each test. When you build one of these parts,
 you build its tests with it and update its rows here.
 
@@ -102,11 +103,12 @@ Findings of the design review
        1.70 x 0.45 um. ``midrail`` runs the rated and the least load of
        real latches, and both keep the locked band at every corner and
        temperature, the least load settling within 0.469 to 0.534 VDD.
-       ``make block`` writes each routed net's capacitance from OpenRCX,
-       and ``tests/test_clocknets.py`` holds the four clock nets of
-       ``hsreg8`` to rule 1: ratios 0.957 and 0.983, with the driver's
-       loads placed next to it. ``make blockrail`` runs the routed block's
-       mid rail, settled within 0.486 to 0.546 VDD (see the mid-rail page).
+       ``make block`` writes the routed parasitics with coupling from
+       OpenRCX, and ``tests/test_clocknets.py`` holds the four clock nets
+       of ``hsreg8`` to rule 1 by switched capacitance: ratios 0.972 and
+       0.959, with the driver's loads placed next to it. The
+       ``blockrail`` bench runs the routed block's mid rail, settled within
+       0.470 to 0.522 VDD (see the mid-rail page).
    * - 4
      - The balancing capacitors do not fit between taps.
      - high
@@ -349,11 +351,15 @@ given in the status column.
        network with the coupling between the four nets, and ``midrail``
        also runs on that network. The ``hsreg8`` block routing and the
        mid-rail band bench build this rule.
-     - Partly. ``make blockrail`` runs the mid rail on Magic's
-       extraction of the routed ``hsreg8``, couplings included, and it
-       settles 0.02 to 0.03 VDD above the bench with the same load. Rule 3
-       on switched charge comes with the charge bench. Pending under
-       ``damask:review:case3_switched_charge``.
+     - Built. ``charge_routed`` holds HVDD at VDD/2 on ``hsreg8``'s
+       clock network as OpenRCX extracted it, couplings included, and its
+       rows hold each pair's charge within 8%: 0.948 to 0.985 and 0.980 to
+       1.007 over both corners, three temperatures and three data cases.
+       ``blockrail`` runs the same network free from power-up for 130
+       cycles and keeps the locked band, settled within 0.470 to
+       0.522 VDD, with no wrong bit. The clock-net check weights each
+       coupling by the relative swing of its two lines. The mid-rail page
+       gives the runs.
 
 Findings 15 to 17, from the review of the changes
 -------------------------------------------------
@@ -390,8 +396,14 @@ builds its part closes it.
      - The ``charge`` bench, with a planted case at 9% imbalance that must
        fail, and its spec rows on the rated load and on the routed clock
        network.
-     - Not built yet. Comes with the charge bench. Pending under
-       ``damask:review:finding15_charge_held_rail``.
+     - Built. ``charge`` and ``charge_routed`` hold HVDD at VDD/2 for
+       three cycles, and their four rows hold each pair within 0.92 to
+       1.08 at both corners and -40, 27 and 125 C. On the rated load the
+       pairs came to 0.949 to 0.974 and 0.973 to 0.993.
+       ``tests/test_charge.py`` runs the bench on ideal elements, where
+       pairs made up at 9% fail the rows and pairs at 7% pass, in both
+       directions. The second entry of the inner-clock-pair fault fails
+       ``charge_ckpb_ckn`` by at least 0.092.
    * - 16
      - The routed mid-rail case breaks the CI budget.
      - high
@@ -404,11 +416,11 @@ builds its part closes it.
        are budgeted.
      - Each bench's time at every corner is logged in CI, and the bench's
        ``minutes`` is set from it.
-     - Partly. ``make blockrail`` runs the routed ``hsreg8`` whole, its
-       8 real latches included, in 12 runs of 130 cycles that took 4 minutes
-       22 s on six cores; CI does not run it. ``midrail`` stands for each group
-       of flip-flops with one latch instance as wide as the group. Pending
-       under ``damask:review:finding16_routed_modelled_loads``.
+     - Built. ``blockrail`` runs the routed network of ``hsreg8`` with
+       its flip-flops of two real latches each at their pin positions, and
+       no planted fault reruns it. Rule 3 comes from the three-cycle
+       charge benches. Their times on one core stand in the mid-rail page
+       beside their budgets, and each bench's ``minutes`` is set from them.
    * - 17
      - The DC keeper check cannot reach the corner it names.
      - medium
@@ -499,8 +511,12 @@ wave's measured times.
        relative swing of its two lines.
      - ``charge`` rows on ``kojima16``, and a clock-net test with a coupled
        pair that must fail.
-     - Not built yet. Comes with the charge bench and ``kojima16``.
-       Pending under ``damask:review:finding20_grouped_clock_nets``.
+     - Partly. ``damask.clocknets`` weights each coupling by the
+       relative swing of its two lines, and ``tests/test_clocknets.py``
+       refuses the coupled pair of the failing case (150 / 190 = 0.79) and
+       passes ``hsreg8`` at 0.972 and 0.959. ``kojima16`` and its charge
+       rows are not built yet. Pending under
+       ``damask:review:finding20_grouped_clock_nets``.
    * - 21
      - The capacitances of CKNB and CKPB become figures that nothing checks.
      - medium

@@ -553,6 +553,38 @@ slices are the same circuit in both. In the second set the two benches took
 638 s against their budget of 660 s, and the two fault entries 617 s against
 their 660 s. Before the split the two fault entries took 1,318 s.
 
+The charge benches and ``blockrail`` were timed the same way with
+``signoff sim signoff/central.toml BENCH -j 1``, the three side by side on
+separate cores, and ``blockrail`` once more alone on an otherwise idle
+machine. The second entry of the inner-clock-pair fault reruns the six
+points of ``charge`` after its build.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part, six points on one core
+     - Side by side (s)
+     - Alone (s)
+     - Budget (s)
+   * - ``charge``
+     - 69
+     - not run
+     - 360 with its fault entry
+   * - ``charge_routed``
+     - 134
+     - not run
+     - in ``charge``'s
+   * - ``blockrail``
+     - 401
+     - 344
+     - 360
+
+The two charge benches and a rerun of ``charge`` come to 272 s against
+their 360 s. A point of ``charge_routed`` costs twice one of ``charge``,
+because the routed network holds eight latches, each its own instance,
+where the rated load holds two instances as wide as their groups. The
+``minutes`` of each charge bench is 5 and that of ``blockrail`` 10.
+
 Band edges
 ----------
 
@@ -571,45 +603,257 @@ In ``signoff sim signoff/central.toml edges`` the register made no error at
 any of the three levels. The run took 77 s on one core. The bench's
 ``minutes`` is 5.
 
-The routed block
-----------------
+The charge benches
+------------------
 
-Rule 1 allows 8% between the switched charge of a PMOS line and its NMOS
-partner, the two lines that meet on one edge: CKPB and CKN on CLK rising,
-CKP and CKNB on CLK falling. With HVDD at VDD/2 both lines swing by VDD/2,
-so their charges keep the ratio of their capacitances. ``damask.clocknets``
-reads the block flow's net report and refuses a pair whose total
-capacitance, pins and wire, differs by more than 8%, or a report that lacks
-a clock net. ``tests/test_clocknets.py`` runs it on the routed ``hsreg8``.
-Capacitance misses what the lines couple into each other (design review,
-finding 14), which the charge bench is to judge.
+Rule 3 judges rule 1 on charge, with HVDD held. While the driver makes HVDD
+itself, HVDD comes back to the same level every cycle, so each PMOS line
+returns exactly the charge that its partner takes and a charge read that way
+cannot fail (design review, finding 15). ``benches/charge.sp`` and
+``benches/charge_routed.sp`` therefore hold HVDD at VDD/2 with an ideal
+source and run the 50 MHz clock for three cycles, once with the data held
+at 0, once held at 1 and once new every cycle. Both include one deck body,
+``benches/charge.inc``.
 
 .. list-table::
    :header-rows: 1
 
-   * - Pair
-     - PMOS net (fF)
-     - NMOS net (fF)
-     - Ratio
-   * - CKPB and CKN
-     - 25.423
-     - 26.562
-     - 0.957
-   * - CKP and CKNB
-     - 28.387
-     - 28.884
-     - 0.983
+   * - Bench
+     - Load
+   * - ``charge``
+     - the rated load of ``midrail``: 16 flip-flops of real latches and
+       100 fF of wire on every line
+   * - ``charge_routed``
+     - ``hsreg8``'s routed clock network, with its eight latches and four
+       slices at their pin positions (see `The routed block`_); the clock
+       enters at the block's CLK pin and every master takes D
 
-The figures come from ``make block`` on this tree, pins from the Liberty and
-wire from OpenRCX. Each pair's pins lie at the same offsets in every bit
-(the Blocks guide gives the floorplan), so the pair's wires differ by 0.39
-and 0.25 fF, and the pins' own difference, 0.75 fF, sets most of the ratio.
+The loads are two benches for the reason the mid-rail benches are: the
+planted fault reruns every point of the row that it fails, and then reruns
+the rated load alone.
 
-``make blockrail`` extracts the routed block's GDS with Magic, flat and with
-every wire's capacitance, and simulates it from the supply ramp with the
-clock running from the start for 130 cycles, EN high and D held at 0 or at
-1. It prints the mid rail as shares of VDD, and Q at the end, which must
-show D's level.
+How the bench reads charge
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first cycle settles the loads from their operating point. Over the half
+period of 10 ns after each edge of the last two cycles, the bench
+integrates three currents.
+
+* The current through a zero-volt source on each driver output gives the
+  charge that the line takes beyond the driver's pin (CKN on CLK rising,
+  CKNB on CLK falling) or gives (CKPB and CKP).
+* The current of the source that holds HVDD, less its quiet current over
+  the window's last nanosecond, gives the net charge that the edge puts on
+  HVDD.
+* The same current of an unloaded driver, held at 0.45 VDD in the cases
+  with data held at 0 and new data and at 0.55 VDD in the case with data
+  held at 1, gives the driver's own lines.
+
+``damask.charge``, the bench's ``post`` step, turns these into the whole
+charge of each line. The unloaded driver's net charge on an edge is
+C_P (VDD - V) - C_N V at its held level V, as in the ratio bench, so the
+two levels give the driver's own C_P and C_N. The NMOS line's whole charge
+is its charge at the pin plus C_N x VDD/2. The PMOS line's whole charge is
+the NMOS line's plus the net charge on HVDD, so every charge that the edge
+puts on HVDD counts, the driver's crowbar current included. As a check of
+the readings, the PMOS line's charge at its pin plus the driver's own must
+come within 10% of that whole charge, or the post step stops. In the runs
+below it came within 3.9%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``caseN_ckpb_charge_fc``, ``caseN_ckn_charge_fc``,
+       ``caseN_ckp_charge_fc``, ``caseN_cknb_charge_fc``
+     - whole charge that each line gives or takes on its edge, in fC, for
+       case N (0 data held at 0, 1 held at 1, 2 new every cycle)
+   * - ``ckpb_ckn_ratio``, ``ckp_cknb_ratio``
+     - whole charge of the PMOS line over that of its NMOS partner, once
+       for each case
+   * - ``predicted_ratio``
+     - the settled rail that the charges predict, the PMOS lines' charge
+       over that of all four lines, as in equation (3) summed over both
+       edges, once for each case
+   * - ``driver_ckpb_charge_fc`` and the other three
+     - the driver's own part of each line's charge
+
+The project's rows hold each pair's ratio within 0.92 to 1.08, every case
+at both corners and at -40, 27 and 125 C: ``charge_ckpb_ckn`` and
+``charge_ckp_cknb`` on the rated load, ``charge_routed_ckpb_ckn`` and
+``charge_routed_ckp_cknb`` on the routed network.
+
+``tests/test_charge.py`` runs the deck body on the ideal driver of the
+ratio bench with ideal capacitors beyond its pins. With 150 fF on each PMOS
+line and 100 fF on each NMOS line it printed a predicted rail of 0.6023 VDD
+in every case, which is the fixed point (10 + 8 + 300) / (10 + 8 + 300 +
+6 + 4 + 200) of the driver's own and the added capacitance. Pairs made up
+at 9% in either direction fail both rated-load rows, and pairs at 7% pass
+them.
+
+Measured charge
+~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/central.toml charge -j 1``
+and the same for ``charge_routed``, on the extracted cells and the routed
+``hsreg8`` of this tree. Each range covers the three cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Rated, CKPB / CKN
+     - Rated, CKP / CKNB
+     - Routed, CKPB / CKN
+     - Routed, CKP / CKNB
+     - Predicted rail (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 0.952 to 0.967
+     - 0.979 to 0.986
+     - 0.949 to 0.970
+     - 0.989 to 1.007
+     - 0.491 to 0.497
+   * - tt, 3.3 V
+     - 27
+     - 0.956 to 0.970
+     - 0.982 to 0.989
+     - 0.948 to 0.975
+     - 0.992 to 1.007
+     - 0.492 to 0.498
+   * - tt, 3.3 V
+     - 125
+     - 0.961 to 0.974
+     - 0.986 to 0.993
+     - 0.961 to 0.985
+     - 0.999 to 1.005
+     - 0.493 to 0.499
+   * - ss, 3.0 V
+     - -40
+     - 0.949 to 0.965
+     - 0.973 to 0.982
+     - 0.952 to 0.983
+     - 0.984 to 0.998
+     - 0.490 to 0.498
+   * - ss, 3.0 V
+     - 27
+     - 0.954 to 0.968
+     - 0.978 to 0.985
+     - 0.953 to 0.984
+     - 0.980 to 0.994
+     - 0.491 to 0.497
+   * - ss, 3.0 V
+     - 125
+     - 0.960 to 0.973
+     - 0.985 to 0.993
+     - 0.958 to 0.982
+     - 0.983 to 0.987
+     - 0.493 to 0.496
+
+Every pair stays within 5.2% of balance, so all four rows pass, and the
+charges predict a settled rail of 0.490 to 0.499 VDD. The rising pair is the
+weaker one on both loads. On the routed network its lowest ratio, 0.948,
+comes with new data every cycle at tt and 27 C, against 0.975 and 0.972
+with the data held at 0 and at 1.
+
+Each charge is a small difference of large currents, so the deck takes
+steps of at most 0.1 ns and a ``reltol`` of 1e-4. Trials on earlier forms
+of the routed deck at tt and 27 C set these. Against steps of at most 5 ps
+with a ``reltol`` of 1e-5, the deck's settings moved each ratio by up to
+0.004, steps of 0.2 ns by up to 0.023, and steps of 0.1 ns at ngspice's
+default ``reltol`` moved the net charge on a falling edge from 0.7 fC to
+7.5 fC. Every node is tied to ground through 1 Tohm, which cut a routed
+point at -40 C from 29 s to 21 s and moved its ratios by up to 0.008.
+
+The routed block
+----------------
+
+``make block`` writes ``hsreg8``'s parasitics with OpenRCX and the kit
+platform's RCX rules, and ``damask.network`` turns the nets of the driver's
+pins into ``build/block/hsreg8/hsreg8_clocknet.sp``, with the block's
+latches and slices at their pin nodes (the Blocks guide gives the file).
+Two benches and a test read it.
+
+Clock-net check
+~~~~~~~~~~~~~~~
+
+``damask.clocknets`` holds the four clock nets to rule 1 by their
+switched capacitance. A line switches its pins' capacitance from the
+Liberty, its ground capacitance from the SPEF, and each coupling weighted
+by the relative swing of the two nets on the edge where the line meets
+HVDD, 1 - s_other / s_line. On CLK rising CKN and CKP rise by VDD/2, CKNB and
+CKPB fall by VDD/2 and CLK rises by VDD, so a coupling between lines whose
+edges oppose counts twice, one between lines that move together not at
+all, one to CLK -1 or 3, and one to any other net once. A total capacitance
+cannot show what opposing lines exchange (design review, findings 14 and
+20): with 150 fF on each line and 40 fF of it between CKN and CKNB, the
+totals match and the check refuses a ratio of 150 / 190 = 0.79, which
+``tests/test_clocknets.py`` holds. The test also runs the check on the
+routed ``hsreg8``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Pins (fF)
+     - Ground (fF)
+     - Coupling, as extracted (fF)
+     - Coupling, weighted (fF)
+     - Switched (fF)
+   * - CKN
+     - 20.533
+     - 3.473
+     - 2.556
+     - 2.947
+     - 26.953
+   * - CKNB
+     - 20.533
+     - 6.320
+     - 2.031
+     - 2.321
+     - 29.174
+   * - CKP
+     - 19.787
+     - 7.539
+     - 1.062
+     - 0.639
+     - 27.965
+   * - CKPB
+     - 19.787
+     - 4.853
+     - 0.784
+     - 1.568
+     - 26.207
+
+CKPB switches 0.972 of CKN and CKP 0.959 of CKNB, within the 8% of
+rule 1. The figures come from ``make block`` on this tree. CKP's 0.41 fF to
+CLK counts -1 and its 0.39 fF to CKPB twice. The charge bench on the same
+network, which also counts the driver's own lines, gives 0.948 to 0.985 and
+0.980 to 1.007 (`Measured charge`_).
+
+The blockrail bench
+~~~~~~~~~~~~~~~~~~~
+
+``benches/blockrail.sp`` runs the routed network from power-up as
+``midrail`` runs its modelled load: the supply ramps in 20 ns with the
+50 MHz clock on from the start, for 130 cycles. The driver sits on the
+network's driver pins, and the block's four slices and eight latches on
+theirs. The latches form the block's 4-bit shift register, each master
+taking the bit before it directly, without the NAND2 and inverter between
+bits. D carries a fixed pattern that repeats every 15 cycles, the exclusive
+or of two pulse trains of 3 and 5 cycles. The bench prints the four band
+figures of ``midrail`` and ``wrong_bits``, the bits that any of the four
+stages showed wrong 5 ns after each of the last 100 rising edges. The
+project's rows ``blockrail_low``, ``blockrail_high``,
+``blockrail_settled_low`` and ``blockrail_settled_high`` hold it to the
+locked band, and ``blockrail_capture`` allows no wrong bit, at both corners
+and at -40, 27 and 125 C. No planted fault names these rows, so no fault
+entry reruns the bench.
+
+The figures below come from ``signoff sim signoff/central.toml blockrail``
+on this tree.
 
 .. list-table::
    :header-rows: 1
@@ -620,45 +864,41 @@ show D's level.
      - Settled (VDD)
    * - tt, 3.3 V
      - -40
-     - 0.471 to 0.545
-     - 0.489 to 0.545
+     - 0.467 to 0.522
+     - 0.475 to 0.522
    * - tt, 3.3 V
      - 27
-     - 0.469 to 0.545
-     - 0.490 to 0.545
+     - 0.467 to 0.521
+     - 0.474 to 0.521
    * - tt, 3.3 V
      - 125
-     - 0.469 to 0.546
-     - 0.491 to 0.546
+     - 0.464 to 0.519
+     - 0.472 to 0.519
    * - ss, 3.0 V
      - -40
-     - 0.469 to 0.538
-     - 0.487 to 0.538
+     - 0.468 to 0.516
+     - 0.476 to 0.516
    * - ss, 3.0 V
      - 27
-     - 0.468 to 0.538
-     - 0.486 to 0.538
+     - 0.465 to 0.515
+     - 0.473 to 0.515
    * - ss, 3.0 V
      - 125
-     - 0.466 to 0.540
-     - 0.488 to 0.540
+     - 0.463 to 0.514
+     - 0.470 to 0.514
 
-Each range covers D held at 0 and at 1, and Q ended on D's level in all 12
-runs. The block keeps the locked band, but the top of its ripple comes
-within 0.004 VDD of the settled band's 0.55 VDD at tt. The twelve runs took
-4 minutes on six cores.
+The block keeps the locked band at every point, with 0.028 VDD to spare
+below the settled band's top and 0.020 VDD above its bottom, and its shift
+register showed no wrong bit. The middle of each settled range lies
+between 0.492 and 0.499 VDD, and the charge bench predicts 0.492 to
+0.499 VDD for the same network.
 
-As a second simulation, a copy of ``benches/midrail.sp`` with its cases
-set to the block's load (4 flip-flops, 4 slices and 7.3 fF of wire a line,
-the mean of the four nets as they were routed while the driver's CLK and
-HVDD pins were whole lines; they now take 7.2 fF), run with ``signoff sim``
-on the extracted cells,
-settled at 0.473 to 0.519 VDD at tt and 0.471 to 0.515 VDD at ss, both at
-27 C. The routed block sits 0.02 to 0.03 VDD higher, with a ripple of the
-same size. The bench puts each line's wire to ground, while the routed lines
-also couple to each other and to the data path, which moves the charge that
-each edge exchanges without moving the capacitance that the net report
-gives.
+Every node is tied to ground through 1 Tohm, since without it a point at
+-40 C spent five times as long factoring the matrix as one at 27 C. Steps
+of up to 2 ns between edges, or a looser truncation limit with them, took a
+tenth or more off a point, but they counted four wrong bits or stopped
+with "timestep too small" at ss and -40 C, so the deck keeps the 1 ns limit
+of ``midrail``.
 
 The unbalanced-capacitor fault
 ------------------------------
@@ -699,6 +939,36 @@ these, 0.558 VDD at tt and 125 C with 0.008 VDD to spare, in the whole run
 in CI on commit 13b6f8a. Finding 1 expected
 0.55 to 0.57 VDD and 0.44 to 0.47 VDD for the reviewer's latch. The drawn
 latch's clocked devices couple less into the storage node.
+
+The charge bench judges the cause directly, so a second entry,
+``inner_clock_pair_charge``, plants the same patch and must fail
+``charge_ckpb_ckn``, the rated load's rising pair. In ``signoff sim
+signoff/central.toml charge charge_routed`` on a copy of this tree with the
+patch applied and ``make extract`` run, the register holding 0 and the one
+holding 1 pull each pair apart in opposite directions, while new data every
+cycle keeps it near balance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - CKPB / CKN
+     - CKP / CKNB
+     - Predicted rail (VDD)
+   * - rated
+     - 0.796 to 1.184
+     - 0.811 to 1.203
+     - 0.446 to 0.544
+   * - routed
+     - 0.749 to 1.328
+     - 0.760 to 1.312
+     - 0.430 to 0.569
+
+Each range covers the three cases at all six points. Two of the three cases
+leave 0.92 to 1.08 at every point, and the rated rising pair does so by at
+least 0.092, at ss and -40 C (0.828). The rail that the rated load's
+charges predict reaches 0.446 and 0.544 VDD, at the edges of the settled
+band.
 
 The fixed point on ideal elements
 ---------------------------------

@@ -26,3 +26,12 @@ def delays(tmp_path, case, netlist):
     found = measures(tmp_path, case, netlist)
     assert {"rise", "fall"} <= set(found), found
     return {edge: found[edge] * 1e9 for edge in ("rise", "fall")}
+
+
+def ideal_run(tmp_path, title, *parts, vdd=3.3, timeout=600):
+    """What ngspice prints for a deck of ideal cells and a bench body, run at the given supply"""
+    (tmp_path / "deck.sp").write_text("\n".join([f"* {title}", f".param vdd={vdd}", *parts]))
+    print(f"{title}: running")
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=timeout)
+    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
+    return run.stdout

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from handdeck import ideal_run
 from damask import midrail
 from damask.midrail import Case, Driver, Line, MidrailError
 
@@ -173,11 +174,7 @@ def run_bench(tmp_path, bench, latch=None):
     if latch:
         assert latch[0] in cells
         cells = cells.replace(*latch)
-    (tmp_path / "deck.sp").write_text(f"* {bench} bench on ideal cells\n.param vdd={VDD}\n{driver_cell}\n{cells}\n{body}")
-    print(f"{bench}: running on ideal cells")
-    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return run.stdout
+    return ideal_run(tmp_path, f"{bench} bench on ideal cells", driver_cell, cells, body, vdd=VDD)
 
 
 def counts(text, name):

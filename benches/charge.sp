@@ -1,0 +1,15 @@
+* Switched charge of each clock line at the rated load, HVDD held
+* 16 flip-flops and 100 fF of wire on every clock line, as in midrail
+.param flops=16 wire=100f
+xdriver clk driver_ckn driver_cknb driver_ckp driver_ckpb hvdd vdd vss damask_hsdrv_1
+cckn ckn 0 {wire}
+ccknb cknb 0 {wire}
+cckp ckp 0 {wire}
+cckpb ckpb 0 {wire}
+
+* Flip-flops of two C2MOS latches; the master is open while CLK = 0, so it
+* takes the clock lines crossed
+xmaster d cknb ckn ckpb ckp m vdd vss damask_c2latch_1 m={flops}
+xslave m ckn cknb ckp ckpb q vdd vss damask_c2latch_1 m={flops}
+.include charge.inc
+.end

@@ -1,0 +1,169 @@
+"""Clock network of a routed block for the benches"""
+
+import re
+from pathlib import Path
+
+from damask import netlist
+from damask.spef import SpefError
+
+DRIVER = "damask_hsdrv_1"
+SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
+
+
+class NetworkError(ValueError):
+    pass
+
+
+def _spice_name(text):
+    return re.sub(r"[^a-z0-9_]", "_", text.lower())
+
+
+def _driver(parasitics):
+    found = [instance for instance, cell in parasitics.cells.items() if cell == DRIVER]
+    if len(found) != 1:
+        raise NetworkError(f"{parasitics.design} has {len(found)} instances of {DRIVER}, one expected")
+    return found[0]
+
+
+def _ports(cell, cells_folder, cache):
+    if cell not in cache:
+        path = Path(cells_folder) / f"{cell}.spice"
+        if not path.is_file():
+            raise NetworkError(f"{path}: no schematic of {cell}")
+        cache[cell] = netlist.read(path).ports
+    return cache[cell]
+
+
+def build(parasitics, cells_folder="cells"):
+    """The driver's nets as RC with their coupling, and every other cell on them"""
+    driver = _driver(parasitics)
+    schematics = {}
+    pin_net = {pin: net.name for net in parasitics.nets.values() for pin in net.pins}
+    driver_pins = [pin for pin in _ports(DRIVER, cells_folder, schematics) if pin not in SUPPLIES]
+    clock_nets = {}
+    for pin in driver_pins:
+        if f"{driver}:{pin}" not in pin_net:
+            raise NetworkError(f"{parasitics.design}: the driver's pin {pin} is on no net")
+        clock_nets[pin_net[f"{driver}:{pin}"]] = pin
+
+    # Take every other instance on the driver's nets as a load
+    loads = sorted({pin.rsplit(":", 1)[0] for net in clock_nets for pin in parasitics.nets[net].pins} - {driver})
+    load_nets = {pin_net[pin] for pin in pin_net if pin.rsplit(":", 1)[0] in loads} - set(clock_nets)
+    boundary = sorted(net for net in load_nets
+                      if parasitics.nets[net].ports
+                      or any(pin.rsplit(":", 1)[0] not in loads for pin in parasitics.nets[net].pins))
+
+    # Name every node of the network
+    names = {}
+    for net, pin in clock_nets.items():
+        for node in parasitics.nets[net].pins:
+            instance, port = node.rsplit(":", 1)
+            names[node] = _spice_name(pin if instance == driver else f"{instance}_{port}")
+        for node in parasitics.nets[net].ports:
+            names[node] = _spice_name(f"port_{node}")
+    for net in load_nets:
+        for node in (*parasitics.nets[net].pins, *parasitics.nets[net].ports):
+            names[node] = _spice_name(net)
+
+    def node_name(node, inside=True):
+        """A node's name in the network, or None for a node of a quiet net"""
+        owner = node.rsplit(":", 1)[0] if ":" in node else node
+        if node not in names and owner in clock_nets:
+            names[node] = _spice_name(node.replace(":", "_"))
+        if node in names:
+            return names[node]
+        if owner in load_nets:
+            return _spice_name(owner)
+        if node not in pin_net and owner not in parasitics.nets:
+            raise NetworkError(f"{parasitics.design}: node {node} is on no net")
+        if inside:
+            raise NetworkError(f"{parasitics.design}: node {node} lies outside the clock network")
+        return None
+
+    # Collect the elements
+    resistors, grounded, coupled = [], [], {}
+    for net in clock_nets:
+        spef_net = parasitics.nets[net]
+        for a, b, value in spef_net.resistors:
+            resistors.append((node_name(a), node_name(b), value))
+        for node, value in spef_net.ground.items():
+            if value > 0:
+                grounded.append((node_name(node), value))
+        for a, b, value in spef_net.coupling:
+            if value <= 0:
+                continue
+            ends = (node_name(a, inside=False), node_name(b, inside=False))
+            if ends == (None, None):
+                raise NetworkError(f"{parasitics.design}: the coupling between {a} and {b} in net {net} "
+                                   "touches no node of the network")
+            if None in ends:
+                # Coupling to a net outside the network goes to ground
+                grounded.append((ends[0] or ends[1], value))
+                continue
+            key = frozenset((a, b))
+            if key in coupled and abs(coupled[key][2] - value) > 1e-6 * value:
+                raise NetworkError(f"{parasitics.design}: the coupling between {a} and {b} is "
+                                   f"{coupled[key][2]:.6g} F and {value:.6g} F")
+            coupled[key] = (*ends, value)
+
+    instances = []
+    for instance in loads:
+        cell = parasitics.cells.get(instance)
+        if cell is None:
+            raise NetworkError(f"{parasitics.design}: no cell is named for {instance}")
+        nodes = []
+        for port in _ports(cell, cells_folder, schematics):
+            node = f"{instance}:{port}"
+            if port in SUPPLIES:
+                nodes.append(SUPPLIES[port])
+            elif node in names:
+                nodes.append(names[node])
+            else:
+                raise NetworkError(f"{parasitics.design}: pin {port} of {instance} is on no net")
+        instances.append((_spice_name(instance), nodes, cell))
+
+    ports = [_spice_name(pin) for pin in driver_pins]
+    ports += sorted(names[node] for net in clock_nets for node in parasitics.nets[net].ports)
+    ports += ["vdd", "vss"] + [_spice_name(net) for net in boundary]
+    return ports, resistors, grounded, list(coupled.values()), instances
+
+
+def write(parasitics, path, cells_folder="cells"):
+    """The network as a subcircuit NAME_clocknet"""
+    ports, resistors, grounded, coupled, instances = build(parasitics, cells_folder)
+    name = f"{parasitics.design}_clocknet"
+    lines = [f"* Clock network of {parasitics.design}, generated by damask.network from the block's SPEF",
+             "* Written by make block and never committed. Ports, in order:",
+             f"* {' '.join(ports)}",
+             f".subckt {name} {' '.join(ports)}"]
+    lines += [f"r{number} {a} {b} {value:.6g}" for number, (a, b, value) in enumerate(resistors, 1)]
+    lines += [f"cg{number} {node} vss {value:.6g}" for number, (node, value) in enumerate(grounded, 1)]
+    lines += [f"cc{number} {a} {b} {value:.6g}" for number, (a, b, value) in enumerate(coupled, 1)]
+    lines += [f"x{instance} {' '.join(nodes)} {cell}" for instance, nodes, cell in instances]
+    lines += [f".ends {name}", ""]
+    Path(path).write_text("\n".join(lines))
+    return name, ports
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    from damask import spef
+
+    parser = argparse.ArgumentParser(description="Write a routed block's clock network for the benches")
+    parser.add_argument("--spef", type=Path, required=True)
+    parser.add_argument("--out", type=Path, required=True)
+    parser.add_argument("--cells", type=Path, default=Path("cells"))
+    args = parser.parse_args(argv)
+    try:
+        name, ports = write(spef.read(args.spef), args.out, args.cells)
+    except (SpefError, NetworkError, netlist.NetlistError) as error:
+        print(f"network: {error}", file=sys.stderr)
+        return 1
+    print(f"network: wrote {name} to {args.out}, ports {' '.join(ports)}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -49,8 +49,8 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 | `make extract` | writes `build/extracted/CELL.spice` with `signoff extract` |
 | `make lib` | characterises the cells and writes `build/lib/damask_typ_3p30V_27C.lib` and `build/lib/damask_slow_3p00V_125C.lib` |
 | `make verilog` | writes `build/verilog/damask.v` with delays from the typical Liberty |
-| `make block` | places and routes the block `hsreg8` with OpenROAD and writes its GDS under `build/block/hsreg8/` |
-| `make blockrail` | extracts the routed `hsreg8` with Magic and simulates its mid rail from power-up at both corners and -40, 27 and 125 C, with D held at 0 and at 1 |
+| `make block` | places and routes the block `hsreg8` with OpenROAD and writes its GDS, its parasitics and its clock network for the benches under `build/block/hsreg8/` |
+| `make blockrail` | runs the `blockrail` bench with `signoff sim`: the mid rail of the routed `hsreg8` from power-up on its extracted clock network, at both corners and -40, 27 and 125 C |
 | `make views` | copies the rebuilt LEF, Liberty and Verilog over the committed `lef/`, `lib/` and `verilog/` files |
 | `make plot` | runs the ratio bench at both corners with `signoff sim` and draws `doc/midrail_ratio.png`; installs matplotlib into `.venv` first |
 | `make clean` | removes `build/` |
@@ -62,7 +62,7 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and latch parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations |
+| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and latch parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations, the SPEF reader, the writer of a block's clock network for the benches, the clock-net check, and the figures of the charge bench and the post step that runs it and the ratio bench |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners |
@@ -72,5 +72,5 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 | `lef/` | the committed library LEF |
 | `lib/` | the committed Liberty of each corner |
 | `block/` | the netlist and settings of each routed block |
-| `flow/` | the OpenROAD block flow, the KLayout merge and picture scripts, and the block's mid-rail run |
+| `flow/` | the OpenROAD block flow and the KLayout merge and picture scripts |
 | `verilog/` | the committed Verilog models with delays |
