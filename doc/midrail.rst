@@ -968,7 +968,8 @@ Each range covers the three cases at all six points. Two of the three cases
 leave 0.92 to 1.08 at every point, and the rated rising pair does so by at
 least 0.092, at ss and -40 C (0.828). The rail that the rated load's
 charges predict reaches 0.446 and 0.544 VDD, at the edges of the settled
-band.
+band. The whole run in CI on commit 217a96e caught the entry with the same
+rated-load figures.
 
 The fixed point on ideal elements
 ---------------------------------
