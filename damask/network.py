@@ -1,9 +1,11 @@
 """Clock network of a routed block for the benches"""
 
+import argparse
 import re
+import sys
 from pathlib import Path
 
-from damask import netlist
+from damask import netlist, spef
 from damask.spef import SpefError
 
 DRIVER = "damask_hsdrv_1"
@@ -146,11 +148,6 @@ def write(parasitics, path, cells_folder="cells"):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
-    from damask import spef
-
     parser = argparse.ArgumentParser(description="Write a routed block's clock network for the benches")
     parser.add_argument("--spef", type=Path, required=True)
     parser.add_argument("--out", type=Path, required=True)

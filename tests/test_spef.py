@@ -106,23 +106,14 @@ def test_total_just_inside_the_tolerance_is_read(tmp_path):
     assert parasitics.nets["OUT"].total == femto(0.90008e-15)
 
 
-# Gaps found in the reader, each held here until it is fixed
+# Inconsistent connections
 
-def test_conn_line_ending_in_a_bare_cell_keyword_is_refused(tmp_path):
-    with pytest.raises(SpefError):
-        spef.read(variant(tmp_path, "*I *4:A I *D damask_inv_1", "*I *4:A I *D"))
-
-
-def test_name_map_index_given_twice_is_refused(tmp_path):
-    with pytest.raises(SpefError):
-        spef.read(variant(tmp_path, "*5 second\n", "*5 second\n*5 third\n"))
-
-
-def test_pin_on_two_nets_is_refused(tmp_path):
-    with pytest.raises(SpefError):
-        spef.read(variant(tmp_path, "*P OUT O\n", "*P OUT O\n*I *5:A I *D damask_inv_1\n"))
-
-
-def test_instance_of_two_cells_is_refused(tmp_path):
-    with pytest.raises(SpefError):
-        spef.read(variant(tmp_path, "*I *4:A I *D damask_inv_1", "*I *4:A I *D damask_nand2_1"))
+@pytest.mark.parametrize("old, new, message", [
+    ("*I *4:A I *D damask_inv_1", "*I *4:A I *D", "names no single cell"),
+    ("*5 second\n", "*5 second\n*5 third\n", "appears twice"),
+    ("*P OUT O\n", "*P OUT O\n*I *5:A I *D damask_inv_1\n", "is on nets"),
+    ("*I *4:A I *D damask_inv_1", "*I *4:A I *D damask_nand2_1", "is named both"),
+])
+def test_inconsistent_connection_is_refused(tmp_path, old, new, message):
+    with pytest.raises(SpefError, match=message):
+        spef.read(variant(tmp_path, old, new))
