@@ -1,7 +1,8 @@
-* Mid-rail equation on ideal capacitors
+* Mid-rail equation on ideal capacitors and real latches
 .param period=20n ramp=20n
 .param held=1 low=0.45 high=0.55
 .param ca=0 cb=0 cp=0 cn=0
+.param real=0 both=1 pmos_only=1
 
 * The driver, held or free, with ideal CA, CB and line capacitors. The PMOS
 * lines' capacitors go to VDD and the NMOS lines' to VSS, as their gates do.
@@ -13,6 +14,17 @@ cckpb ckpb vdd {cp}
 cckn ckn vss {cn}
 ccknb cknb vss {cn}
 vvss vss 0 0
+
+* The real load, present only in its own case: extracted latches with the data
+* held at 0, each clock pin on the line of its own name. One group takes all
+* four lines. The other takes the PMOS lines only, with its NMOS clock pins held
+* off at VSS, so the PMOS lines carry more gates. The .if keeps them out of the
+* other runs, because with m=0 ngspice finds their nodes singular and the
+* ideal cases outrun the bench's minutes.
+.if (real == 1)
+xboth vss ckn cknb ckp ckpb qboth vdd vss damask_c2latch_1 m={both}
+xpmos vss vss vss ckp ckpb qpmos vdd vss damask_c2latch_1 m={pmos_only}
+.endif
 
 * Held: VDD on from the start, HVDD held at the low level for three cycles,
 * stepped to the high level with the clock stopped, then three more cycles.
@@ -80,6 +92,35 @@ foreach case 0 1 2 3 4 5 6 7
   echo "ratio case=$case ca=$&ca_now cb=$&cb_now cp=$&cp_now cn=$&cn_now vdd=$&vdd_level start=$&power_up first=$&first settled=$&settled"
   destroy all
 end
+
+* Run the real load free from power-up on 200 fF CA and CB: eight latches on
+* every line and twelve more on each PMOS line
+let ca_now = 200e-15
+let cb_now = 200e-15
+let both_now = 8
+let pmos_now = 12
+alterparam held=0
+alterparam ca=$&ca_now
+alterparam cb=$&cb_now
+alterparam cp=0
+alterparam cn=0
+alterparam real=1
+alterparam both=$&both_now
+alterparam pmos_only=$&pmos_now
+reset
+tran 0.1n 840n
+meas tran power_up find v(hvdd) at=39.9n
+meas tran first find v(hvdd) at=49.9n
+let total = 0
+foreach sample 749.9 759.9 769.9 779.9 789.9 799.9 809.9 819.9 829.9 839.9
+  meas tran before find v(hvdd) at={$sample}n
+  let total = total + before
+end
+let settled = total / 10
+let vdd_level = v(vdd)[length(v(vdd)) - 1]
+let nmos_gates = both_now
+let pmos_gates = both_now + pmos_now
+echo "ratio real ca=$&ca_now cb=$&cb_now ckn=$&nmos_gates cknb=$&nmos_gates ckp=$&pmos_gates ckpb=$&pmos_gates vdd=$&vdd_level start=$&power_up first=$&first settled=$&settled"
 quit
 .endc
 .end

@@ -25,12 +25,13 @@ driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
 C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
 ``hsreg8`` and its extracted clock network, the ``drive``, ``keeper``,
 ``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
-``blockrail``, ``clockstop``, ``ratio`` and ``edges`` benches, the clock-net
-check, and the unbalanced-capacitor and inner-clock-pair faults. So findings
-1, 2, 3, 4, 5, 8, 9, 14, 15, 16, 19, 23, 24 and 25 are covered, findings 6,
-7, 11, 12, 13, 18, 20 and 21 in part, and the others not yet. The status column
-names the part whose issue brings each test. When you build one of these parts,
-you build its tests with it and update its rows here.
+``blockrail``, ``clockstop``, ``clockstop_dc``, ``ratio`` and ``edges``
+benches, the clock-net check, and the unbalanced-capacitor and
+inner-clock-pair faults. So findings 1, 2, 3, 4, 5, 7, 8, 9, 13, 14, 15, 16,
+17, 19, 22, 23, 24 and 25 are covered, findings 6, 11, 12, 18, 20 and 21 in
+part, and the others not yet. The status column names the part whose issue
+brings each test. When you build one of these parts, you build its tests
+with it and update its rows here.
 
 Findings of the design review
 -----------------------------
@@ -187,14 +188,16 @@ Findings of the design review
        flip-flops holding 0 and 1, and every state must be kept. An
        operating-point screen with node sets stands in where the transient
        does not converge.
-     - Partly. The driver has the keeper, and the ``keeper`` bench holds
+     - Built. The driver has the keeper, and the ``keeper`` bench holds
        the free mid rail within 0.45 to 0.55 VDD against 4 nA at 150 C at
        tt and ss, as the clock-stop equation of the mid-rail page
        predicts. The ``clockstop`` bench stops the clock low and high for
        10 ms with latches holding 0 and 1 while their data turns over, and
        the rows ``clockstop_low``, ``clockstop_high`` and
        ``clockstop_held`` pass (see the mid-rail page). The operating point
-       with HVDD unforced is not built yet.
+       with HVDD unforced stands in for any longer stop: the
+       ``clockstop_dc`` bench of finding 13 holds it at every process
+       corner at 150 C.
    * - 8
      - The capacitor fault is too weak with MOS capacitors.
      - medium
@@ -325,11 +328,15 @@ given in the status column.
        and both stored bits. HVDD must stay within the settled band there,
        and the clock must restart from that state. The driver and
        capacitor slice builds this rule.
-     - Partly. ``clockstop`` stops the clock for 10 ms at -40, 27 and
-       125 C with latches holding 0 and 1, and every state was kept. The
-       operating point with HVDD unforced at 150 C and the restart from it
-       are not built yet. Pending under
-       ``damask:review:case2_keeper_unforced``.
+     - Built. ``clockstop_dc``, the DC part of the clock stop, takes the
+       operating point with HVDD unforced at 150 C for both clock levels
+       and both stored bits of a register at the rated load, then restarts
+       the clock from it. In ``signoff sim signoff/central.toml
+       clockstop_dc`` the rail stood within 0.499970 to 0.500047 VDD and no
+       bit was lost, so ``clockstop_dc_low``, ``clockstop_dc_high`` and
+       ``clockstop_dc_lost`` pass. With the keeper removed from a copy of
+       the extracted driver, ``tests/test_clockstop.py`` sees the rail at
+       0.711 VDD at ff and 0.191 VDD at fs, outside the band.
    * - 14
      - Matching the total capacitance of the clock nets does not match the
        charge that sets the mid rail. Rule 3 compares extracted
@@ -434,8 +441,12 @@ builds its part closes it.
        ``no_corners``. It writes its own decks on the extracted netlists at
        all five process corners at 150 C.
      - The DC rows of ``clockstop`` at ff, sf, fs, tt and ss.
-     - Not built yet. Comes with the DC part of the clock-stop bench.
-       Pending under ``damask:review:finding17_keeper_all_corners``.
+     - Built. The command ``python3 -m damask.clockstop`` writes one deck
+       for each of ff, sf, fs, tt and ss at 150 C, at the supply of the
+       release corner it runs at, so each process runs at 3.3 V and 3.0 V.
+       The rail stood 0.000030 VDD below VDD/2 at fs and up to 0.000047 VDD
+       above it at ff and sf, and a second simulation with HVDD held agrees
+       at ff within 3% (mid-rail page, section *Clock stop at DC*).
 
 Findings 18 to 22, from the review after the central wave
 ---------------------------------------------------------
@@ -543,8 +554,17 @@ wave's measured times.
      - The real-load case has its own figure names and a row with a stated
        limit.
      - The ``ratio`` real-load row at both corners and three temperatures.
-     - Not built yet. Comes with the issue about the keeper at every
-       process corner. Pending under ``damask:review:finding22_ratio_real_load``.
+     - Built. The ``ratio`` bench's ninth case loads each PMOS line with
+       20 latch gates and each NMOS line with 8, and prints
+       ``real_first_difference`` and ``real_settled_difference``. In
+       ``signoff sim signoff/central.toml ratio`` the settled rail, 0.598
+       to 0.618 VDD, lay 0.022 to 0.036 VDD below the equation with
+       Liberty pin capacitances, and the first edge within 0.0035 VDD of
+       it. The rows ``ratio_real_first_edge`` (0.01 VDD) and
+       ``ratio_real_settled`` (0.04 VDD) hold them at both corners and
+       three temperatures. The mid-rail page gives the cause: away from
+       VDD/2 the PMOS gates take less charge and the NMOS gates more than
+       Liberty says.
 
 Findings 23 to 26, from the review of the split
 -----------------------------------------------

@@ -346,8 +346,9 @@ The keeper brings the rail to 0.500 VDD by the end of every stop, the rail
 stays within 0.466 to 0.531 VDD through it, and every closed latch kept its
 bit, so the spec rows ``clockstop_low``, ``clockstop_high`` and
 ``clockstop_held`` pass. The extremes are where the running rail stood at
-the last clock edge. The operating point with HVDD unforced at 150 C, and a
-restart from it, are not built yet.
+the last clock edge. A stop of 10 ms cannot show a keeper that is missing
+or too weak, since the rail then drifts at about 50 V/s (design review,
+finding 13). `Clock stop at DC`_ shows the keeper at its operating point.
 
 Two settings of the deck keep the simulator honest through the stop. The
 clock stops by the end of its pulses or by one more edge of 0.2 ns, since a
@@ -358,6 +359,111 @@ otherwise stopped with "timestep too small" at -40 and 27 C.
 
 One point runs the four cases on one core. `Time steps of the decks`_ gives
 its time. The bench's ``minutes`` is 5.
+
+Clock stop at DC
+----------------
+
+Rule 4 asks the keeper to hold the mid rail through a stop of any length at
+150 C, at every process corner. The release corners are tt and ss only, and
+ff, sf and fs leak most, so the DC part of the clock stop is a command bench
+of its own, ``clockstop_dc``. Its command, ``python3 -m damask.clockstop``,
+writes one deck for each of ff, sf, fs, tt and ss at 150 C on the extracted
+netlists that ``signoff`` gives it, and runs them one after another. Of the
+release corner it runs at, it takes only the supply, so the bench covers
+each process at 3.3 V and at 3.0 V. Its configuration says so with
+``no_corners``.
+
+Each deck includes one body, ``benches/clockstop_dc.inc``, which holds the
+driver, its 23 slices, 100 fF of wire on every line and the rated 16
+flip-flops. Two flip-flops form a register, and the other 14 stand as one
+instance on the same data. For each clock level and stored bit the deck
+starts every latch holding the bit by node sets on its storage node, its
+internal inverter and its output, and takes the operating point with HVDD
+unforced. A closed latch is bistable, so the operating point keeps the state
+only where the latch can hold it. From that point a transient restarts the
+clock at 10 ns, after the data has turned over at 5 ns, and reads each
+output 5 ns after the first two rising edges.
+
+An output holds its bit when it lies within a quarter of VDD of the bit's
+rail. At the operating point all six outputs must hold the stored bit. After
+the first rising edge the first stage and the group must show the new bit
+and the second stage the old one, and after the second edge all three the
+new bit. Every output that misses counts as one lost bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+     - Row
+   * - ``rail_low_ratio``, ``rail_high_ratio``
+     - lowest and highest mid rail at the operating point, over the five
+       processes, both clock levels and both stored bits, in shares of VDD
+     - ``clockstop_dc_low`` (at least 0.45), ``clockstop_dc_high`` (at
+       most 0.55)
+   * - ``lost_bits``
+     - lost bits over all twenty states
+     - ``clockstop_dc_lost`` (none)
+   * - ``ff_rail_low_ratio`` and the like, ``ff_lost_bits`` and the like
+     - the same for each process
+     - none
+
+The figures below come from ``signoff sim signoff/central.toml
+clockstop_dc``, which ran the command at both release corners. The four
+states of a process gave the same rail to six decimals, so each cell of the
+table holds one value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, 150 C
+     - Mid rail at 3.3 V (VDD)
+     - Mid rail at 3.0 V (VDD)
+     - Lost bits
+   * - ff
+     - 0.500033
+     - 0.500047
+     - 0
+   * - sf
+     - 0.500036
+     - 0.500047
+     - 0
+   * - fs
+     - 0.499973
+     - 0.499970
+     - 0
+   * - tt
+     - 0.500003
+     - 0.500007
+     - 0
+   * - ss
+     - 0.499991
+     - 0.499990
+     - 0
+
+The keeper holds the rail within 0.00005 VDD of VDD/2 at every process,
+clock level and stored bit, and no latch lost its bit at the operating
+point or on the first two edges. As finding 17 expects, fs pulls the rail
+down where the other processes pull it up. The offset is small because the
+driver's pairs are mirrored: at a stop the upper pair's off NMOS leaks from
+VDD into HVDD about as much as the lower pair's off PMOS leaks from HVDD to
+VSS.
+
+``tests/test_clockstop.py`` checks the operating point against a second
+simulation. ``tests/cases/keeper_held.sp``, set by hand, holds HVDD at
+VDD/2 and at 10 mV more on the same driver and slices at ff and 150 C. It
+read 0.227 nA into HVDD and a keeper of 2.02 uS, which give an offset of
+0.0000340 VDD, and the bench's deck at the same point gave 0.0000330 VDD.
+The test also removes the keeper from a copy of the extracted driver, as a
+deliberate fault. HVDD then sits where leakages balance, at 0.711 VDD at ff
+and 0.191 VDD at fs, and the register loses 4 bits at ff and 12 at fs. In a
+trial the same copy sat at 0.545 VDD at tt, inside the band, which is why
+the bench runs every process.
+
+The deck allows up to 1000 Newton steps at the operating point. In a trial
+with the default 100, ngspice fell back to gmin stepping at tt and ss at
+3.3 V and at ff at 3.0 V, which dropped the node sets and settled one latch
+in its other state.
 
 Time steps of the decks
 -----------------------
@@ -584,6 +690,11 @@ their 360 s. A point of ``charge_routed`` costs twice one of ``charge``,
 because the routed network holds eight latches, each its own instance,
 where the rated load holds two instances as wide as their groups. The
 ``minutes`` of each charge bench is 5 and that of ``blockrail`` 10.
+
+``signoff sim signoff/central.toml clockstop_dc -j 1`` ran the DC part of
+the clock stop on one core in 27 s, while other simulations ran on other
+cores of the machine. That is ten decks of four states each, against the
+part's budget of 60 s. Its ``minutes`` is 2.
 
 Band edges
 ----------
@@ -989,7 +1100,8 @@ The ratio bench
 ``benches/ratio.sp`` checks equations (1) and (4) on the extracted driver
 with ideal capacitors, at both corners and at -40, 27 and 125 C. It first
 measures what the driver itself puts on HVDD, then runs eight free cases
-and compares each with its prediction. ``damask.midrail`` reads the bench's
+and compares each with its prediction. A ninth case puts real latches on
+the lines (`Real latch load`_). ``damask.midrail`` reads the bench's
 log and makes the prediction, as the bench's ``post`` step.
 
 The held run holds HVDD at 0.45 VDD for three clock cycles, steps it to
@@ -1161,5 +1273,281 @@ driver's 50 fF on HVDD within 0.2% and its 2 uS keeper exactly, and every
 case within 0.0003 VDD of its prediction. A line counted twice, or the rising
 and falling edges swapped, fails that test.
 
-One point of the bench takes about 45 s on one core at tt and 27 C. Its
-``minutes`` is 5.
+Real latch load
+~~~~~~~~~~~~~~~
+
+After the eight ideal cases the bench runs a ninth free case on real gates.
+It shows how far the equations go when each line's load comes from Liberty.
+CA and CB stay at 200 fF, and the extracted ``damask_c2latch_1``, with its
+data held at 0, loads the lines. Each clock pin sits on the line of its own
+name. One instance, eight latches wide (``m``), takes all four lines. A
+second, twelve latches wide, takes CKP and CKPB only, and its CKN and CKNB
+are held at VSS. So each PMOS line carries 20 gates and each NMOS line 8.
+The latches stand in the deck only for this case (an ``.if`` on the
+parameter ``real``), so the held run and the ideal cases see the driver
+alone.
+
+``damask.midrail`` predicts the case with equation (1) and the periodic
+solution, as for the ideal cases, with the driver's own capacitances and
+keeper from the held run. Each line's load is its number of gates times the
+``capacitance`` of its pin in the Liberty of the corner being run,
+``lib/damask_typ_3p30V_27C.lib`` or ``lib/damask_slow_3p00V_125C.lib``, which
+the post step finds from ``SIGNOFF_CORNER``. The rising edge takes the loads
+of CKPB and CKN, and the falling edge those of CKP and CKNB. The post step
+stops with a message if the Liberty is missing, if it lacks one of the four
+pins, if a capacitance is not a positive number, or if its ``nom_voltage``
+is not the bench's supply. It also stops if the predicted or the measured
+level of the case leaves the working range.
+
+The case prints under figure names of its own, so the rows
+``ratio_first_edge`` and ``ratio_settled`` do not judge it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``real_ckn_load_ff``, ``real_cknb_load_ff``, ``real_ckp_load_ff``,
+       ``real_ckpb_load_ff``
+     - Liberty load of each line (fF)
+   * - ``real_first_ratio``, ``real_first_predicted_ratio``
+     - measured and predicted level after the first edge (VDD)
+   * - ``real_first_difference``
+     - measured less predicted, first edge (VDD)
+   * - ``real_settled_ratio``, ``real_settled_predicted_ratio``
+     - measured and predicted settled level (VDD)
+   * - ``real_settled_difference``
+     - measured less predicted, settled (VDD)
+
+The Liberty loads depend on the corner only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CKPB (fF)
+     - CKN (fF)
+     - CKP (fF)
+     - CKNB (fF)
+   * - tt, 3.3 V
+     - 50.23
+     - 20.51
+     - 48.31
+     - 20.21
+   * - ss, 3.0 V
+     - 48.36
+     - 19.43
+     - 46.44
+     - 19.12
+
+The figures below come from ``signoff sim signoff/central.toml ratio``
+on this tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - First edge, measured (VDD)
+     - First edge, predicted (VDD)
+     - First edge, difference (VDD)
+     - Settled, measured (VDD)
+     - Settled, predicted (VDD)
+     - Settled, difference (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 0.5515
+     - 0.5525
+     - -0.0011
+     - 0.5997
+     - 0.6214
+     - -0.0217
+   * - tt, 3.3 V
+     - 27
+     - 0.5372
+     - 0.5373
+     - -0.0001
+     - 0.6074
+     - 0.6323
+     - -0.0249
+   * - tt, 3.3 V
+     - 125
+     - 0.5397
+     - 0.5396
+     - +0.0001
+     - 0.6176
+     - 0.6421
+     - -0.0245
+   * - ss, 3.0 V
+     - -40
+     - 0.5561
+     - 0.5595
+     - -0.0034
+     - 0.5981
+     - 0.6333
+     - -0.0352
+   * - ss, 3.0 V
+     - 27
+     - 0.5347
+     - 0.5381
+     - -0.0035
+     - 0.6060
+     - 0.6422
+     - -0.0363
+   * - ss, 3.0 V
+     - 125
+     - 0.5360
+     - 0.5371
+     - -0.0011
+     - 0.6151
+     - 0.6488
+     - -0.0337
+
+The first edge meets its prediction closely, because it starts from the
+level at power-up, 0.51 to 0.54 VDD, where the gates are close to their
+Liberty values. The settled level lies below its prediction at every point,
+nearer VDD/2. On this load Liberty therefore overstates how far an
+unbalanced load moves the settled rail, and a band check made with Liberty
+loads errs on the safe side.
+
+So the equations with Liberty pin capacitances predict the first edge on
+real latches within 0.01 VDD and the settled rail within 0.04 VDD. The
+project's rows ``ratio_real_first_edge`` and ``ratio_real_settled`` hold
+the two differences to these figures at both corners and at -40, 27 and
+125 C (design review, finding 22). The settled row's limit is the error of
+the equation with Liberty loads that this guide states, and the next
+section gives its cause.
+
+Gate capacitance away from VDD/2
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Liberty gives one capacitance for each pin, which the characteriser takes
+with the mid rail at VDD/2. A clocked device of the latch is on with a
+gate-source voltage as large as its line's swing, VDD - V_H on a PMOS line
+and V_H on an NMOS line. Only the part of the swing above threshold adds
+channel charge. So with the rail near 0.6 VDD a PMOS gate takes less charge
+for each volt of its swing than at VDD/2, and an NMOS gate takes more. The PMOS lines then
+give HVDD less charge and the NMOS lines take more than their Liberty
+values say, and the rail settles nearer VDD/2 than equation (3) puts it.
+
+A trial deck, which is not part of the bench, showed this on the same
+latches. It held HVDD with an ideal source at 0.5 VDD and at each point's
+measured settled level for four cycles. On the edge that joins each line to
+HVDD it read the charge through that line's latch pins and divided it by
+the line's swing and its number of gates. The table gives each gate's
+capacitance against the Liberty value of its pin, for the two PMOS lines
+(CKP, CKPB) and the two NMOS lines (CKN, CKNB).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - PMOS lines at 0.5 VDD
+     - PMOS lines at the settled level
+     - NMOS lines at 0.5 VDD
+     - NMOS lines at the settled level
+   * - tt, 3.3 V
+     - -40
+     - -3.3% to -2.6%
+     - -9.2%
+     - -2.0% to -1.2%
+     - +2.0% to +2.1%
+   * - tt, 3.3 V
+     - 27
+     - -1.7% to -0.8%
+     - -7.6% to -7.3%
+     - -1.1% to -0.8%
+     - +2.7% to +3.6%
+   * - tt, 3.3 V
+     - 125
+     - +1.8% to +2.5%
+     - -3.6% to -3.5%
+     - +1.4%
+     - +4.8% to +5.3%
+   * - ss, 3.0 V
+     - -40
+     - -7.3% to -7.0%
+     - -14.5% to -13.9%
+     - -4.8% to -3.8%
+     - +0.9%
+   * - ss, 3.0 V
+     - 27
+     - -5.2% to -5.0%
+     - -12.5% to -12.0%
+     - -3.9% to -3.4%
+     - +1.6% to +1.9%
+   * - ss, 3.0 V
+     - 125
+     - -1.3% to -1.1%
+     - -7.9% to -7.6%
+     - -0.9% to -0.6%
+     - +3.5% to +4.0%
+
+At the settled level every PMOS gate takes less charge than Liberty says and
+every NMOS gate more. Each corner's Liberty is characterised at one
+temperature, 27 C for tt and 125 C for ss, so at the other temperatures
+the gates differ from it already at 0.5 VDD, most at ss and -40 C.
+
+With the same source the trial also read the net charge that HVDD takes
+per cycle. It is zero within 0.002 VDD of the free settled level, so the
+charge balance behind equations (3) and (4) holds on real gates, and the
+error lies in the capacitances put into it. The table splits the settled
+difference. Its first column is the difference left when the gates'
+capacitance read at the settled level replaces Liberty's. The second is
+how far the driver's own charge moves the rail because it grows with the
+latches on its lines. The third is how far the driver alone departs at the
+settled level from the straight line of the held run, which measures it at
+0.45 and 0.55 VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - Settled difference with the gates at the settled level (VDD)
+     - Driver's own charge with the latches (VDD)
+     - Driver alone beyond the held run's line (VDD)
+   * - tt, 3.3 V
+     - -40
+     - -0.0046
+     - -0.0037
+     - -0.0002
+   * - tt, 3.3 V
+     - 27
+     - -0.0087
+     - -0.0055
+     - -0.0013
+   * - tt, 3.3 V
+     - 125
+     - -0.0121
+     - -0.0063
+     - -0.0043
+   * - ss, 3.0 V
+     - -40
+     - -0.0094
+     - -0.0067
+     - -0.0009
+   * - ss, 3.0 V
+     - 27
+     - -0.0121
+     - -0.0084
+     - -0.0022
+   * - ss, 3.0 V
+     - 125
+     - -0.0149
+     - -0.0090
+     - -0.0042
+
+The gates' capacitance read at the settled level, in place of Liberty's,
+accounts for 51% to 79% of the settled difference. The driver's own charge
+accounts for most of the rest. What remains is of the size of the gap
+between the held and the free settled level.
+
+Time of the bench
+~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/central.toml ratio -j 1`` ran the six points in
+177 s on one core, with no other simulation running on the machine, against
+the part's budget of 420 s. In trials with ngspice alone the real-load case
+took 4 to 6 s of each point. The bench's ``minutes`` is 5.

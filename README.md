@@ -62,10 +62,10 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and latch parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations, the SPEF reader, the writer of a block's clock network for the benches, the clock-net check, and the figures of the charge bench and the post step that runs it and the ratio bench |
+| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and latch parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations, the SPEF reader, the writer of a block's clock network for the benches, the clock-net check, and the figures of the charge bench and the post step that runs it and the ratio bench, and the command of the clock stop at DC, which writes and runs its own decks at five process corners |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `benches/` | ngspice benches that `signoff` runs at the corners |
+| `benches/` | ngspice benches that `signoff` runs at the corners, and the body of the clock-stop decks at DC |
 | `tests/faults/` | planted faults that the whole run must catch |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
 | `doc/` | the row template, the cell datasheet, characterisation, blocks, the mid-rail band and the design review record, with the script of the mid-rail plot |
