@@ -4,7 +4,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 INSTALLED := $(VENV)/installed
 JOBS ?= $(shell nproc)
-CONFIG ?= signoff/central.toml
+CONFIG ?= signoff/damask.toml
+CENTRAL := signoff/central.toml
 PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLOCK ?= hsreg8
 BLOCK_OUT := build/block/$(BLOCK)
@@ -64,13 +65,13 @@ test: block
 	$(PYTHON) -m pytest -q
 
 # Build once, then judge in stages, each timed: the tests, the drawn views and
-# models of the configuration's cells and block, then the whole run
+# models of the central cells and hsreg8, then the whole run of every cell
 check:
 	@start=$$(date +%s) && $(MAKE) --no-print-directory block && \
 	  echo "make: build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(PYTHON) -m pytest -q && echo "make: tests took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s) && signoff run $(CONFIG) --only drawn,models && \
-	  echo "make: stage 1, drawn and models, took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && signoff run $(CENTRAL) --only drawn,models && \
+	  echo "make: stage 1, central cells drawn and models, took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run $(CONFIG) && echo "make: whole run took $$(( $$(date +%s) - start )) s"
 
 views: verilog

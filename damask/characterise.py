@@ -28,6 +28,7 @@ class CellFigures:
     swings: dict = field(default_factory=dict)
     others: list = field(default_factory=list)
     latch: object = None
+    outputs: dict = field(default_factory=dict)
 
 
 def cell_arcs(cell):
@@ -72,15 +73,25 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
         text = decks.run_deck(combinational.leakage_deck(cell, corner, pdk_root), where, pdk_root)
         return [power for power, in decks.parse_leakage(text, 2 ** len(cell.inputs), where / "deck.sp")]
 
+    def run_outputs(corner, cell):
+        where = folder(corner, cell, "outputs")
+        text = decks.run_deck(combinational.output_deck(cell, corner, pdk_root), where, pdk_root)
+        return combinational.parse_outputs(text, sorted(cell.functions), where / "deck.sp")
+
     latches = [(corner, cell) for corner in corners for cell in cells if cell.latch]
+    constant = [(corner, cell) for corner in corners for cell in cells if not cell_arcs(cell)]
     with decks.RunPool(jobs, report) as pool:
-        first = {task: run_arc(pool, *task, SLEWS, LOADS, None, "table") for task in tasks}
+        first = {task: run_arc(pool, *task, SLEWS, combinational.cell_loads(task[1]), None, "table") for task in tasks}
         leakage = {(corner, cell.name): pool.submit(f"{corner.name} {cell.name} leakage",
                                                     lambda corner=corner, cell=cell: run_leakage(corner, cell),
                                                     lambda result: f"{len(result)} states")
                    for corner in corners for cell in cells}
         timing = {(corner, cell.name): sequential.submit(pool, cell, corner, folder, pdk_root, report)
                   for corner, cell in latches}
+        outputs = {(corner, cell.name): pool.submit(f"{corner.name} {cell.name} outputs",
+                                                    lambda corner=corner, cell=cell: run_outputs(corner, cell),
+                                                    lambda result: f"{len(result)} outputs")
+                   for corner, cell in constant}
         first = {task: future.result() for task, future in first.items()}
 
         # Add midpoints where the slowest side state's tables bend
@@ -91,18 +102,20 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
                     merged = combinational.slowest([first[(corner, cell, arc)] for arc in arcs])
                     tables = [{p: merged[p][edge][kind] for p in merged}
                               for edge in ("rise", "fall") for kind in ("delay", "slew")]
-                    slews, loads = combinational.added_points(SLEWS, LOADS, tables)
+                    table_loads = combinational.cell_loads(cell)
+                    slews, loads = combinational.added_points(SLEWS, table_loads, tables)
                     check_index(slews, SLEW_LIMITS, "ns", "slew")
                     check_index(loads, LOAD_LIMITS, "pF", "load")
                     grids[(corner, cell.name, pin, output)] = (slews, loads)
                     points = [(i, j) for i, s in enumerate(slews) for j, c in enumerate(loads)
-                              if s not in SLEWS or c not in LOADS]
+                              if s not in SLEWS or c not in table_loads]
                     for arc in arcs:
                         if points:
                             second[(corner, cell, arc)] = run_arc(pool, corner, cell, arc, slews, loads, points,
                                                                   "added")
         second = {task: future.result() for task, future in second.items()}
         leakage = {key: future.result() for key, future in leakage.items()}
+        outputs = {key: future.result() for key, future in outputs.items()}
         named = {cell.name: cell for cell in cells}
         timing = {key: sequential.collect(futures, named[key[1]]) for key, futures in timing.items()}
 
@@ -122,7 +135,8 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
             inputs = sorted(set(cell.inputs) | set(cell.held))
             others = [port for port in cell.ports if port not in ("VDD", "VSS", *inputs, *cell.functions)]
             figures[corner.name].append(CellFigures(cell.name, inputs, cell.functions, leakage[(corner, cell.name)],
-                                                    arc_tables, swings, others, timing.get((corner, cell.name))))
+                                                    arc_tables, swings, others, timing.get((corner, cell.name)),
+                                                    outputs.get((corner, cell.name), {})))
     return figures
 
 

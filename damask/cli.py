@@ -92,7 +92,7 @@ def main(argv=None):
     lib.add_argument("names", nargs="*", help="cells to characterise (default: every recipe in --cells)")
     lib.add_argument("--cells", default="cells")
     lib.add_argument("--spec", default="signoff/damask.limits.toml")
-    lib.add_argument("--config", default="signoff/central.toml", help="sign-off configuration with levels and bias")
+    lib.add_argument("--config", default="signoff/cells.toml", help="sign-off settings with levels and bias")
     lib.add_argument("--out", default="build")
     lib.add_argument("--jobs", type=int, default=1)
     models = sub.add_parser("verilog", help="write Verilog models with delays from the typical Liberty")
@@ -153,7 +153,8 @@ def write_liberty(args):
         for name in logical:
             functions, latch = _logic(plans[name])
             cells.append(decks.read_cell(name, Path(args.out) / "extracted" / f"{name}.spice", functions,
-                                                swings=plans[name].swing, latch=latch, **settings.get(name, {})))
+                                         swings=plans[name].swing, latch=latch, drive=plans[name].drive,
+                                         **settings.get(name, {})))
         physical = {name: [port for port in netlist.read(Path(args.cells) / f"{name}.spice").ports
                            if port not in ("VDD", "VSS")]
                     for name in names if name not in logical}
@@ -167,11 +168,19 @@ def write_liberty(args):
     except (recipe.RecipeError, netlist.NetlistError, decks.CharacteriseError, liberty.LibertyError) as error:
         print(f"damask: FAILED {error}", file=sys.stderr)
         return 1
+    slow = [corner for corner in corners if corner.process == "ss"]
+    try:
+        if len(slow) != 1:
+            raise liberty.LibertyError(f"{args.spec}: {len(slow)} corners at process ss; max_capacitance needs one")
+        limits = liberty.max_capacitances(figures[slow[0].name])
+    except liberty.LibertyError as error:
+        print(f"damask: FAILED {error}", file=sys.stderr)
+        return 1
     folder = Path(args.out) / "lib"
     folder.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         path = folder / f"damask_{corner.name}.lib"
-        path.write_text(liberty.library(corner, figures[corner.name], physical, areas))
+        path.write_text(liberty.library(corner, figures[corner.name], physical, areas, limits))
         print(f"damask: wrote {path}", flush=True)
     print(f"damask: characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
           f"in {time.monotonic() - started:.0f} s", flush=True)

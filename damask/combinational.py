@@ -10,6 +10,9 @@ from .decks import CharacteriseError
 SLEWS = (0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2)
 LOADS = (0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2)
 
+# Frequency at which an output with no input arc is probed, in Hz
+OUTPUT_FREQUENCY = 1e7
+
 # Limits of any index, in ns and pF
 SLEW_LIMITS = (0.01, 5.0)
 LOAD_LIMITS = (0.0005, 1.0)
@@ -32,6 +35,11 @@ def check_index(values, limits, unit, what):
     if any(b <= a for a, b in zip(values, values[1:])):
         raise CharacteriseError(f"{what} index must rise strictly: {', '.join(f'{v:g}' for v in values)}")
     return tuple(values)
+
+
+def cell_loads(cell):
+    """The load index of a cell, the library's scaled by its drive"""
+    return check_index(tuple(round(load * cell.drive, 6) for load in LOADS), LOAD_LIMITS, "pF", f"{cell.name} load")
 
 
 def cell_arcs(cell):
@@ -106,6 +114,47 @@ def leakage_deck(cell, corner, pdk_root):
         lines += ["op", f"let leak = -({power})", f"echo LEAK {number} $&leak", "destroy all"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def output_deck(cell, corner, pdk_root):
+    """One deck that reads the capacitance of each output of a cell with no inputs at its own level"""
+    vdd = corner.vdd
+    lines = [f"* {cell.name} output capacitance at {corner.name}",
+             corner.header(pdk_root),
+             f".include {Path(cell.netlist).resolve()}",
+             "x1 " + " ".join(port.lower() for port in cell.ports) + f" {cell.name}"]
+    decks.sources(cell, corner, lines)
+    for output, function in sorted(cell.functions.items()):
+        level = cell.swing(output, vdd)[1 if function({}) else 0]
+        lines.append(f"vprobe_{output.lower()} {output.lower()} 0 dc {level:.6g} ac 1")
+    lines += [".control", f"ac lin 1 {OUTPUT_FREQUENCY:g} {OUTPUT_FREQUENCY:g}"]
+    for output in sorted(cell.functions):
+        # The source gives the current that charges the pin, so its branch current is -j w C
+        lines += [f"let cap = -imag(i(vprobe_{output.lower()})) / (2 * pi * {OUTPUT_FREQUENCY:g})",
+                  f"echo OUTPUT {output} $&cap"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_outputs(text, outputs, source):
+    """Capacitance in pF of each output that an output deck echoed"""
+    decks.refuse_errors(text, source)
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("OUTPUT"):
+            continue
+        fields = line.split()
+        try:
+            name, value = fields[1], float(fields[2])
+        except (IndexError, ValueError):
+            raise CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
+        if len(fields) != 3 or name not in outputs or name in found or not value > 0:
+            raise CharacteriseError(f"{source}: cannot read {line.strip()!r}")
+        found[name] = value * 1e12
+    missing = [name for name in outputs if name not in found]
+    if missing:
+        raise CharacteriseError(f"{source}: no capacitance for {', '.join(missing)}")
+    return found
 
 
 def bent_intervals(xs, ys):

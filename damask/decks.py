@@ -25,6 +25,10 @@ SETTLED_SHARE = 0.02
 START = 0.1
 
 PROCESSES = ("tt", "ss", "ff")
+
+# Leakage within this many pW of zero is below what an operating point
+# resolves: the tie cells gave -1e-5 and +1e-5 pW, so it is written as zero
+LEAKAGE_RESOLUTION = 0.001
 ERROR_LINE = re.compile(r"(?i)\berror\b|timestep too small|singular matrix|aborted|no such vector|out of interval")
 POINT_LINE = re.compile(r"^POINT\s")
 
@@ -99,6 +103,7 @@ class Cell:
     swings: dict = field(default_factory=dict)
     latch: object = None
     driven: list = field(default_factory=list)
+    drive: int = 1
 
     @property
     def inputs(self):
@@ -167,7 +172,7 @@ def read_settings(path):
     return settings
 
 
-def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, latch=None, driven=None):
+def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, latch=None, driven=None, drive=1):
     """A cell's ports from its extracted netlist and its functions"""
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -187,7 +192,7 @@ def read_cell(name, netlist, functions, levels=None, bias=None, swings=None, lat
         if pin not in ports:
             raise CharacteriseError(f"{name}: clock pin {pin} of its latch is not a port of {netlist}")
     return Cell(name, ports, functions, netlist, dict(levels or {}), dict(bias or {}), dict(swings or {}), latch,
-                list(driven or []))
+                list(driven or []), drive)
 
 
 @dataclass(frozen=True)
@@ -448,7 +453,10 @@ def parse_leakage(text, count, source, extra=0):
             raise CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
         if len(values) != 1 + extra or number in found or not 0 <= number < count:
             raise CharacteriseError(f"{source}: cannot read {line.strip()!r}")
-        found[number] = (values[0] * 1e12, *values[1:])
+        power = values[0] * 1e12
+        if power < -LEAKAGE_RESOLUTION:
+            raise CharacteriseError(f"{source}: state {number} draws {power:.3g} pW, less than nothing")
+        found[number] = (0.0 if power < LEAKAGE_RESOLUTION else power, *values[1:])
     missing = [number for number in range(count) if number not in found]
     if missing:
         raise CharacteriseError(f"{source}: no leakage for states {missing}")

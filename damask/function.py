@@ -4,7 +4,7 @@ import itertools
 import re
 
 BINDING = ("|", "^", "&")
-TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|^()]))")
+TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|([!&|^()]))")
 
 
 class FunctionError(ValueError):
@@ -12,7 +12,7 @@ class FunctionError(ValueError):
 
 
 class Function:
-    """A function in Liberty's syntax, with ! & | ^ and parentheses"""
+    """A function in Liberty's syntax, with ! & | ^, parentheses and the constants 0 and 1"""
 
     def __init__(self, text):
         self.text = text
@@ -58,6 +58,8 @@ class Function:
             return node
         if kind == "name":
             return ("name", token)
+        if kind == "constant":
+            return ("constant", token == "1")
         raise FunctionError(f"{self.text!r}: unexpected {token!r}")
 
 
@@ -68,7 +70,12 @@ def _tokenise(text):
         match = TOKEN.match(text, position)
         if not match:
             raise FunctionError(f"{text!r}: cannot read at {text[position:]!r}")
-        tokens.append(("name", match.group(1)) if match.group(1) else ("operator", match.group(2)))
+        if match.group(1):
+            tokens.append(("name", match.group(1)))
+        elif match.group(2):
+            tokens.append(("constant", match.group(2)))
+        else:
+            tokens.append(("operator", match.group(3)))
         position = match.end()
     if not tokens:
         raise FunctionError("empty function")
@@ -78,6 +85,8 @@ def _tokenise(text):
 def _names(node):
     if node[0] == "name":
         return {node[1]}
+    if node[0] == "constant":
+        return set()
     return set().union(*(_names(child) for child in node[1:]))
 
 
@@ -85,6 +94,8 @@ def _evaluate(node, values):
     kind = node[0]
     if kind == "name":
         return bool(values[node[1]])
+    if kind == "constant":
+        return node[1]
     if kind == "!":
         return not _evaluate(node[1], values)
     left, right = _evaluate(node[1], values), _evaluate(node[2], values)

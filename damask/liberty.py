@@ -89,7 +89,7 @@ def clock_pin(figures, pin, depth):
     return lines + [f"{pad}}}"]
 
 
-def cell_group(figures, area):
+def cell_group(figures, area, limits):
     pad = INDENT * 2
     latch = figures.latch
     worst = max(figures.leakage)
@@ -102,8 +102,9 @@ def cell_group(figures, area):
     else:
         conditions = [logic.when(state) for state in logic.states(figures.inputs)]
     for condition, value in zip(conditions, figures.leakage, strict=True):
+        # A cell with no inputs has one state, which needs no condition
         lines += [f"{pad}leakage_power () {{",
-                  f'{pad}{INDENT}when : "{condition}";',
+                  *([f'{pad}{INDENT}when : "{condition}";'] if condition else []),
                   f"{pad}{INDENT}value : {number(value)};",
                   f"{pad}}}"]
     if latch:
@@ -144,8 +145,11 @@ def cell_group(figures, area):
                   f'{pad}{INDENT}direction : "output";',
                   f'{pad}{INDENT}function : "{text}";',
                   *([f"{pad}{INDENT}output_voltage : {swing_name(*figures.swings[output])};"]
-                    if output in figures.swings else []),
-                  f"{pad}{INDENT}max_capacitance : {number(max(arc.loads[-1] for arc in groups))};"]
+                    if output in figures.swings else [])]
+        if groups:
+            lines.append(f"{pad}{INDENT}max_capacitance : {number(limits[(figures.name, output)])};")
+        else:
+            lines.append(f"{pad}{INDENT}capacitance : {number(figures.outputs[output])};")
         for arc in groups:
             grid = lambda edge, kind: [[arc.points[(s, c)][edge][kind] for c in arc.loads] for s in arc.slews]
             lines += [f"{pad}{INDENT}timing () {{", f'{pad}{INDENT * 2}related_pin : "{arc.pin}";']
@@ -166,6 +170,36 @@ def cell_group(figures, area):
     lines += other_pins(figures.others)
     lines.append(f"{INDENT}}}")
     return lines
+
+
+def max_capacitances(slow):
+    """Largest load of each output at which the slow corner's slowest output edge stays within the slew
+    limit, the largest input slew of the tables; at most the tables' last load"""
+    limit = combinational.SLEWS[-1]
+    found = {}
+    for figures in slow:
+        for output in sorted(figures.functions):
+            groups = [arc for arc in figures.arcs if arc.output == output]
+            if not groups:
+                continue
+            loads = sorted({load for arc in groups for load in arc.loads})
+            worst = []
+            for load in loads:
+                slews = [point[edge]["slew"] for arc in groups for (_, at), point in arc.points.items()
+                         if at == load for edge in ("rise", "fall")]
+                if not slews:
+                    raise LibertyError(f"{figures.name} {output}: no slew at {load:g} pF")
+                worst.append(max(slews))
+            if worst[0] > limit:
+                raise LibertyError(f"{figures.name} {output}: {worst[0]:g} ns at {loads[0]:g} pF, beyond the "
+                                   f"{limit:g} ns slew limit at the lightest load")
+            found[(figures.name, output)] = loads[-1]
+            for k in range(1, len(loads)):
+                if worst[k] > limit:
+                    share = (limit - worst[k - 1]) / (worst[k] - worst[k - 1])
+                    found[(figures.name, output)] = loads[k - 1] + share * (loads[k] - loads[k - 1])
+                    break
+    return found
 
 
 def physical_group(name, area, ports):
@@ -204,8 +238,9 @@ def swing_groups(cells):
     return lines
 
 
-def library(corner, cells, physical, areas):
-    """Liberty text of one corner: characterised cells, then cells with no logic"""
+def library(corner, cells, physical, areas, limits):
+    """Liberty text of one corner: characterised cells, then cells with no logic; limits gives each output's
+    max_capacitance"""
     name = f"damask_{corner.name}"
     pad = INDENT
     slews, loads = combinational.SLEWS, combinational.LOADS
@@ -264,7 +299,7 @@ def library(corner, cells, physical, areas):
               f'{pad}{INDENT}index_2 ("{row(loads)}");',
               f"{pad}}}"]
     lines += swing_groups(cells)
-    entries = [(cell.name, cell_group(cell, areas[cell.name])) for cell in cells]
+    entries = [(cell.name, cell_group(cell, areas[cell.name], limits)) for cell in cells]
     entries += [(cell, physical_group(cell, areas[cell], ports)) for cell, ports in physical.items()]
     for _, group in sorted(entries):
         lines += group

@@ -26,6 +26,7 @@ class Recipe:
     max_width: float = 0.0
     swing: dict = field(default_factory=dict)
     latch: dict = field(default_factory=dict)
+    drive: int = 1
 
 
 def _latch(data, functions, source):
@@ -56,7 +57,7 @@ def parse(text, source="recipe"):
     except tomllib.TOMLDecodeError as error:
         raise RecipeError(f"{source}: {error}") from None
     unknown = set(data) - {"kind", "columns", "function", "sites", "island", "island_net", "over", "swing", "max_width",
-                       "latch"}
+                       "latch", "drive"}
     if unknown:
         raise RecipeError(f"{source}: unknown keys {sorted(unknown)}")
     kind = data.get("kind")
@@ -103,12 +104,17 @@ def parse(text, source="recipe"):
     if kind not in ("logic", "tracks") and (functions or "latch" in data):
         raise RecipeError(f"{source}: a {kind} has no function")
     latch = _latch(data, functions, source)
+    drive = data.get("drive", 1)
+    if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
+        raise RecipeError(f"{source}: drive must be a whole number, at least 1")
+    if "drive" in data and not functions:
+        raise RecipeError(f"{source}: only a cell with a function has a drive")
     try:
         parsed = {output: Function(text) for output, text in functions.items()}
     except FunctionError as error:
         raise RecipeError(f"{source}: {error}") from None
     return Recipe(kind, [tuple(column) for column in columns], parsed, sites, island, island_net, over,
-                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()}, latch)
+                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()}, latch, drive)
 
 
 def read(path):

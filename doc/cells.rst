@@ -23,11 +23,41 @@ Cells
      - A in, Y out
      - NMOS 0.80, PMOS 1.60
      - 1.44 x 5.04
+   * - ``damask_inv_2``
+     - Y = !A
+     - A in, Y out
+     - NMOS 1.60 and PMOS 3.20, each two fingers
+     - 2.40 x 5.04
+   * - ``damask_inv_4``
+     - Y = !A
+     - A in, Y out
+     - NMOS 3.20 and PMOS 6.40, each four fingers
+     - 4.32 x 5.04
+   * - ``damask_buf_1``
+     - X = A
+     - A in, X out
+     - input stage NMOS 0.40, PMOS 0.80; output stage NMOS 0.80, PMOS 1.60
+     - 2.40 x 5.04
    * - ``damask_nand2_1``
      - Y = !(A & B)
      - A in, B in, Y out
      - two NMOS in series of 1.20, two PMOS in parallel of 1.60
      - 2.40 x 5.04
+   * - ``damask_nor2_1``
+     - Y = !(A | B)
+     - A in, B in, Y out
+     - two NMOS in parallel of 0.80, two PMOS in series of 1.72
+     - 2.40 x 5.04
+   * - ``damask_tiehi``
+     - HI = 1
+     - HI out
+     - diode-connected NMOS 0.80, PMOS 1.60
+     - 1.44 x 5.04
+   * - ``damask_tielo``
+     - LO = 0
+     - LO out
+     - NMOS 0.80, diode-connected PMOS 1.60
+     - 1.44 x 5.04
    * - ``damask_c2latch_1``
      - C2MOS latch, Q follows D while CLK = 1; see below
      - D, CKN, CKNB, CKP, CKPB in, Q out
@@ -74,7 +104,7 @@ Area and wiring
 ---------------
 
 The figures below are those of the whole ``signoff run
-signoff/central.toml``. Wiring is the capacitance that Magic extracts from
+signoff/damask.toml``. Wiring is the capacitance that Magic extracts from
 the drawn metal and poly, without the devices. The kit's own cells are thin
 oxide for 1.2 V on a 3.78 um row, so their area only shows what the thick
 oxide and the taller row cost.
@@ -92,10 +122,40 @@ oxide and the taller row cost.
      - 1.36
      - ``sg13g2_inv_1``
      - 5.44
+   * - ``damask_inv_2``
+     - 12.10
+     - 2.09
+     - ``sg13g2_inv_2``
+     - 7.26
+   * - ``damask_inv_4``
+     - 21.77
+     - 3.83
+     - ``sg13g2_inv_4``
+     - 10.89
+   * - ``damask_buf_1``
+     - 12.10
+     - 2.52
+     - ``sg13g2_buf_1``
+     - 7.26
    * - ``damask_nand2_1``
      - 12.10
      - 2.12
      - ``sg13g2_nand2_1``
+     - 7.26
+   * - ``damask_nor2_1``
+     - 12.10
+     - 2.17
+     - ``sg13g2_nor2_1``
+     - 7.26
+   * - ``damask_tiehi``
+     - 7.26
+     - 1.24
+     - ``sg13g2_tiehi``
+     - 7.26
+   * - ``damask_tielo``
+     - 7.26
+     - 1.21
+     - ``sg13g2_tielo``
      - 7.26
    * - ``damask_c2latch_1``
      - 31.45
@@ -122,6 +182,159 @@ oxide and the taller row cost.
      - 0.42
      - ``sg13g2_fill_4``
      - 7.26
+
+Logic cells
+-----------
+
+The inverters of drive 2 and 4 put two and four fingers of the drive-1
+devices on one shared diffusion in each row, so a finger's drain or source
+serves its neighbour too. Their tables take loads of two and four times the
+library's (recipe key ``drive``), and their ``max_capacitance`` grows with
+them. The buffer's input stage is half the drive-1 inverter, which halves
+the input capacitance and lets the output stage of drive 1 switch its node
+evenly. The NOR2's series PMOS are each 1.72 um, the whole PMOS row of the
+template. Two fingers of 3.20 um each would need a second net on the cell's
+jog track. So the NOR2 rises about 1.4 times as slowly as the NAND2, and
+its rise reaches the slew limit before its load table ends (see below).
+
+The tie cells hold their output through a device. In ``damask_tiehi`` a
+diode-connected NMOS holds the gate net of a PMOS at VSS, and the PMOS ties
+HI to VDD. ``damask_tielo`` is the mirror, an NMOS tying LO to VSS under the
+gate net that a diode-connected PMOS holds at VDD. No gate sits on a rail,
+so a gate oxide never sees a rail through the output pin.
+
+Limits and loads
+~~~~~~~~~~~~~~~~
+
+Each output's ``max_capacitance`` is the load at which the slowest output
+edge at the slow corner, over every input slew and both edges, reaches the
+slew limit of 3.2 ns, the largest input slew of the tables. It is at most
+the last load of the cell's table. The same value stands in both corners'
+Liberty. The tie cells have no arc, so their Liberty gives the output's
+capacitance instead, read at the output's own level from a small-signal
+source at 10 MHz. Their leakage lies within 0.001 pW of zero, below what the
+operating point resolves, and Liberty gives 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Input capacitance, typical (fF)
+     - ``max_capacitance`` (pF)
+     - Leakage, typical and slow (pW)
+   * - ``damask_inv_1``
+     - 4.42
+     - 0.2
+     - 0.83, 97.4
+   * - ``damask_inv_2``
+     - 8.69
+     - 0.4
+     - 1.66, 193
+   * - ``damask_inv_4``
+     - 17.4
+     - 0.8
+     - 3.32, 387
+   * - ``damask_buf_1``
+     - 2.97
+     - 0.2
+     - 1.03, 112
+   * - ``damask_nand2_1``
+     - 5.39 (A), 5.04 (B)
+     - 0.2
+     - 1.66, 193
+   * - ``damask_nor2_1``
+     - 4.48 (A), 4.71 (B)
+     - 0.172
+     - 0.88, 142
+   * - ``damask_tiehi``
+     - output 1.57 (typical), 1.70 (slow)
+     - none
+     - 0, 0
+   * - ``damask_tielo``
+     - output 0.97 (typical), 1.01 (slow)
+     - none
+     - 0, 0
+
+Against the kit
+~~~~~~~~~~~~~~~
+
+``python -m damask.datasheet --kit
+$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib``
+reads the delays below from the committed typical Liberty and from the
+kit's typical Liberty at 1.2 V, each at an input slew of 0.2 ns and a load
+of 25 fF, between table points where needed. The kit's cells are thin
+oxide for 1.2 V, so the comparison shows what 3.3 V thick oxide costs, not
+a choice between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Rise, fall (ps)
+     - Kit cell at 1.2 V
+     - Its rise, fall (ps)
+   * - ``damask_inv_1``
+     - 192.3, 169.7
+     - ``sg13g2_inv_1``
+     - 175.1, 165.2
+   * - ``damask_inv_2``
+     - 132.4, 110.9
+     - ``sg13g2_inv_2``
+     - 108.9, 105.0
+   * - ``damask_inv_4``
+     - 96.1, 74.8
+     - ``sg13g2_inv_4``
+     - 72.9, 72.3
+   * - ``damask_buf_1``
+     - 249.5, 261.1
+     - ``sg13g2_buf_1``
+     - 180.6, 172.3
+   * - ``damask_nand2_1``
+     - 199.0, 170.4
+     - ``sg13g2_nand2_1``
+     - 177.4, 217.8
+   * - ``damask_nor2_1``
+     - 276.2, 182.9
+     - ``sg13g2_nor2_1``
+     - 248.7, 172.2
+
+The FO4 delay is the mean of rise and fall into four of the cell's own
+inputs, driven by the slew that the cell itself gives into that load. The
+same command takes it from each Liberty.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - FO4 delay (ps)
+     - Load (fF)
+     - Kit cell at 1.2 V
+     - Its FO4 delay (ps)
+     - Its load (fF)
+   * - ``damask_inv_1``
+     - 124.6
+     - 17.68
+     - ``sg13g2_inv_1``
+     - 61.3
+     - 11.47
+   * - ``damask_inv_2``
+     - 119.8
+     - 34.78
+     - ``sg13g2_inv_2``
+     - 58.7
+     - 22.70
+   * - ``damask_inv_4``
+     - 120.3
+     - 69.74
+     - ``sg13g2_inv_4``
+     - 57.8
+     - 44.88
+
+The three inverters take the same FO4 delay within 4%, as fingers of one
+device should, and about twice the kit's. ``tests/test_datasheet.py``
+checks the Liberty's FO4 of ``damask_inv_1`` against a chain of extracted
+inverters at fanout four, ``tests/cases/inv_1_fo4.sp``, which gave
+121.4 ps.
 
 Half-swing clock driver
 -----------------------

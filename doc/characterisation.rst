@@ -29,7 +29,7 @@ You run it with Make.
 
 ``make lib`` builds and extracts the cells first. It uses one worker per
 core; set ``JOBS`` to use fewer. ``[[rebuilt]]`` in
-``signoff/central.toml`` compares each committed view with its rebuilt
+``signoff/damask.toml`` compares each committed view with its rebuilt
 copy. Whenever a schematic, a recipe, the template or the characteriser
 changes, run ``make views`` and commit the result.
 
@@ -129,12 +129,31 @@ Every arc starts on a 7 x 7 table of input slew and load.
    * - Input slew (ns)
      - 0.05, 0.1, 0.2, 0.4, 0.8, 1.6, 3.2
    * - Load (pF)
-     - 0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2
+     - 0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2, times the cell's drive
 
-A thick-oxide inverter of drive 1 at 3.3 V takes about 0.2 ns into 25 fF,
-so the slews reach well past the slowest edge that a cell of the library
-drives into its largest load. The largest slew is each input's
-``max_transition`` and the largest load each output's ``max_capacitance``.
+A cell's recipe gives its drive with the key ``drive``, 1 unless stated, so
+the inverters of drive 2 and 4 run to 0.4 and 0.8 pF. A thick-oxide
+inverter of drive 1 at 3.3 V takes about 0.2 ns into 25 fF, so the slews
+reach past the slowest edge that a cell of the library drives into its
+largest load. The largest slew, 3.2 ns, is each input's ``max_transition``
+and the library's slew limit.
+
+Each output's ``max_capacitance`` is the load at which the slowest edge at
+the slow corner, over every input slew and both output edges, reaches the
+slew limit, taken between the two loads around it. Where the table ends
+first, it is the table's last load. Both corners' Liberty carry the slow
+corner's value. Of the cells so far only ``damask_nor2_1``, whose series
+PMOS rises slowly, reaches the limit inside its table.
+
+A cell with no input, such as a tie cell, has no arc. The characteriser
+reads its output's capacitance at the output's own level from a
+small-signal source at 10 MHz, and Liberty gives it as the output pin's
+``capacitance``. ``tests/test_characterise.py`` runs the same deck on a tie
+output of 10 kohm and 5 fF, set by hand, and reads 5 fF.
+
+Leakage within 0.001 pW of zero is below what an operating point resolves
+and is written as 0. The tie cells gave -0.00001 and +0.00001 pW. A state
+that draws less than -0.001 pW stops the characterisation.
 
 Where a table bends sharply, the characteriser adds a point midway. It
 fits a cubic through the four nearest points of each interval, on both
@@ -333,7 +352,7 @@ How ``signoff`` checks the latch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff`` moves at most two input pins at once. So CKN and CKP are the
-latch's signal clock pins in ``signoff/central.toml``, with ``levels`` on
+latch's signal clock pins in ``signoff/cells.toml``, with ``levels`` on
 their own swings and ``legal = "!(CKN ^ CKP)"``, and CKNB and CKPB are
 ``bias = "open"`` pins that the configuration's ``fixture`` drives as their
 ideal complements (CKNB = VDD/2 - CKN, CKPB = 3/2 VDD - CKP). In this form

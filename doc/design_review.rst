@@ -19,10 +19,12 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The library holds the row template, nine cells so far (``damask_inv_1``,
-``damask_nand2_1``, ``damask_tap_1``, three fill cells, the half-swing
-driver ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the
-C2MOS latch ``damask_c2latch_1``), the characteriser, the block flow with
+The library holds the row template, fifteen cells so far (the inverters
+``damask_inv_1``, ``damask_inv_2`` and ``damask_inv_4``, ``damask_buf_1``,
+``damask_nand2_1``, ``damask_nor2_1``, the tie cells ``damask_tiehi`` and
+``damask_tielo``, ``damask_tap_1``, three fill cells, the half-swing driver
+``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the C2MOS
+latch ``damask_c2latch_1``), the characteriser, the block flow with
 ``hsreg8`` and its extracted clock network, the ``drive``, ``keeper``,
 ``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
 ``blockrail``, ``clockstop``, ``clockstop_dc``, ``ratio`` and ``edges``
@@ -307,7 +309,7 @@ given in the status column.
        the storage node, and the characteriser repeats the setup search with
        100 fF on Q (0.290 ns against 0.297 ns at 1 fF, tt 27 C, in
        ``make lib``). The flip-flop's slave comes with the flip-flop. Pending
-       under ``damask:review:case1_latch_feedback``.
+       under ``library:review:case1_latch_feedback``.
    * - 13
      - The clock-stop bench can pass with a keeper that does not hold the
        mid rail. Rule 4 promises that a stored state survives any stop at
@@ -527,7 +529,7 @@ wave's measured times.
        refuses the coupled pair of the failing case (150 / 190 = 0.79) and
        passes ``hsreg8`` at 0.972 and 0.959. ``kojima16`` and its charge
        rows are not built yet. Pending under
-       ``damask:review:finding20_grouped_clock_nets``.
+       ``library:review:finding20_grouped_clock_nets``.
    * - 21
      - The capacitances of CKNB and CKPB become figures that nothing checks.
      - medium

@@ -1176,7 +1176,7 @@ Measured ratios
 ~~~~~~~~~~~~~~~
 
 The figures below come from ``make plot``, which runs ``signoff sim
-signoff/central.toml ratio --corner typ_3p30V_27C,slow_3p00V_125C`` on the
+signoff/damask.toml ratio --corner typ_3p30V_27C,slow_3p00V_125C`` on the
 extracted driver. The line capacitances are those of the rising edge
 (CKPB : CKN) and of the falling edge (CKP : CKNB).
 

@@ -74,7 +74,15 @@ def test_and_binds_tighter_than_exclusive_or_than_or(text, values, result):
     assert logic.Function(text)(values) == result
 
 
-@pytest.mark.parametrize("text", ["", "!(A & B", "A $ B", "A &", "A B"])
+@pytest.mark.parametrize("text, inputs, result", [("1", [], True), ("0", [], False), ("!0", [], True),
+                                                  ("A & 1", ["A"], True)])
+def test_constants_read_as_tie_outputs(text, inputs, result):
+    function = logic.Function(text)
+    assert function.inputs == inputs
+    assert function({name: 1 for name in inputs}) == result
+
+
+@pytest.mark.parametrize("text", ["", "!(A & B", "A $ B", "A &", "A B", "2", "1 0", "10"])
 def test_garbled_function_fails(text):
     with pytest.raises(logic.FunctionError):
         logic.Function(text)
@@ -107,9 +115,98 @@ def figures_of(leakage):
 
 @pytest.mark.parametrize("leakage", [[1.5, 7.25], [7.25, 1.5]])
 def test_cell_leakage_is_the_leakiest_state_in_either_order(leakage):
-    text = "\n".join(liberty.cell_group(figures_of(leakage), 7.2576))
+    text = "\n".join(liberty.cell_group(figures_of(leakage), 7.2576, {("damask_inv_1", "Y"): 0.2}))
     assert "cell_leakage_power : 7.25;" in text
     assert re.search(r'when : "!A";\s+value : ' + str(leakage[0]), text)
+
+
+# Loads and max_capacitance
+
+def test_load_index_scales_with_drive():
+    cell = decks.Cell("damask_inv_4", ["A", "Y", "VDD", "VSS"], {"Y": logic.Function("!A")}, Path("x"), drive=4)
+    assert combinational.cell_loads(cell) == tuple(round(4 * load, 6) for load in combinational.LOADS)
+    cell.drive = 6
+    with pytest.raises(decks.CharacteriseError, match="outside"):
+        combinational.cell_loads(cell)
+
+
+def sloped(name, slews):
+    """Figures of one arc whose slowest output slew at each load of the library's index is given, in ns"""
+    points = {}
+    for input_slew in (0.1, 3.2):
+        for load, slew in zip(combinational.LOADS, slews):
+            scale = 1.0 if input_slew == 3.2 else 0.5
+            points[(input_slew, load)] = {"rise": {"delay": 0.1, "slew": slew * scale, "energy": 0.0},
+                                          "fall": {"delay": 0.1, "slew": slew * scale * 0.9, "energy": 0.0}}
+    arc = characterise.ArcTables("A", "Y", "negative_unate", (0.1, 3.2), combinational.LOADS, points)
+    return characterise.CellFigures(name, ["A"], {"Y": logic.Function("!A")}, [1.0, 1.0], [arc])
+
+
+SLOW_SLEWS = [0.1, 0.3, 0.6, 1.0, 2.0, 3.0, 4.0]
+
+
+def test_max_capacitance_is_the_load_where_the_slow_slew_meets_its_limit():
+    # 3.2 ns lies a fifth of the way from 3.0 ns at 0.1 pF to 4.0 ns at 0.2 pF
+    found = liberty.max_capacitances([sloped("damask_inv_1", SLOW_SLEWS)])
+    assert found[("damask_inv_1", "Y")] == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("last, expected", [(3.19, 0.2), (3.21, 0.1 + 0.1 * 0.2 / 0.21)])
+def test_max_capacitance_just_inside_and_past_the_limit_at_the_last_load(last, expected):
+    found = liberty.max_capacitances([sloped("damask_inv_1", SLOW_SLEWS[:-2] + [3.0, last])])
+    assert found[("damask_inv_1", "Y")] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_max_capacitance_takes_the_slower_of_two_arcs_in_either_order(order):
+    fast, slow = sloped("damask_nand2_1", [s / 2 for s in SLOW_SLEWS]), sloped("damask_nand2_1", SLOW_SLEWS)
+    arcs = [fast.arcs[0], slow.arcs[0]]
+    if order:
+        arcs.reverse()
+    fast.arcs = arcs
+    assert liberty.max_capacitances([fast])[("damask_nand2_1", "Y")] == pytest.approx(0.12)
+
+
+def test_a_cell_past_the_slew_limit_at_its_lightest_load_is_refused():
+    with pytest.raises(liberty.LibertyError, match="lightest load"):
+        liberty.max_capacitances([sloped("damask_inv_1", [3.3] * 7)])
+
+
+def tie(outputs):
+    figures = characterise.CellFigures("damask_tiehi", [], {"HI": logic.Function("1")}, [12.5], [])
+    figures.outputs = outputs
+    return figures
+
+
+def test_tie_cell_group_gives_its_output_capacitance_and_one_leakage():
+    text = "\n".join(liberty.cell_group(tie({"HI": 0.0021}), 4.8, {}))
+    print(text)
+    assert 'function : "1";' in text and "capacitance : 0.0021;" in text
+    assert "when" not in text and "max_capacitance" not in text
+    assert re.search(r"leakage_power \(\) \{\s+value : 12.5;", text)
+
+
+def test_tie_cell_group_without_its_output_capacitance_fails():
+    with pytest.raises(KeyError):
+        liberty.cell_group(tie({}), 4.8, {})
+
+
+@pytest.mark.parametrize("text, message", [
+    ("OUTPUT HI 2.1e-15\n", None),
+    ("", "no capacitance for HI"),
+    ("OUTPUT HI nan\n", "cannot read"),
+    ("OUTPUT HI -2e-15\n", "cannot read"),
+    ("OUTPUT HI\n", "cannot read"),
+    ("OUTPUT LO 2e-15\n", "cannot read"),
+    ("OUTPUT HI 2e-15\nOUTPUT HI 2e-15\n", "cannot read"),
+    ("OUTPUT HI 2e-15\nError: no such vector\n", "ngspice reported"),
+])
+def test_output_capacitance_reader(text, message):
+    if message is None:
+        assert combinational.parse_outputs(text, ["HI"], "deck.sp") == {"HI": pytest.approx(0.0021)}
+        return
+    with pytest.raises(decks.CharacteriseError, match=message):
+        combinational.parse_outputs(text, ["HI"], "deck.sp")
 
 
 # Bends
@@ -245,6 +342,16 @@ def test_leakage_is_supply_power_in_picowatts():
         (pytest.approx(6.6),), (pytest.approx(99.0),)]
 
 
+@pytest.mark.parametrize("watts, picowatts", [(-0.9e-15, 0.0), (0.9e-15, 0.0), (1.1e-15, 1.1e-3)])
+def test_leakage_within_its_resolution_of_zero_is_zero(watts, picowatts):
+    assert decks.parse_leakage(f"LEAK 0 {watts}\n", 1, "leak.sp") == [(pytest.approx(picowatts),)]
+
+
+def test_leakage_below_zero_past_its_resolution_fails():
+    with pytest.raises(CharacteriseError, match="less than nothing"):
+        decks.parse_leakage("LEAK 0 -1.1e-15\n", 1, "leak.sp")
+
+
 def test_run_pool_reports_each_run_and_passes_a_failure_on():
     said = []
     with decks.RunPool(2, said.append) as pool:
@@ -275,6 +382,32 @@ def test_garbled_lef_size_fails(tmp_path):
         liberty.lef_areas(tmp_path / "a.lef")
 
 
+# Specify delays
+
+def delay_group(loads, values):
+    text = (f'library (x) {{ cell (c) {{ pin (Y) {{ timing () {{ related_pin : "A"; cell_rise (t) {{ '
+            f'index_1 ("0.1, 0.2"); index_2 ("{", ".join(map(str, loads))}"); '
+            f'values ("9, 9, 9", "{", ".join(map(str, values))}"); }} }} }} }} }}')
+    return text
+
+
+@pytest.mark.parametrize("loads, values, expected", [
+    ((0.005, 0.025, 0.05), (0.1, 0.2, 0.4), 0.2),
+    ((0.004, 0.02, 0.048), (0.1, 0.2, 0.48), 0.2 + 0.28 * 5 / 28),
+])
+def test_specify_delay_is_taken_at_its_load_or_between_two(tmp_path, loads, values, expected):
+    (tmp_path / "x.lib").write_text(delay_group(loads, values))
+    cell = liberty.read(tmp_path / "x.lib").one("cell", "c")
+    assert verilog.delay(cell, "Y", "A", "cell_rise") == pytest.approx(expected)
+
+
+def test_specify_load_outside_the_table_is_refused(tmp_path):
+    (tmp_path / "x.lib").write_text(delay_group((0.03, 0.05, 0.1), (0.1, 0.2, 0.4)))
+    cell = liberty.read(tmp_path / "x.lib").one("cell", "c")
+    with pytest.raises(verilog.VerilogError, match="does not reach"):
+        verilog.delay(cell, "Y", "A", "cell_rise")
+
+
 # Committed views
 
 def test_specify_delays_are_the_typical_table_at_their_point():
@@ -290,7 +423,11 @@ def test_specify_delays_are_the_typical_table_at_their_point():
         timing = [t for t in cells[module].one("pin", output).find("timing") if t.attributes["related_pin"] == pin]
         for kind, value in (("cell_rise", rise), ("cell_fall", fall)):
             slews, loads, values = liberty.lookup(timing[0].one(kind))
-            table = values[slews.index(verilog.SPECIFY_SLEW)][loads.index(verilog.SPECIFY_LOAD)]
+            line = values[slews.index(verilog.SPECIFY_SLEW)]
+            pairs = list(zip(loads, line))
+            (low, below), (high, above) = next((a, b) for a, b in zip(pairs, pairs[1:])
+                                               if a[0] <= verilog.SPECIFY_LOAD <= b[0])
+            table = below + (above - below) * (verilog.SPECIFY_LOAD - low) / (high - low)
             assert float(value) == pytest.approx(table, abs=0.0006)
         checked += 1
     # Setup, hold and pulse width carry no delay
@@ -376,6 +513,19 @@ def test_recipe_swing_comes_before_drive_levels_and_rails():
 
 
 def test_driver_settings_are_read_from_the_configuration():
-    settings = decks.read_settings(ROOT / "signoff" / "central.toml")
+    settings = decks.read_settings(ROOT / "signoff" / "cells.toml")
     assert settings["damask_hsdrv_1"]["bias"] == {"HVDD": "vdd/2"}
     assert set(settings["damask_hsdrv_1"]["levels"]) == {"CKN", "CKNB", "CKP", "CKPB"}
+
+
+def test_output_deck_reads_an_ideal_tie_output_by_hand(tmp_path):
+    """A tie output of 10 kohm to VDD and 5 fF to VSS reads 5 fF, whatever the resistor conducts"""
+    netlist = tmp_path / "tie.spice"
+    netlist.write_text(".subckt damask_tiehi HI VDD VSS\nr1 hi vdd 10k\nc1 hi vss 5f\n.ends\n")
+    cell = decks.Cell("damask_tiehi", ["HI", "VDD", "VSS"], {"HI": logic.Function("1")}, netlist)
+    corner = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
+    deck = combinational.output_deck(cell, corner, os.environ["PDK_ROOT"])
+    text = decks.run_deck(deck, tmp_path / "run", os.environ["PDK_ROOT"])
+    found = combinational.parse_outputs(text, ["HI"], tmp_path / "run" / "deck.sp")
+    print(f"output deck: HI {found['HI'] * 1000:.4f} fF against 5 fF")
+    assert found["HI"] == pytest.approx(0.005, rel=1e-3)

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
 CASES = ROOT / "tests" / "cases"
 CLOCKNET = ROOT / "build" / "block" / "hsreg8" / "hsreg8_clocknet.sp"
-CENTRAL = ROOT / "signoff" / "central.toml"
+CONFIG = ROOT / "signoff" / "damask.toml"
 VDD = 3.3
 
 # Made-up edges at 3.3 V, charges in C. Rising: the driver's own CKPB 10 fF and
@@ -263,7 +263,7 @@ def test_ideal_bench_predicts_the_fixed_point_of_unequal_lines(tmp_path):
 
 
 def spec(name):
-    rows = {row["name"]: row for row in tomllib.loads(CENTRAL.read_text())["spec"]}
+    rows = {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}
     return rows[name]
 
 

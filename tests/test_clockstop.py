@@ -12,7 +12,7 @@ from damask.clockstop import ClockstopError, State
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
-CENTRAL = ROOT / "signoff" / "central.toml"
+CONFIG = ROOT / "signoff" / "damask.toml"
 VDD = 3.3
 
 RELEASE = """* typ_3p30V_27C
@@ -74,7 +74,7 @@ def figures(lines):
 
 
 def spec(name):
-    return {row["name"]: row for row in tomllib.loads(CENTRAL.read_text())["spec"]}[name]
+    return {row["name"]: row for row in tomllib.loads(CONFIG.read_text())["spec"]}[name]
 
 
 # Reading the log

@@ -24,13 +24,52 @@ def activ(cell, layer):
     return [s[1:] for s in cell.shapes if s[0] == layer]
 
 
+def region(boxes):
+    """Boxes in um as a merged region in nm"""
+    return db.Region([db.Box(*(round(v * 1000) for v in box)) for box in boxes]).merged()
+
+
 @pytest.mark.parametrize("name, width", [("damask_inv_1", 1.44), ("damask_nand2_1", 2.40), ("damask_tap_1", 0.96),
-                                         ("damask_fill_1", 0.48), ("damask_fill_2", 0.96), ("damask_fill_4", 1.92)])
+                                         ("damask_fill_1", 0.48), ("damask_fill_2", 0.96), ("damask_fill_4", 1.92),
+                                         ("damask_inv_2", 2.40), ("damask_inv_4", 4.32), ("damask_buf_1", 2.40),
+                                         ("damask_nor2_1", 2.40), ("damask_tiehi", 1.44), ("damask_tielo", 1.44)])
 def test_cells_fill_whole_sites(name, width):
     cell = drawn(name)
     print(f"{name} is {cell.width} um wide")
     assert cell.width == width
     TEMPLATE.check_width(cell.width)
+
+
+@pytest.mark.parametrize("name, fingers", [("damask_inv_2", 2), ("damask_inv_4", 4)])
+def test_inverter_fingers_share_one_diffusion_per_row(name, fingers):
+    cell = drawn(name)
+    half = TEMPLATE.contact / 2 + TEMPLATE.activ_enclosure
+    span = (round((TEMPLATE.column_x(0) - half) * 1000), round((TEMPLATE.column_x(fingers) + half) * 1000))
+    for layer in ("hvndiff", "hvpdiff"):
+        diffusion = region(activ(cell, layer))
+        box = diffusion.bbox()
+        print(f"{name} {layer}: {diffusion.count()} piece from {box.left} to {box.right} nm")
+        assert diffusion.count() == 1 and diffusion.is_box()
+        assert (box.left, box.right) == span
+    assert region(activ(cell, "poly")).count() == 1
+
+
+@pytest.mark.parametrize("name, output, held, row", [("damask_tiehi", "HI", "LOW", "n"),
+                                                     ("damask_tielo", "LO", "HIGH", "p")])
+def test_tie_holds_its_output_through_a_device(name, output, held, row):
+    schematic = netlist.read(CELLS / f"{name}.spice")
+    gates = {device.gate for device in schematic.devices.values()}
+    print(f"{name}: gates on {sorted(gates)}")
+    assert gates == {held}
+    assert any(d.gate == d.drain == held for d in schematic.devices.values() if d.polarity == row)
+
+    # Metal1 of the held net joins its gate contact to a contact in the diode's row, clear of rails and output
+    cell = drawn(name)
+    held_metal = region(activ(cell, "metal1")).interacting(region(activ(cell, "pc")))
+    diode = region(activ(cell, "hvndc" if row == "n" else "hvpdc"))
+    assert held_metal.count() == 1 and not held_metal.interacting(diode).is_empty()
+    for pin in (output, "VDD", "VSS"):
+        assert held_metal.interacting(region(cell.pins[pin])).is_empty(), f"{held} touches {pin}"
 
 
 def test_fill_just_past_the_room_between_taps_is_refused():
@@ -134,6 +173,10 @@ def test_garbled_recipe_fails():
     ('kind = "fill"\nsites = 0\n', "whole number of sites"),
     ('kind = "fill"\nsites = 1.5\n', "whole number of sites"),
     ('kind = "tap"\nsites = 2\n', "only a fill"),
+    ('kind = "logic"\ndrive = 0\ncolumns = [["XMN", "XMP"]]\n[function]\nY = "!A"\n', "at least 1"),
+    ('kind = "logic"\ndrive = 1.5\ncolumns = [["XMN", "XMP"]]\n[function]\nY = "!A"\n', "whole number"),
+    ('kind = "logic"\ndrive = true\ncolumns = [["XMN", "XMP"]]\n[function]\nY = "!A"\n', "whole number"),
+    ('kind = "fill"\nsites = 1\ndrive = 2\n', "only a cell with a function"),
 ])
 def test_recipe_function_is_checked(text, words):
     with pytest.raises(recipe.RecipeError, match=words):

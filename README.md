@@ -7,14 +7,18 @@ damask-rows is a 3.3 V standard-cell library for IHP SG13G2, built only from the
 | cell | function | size (um) |
 |---|---|---|
 | `damask_inv_1` | Y = !A | 1.44 x 5.04 |
+| `damask_inv_2`, `damask_inv_4` | Y = !A, drive 2 and 4 | 2.40 and 4.32 x 5.04 |
+| `damask_buf_1` | X = A | 2.40 x 5.04 |
 | `damask_nand2_1` | Y = !(A & B) | 2.40 x 5.04 |
+| `damask_nor2_1` | Y = !(A \| B) | 2.40 x 5.04 |
+| `damask_tiehi`, `damask_tielo` | HI = 1, LO = 0, each held through a device | 1.44 x 5.04 |
 | `damask_tap_1` | NWell tie to VDD, substrate tie to VSS | 0.96 x 5.04 |
 | `damask_fill_1`, `damask_fill_2`, `damask_fill_4` | row fill of 1, 2 and 4 sites | 0.48, 0.96 and 1.92 x 5.04 |
 | `damask_hsdrv_1` | half-swing clock driver: CKN, CKNB, CKP, CKPB and the mid rail HVDD from CLK | 36.00 x 5.04 |
 | `damask_hscap_1` | mid-rail capacitor slice on HVDD | 15.84 x 5.04 |
 | `damask_c2latch_1` | C2MOS latch on the driver's split clocks, open while CLK = 1 | 6.24 x 5.04 |
 
-The flip-flops and the other core cells are not built yet. `signoff/pending` lists each of them. The row template is described in `doc/template.rst`, the cells in `doc/cells.rst`.
+The flip-flop `damask_c2dff_1` and the block `kojima16` are not built yet. `signoff/pending` lists them. The row template is described in `doc/template.rst`, the cells in `doc/cells.rst`.
 
 ## Tools you need
 
@@ -40,7 +44,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 
 `make cells` builds the library: `.mag`, GDS and LEF of every cell under `build/`, with Magic's log of each cell in `build/log/`. On first use it also makes the project's Python environment `.venv` and installs the generator with its test tools there. It makes `.venv` again from nothing when `pyproject.toml` changes, and otherwise leaves it alone. Nothing is installed into your own Python or HOME. `.venv` is made with `python3` from your PATH, which must be Python 3.11 or later with the `venv` module. Set `BASE_PYTHON` to use another one.
 
-`make check` builds everything once: it extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`) and routes the block `hsreg8` (`build/block/hsreg8/`). It then runs pytest, `signoff run signoff/central.toml --only drawn,models` as a first stage, and the whole `signoff run signoff/central.toml`, which writes its reports under `build/signoff/`. It prints the time of each step, and stops at the first that fails. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
+`make check` builds everything once: it extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`) and routes the block `hsreg8` (`build/block/hsreg8/`). It then runs pytest, `signoff run signoff/central.toml --only drawn,models` on the central cells and `hsreg8` as a first stage, and the whole `signoff run signoff/damask.toml` on every cell, which decides and writes its reports under `build/signoff/`. It prints the time of each step, and stops at the first that fails. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
 
 ## Other targets
 
@@ -56,7 +60,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 | `make clean` | removes `build/` |
 | `make distclean` | removes `build/` and `.venv` |
 
-The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated. `[[rebuilt]]` in `signoff/central.toml` compares each with its rebuilt copy, so run `make views` and commit the result whenever a schematic, a recipe, the template or the characteriser changes. `make lib` uses one worker per core; set `JOBS` to use fewer.
+The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated. `[[rebuilt]]` in `signoff/damask.toml` compares each with its rebuilt copy, so run `make views` and commit the result whenever a schematic, a recipe, the template or the characteriser changes. `make lib` uses one worker per core; set `JOBS` to use fewer.
 
 ## Folders
 
@@ -64,7 +68,7 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 |---|---|
 | `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and latch parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations, the SPEF reader, the writer of a block's clock network for the benches, the clock-net check, and the figures of the charge bench and the post step that runs it and the ratio bench, and the command of the clock stop at DC, which writes and runs its own decks at five process corners |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (`central.toml` for the central cells and `hsreg8`, `damask.toml` for every cell, the benches and the planted faults), the cell and corner settings both include, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners, and the body of the clock-stop decks at DC |
 | `tests/faults/` | planted faults that the whole run must catch |
 | `tests/` | pytest tests; `tests/cases/` holds inputs the project writes |
