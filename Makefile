@@ -70,7 +70,8 @@ check:
 	@start=$$(date +%s) && $(MAKE) --no-print-directory block && \
 	  echo "make: build took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && $(PYTHON) -m pytest -q && echo "make: tests took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s) && signoff run $(CENTRAL) --only drawn,models && \
+	@start=$$(date +%s) && $(PYTHON) -m damask.cli subset --config $(CENTRAL) --lib lib --out build/lib/central && \
+	  signoff run $(CENTRAL) --only drawn,models && \
 	  echo "make: stage 1, central cells drawn and models, took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run $(CONFIG) && echo "make: whole run took $$(( $$(date +%s) - start )) s"
 

@@ -99,9 +99,15 @@ def main(argv=None):
     models.add_argument("--cells", default="cells")
     models.add_argument("--typical", default="build/lib/damask_typ_3p30V_27C.lib")
     models.add_argument("--out", default="build/verilog/damask.v")
+    part = sub.add_parser("subset", help="write each corner's Liberty with the cells of one configuration only")
+    part.add_argument("--config", required=True, help="sign-off configuration whose library.cells to keep")
+    part.add_argument("--lib", default="build/lib", help="folder of the whole library's Liberty")
+    part.add_argument("--out", required=True)
     args = parser.parse_args(argv)
     if args.command == "lib":
         return write_liberty(args)
+    if args.command == "subset":
+        return write_subset(args)
     if args.command == "verilog":
         return write_verilog(args)
 
@@ -184,6 +190,27 @@ def write_liberty(args):
         print(f"damask: wrote {path}", flush=True)
     print(f"damask: characterised {len(cells)} cells at {len(corners)} corners with {args.jobs} workers "
           f"in {time.monotonic() - started:.0f} s", flush=True)
+    return 0
+
+
+def write_subset(args):
+    """Liberty of part of the library, for a configuration that judges those cells alone"""
+    try:
+        names = decks.read_toml(args.config, "configuration").get("library", {}).get("cells")
+        if not names:
+            raise liberty.LibertyError(f"{args.config}: no library.cells")
+        sources = sorted(Path(args.lib).glob("damask_*.lib"))
+        if not sources:
+            raise liberty.LibertyError(f"{args.lib}: no Liberty; run make lib")
+        Path(args.out).mkdir(parents=True, exist_ok=True)
+        for source in sources:
+            text = liberty.subset(source.read_text(), names, source)
+            (Path(args.out) / source.name).write_text(text)
+            liberty.read(Path(args.out) / source.name)
+            print(f"damask: wrote {Path(args.out) / source.name} with {len(names)} cells", flush=True)
+    except (OSError, decks.CharacteriseError, liberty.LibertyError) as error:
+        print(f"damask: FAILED {error}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -307,6 +307,29 @@ def library(corner, cells, physical, areas, limits):
     return "\n".join(lines)
 
 
+def subset(text, names, source="Liberty"):
+    """The Liberty text of this writer with only the named cells, for a configuration of part of the library"""
+    lines, kept, inside, found = text.splitlines(), [], None, set()
+    for line in lines:
+        head = re.fullmatch(rf"{INDENT}cell \((\S+)\) {{", line)
+        if head:
+            if inside is not None:
+                raise LibertyError(f"{source}: cell {head[1]} opens inside cell {inside}")
+            inside = head[1]
+            found.add(inside)
+        if inside is None or inside in names:
+            kept.append(line)
+        if inside is not None and line == f"{INDENT}}}":
+            inside = None
+    if inside is not None:
+        raise LibertyError(f"{source}: cell {inside} does not close")
+    missing = sorted(set(names) - found)
+    if missing:
+        raise LibertyError(f"{source}: no cell {', '.join(missing)}")
+    note = f"/* The cells {', '.join(sorted(names))} of {source}, cut out by damask.cli subset. */"
+    return "\n".join([note, *kept]) + "\n"
+
+
 def lef_areas(path):
     """Cell areas in um2 from the SIZE of each MACRO of a LEF file"""
     path = Path(path)

@@ -2,6 +2,7 @@
 
 import os
 import re
+import tomllib
 from pathlib import Path
 
 import handdeck
@@ -529,3 +530,52 @@ def test_output_deck_reads_an_ideal_tie_output_by_hand(tmp_path):
     found = combinational.parse_outputs(text, ["HI"], tmp_path / "run" / "deck.sp")
     print(f"output deck: HI {found['HI'] * 1000:.4f} fF against 5 fF")
     assert found["HI"] == pytest.approx(0.005, rel=1e-3)
+
+
+# Part of the library
+
+LIBRARY = """/* header */
+library (x) {
+  nom_voltage : 3.3;
+  cell (a) {
+    area : 1;
+  }
+  cell (b) {
+    area : 2;
+    pin (Y) {
+      direction : "output";
+    }
+  }
+  cell (c) {
+    area : 3;
+  }
+}
+"""
+
+
+def test_subset_keeps_the_header_and_the_named_cells_only(tmp_path):
+    text = liberty.subset(LIBRARY, ["a", "c"], "x.lib")
+    (tmp_path / "part.lib").write_text(text)
+    library = liberty.read(tmp_path / "part.lib")
+    print(text)
+    assert [cell.arguments[0] for cell in library.find("cell")] == ["a", "c"]
+    assert library.attributes["nom_voltage"] == "3.3"
+    assert text.startswith("/* The cells a, c of x.lib")
+
+
+@pytest.mark.parametrize("text, message", [
+    (LIBRARY, "no cell d"),
+    (LIBRARY.replace("  }\n  cell (c)", "  cell (c)", 1), "opens inside cell b"),
+    (LIBRARY.replace("    area : 3;\n  }\n}", "    area : 3;\n}"), "cell c does not close"),
+])
+def test_subset_of_a_garbled_or_short_library_fails(text, message):
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.subset(text, ["a", "d"] if message == "no cell d" else ["a"], "x.lib")
+
+
+def test_central_subset_of_the_committed_liberty_holds_the_central_cells(tmp_path):
+    names = tomllib.loads((ROOT / "signoff" / "central.toml").read_text())["library"]["cells"]
+    (tmp_path / "part.lib").write_text(liberty.subset(TYPICAL.read_text(), names, TYPICAL))
+    found = sorted(cell.arguments[0] for cell in liberty.read(tmp_path / "part.lib").find("cell"))
+    print(f"central subset: {found}")
+    assert found == sorted(names)

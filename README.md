@@ -44,7 +44,7 @@ Two commands set up the project and test it. Run them in the top folder of a clo
 
 `make cells` builds the library: `.mag`, GDS and LEF of every cell under `build/`, with Magic's log of each cell in `build/log/`. On first use it also makes the project's Python environment `.venv` and installs the generator with its test tools there. It makes `.venv` again from nothing when `pyproject.toml` changes, and otherwise leaves it alone. Nothing is installed into your own Python or HOME. `.venv` is made with `python3` from your PATH, which must be Python 3.11 or later with the `venv` module. Set `BASE_PYTHON` to use another one.
 
-`make check` builds everything once: it extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`) and routes the block `hsreg8` (`build/block/hsreg8/`). It then runs pytest, `signoff run signoff/central.toml --only drawn,models` on the central cells and `hsreg8` as a first stage, and the whole `signoff run signoff/damask.toml` on every cell, which decides and writes its reports under `build/signoff/`. It prints the time of each step, and stops at the first that fails. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
+`make check` builds everything once: it extracts the cells, characterises them at both corners (`build/lib/`), writes the Verilog models (`build/verilog/`) and routes the block `hsreg8` (`build/block/hsreg8/`). It then runs pytest, `signoff run signoff/central.toml --only drawn,models` on the central cells and `hsreg8` as a first stage, on their part of the committed Liberty, which `damask.cli subset` cuts out into `build/lib/central/` because a configuration judges every cell of its Liberty, and the whole `signoff run signoff/damask.toml` on every cell, which decides and writes its reports under `build/signoff/`. It prints the time of each step, and stops at the first that fails. `.ci/run` installs what it uses and runs these two commands with an empty HOME.
 
 ## Other targets
 
