@@ -7,6 +7,10 @@ number of 0.48 um sites wide. Every device is a thick-oxide
 cells carry no well or substrate tie, so you place ``damask_tap_1`` in every
 row at most 40 um apart.
 
+The benches now stand in ``signoff/damask.toml``. Bench runs that this page
+names with ``signoff/central.toml`` were made while that file still held
+them, on the same decks.
+
 Cells
 -----
 

@@ -9,6 +9,12 @@ HVDD to 0.40 to 0.60 VDD from the first clock edge after power-up, and to
 corners. This page derives the mid rail, then gives the benches that
 measure it and what they measured.
 
+The benches, their rows and the planted faults now stand in
+``signoff/damask.toml``, so you run a bench with ``signoff sim
+signoff/damask.toml BENCH``. Runs that this page names with
+``signoff/central.toml`` were made while that file still held them, on the
+same decks.
+
 The mid-rail equations
 ----------------------
 
