@@ -19,25 +19,6 @@ class DatasheetError(ValueError):
     pass
 
 
-def interpolate(group, slew, load):
-    """A delay or slew table's value at an input slew and load inside its index, bilinear"""
-    slews, loads, values = liberty.lookup(group)
-
-    def bracket(index, value, what):
-        if not index[0] <= value <= index[-1]:
-            raise DatasheetError(f"{group.kind}: {what} {value:g} lies outside {index[0]:g} to {index[-1]:g}")
-        upper = next(k for k, point in enumerate(index) if point >= value)
-        lower = max(upper - 1, 0)
-        share = 0.0 if upper == lower else (value - index[lower]) / (index[upper] - index[lower])
-        return lower, upper, share
-
-    i0, i1, s = bracket(slews, slew, "slew")
-    j0, j1, c = bracket(loads, load, "load")
-    low = values[i0][j0] + c * (values[i0][j1] - values[i0][j0])
-    high = values[i1][j0] + c * (values[i1][j1] - values[i1][j0])
-    return low + s * (high - low)
-
-
 def timing(cell, output, pin):
     """The one timing group of a cell from an input pin to an output"""
     found = [t for t in cell.one("pin", output).find("timing") if t.attributes.get("related_pin") == pin]
@@ -49,7 +30,7 @@ def timing(cell, output, pin):
 def delays(cell, output, pin, slew, load):
     """Rise and fall delay in ns at an input slew and load"""
     group = timing(cell, output, pin)
-    return interpolate(group.one("cell_rise"), slew, load), interpolate(group.one("cell_fall"), slew, load)
+    return liberty.interpolate(group.one("cell_rise"), slew, load), liberty.interpolate(group.one("cell_fall"), slew, load)
 
 
 def capacitance(cell, pin):
@@ -70,8 +51,8 @@ def fo4(cell, output="Y", pin="A"):
     load = 4 * capacitance(cell, pin)
     slew = 0.1
     for _ in range(FO4_STEPS):
-        given = (interpolate(group.one("rise_transition"), slew, load)
-                 + interpolate(group.one("fall_transition"), slew, load)) / 2
+        given = (liberty.interpolate(group.one("rise_transition"), slew, load)
+                 + liberty.interpolate(group.one("fall_transition"), slew, load)) / 2
         if abs(given - slew) < FO4_SETTLED:
             rise, fall = delays(cell, output, pin, given, load)
             return (rise + fall) / 2, given, load

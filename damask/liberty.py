@@ -307,6 +307,25 @@ def library(corner, cells, physical, areas, limits):
     return "\n".join(lines)
 
 
+def interpolate(group, slew, load):
+    """A delay or slew table's value at an input slew and load inside its index, bilinear"""
+    slews, loads, values = lookup(group)
+
+    def bracket(index, value, what):
+        if not index[0] <= value <= index[-1]:
+            raise LibertyError(f"{group.kind}: {what} {value:g} lies outside {index[0]:g} to {index[-1]:g}")
+        upper = next(k for k, point in enumerate(index) if point >= value)
+        lower = max(upper - 1, 0)
+        share = 0.0 if upper == lower else (value - index[lower]) / (index[upper] - index[lower])
+        return lower, upper, share
+
+    i0, i1, s = bracket(slews, slew, "slew")
+    j0, j1, c = bracket(loads, load, "load")
+    low = values[i0][j0] + c * (values[i0][j1] - values[i0][j0])
+    high = values[i1][j0] + c * (values[i1][j1] - values[i1][j0])
+    return low + s * (high - low)
+
+
 def subset(text, names, source="Liberty"):
     """The Liberty text of this writer with only the named cells, for a configuration of part of the library"""
     lines, kept, inside, found = text.splitlines(), [], None, set()

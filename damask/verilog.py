@@ -19,19 +19,13 @@ def delay(cell_group, output, pin, kind):
     timings = [t for t in cell_group.one("pin", output).find("timing") if t.attributes.get("related_pin") == pin]
     if len(timings) != 1:
         raise VerilogError(f"{cell_group.arguments[0]}: {len(timings)} timing groups from {pin} to {output}")
-    slews, loads, values = liberty.lookup(timings[0].one(kind))
-    if SPECIFY_SLEW not in slews or not loads[0] <= SPECIFY_LOAD <= loads[-1]:
-        raise VerilogError(f"{cell_group.arguments[0]}: {kind} does not reach {SPECIFY_SLEW} ns, "
-                           f"{SPECIFY_LOAD} pF")
-    line = values[slews.index(SPECIFY_SLEW)]
 
-    # A cell of larger drive has its own load index, so take the point between two loads
-    upper = next(k for k, load in enumerate(loads) if load >= SPECIFY_LOAD)
-    if loads[upper] == SPECIFY_LOAD:
-        value = line[upper]
-    else:
-        share = (SPECIFY_LOAD - loads[upper - 1]) / (loads[upper] - loads[upper - 1])
-        value = line[upper - 1] + share * (line[upper] - line[upper - 1])
+    # A cell of larger drive has its own load index, so the point may lie between two loads
+    try:
+        value = liberty.interpolate(timings[0].one(kind), SPECIFY_SLEW, SPECIFY_LOAD)
+    except liberty.LibertyError:
+        raise VerilogError(f"{cell_group.arguments[0]}: {kind} does not reach {SPECIFY_SLEW} ns, "
+                           f"{SPECIFY_LOAD} pF") from None
     if value <= 0:
         raise VerilogError(f"{cell_group.arguments[0]}: {kind} from {pin} is {value} ns at the specify point")
     return value

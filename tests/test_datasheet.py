@@ -38,7 +38,7 @@ def test_table_is_read_between_its_points(tmp_path):
 
 @pytest.mark.parametrize("slew, load", [(0.09, 0.02), (0.51, 0.02), (0.2, 0.009), (0.2, 0.031)])
 def test_a_point_outside_the_table_is_refused(tmp_path, slew, load):
-    with pytest.raises(DatasheetError, match="outside"):
+    with pytest.raises(liberty.LibertyError, match="outside"):
         datasheet.delays(library(tmp_path), "Y", "A", slew, load)
 
 
