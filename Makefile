@@ -6,6 +6,7 @@ INSTALLED := $(VENV)/installed
 JOBS ?= $(shell nproc)
 CONFIG ?= signoff/damask.toml
 CENTRAL := signoff/central.toml
+SEQUENTIAL := signoff/sequential.toml
 PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 BLOCK ?= hsreg8
 BLOCK_OUT := build/block/$(BLOCK)
@@ -65,7 +66,8 @@ test: block
 	$(PYTHON) -m pytest -q
 
 # Build once, then judge in stages, each timed: the tests, the drawn views and
-# models of the central cells and hsreg8, then the whole run of every cell
+# models of the central cells and hsreg8, the models of the sequential cells,
+# then the whole run of every cell
 check:
 	@start=$$(date +%s) && $(MAKE) --no-print-directory block && \
 	  echo "make: build took $$(( $$(date +%s) - start )) s"
@@ -73,6 +75,9 @@ check:
 	@start=$$(date +%s) && $(PYTHON) -m damask.cli subset --config $(CENTRAL) --lib lib --out build/lib/central && \
 	  signoff run $(CENTRAL) --only drawn,models && \
 	  echo "make: stage 1, central cells drawn and models, took $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s) && $(PYTHON) -m damask.cli subset --config $(SEQUENTIAL) --lib lib --out build/lib/sequential && \
+	  signoff run $(SEQUENTIAL) --only models && \
+	  echo "make: stage 2, sequential cells models, took $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s) && signoff run $(CONFIG) && echo "make: whole run took $$(( $$(date +%s) - start )) s"
 
 views: verilog

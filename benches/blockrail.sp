@@ -1,8 +1,11 @@
 * Mid rail of hsreg8's routed clock network from power-up
-* The driver, the block's four slices and its eight latches sit on OpenRCX's
-* extraction of the routed clock nets, which make block writes. The latches
-* form the block's 4-bit shift register, each master taking the bit before it
-* directly, without the block's NAND2 and inverter between bits.
+* The driver and the block's four slices sit on OpenRCX's extraction of the
+* routed clock nets, which make block writes. hsreg8 stores each bit in a
+* master and a slave latch. In this network each such pair stands as one
+* damask_c2dff_1 on the slave's four clock pins, and the master's pins keep
+* their wire without a load. The four flip-flops form the 4-bit shift register,
+* each taking the bit before it directly, without the block's NAND2 and
+* inverter between bits.
 .include ../build/block/hsreg8/hsreg8_clocknet.sp
 .param period=20n ramp=20n
 
@@ -23,7 +26,7 @@ bd d 0 v = v(vdd) * abs(v(first) - v(second))
 .option rshunt=1e12
 
 xdriver driver_clk ckn cknb ckp ckpb hvdd vdd vss damask_hsdrv_1
-xnetwork driver_clk ckn cknb ckp ckpb hvdd clk vdd vss q bit1 bit2 bit3 d bit1 bit2 bit3 hsreg8_clocknet
+xnetwork driver_clk ckn cknb ckp ckpb hvdd clk vdd vss q bit1 bit2 bit3 d bit1 bit2 bit3 hsreg8_clocknet_flipflops
 
 .control
 * Keep only the nets that the figures read
@@ -44,8 +47,9 @@ echo "vh_settled_max_ratio = $&settled_high"
 
 * Over the last 100 cycles, the first bit 5 ns after a rising edge must show
 * what D held 5 ns before it, and each later bit what D held one cycle
-* earlier than its neighbour; the linearised vectors hold one point a
-* nanosecond
+* earlier than its neighbour. Each bit is read again 5 ns before the edge,
+* after the falling edge, where it must still show the bit of the edge
+* before. The linearised vectors hold one point a nanosecond.
 let half_level = vdd_end / 2
 set half = $&half_level
 linearize v(d) v(bit1) v(bit2) v(bit3) v(q)
@@ -57,6 +61,10 @@ while k < 131
   let errors = errors + ((v(d)[edge - 25] gt $half) ne (v(bit2)[edge + 5] gt $half))
   let errors = errors + ((v(d)[edge - 45] gt $half) ne (v(bit3)[edge + 5] gt $half))
   let errors = errors + ((v(d)[edge - 65] gt $half) ne (v(q)[edge + 5] gt $half))
+  let errors = errors + ((v(d)[edge - 25] gt $half) ne (v(bit1)[edge - 5] gt $half))
+  let errors = errors + ((v(d)[edge - 45] gt $half) ne (v(bit2)[edge - 5] gt $half))
+  let errors = errors + ((v(d)[edge - 65] gt $half) ne (v(bit3)[edge - 5] gt $half))
+  let errors = errors + ((v(d)[edge - 85] gt $half) ne (v(q)[edge - 5] gt $half))
   let k = k + 1
 end
 echo "wrong_bits = $&errors"

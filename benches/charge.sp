@@ -7,9 +7,7 @@ ccknb cknb 0 {wire}
 cckp ckp 0 {wire}
 cckpb ckpb 0 {wire}
 
-* Flip-flops of two C2MOS latches; the master is open while CLK = 0, so it
-* takes the clock lines crossed
-xmaster d cknb ckn ckpb ckp m vdd vss damask_c2latch_1 m={flops}
-xslave m ckn cknb ckp ckpb q vdd vss damask_c2latch_1 m={flops}
+* One flip-flop instance standing for the whole load
+xff d ckn cknb ckp ckpb q vdd vss damask_c2dff_1 m={flops}
 .include charge.inc
 .end

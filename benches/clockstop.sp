@@ -20,17 +20,13 @@ ccknb cknb 0 {wire}
 cckp ckp 0 {wire}
 cckpb ckpb 0 {wire}
 
-* Two groups of flip-flops of C2MOS latches, half holding 0 and half holding 1,
-* each latch instance standing for as many latches as its group has flip-flops.
-* The master is open while CLK = 0 and takes the clock lines crossed. Each
-* group's data turns over 1 us into the stop, so that a latch that is closed
-* through the stop sees the other value on its input while it holds its own.
-* The data edges take 0.2 ns, so that the simulator takes fine steps where the
-* masters switch.
-xmaster_0 d0 cknb ckn ckpb ckp m0 vdd vss damask_c2latch_1 m={flops / 2}
-xslave_0 m0 ckn cknb ckp ckpb q0 vdd vss damask_c2latch_1 m={flops / 2}
-xmaster_1 d1 cknb ckn ckpb ckp m1 vdd vss damask_c2latch_1 m={flops / 2}
-xslave_1 m1 ckn cknb ckp ckpb q1 vdd vss damask_c2latch_1 m={flops / 2}
+* Two groups of flip-flops, half holding 0 and half holding 1, each flip-flop
+* instance standing for its whole group. Each group's data turns over 1 us into
+* the stop, so that a latch of the flip-flop that is closed through the stop
+* sees the other value on its input while it holds its own. The data edges take
+* 0.2 ns, so that the simulator takes fine steps where the masters switch.
+xff_0 d0 ckn cknb ckp ckpb q0 vdd vss damask_c2dff_1 m={flops / 2}
+xff_1 d1 ckn cknb ckp ckpb q1 vdd vss damask_c2dff_1 m={flops / 2}
 vd0 d0 0 pwl(0 0 {run + 1e-6} 0 {run + 1.0002e-6} {vdd})
 vd1 d1 0 pwl(0 0 {ramp} {vdd} {run + 1e-6} {vdd} {run + 1.0002e-6} 0)
 
@@ -40,8 +36,8 @@ vd1 d1 0 pwl(0 0 {ramp} {vdd} {run + 1e-6} {vdd} {run + 1.0002e-6} 0)
 .option method=gear rshunt=1e12
 
 .control
-* Keep only the nets that the figures read
-save vdd hvdd q0 q1 m0 m1
+* Keep only the nets that the figures read. MF holds the master's bit.
+save vdd hvdd q0 q1 xff_0.mf xff_1.mf
 
 * The rated load stopped low and high, then the least load of one flip-flop in
 * each group and 2 slices
@@ -79,8 +75,8 @@ foreach case 0 1 2 3
     let zero = v(q0)[last]
     let one = v(q1)[last]
   else
-    let zero = v(m0)[last]
-    let one = v(m1)[last]
+    let zero = v(xff_0.mf)[last]
+    let one = v(xff_1.mf)[last]
   end
   let errors = (zero gt vdd_end / 2) + (one lt vdd_end / 2)
   echo "held_errors = $&errors"

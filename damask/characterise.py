@@ -32,7 +32,10 @@ class CellFigures:
 
 
 def cell_arcs(cell):
-    """Every arc of a cell: its functions' arcs, and a latch's enable to output"""
+    """Every arc of a cell: its functions' arcs, a latch's enable to output, and a flip-flop's clock to output
+    alone"""
+    if cell.latch and cell.latch.flipflop:
+        return [sequential.clock_arc(cell)]
     return combinational.cell_arcs(cell) + ([sequential.clock_arc(cell)] if cell.latch else [])
 
 
@@ -69,7 +72,7 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
         if cell.latch:
             storage = sequential.storage_net(cell.netlist, cell.name, cell.latch.storage)
             text = decks.run_deck(sequential.leakage_deck(cell, corner, pdk_root, storage), where, pdk_root)
-            return sequential.latch_leakage(text, corner.vdd, where / "deck.sp")
+            return sequential.latch_leakage(text, corner.vdd, where / "deck.sp", cell.latch.states)
         text = decks.run_deck(combinational.leakage_deck(cell, corner, pdk_root), where, pdk_root)
         return [power for power, in decks.parse_leakage(text, 2 ** len(cell.inputs), where / "deck.sp")]
 

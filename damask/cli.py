@@ -92,7 +92,7 @@ def main(argv=None):
     lib.add_argument("names", nargs="*", help="cells to characterise (default: every recipe in --cells)")
     lib.add_argument("--cells", default="cells")
     lib.add_argument("--spec", default="signoff/damask.limits.toml")
-    lib.add_argument("--config", default="signoff/cells.toml", help="sign-off settings with levels and bias")
+    lib.add_argument("--config", default="signoff/damask.toml", help="sign-off configuration with levels and bias")
     lib.add_argument("--out", default="build")
     lib.add_argument("--jobs", type=int, default=1)
     models = sub.add_parser("verilog", help="write Verilog models with delays from the typical Liberty")
@@ -136,10 +136,13 @@ def main(argv=None):
 
 
 def _logic(plan):
-    """Functions of a cell for the characteriser, and its latch if it is one"""
-    if not plan.latch:
+    """Functions of a cell for the characteriser, and its latch or flip-flop if it is one"""
+    if plan.flipflop:
+        latch = sequential.from_flipflop(plan.flipflop)
+    elif plan.latch:
+        latch = sequential.from_recipe(plan.latch)
+    else:
         return plan.function, None
-    latch = sequential.from_recipe(plan.latch)
     return {latch.output: Function(latch.data)}, latch
 
 
@@ -154,7 +157,7 @@ def write_liberty(args):
         names = args.names or cell_names(args.cells)
         plans = {name: recipe.read(Path(args.cells) / f"{name}.toml") for name in names}
         settings = decks.read_settings(args.config)
-        logical = [name for name in names if plans[name].function or plans[name].latch]
+        logical = [name for name in names if plans[name].function or plans[name].latch or plans[name].flipflop]
         cells = []
         for name in logical:
             functions, latch = _logic(plans[name])

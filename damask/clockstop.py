@@ -17,7 +17,7 @@ BODY = Path(__file__).resolve().parents[1] / "benches" / "clockstop_dc.inc"
 LEVELS = (0, 1)
 BITS = (0, 1)
 EDGES = (1, 2)
-STOP_KEYS = ("level", "bit", "vdd", "hvdd", "m0", "q0", "m1", "q1", "mg", "qg")
+STOP_KEYS = ("level", "bit", "vdd", "hvdd", "mf0", "q0", "mf1", "q1", "mfg", "qg")
 RESTART_KEYS = ("level", "bit", "edge", "q0", "q1", "qg")
 
 # An output holds a bit only within a quarter of the supply of its rail

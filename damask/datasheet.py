@@ -67,8 +67,8 @@ def cells_of(path):
 def compare(ours, kit, pairs, inverters):
     """Lines of the datasheet's comparison: area and delay of each pair, and FO4 of the inverters"""
     lines = [f"point: input slew {SLEW} ns, load {LOAD} pF"]
-    for own, theirs, output, pin in pairs:
-        for label, cells, name in (("damask", ours, own), ("kit", kit, theirs)):
+    for own, theirs, output, pins in pairs:
+        for label, cells, name, pin in (("damask", ours, own, pins and pins[0]), ("kit", kit, theirs, pins and pins[1])):
             if name not in cells:
                 raise DatasheetError(f"no cell {name} in the {label} Liberty")
             cell = cells[name]
@@ -85,9 +85,12 @@ def compare(ours, kit, pairs, inverters):
     return lines
 
 
-PAIRS = [("damask_inv_1", "sg13g2_inv_1", "Y", "A"), ("damask_inv_2", "sg13g2_inv_2", "Y", "A"),
-         ("damask_inv_4", "sg13g2_inv_4", "Y", "A"), ("damask_buf_1", "sg13g2_buf_1", "X", "A"),
-         ("damask_nand2_1", "sg13g2_nand2_1", "Y", "A"), ("damask_nor2_1", "sg13g2_nor2_1", "Y", "A"),
+# Each pair gives the output and the input pin of each side. The kit's flip-flop, the nearest to ours, also
+# has a reset, and it takes its clock on CLK where ours takes it on CKN.
+PAIRS = [("damask_inv_1", "sg13g2_inv_1", "Y", ("A", "A")), ("damask_inv_2", "sg13g2_inv_2", "Y", ("A", "A")),
+         ("damask_inv_4", "sg13g2_inv_4", "Y", ("A", "A")), ("damask_buf_1", "sg13g2_buf_1", "X", ("A", "A")),
+         ("damask_nand2_1", "sg13g2_nand2_1", "Y", ("A", "A")), ("damask_nor2_1", "sg13g2_nor2_1", "Y", ("A", "A")),
+         ("damask_c2dff_1", "sg13g2_dfrbpq_1", "Q", ("CKN", "CLK")),
          ("damask_tiehi", "sg13g2_tiehi", "L_HI", None), ("damask_tielo", "sg13g2_tielo", "L_LO", None)]
 INVERTERS = [("damask_inv_1", "sg13g2_inv_1"), ("damask_inv_2", "sg13g2_inv_2"), ("damask_inv_4", "sg13g2_inv_4")]
 

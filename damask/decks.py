@@ -156,11 +156,28 @@ def voltage(text, vdd):
     return result
 
 
-def read_settings(path):
-    """Levels and bias of each cell from the [[cell]] tables of the sign-off configuration"""
+def _cell_tables(path, seen):
+    """The [[cell]] tables of a configuration and of every file it includes, included files first"""
+    path = Path(path)
+    if path.resolve() in seen:
+        raise CharacteriseError(f"{path}: included twice")
+    seen.add(path.resolve())
     data = read_toml(path, "configuration")
+    included = data.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    if not isinstance(included, list) or not all(isinstance(name, str) for name in included):
+        raise CharacteriseError(f"{path}: include must name a file or a list of files")
+    tables = []
+    for name in included:
+        # Paths in a configuration are relative to the project's root, where the characteriser runs
+        tables += _cell_tables(name, seen)
+    return tables + data.get("cell", [])
+
+
+def read_settings(path):
+    """Levels and bias of each cell from the [[cell]] tables of the sign-off configuration and its includes"""
     settings = {}
-    for table in data.get("cell", []):
+    for table in _cell_tables(path, set()):
         levels = {pin: tuple(pair) for pin, pair in table.get("levels", {}).items()}
         if any(len(pair) != 2 for pair in levels.values()):
             raise CharacteriseError(f"{path}: each level of {table.get('name')} needs a low and a high")
@@ -168,6 +185,8 @@ def read_settings(path):
         # the characteriser drives it itself from the recipe's swing
         bias = {pin: value for pin, value in table.get("bias", {}).items() if value != "open"}
         driven = sorted(pin for pin, value in table.get("bias", {}).items() if value == "open")
+        if table["name"] in settings:
+            raise CharacteriseError(f"{path}: cell {table['name']} has two [[cell]] tables")
         settings[table["name"]] = {"levels": levels, "bias": bias, "driven": driven}
     return settings
 

@@ -50,10 +50,11 @@ def constraint_table(kind, slews, values, depth):
 
 
 def constraint_groups(latch, depth):
-    """Setup and hold of the data pin against the enable's closing edge"""
+    """Setup and hold of the data pin against the enable's closing edge, or the flip-flop clock's rising edge"""
     pad = INDENT * depth
     lines = []
-    for kind, tables in (("setup_falling", latch.setup), ("hold_falling", latch.hold)):
+    closing = "rising" if latch.flipflop else "falling"
+    for kind, tables in ((f"setup_{closing}", latch.setup), (f"hold_{closing}", latch.hold)):
         lines += [f"{pad}timing () {{", f'{pad}{INDENT}related_pin : "{latch.enable}";',
                   f"{pad}{INDENT}timing_type : {kind};"]
         for edge in ("rise", "fall"):
@@ -63,10 +64,11 @@ def constraint_groups(latch, depth):
 
 
 def clock_pin(figures, pin, depth):
-    """A clock pin of a latch: its charge, its level and, on the enable, the shortest open pulse"""
+    """A clock pin of a latch or flip-flop, or a flip-flop's data pin: its charge, its level and, on the enable,
+    the shortest open pulse, or on a flip-flop's clock the shortest high and low pulses"""
     pad = INDENT * depth
     latch = figures.latch
-    charge = latch.pins[pin]
+    charge = latch.data_pin if pin == latch.data else latch.pins[pin]
     largest_slew = max(arc.slews[-1] for arc in figures.arcs)
     lines = [f"{pad}pin ({pin}) {{", f'{pad}{INDENT}direction : "input";']
     if pin == latch.enable:
@@ -79,13 +81,19 @@ def clock_pin(figures, pin, depth):
         lines += [f"{pad}{INDENT}{edge}_capacitance : {number(charge[edge])};",
                   f"{pad}{INDENT}{edge}_capacitance_range ({number(low)}, {number(high)});"]
     lines.append(f"{pad}{INDENT}max_transition : {number(largest_slew)};")
+    if pin == latch.data:
+        lines += constraint_groups(latch, depth + 1)
     if pin == latch.enable:
         lines += [f"{pad}{INDENT}timing () {{", f'{pad}{INDENT * 2}related_pin : "{pin}";',
-                  f"{pad}{INDENT * 2}timing_type : min_pulse_width;",
-                  f"{pad}{INDENT * 2}rise_constraint (pulse_template) {{",
-                  f'{pad}{INDENT * 3}index_1 ("{row(latch.clock_slews)}");',
-                  f'{pad}{INDENT * 3}values ("{row(latch.pulse)}");',
-                  f"{pad}{INDENT * 2}}}", f"{pad}{INDENT}}}"]
+                  f"{pad}{INDENT * 2}timing_type : min_pulse_width;"]
+        for edge, values in (("rise", latch.pulse), ("fall", latch.pulse_low)):
+            if values is None:
+                continue
+            lines += [f"{pad}{INDENT * 2}{edge}_constraint (pulse_template) {{",
+                      f'{pad}{INDENT * 3}index_1 ("{row(latch.clock_slews)}");',
+                      f'{pad}{INDENT * 3}values ("{row(values)}");',
+                      f"{pad}{INDENT * 2}}}"]
+        lines.append(f"{pad}{INDENT}}}")
     return lines + [f"{pad}}}"]
 
 
@@ -98,7 +106,8 @@ def cell_group(figures, area, limits):
              f'{pad}cell_footprint : "{footprint(figures.name)}";',
              f"{pad}cell_leakage_power : {number(worst)};"]
     if latch:
-        conditions = [sequential.when(state, latch.data, latch.named) for state in sequential.LEAKAGE_STATES]
+        states = sequential.FLIPFLOP_STATES if latch.flipflop else sequential.LEAKAGE_STATES
+        conditions = [sequential.when(state, latch.data, latch.named, latch.flipflop) for state in states]
     else:
         conditions = [logic.when(state) for state in logic.states(figures.inputs)]
     for condition, value in zip(conditions, figures.leakage, strict=True):
@@ -107,13 +116,16 @@ def cell_group(figures, area, limits):
                   *([f'{pad}{INDENT}when : "{condition}";'] if condition else []),
                   f"{pad}{INDENT}value : {number(value)};",
                   f"{pad}}}"]
-    if latch:
+    if latch and latch.flipflop:
+        lines += [f"{pad}ff (IQ, IQN) {{", f'{pad}{INDENT}clocked_on : "{latch.enable}";',
+                  f'{pad}{INDENT}next_state : "{latch.data}";', f"{pad}}}"]
+    elif latch:
         lines += [f"{pad}latch (IQ, IQN) {{", f'{pad}{INDENT}enable : "{latch.enable}";',
                   f'{pad}{INDENT}data_in : "{latch.data}";', f"{pad}}}"]
 
     # Input pins
     for pin in figures.inputs:
-        if latch and pin in latch.pins:
+        if latch and (pin in latch.pins or (latch.flipflop and pin == latch.data)):
             lines += clock_pin(figures, pin, 2)
             continue
         groups = [arc for arc in figures.arcs if arc.pin == pin]

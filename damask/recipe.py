@@ -8,6 +8,7 @@ from .function import Function, FunctionError
 
 KINDS = ("logic", "tracks", "tap", "fill")
 LATCH_KEYS = ("enable", "data", "output", "storage", "open")
+FLIPFLOP_KEYS = ("clock", "data", "output", "master", "storage", "high")
 
 
 class RecipeError(ValueError):
@@ -27,6 +28,7 @@ class Recipe:
     swing: dict = field(default_factory=dict)
     latch: dict = field(default_factory=dict)
     drive: int = 1
+    flipflop: dict = field(default_factory=dict)
 
 
 def _latch(data, functions, source):
@@ -51,13 +53,37 @@ def _latch(data, functions, source):
     return dict(latch)
 
 
+def _flipflop(data, functions, source):
+    """A flip-flop's pins, its master and slave storage nodes and the clock levels while CLK = 1"""
+    flop = data.get("flipflop", {})
+    if not flop:
+        return {}
+    if not isinstance(flop, dict) or set(flop) != set(FLIPFLOP_KEYS):
+        raise RecipeError(f"{source}: flipflop must give exactly {', '.join(FLIPFLOP_KEYS)}")
+    if functions or "latch" in data:
+        raise RecipeError(f"{source}: a flip-flop takes its function from the flipflop table alone")
+    if not all(isinstance(flop[key], str) and flop[key] for key in FLIPFLOP_KEYS[:5]):
+        raise RecipeError(f"{source}: flipflop clock, data and output must name pins, master and storage nets")
+    if flop["master"].lower() == flop["storage"].lower():
+        raise RecipeError(f"{source}: the master and slave storage nodes must be two nets")
+    high = flop["high"]
+    if not isinstance(high, dict) or not high or not all(v in (0, 1) and not isinstance(v, bool)
+                                                         for v in high.values()):
+        raise RecipeError(f"{source}: flipflop high must give each clock pin 0 or 1")
+    if high.get(flop["clock"]) != 1:
+        raise RecipeError(f"{source}: the flip-flop's clock {flop['clock']} is 1 while CLK = 1")
+    if flop["data"] in high or flop["output"] in high:
+        raise RecipeError(f"{source}: flipflop high lists the data or output pin")
+    return dict(flop)
+
+
 def parse(text, source="recipe"):
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise RecipeError(f"{source}: {error}") from None
     unknown = set(data) - {"kind", "columns", "function", "sites", "island", "island_net", "over", "swing", "max_width",
-                       "latch", "drive"}
+                       "latch", "drive", "flipflop"}
     if unknown:
         raise RecipeError(f"{source}: unknown keys {sorted(unknown)}")
     kind = data.get("kind")
@@ -101,9 +127,10 @@ def parse(text, source="recipe"):
         raise RecipeError(f"{source}: function must map each output to an expression")
     if kind == "logic" and not functions:
         raise RecipeError(f"{source}: a logic cell needs a function for each output")
-    if kind not in ("logic", "tracks") and (functions or "latch" in data):
+    if kind not in ("logic", "tracks") and (functions or "latch" in data or "flipflop" in data):
         raise RecipeError(f"{source}: a {kind} has no function")
     latch = _latch(data, functions, source)
+    flipflop = _flipflop(data, functions, source)
     drive = data.get("drive", 1)
     if not isinstance(drive, int) or isinstance(drive, bool) or drive < 1:
         raise RecipeError(f"{source}: drive must be a whole number, at least 1")
@@ -114,7 +141,7 @@ def parse(text, source="recipe"):
     except FunctionError as error:
         raise RecipeError(f"{source}: {error}") from None
     return Recipe(kind, [tuple(column) for column in columns], parsed, sites, island, island_net, over,
-                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()}, latch, drive)
+                  float(max_width), {pin: tuple(pair) for pin, pair in swing.items()}, latch, drive, flipflop)
 
 
 def read(path):

@@ -1,4 +1,4 @@
-"""Latch characterisation"""
+"""Latch and flip-flop characterisation"""
 
 import re
 import time
@@ -35,17 +35,38 @@ PIN_SLEW = 0.1
 # Leakage states: open, data, stored bit; an open latch stores its data
 LEAKAGE_STATES = ((1, 0, 0), (1, 1, 1), (0, 0, 0), (0, 1, 0), (0, 0, 1), (0, 1, 1))
 
+# Leakage states of a flip-flop: clock, data, stored bit. Its slave keeps the
+# bit while CLK = 0, and its master while CLK = 1.
+FLIPFLOP_STATES = tuple((clock, data, stored) for clock in (1, 0) for stored in (0, 1) for data in (0, 1))
+
+# Time from a data edge to the clock edge that opens the slave in the clock
+# deck, in ns: a latch needs the storage node settled, a flip-flop the master
+# and its internal inverter too
+SETTLE = {"latch": 1.0, "flipflop": 2.0}
+
 @dataclass(frozen=True)
 class Latch:
+    """A latch, or a flip-flop of two. For a flip-flop, enable is its clock, open gives the clock levels while
+    CLK = 1 and storage is the slave's node; master is the master's."""
     enable: str
     data: str
     output: str
     storage: str
     open: dict
+    kind: str = "latch"
+    master: str = ""
 
     @property
     def clocks(self):
         return sorted(self.open)
+
+    @property
+    def flipflop(self):
+        return self.kind == "flipflop"
+
+    @property
+    def states(self):
+        return FLIPFLOP_STATES if self.flipflop else LEAKAGE_STATES
 
 
 @dataclass
@@ -61,14 +82,26 @@ class LatchFigures:
     pulse: list
     pins: dict
     rated_setup: tuple
+    kind: str = "latch"
+    pulse_low: list = None
+    data_pin: dict = None
+
+    @property
+    def flipflop(self):
+        return self.kind == "flipflop"
 
 
 def from_recipe(table):
     return Latch(table["enable"], table["data"], table["output"], table["storage"], dict(table["open"]))
 
 
+def from_flipflop(table):
+    return Latch(table["clock"], table["data"], table["output"], table["storage"], dict(table["high"]), "flipflop",
+                 table["master"])
+
+
 def clock_arc(cell):
-    """The latch's enable to output, taken on the enable's rising edge"""
+    """The enable or clock to output, taken on its rising edge"""
     return decks.Arc(cell.name, cell.latch.enable, cell.latch.output, (), "non_unate", "rising_edge")
 
 
@@ -86,7 +119,7 @@ def storage_net(netlist, name, storage):
 
 
 def clock_level(cell, pin, opened, vdd):
-    """A clock pin's voltage with the latch open or closed"""
+    """A clock pin's voltage with the latch open or closed, or a flip-flop's with CLK at 1 or 0"""
     low, high = cell.swing(pin, vdd)
     return high if cell.latch.open[pin] == opened else low
 
@@ -98,6 +131,27 @@ def _header(cell, corner, pdk_root, title):
     return lines, supplies
 
 
+def initial_state(cell, level, instance="x1"):
+    """Node sets that start a flip-flop's master and slave holding the complement of a data level, given as
+    a number or a parameter expression in V; a latch starts open and needs none"""
+    if not cell.latch.flipflop:
+        return []
+    nets = [storage_net(cell.netlist, cell.name, name) for name in (cell.latch.master, cell.latch.storage)]
+    return [".nodeset " + " ".join(f"v({instance}.{net})={{{_level(level)}}}" for net in nets)]
+
+
+def shunts(cell):
+    """Tie every node to ground through 1 Tohm where a flip-flop starts from node sets. With the node sets
+    alone, the first operating point at the slow corner met a singular matrix at a PMOS model's inner node
+    and fell back to gmin stepping, which drops them. Leakage runs do without, since the shunts draw
+    picowatts from the supply."""
+    return [".option rshunt=1e12"] if cell.latch.flipflop else []
+
+
+def _level(level):
+    return level if isinstance(level, str) else f"{level:.6g}"
+
+
 def _clock_sources(cell, vdd, lines, unit="unit"):
     """Clock pins driven from one waveform: 1 opens the latch and 0 closes it"""
     for pin in cell.latch.clocks:
@@ -107,9 +161,11 @@ def _clock_sources(cell, vdd, lines, unit="unit"):
 
 
 def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
-    """Enable to output: the latch opens on new data, Q rising then falling, at every point"""
+    """Enable to output: the latch opens, or the flip-flop's slave opens, on new data, Q rising then falling,
+    at every point"""
     latch, vdd = cell.latch, corner.vdd
     lines, supplies = _header(cell, corner, pdk_root, f"* {cell.name} {arc.pin} to {arc.output}, at {corner.name}")
+    lines += initial_state(cell, vdd) + shunts(cell)
     lines.append(".param ramp=0.1n load=1f t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n")
     lines.append(f"vunit unit 0 pwl(0 1 {{t1}} 1 {{t1 + ramp}} 0 {{t3}} 0 {{t3 + ramp}} 1 {{t4}} 1 {{t4 + ramp}} 0 "
                  f"{{t6}} 0 {{t6 + ramp}} 1)")
@@ -129,10 +185,10 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
         ramp, span = decks.window(slews[i], loads[j])
         t1 = decks.START
         t2 = t1 + ramp + 0.5
-        t3 = t2 + 1.0
+        t3 = t2 + SETTLE[latch.kind]
         t4 = t3 + span
         t5 = t4 + ramp + 0.5
-        t6 = t5 + 1.0
+        t6 = t5 + SETTLE[latch.kind]
         t7 = t6 + span
         step = max(0.001, min(ramp / 25, span / 400))
         lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam load={loads[j]:.6g}p"]
@@ -165,14 +221,19 @@ def _step(*ramps):
 
 
 def constraint_circuit(cell, corner, edge, pdk_root):
-    """The latch with its enable closing once and its data pin moving once, each edge timed by a parameter"""
+    """The latch with its enable closing once, or the flip-flop with its clock rising once, and its data pin
+    moving once, each edge timed by a parameter"""
     latch, vdd = cell.latch, corner.vdd
+    closing = "rising" if latch.flipflop else "falling"
     lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} setup and hold of {latch.data} {edge} against "
-                                               f"{latch.enable} falling, at {corner.name}")
+                                               f"{latch.enable} {closing}, at {corner.name}")
     lines.append(f".param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load={LIGHT_LOAD:.6g}")
-    lines.append("vunit unit 0 pwl(0 1 {(tclock - cramp / 2) * 1e-9} 1 {(tclock + cramp / 2) * 1e-9} 0)")
+    before, after = (0, 1) if latch.flipflop else (1, 0)
+    lines.append(f"vunit unit 0 pwl(0 {before} {{(tclock - cramp / 2) * 1e-9}} {before} "
+                 f"{{(tclock + cramp / 2) * 1e-9}} {after})")
     _clock_sources(cell, vdd, lines)
     old, new = data_levels(edge, vdd)
+    lines += initial_state(cell, vdd - old) + shunts(cell)
     data = latch.data.lower()
     lines.append(f"v{data} {data} 0 pwl(0 {old:.6g} {{(tdata - dramp / 2) * 1e-9}} {old:.6g} "
                  f"{{(tdata + dramp / 2) * 1e-9}} {new:.6g})")
@@ -182,19 +243,26 @@ def constraint_circuit(cell, corner, edge, pdk_root):
 
 
 def pulse_circuit(cell, corner, pdk_root):
-    """The latch closed on old data, which then changes, and opened by one pulse of parameter width"""
+    """The latch closed on old data, which then changes, and opened by one pulse of parameter width. A
+    flip-flop starts holding the old data with CLK low (high = 1) or high (high = 0), its data changes, and
+    one pulse of CLK to the other level and back must bring the new data to Q: a high pulse opens the slave
+    on the master's new data, a low pulse opens the master, whose data the slave then takes."""
     latch, vdd = cell.latch, corner.vdd
     lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} pulse width of {latch.enable}, at {corner.name}")
     # A pulse shorter than its ramp is a triangle that does not reach the open level
-    lines.append(f".param topen=3 width=1 cramp=0.1 tdata=1 old=0 new={vdd:.6g}")
+    lines.append(f".param topen=3 width=1 cramp=0.1 tdata=1 old=0 new={vdd:.6g} high=1 load={LIGHT_LOAD:.6g}")
     clamp = lambda start: f"min(1, max(0, (time - ({start}) * 1e-9) / (cramp * 1e-9)))"
-    lines.append(f"bunit unit 0 v = 1 - {clamp(FIRST_EDGE)} + {clamp('topen - cramp / 2')} "
-                 f"- {clamp('topen + max(width, 0) - cramp / 2')}")
+    pulse = f"({clamp('topen - cramp / 2')} - {clamp('topen + max(width, 0) - cramp / 2')})"
+    if latch.flipflop:
+        lines.append(f"bunit unit 0 v = 1 - high + (2 * high - 1) * {pulse}")
+        lines += initial_state(cell, f"{vdd:.6g} - old") + shunts(cell)
+    else:
+        lines.append(f"bunit unit 0 v = 1 - {clamp(FIRST_EDGE)} + {pulse}")
     _clock_sources(cell, vdd, lines)
     data = latch.data.lower()
     lines.append(f"v{data} {data} 0 pwl(0 {{old}} {{(tdata - {DATA_RAMP / 2:.6g}) * 1e-9}} {{old}} "
                  f"{{(tdata + {DATA_RAMP / 2:.6g}) * 1e-9}} {{new}})")
-    lines.append(f"cload {latch.output.lower()} 0 {LIGHT_LOAD:.6g}p")
+    lines.append(f"cload {latch.output.lower()} 0 {{load * 1e-12}}")
     lines += [".option klu method=gear reltol=1e-4", ".end", ""]
     return "\n".join(lines)
 
@@ -222,14 +290,19 @@ def constraint_run(session, cell, vdd, storage, kind, edge, offset, dramp, cramp
     return _judged(cell, vdd, storage, times, waves, new if kind == "setup" else old, _timescale(dramp, cramp))
 
 
-def pulse_run(session, cell, vdd, storage, new, width, cramp):
-    """Outcome of one pulse of the enable, width ns between its 50% crossings, that must take new data"""
+def pulse_run(session, cell, vdd, storage, new, width, cramp, high=1, load=LIGHT_LOAD):
+    """Outcome of one pulse of the enable, width ns between its 50% crossings, that must take new data; for a
+    flip-flop a pulse of its clock to the given level and back. The load on the output is in pF."""
     data = FIRST_EDGE + cramp + 0.3 + DATA_RAMP / 2
-    opening = data + DATA_RAMP / 2 + 0.3 + cramp / 2
+    # A flip-flop's master takes the new data before a high pulse, so the pulse times the slave alone
+    settle = SETTLE["flipflop"] if cell.latch.flipflop else 0.3
+    opening = data + DATA_RAMP / 2 + settle + cramp / 2
     stop = opening + max(width, 0) + cramp / 2 + JUDGE_AFTER
     levels = (0.0, vdd) if new else (vdd, 0.0)
     times, waves = session.transient({"topen": opening, "width": width, "cramp": cramp, "tdata": data,
-                                      "old": levels[0], "new": levels[1]}, stop, _step(cramp), _vectors(cell, storage))
+                                      "old": levels[0], "new": levels[1], "high": high, "load": load}, stop,
+                                     _step(cramp),
+                                     _vectors(cell, storage))
     return _judged(cell, vdd, storage, times, waves, levels[1], _timescale(cramp))
 
 
@@ -288,40 +361,68 @@ def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, repo
     return found["setup"], found["hold"], {kind: sum(numbers) for kind, numbers in runs.items()}, rated
 
 
-def pulse_tables(cell, corner, slews, folder, pdk_root, storage, report):
-    """Shortest open pulse of the enable that takes each data value, at each enable transition"""
+def pulse_tables(cell, corner, slews, folder, pdk_root, judged, report):
+    """Shortest pulse that takes each data value, at each enable transition: the latch's open pulse, or a
+    flip-flop's high pulse and then its low pulse, each judged on the storage node that judged gives for
+    its level"""
     vdd = corner.vdd
-    found = {0: {}, 1: {}}
-    runs, slope = {0: 0, 1: 0}, None
+    levels = (1, 0) if cell.latch.flipflop else (1,)
+    found = {(high, new): {} for high in levels for new in (0, 1)}
+    slope = None
     with decks.Session(pulse_circuit(cell, corner, pdk_root), folder, pdk_root) as session:
-        for new in (0, 1):
-            started = time.monotonic()
-            for j, slew in enumerate(slews):
-                cramp, = _ramps(slew)
-                point = (0, j)
-                prediction = constraints.predict(found[new], 0, j, (0.0,), slews)
-                if prediction is None and found[1 - new]:
-                    prediction = found[1 - new][point]
-                result = _search(session, f"pulse {new}", point, lambda width: pulse_run(
-                    session, cell, vdd, storage, new, width, cramp), prediction, slope)
-                found[new][point] = result.passing
-                runs[new] += result.runs
-                slope = result.slope
-            count = len(found[new])
-            report(f"damask: {corner.name} {cell.name} pulse taking {new}: {count} points, {runs[new]} transients, "
-                   f"{runs[new] / count:.2f} a point, {time.monotonic() - started:.1f} s")
-    return found[0], found[1]
+        for high in levels:
+            for new in (0, 1):
+                started, runs = time.monotonic(), 0
+                for j, slew in enumerate(slews):
+                    cramp, = _ramps(slew)
+                    point = (0, j)
+                    prediction = constraints.predict(found[(high, new)], 0, j, (0.0,), slews)
+                    if prediction is None and found[(high, 1 - new)]:
+                        prediction = found[(high, 1 - new)][point]
+                    result = _search(session, f"pulse {'high' if high else 'low'} {new}", point,
+                                     lambda width: pulse_run(session, cell, vdd, judged[high], new, width, cramp,
+                                                             high),
+                                     prediction, slope)
+                    found[(high, new)][point] = result.passing
+                    runs += result.runs
+                    slope = result.slope
+                count = len(found[(high, new)])
+                shape = ("high " if high else "low ") if cell.latch.flipflop else ""
+                report(f"damask: {corner.name} {cell.name} {shape}pulse taking {new}: {count} points, {runs} "
+                       f"transients, {runs / count:.2f} a point, {time.monotonic() - started:.1f} s")
+        # A flip-flop's slave takes its feedback from the storage node, so a short high pulse that takes the
+        # data at light load must take it with the rated load on Q too (design review, finding 12)
+        rated = None
+        if cell.latch.flipflop:
+            point = (0, RATED_POINT[1])
+            cramp, = _ramps(slews[point[1]])
+            rated = max(_search(session, f"pulse high {new} at the rated load", point,
+                                lambda width: pulse_run(session, cell, vdd, judged[1], new, width, cramp, 1,
+                                                        RATED_LOAD), found[(1, new)][point], slope).passing
+                        for new in (0, 1))
+            light = max(found[(1, new)][point] for new in (0, 1))
+            report(f"damask: {corner.name} {cell.name} high pulse at point {point}: {rated:.4f} ns with "
+                   f"{RATED_LOAD * 1e3:g} fF on {cell.latch.output}, {light:.4f} ns with {LIGHT_LOAD * 1e3:g} fF")
+    pulses = {high: worst_pulse(found[(high, 0)], found[(high, 1)]) for high in levels}
+    return pulses, rated
 
 
 def pins_deck(cell, corner, clock_slew, pdk_root):
-    """Charge of each clock pin on its rising and falling edge, with the latch holding 0 and with it holding 1"""
+    """Charge of each clock pin on its rising and falling edge, with the latch or flip-flop holding 0 and with
+    it holding 1"""
     latch, vdd = cell.latch, corner.vdd
     lines = [f"* {cell.name} clock pin charge, at {corner.name}", corner.header(pdk_root),
              f".include {Path(cell.netlist).resolve()}"]
     decks.sources(cell, corner, lines)
     ramp = clock_slew / (decks.SLEW_HIGH - decks.SLEW_LOW)
-    # Open, closed from 2 ns, open from 12 ns, closed from 22 ns; the second cycle is measured
-    lines.append(f"vunit unit 0 pwl(0 1 2n 1 {2 + ramp:.6g}n 0 12n 0 {12 + ramp:.6g}n 1 22n 1 {22 + ramp:.6g}n 0)")
+
+    # CLK high, low from 2 ns, high from 12 ns, low from 22 ns. A latch holds its bit from the first falling
+    # edge, so its second cycle is measured. A flip-flop holds it only after a rising edge, so its clock runs
+    # one cycle more and its third cycle is measured.
+    edges = [2, 12, 22] + ([32, 42] if latch.flipflop else [])
+    start = edges[-2]
+    points = " ".join(f"{time}n {1 - k % 2} {time + ramp:.6g}n {k % 2}" for k, time in enumerate(edges))
+    lines.append(f"vunit unit 0 pwl(0 1 {points})")
     for held in (0, 1):
         for pin in latch.clocks:
             closed, opened = clock_level(cell, pin, 0, vdd), clock_level(cell, pin, 1, vdd)
@@ -334,12 +435,12 @@ def pins_deck(cell, corner, clock_slew, pdk_root):
         nodes[latch.data] = f"data{held}"
         nodes[latch.output] = f"out{held}"
         lines.append(f"x{held} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}")
-    lines += [".option klu method=gear reltol=1e-4", ".control", "tran 0.005n 32n"]
+    lines += [".option klu method=gear reltol=1e-4", ".control", f"tran 0.005n {start + 20}n"]
     for held in (0, 1):
         for pin in latch.clocks:
             source = f"v{pin.lower()}{held}"
             rises = latch.open[pin] == 1
-            opening, closing = ("12n", "22n"), ("22n", "32n")
+            opening, closing = (f"{start}n", f"{start + 10}n"), (f"{start + 10}n", f"{start + 20}n")
             rise_window, fall_window = (opening, closing) if rises else (closing, opening)
             lines += [f"meas tran up integ i({source}) from={rise_window[0]} to={rise_window[1]}",
                       f"meas tran down integ i({source}) from={fall_window[0]} to={fall_window[1]}",
@@ -349,7 +450,8 @@ def pins_deck(cell, corner, clock_slew, pdk_root):
 
 
 def leakage_deck(cell, corner, pdk_root, storage):
-    """Operating point of every state: open with either data, closed holding either bit under either data"""
+    """Operating point of every state: a latch open with either data, or closed holding either bit under
+    either data; a flip-flop with CLK at either level, holding either bit under either data"""
     latch, vdd = cell.latch, corner.vdd
     lines, supplies = _header(cell, corner, pdk_root, f"* {cell.name} leakage at {corner.name}")
     lines.append(".param opened=1 data=0 stored=0")
@@ -358,14 +460,55 @@ def leakage_deck(cell, corner, pdk_root, storage):
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {{opened ? {opened:.6g} : {closed:.6g}}}")
     data = latch.data.lower()
     lines.append(f"v{data} {data} 0 {{data * {vdd:.6g}}}")
-    # The storage node holds the complement of the stored bit
+    # The storage node holds the complement of the stored bit, and an open master the complement of the data.
+    # A node set that the open master overrides sent the operating point into gmin stepping, which lost the
+    # slave's bit.
     lines.append(f".nodeset v(x1.{storage})={{(1 - stored) * {vdd:.6g}}}")
+    if latch.flipflop:
+        master = storage_net(cell.netlist, cell.name, latch.master)
+        lines.append(f".nodeset v(x1.{master})={{(1 - (opened ? stored : data)) * {vdd:.6g}}}")
     lines.append(".control")
     power = " + ".join(f"{level:.6g} * i(v{name})" for name, level in supplies)
-    for number, (opened, data_value, stored) in enumerate(LEAKAGE_STATES):
+    for number, (opened, data_value, stored) in enumerate(latch.states):
         lines += [f"alterparam opened={opened}", f"alterparam data={data_value}", f"alterparam stored={stored}",
                   "reset", "op", f"let leak = -({power})", f"let node = v(x1.{storage})",
                   f"echo LEAK {number} $&leak $&node", "destroy all"]
+    lines += ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def data_deck(cell, corner, data_slew, pdk_root):
+    """Charge of a flip-flop's data pin on its rising and falling edge, with CLK low and with CLK high"""
+    latch, vdd = cell.latch, corner.vdd
+    lines = [f"* {cell.name} data pin charge, at {corner.name}", corner.header(pdk_root),
+             f".include {Path(cell.netlist).resolve()}"]
+    decks.sources(cell, corner, lines)
+    ramp = data_slew / (decks.SLEW_HIGH - decks.SLEW_LOW)
+    data = latch.data.lower()
+
+    # Both flip-flops load 0 on a first cycle, CLK falling at 0.5 ns and rising at 1 ns; the one measured
+    # with CLK low sees it fall again at 1.5 ns. D rises at 2 ns and falls at 12 ns through a sensing source.
+    cycle = "0 1 0.5n 1 0.6n 0 1n 0 1.1n 1"
+    lines += [f"vcycle0 cycle0 0 pwl({cycle} 1.5n 1 1.6n 0)", f"vcycle1 cycle1 0 pwl({cycle})"]
+    for clock in (0, 1):
+        nodes = {port: port.lower() for port in cell.ports}
+        for pin in latch.clocks:
+            nodes[pin] = f"{pin.lower()}{clock}"
+            closed, opened = clock_level(cell, pin, 0, vdd), clock_level(cell, pin, 1, vdd)
+            lines.append(f"b{pin.lower()}{clock} {pin.lower()}{clock} 0 v = {closed:.6g} + ({opened - closed:.6g})"
+                         f" * v(cycle{clock})")
+        nodes[latch.data] = f"{data}{clock}"
+        nodes[latch.output] = f"out{clock}"
+        lines += [f"v{data}{clock}_drive {data}{clock}_drive 0 pwl(0 0 2n 0 {2 + ramp:.6g}n {vdd:.6g} 12n "
+                  f"{vdd:.6g} {12 + ramp:.6g}n 0)",
+                  f"v{data}{clock} {data}{clock}_drive {data}{clock} 0",
+                  f"x{clock} " + " ".join(nodes[port] for port in cell.ports) + f" {cell.name}"]
+    lines += [".option klu method=gear reltol=1e-4", ".control", "tran 0.005n 22n"]
+    for clock in (0, 1):
+        source = f"v{data}{clock}"
+        lines += [f"meas tran up integ i({source}) from=2n to=12n",
+                  f"meas tran down integ i({source}) from=12n to=22n",
+                  f"echo PIN {latch.data} {clock} $&up $&down"]
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
 
@@ -378,9 +521,11 @@ def worst_pulse(*tables):
     return {key: max(table[key] for table in tables) for key in sorted(keys)}
 
 
-def parse_pins(text, cell, vdd, source):
-    """Each clock pin's rising and falling capacitance in pF, over both stored bits"""
+def parse_pins(text, cell, vdd, source, pins=None):
+    """Each pin's rising and falling capacitance in pF, over both states of its deck: the clock pins' over
+    both stored bits, or a flip-flop's data pin's over both clock levels"""
     decks.refuse_errors(text, source)
+    pins = pins or cell.latch.clocks
     found = {}
     for line in text.splitlines():
         if not line.startswith("PIN "):
@@ -390,11 +535,11 @@ def parse_pins(text, cell, vdd, source):
             pin, held, up, down = fields[1], int(fields[2]), float(fields[3]), float(fields[4])
         except (IndexError, ValueError):
             raise decks.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
-        if len(fields) != 5 or (pin, held) in found or pin not in cell.latch.open:
+        if len(fields) != 5 or (pin, held) in found or pin not in pins:
             raise decks.CharacteriseError(f"{source}: cannot read {line.strip()!r}")
         found[(pin, held)] = (up, down)
-    pins = {}
-    for pin in cell.latch.clocks:
+    result = {}
+    for pin in pins:
         low, high = cell.swing(pin, vdd)
         rises, falls = [], []
         for held in (0, 1):
@@ -405,36 +550,41 @@ def parse_pins(text, cell, vdd, source):
             falls.append(-down / (high - low) * 1e12)
         if min(rises + falls) <= 0:
             raise decks.CharacteriseError(f"{source}: {pin} took no charge on an edge")
-        pins[pin] = {"rise": sum(rises) / 2, "fall": sum(falls) / 2,
-                     "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls))}
-    return pins
+        result[pin] = {"rise": sum(rises) / 2, "fall": sum(falls) / 2,
+                       "rise_range": (min(rises), max(rises)), "fall_range": (min(falls), max(falls))}
+    return result
 
 
-def latch_leakage(text, vdd, source):
+def latch_leakage(text, vdd, source, states=LEAKAGE_STATES):
     """Leakage power in pW of each state, refusing a closed state that settled on the other bit"""
-    states = decks.parse_leakage(text, len(LEAKAGE_STATES), source, extra=1)
-    for number, (power, node) in enumerate(states):
-        stored = LEAKAGE_STATES[number][2]
+    found = decks.parse_leakage(text, len(states), source, extra=1)
+    for number, (power, node) in enumerate(found):
+        stored = states[number][2]
         wanted = (1 - stored) * vdd
         if abs(node - wanted) > 0.1 * vdd:
             raise decks.CharacteriseError(f"{source}: state {number} holds its storage node at {node:.3g} V, "
                                           f"not {wanted:.3g} V")
-    return [power for power, _ in states]
+    return [power for power, _ in found]
 
 
-def when(state, data_pin, clocks):
-    """Liberty condition of a leakage state, naming the given clock pins with the level that opens the latch"""
+def when(state, data_pin, clocks, flipflop=False):
+    """Liberty condition of a leakage state, naming the given clock pins with the level that opens the latch,
+    or that they take while CLK = 1"""
     opened, data, stored = state
     clock = " & ".join((pin if level == opened else f"!{pin}") for pin, level in sorted(clocks.items()))
     parts = [clock, data_pin if data else f"!{data_pin}"]
-    if not opened:
+    if flipflop or not opened:
         parts.append("IQ" if stored else "!IQ")
     return " & ".join(parts)
 
 
 def submit(pool, cell, corner, folder, pdk_root, report):
-    """Queue every constraint, pulse-width and clock-pin run of a latch at one corner"""
+    """Queue every constraint, pulse-width and pin-charge run of a latch or flip-flop at one corner. A
+    flip-flop's master decides at the clock edge, so setup, hold and the low pulse judge its storage node,
+    where the margin shrinks smoothly towards the limit; the slave only follows it. The high pulse opens the
+    slave on settled data and judges the slave's node."""
     storage = storage_net(cell.netlist, cell.name, cell.latch.storage)
+    master = storage_net(cell.netlist, cell.name, cell.latch.master) if cell.latch.flipflop else storage
     slews = CONSTRAINT_SLEWS
 
     def timed(name, work):
@@ -444,11 +594,16 @@ def submit(pool, cell, corner, folder, pdk_root, report):
     futures = {}
     for edge in ("rise", "fall"):
         futures[edge] = timed(f"setup_hold_{edge}", lambda where, edge=edge: constraint_tables(
-            cell, corner, edge, slews, where, pdk_root, storage, report))
-    futures["pulse"] = timed("pulse", lambda where: pulse_tables(cell, corner, slews, where, pdk_root, storage, report))
+            cell, corner, edge, slews, where, pdk_root, master, report))
+    futures["pulse"] = timed("pulse", lambda where: pulse_tables(cell, corner, slews, where, pdk_root,
+                                                                 {1: storage, 0: master}, report))
     deck = pins_deck(cell, corner, PIN_SLEW, pdk_root)
     futures["pins"] = timed("clock_pins", lambda where: parse_pins(decks.run_deck(deck, where, pdk_root), cell,
                                                                    corner.vdd, where / "deck.sp"))
+    if cell.latch.flipflop:
+        deck_data = data_deck(cell, corner, PIN_SLEW, pdk_root)
+        futures["data"] = timed("data_pin", lambda where: parse_pins(
+            decks.run_deck(deck_data, where, pdk_root), cell, corner.vdd, where / "deck.sp", [cell.latch.data]))
     return futures
 
 
@@ -457,6 +612,15 @@ def check_rated(cell, light, rated):
     needs, beyond the search's resolution; a rated load that needs less leaves the table on the safe side."""
     if rated > light + constraints.RESOLUTION:
         raise decks.CharacteriseError(f"{cell.name}: setup of {cell.latch.data} rising is {light:.4g} ns at "
+                                      f"{LIGHT_LOAD * 1e3:g} fF but {rated:.4g} ns with {RATED_LOAD * 1e3:g} fF on "
+                                      f"{cell.latch.output}")
+
+
+def check_rated_pulse(cell, light, rated):
+    """The high pulse of a flip-flop is searched at a light load on the output. It must not promise a shorter
+    pulse than the rated load needs, beyond the search's resolution."""
+    if rated > light + constraints.RESOLUTION:
+        raise decks.CharacteriseError(f"{cell.name}: the high pulse of {cell.latch.enable} is {light:.4g} ns at "
                                       f"{LIGHT_LOAD * 1e3:g} fF but {rated:.4g} ns with {RATED_LOAD * 1e3:g} fF on "
                                       f"{cell.latch.output}")
 
@@ -470,9 +634,12 @@ def collect(futures, cell):
         if edge == "rise":
             light = setup[edge][RATED_POINT]
             check_rated(cell, light, rated)
-    pulse = worst_pulse(*results["pulse"])
+    tables, rated_pulse = results["pulse"]
+    pulses = {high: [table[(0, j)] for j in range(len(CONSTRAINT_SLEWS))] for high, table in tables.items()}
+    if rated_pulse is not None:
+        check_rated_pulse(cell, pulses[1][RATED_POINT[1]], rated_pulse)
     # The leakage conditions leave out the clock pins that the sign-off's fixture drives from the others
     named = {pin: level for pin, level in cell.latch.open.items() if pin not in cell.driven}
     return LatchFigures(cell.latch.enable, cell.latch.data, cell.latch.output, named,
-                        CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, setup, hold,
-                        [pulse[(0, j)] for j in range(len(CONSTRAINT_SLEWS))], results["pins"], (light, rated))
+                        CONSTRAINT_SLEWS, CONSTRAINT_SLEWS, setup, hold, pulses[1], results["pins"], (light, rated),
+                        cell.latch.kind, pulses.get(0), results.get("data", {}).get(cell.latch.data))

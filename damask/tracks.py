@@ -257,7 +257,7 @@ def _emit(layout, metal1, straps, nets):
 def _label_pins(layout, schematic, recipe, straps, nets, template):
     """A pin and label on each signal port's strap"""
     layout.pins_are_labels = True
-    outputs = set(recipe.function) | ({recipe.latch["output"]} if recipe.latch else set())
+    outputs = set(recipe.function) | {table["output"] for table in (recipe.latch, recipe.flipflop) if table}
     for net in schematic.ports:
         if net in RAILS:
             continue

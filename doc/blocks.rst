@@ -157,7 +157,8 @@ Everything goes to ``build/block/hsreg8/``.
        platform's RCX rules
    * - ``hsreg8_clocknet.sp``
      - the driver's nets as RC with their coupling, and the cells on them,
-       as a SPICE subcircuit for the benches, written by ``damask.network``
+       as two SPICE subcircuits for the benches, written by
+       ``damask.network``
    * - ``net_capacitance.txt``
      - each signal net's pin, wire and total capacitance in fF
    * - ``openroad.log``, ``route_drc.rpt``
@@ -177,9 +178,13 @@ pin nodes: the eight latches, with their data nets joined as in the block,
 and the four slices. The subcircuit ``hsreg8_clocknet`` takes the driver's
 pins, the block's CLK pin, VDD, VSS and the data nets that leave the
 latches, in the order that its third comment line lists. The
-``charge_routed`` and ``blockrail`` benches include it, and
-``tests/test_clocknets.py`` holds the four clock nets to rule 1 of the mid
-rail. The mid-rail page gives all three.
+``charge_routed`` bench includes it, and ``tests/test_clocknets.py`` holds
+the four clock nets to rule 1 of the mid rail. A second subcircuit,
+``hsreg8_clocknet_flipflops``, takes the same ports and the same network,
+with each master and slave pair replaced by one ``damask_c2dff_1`` on the
+slave's clock pins. The master's pins keep their wire, and the net between
+the two latches couples to ground. The ``blockrail`` bench includes it. The
+mid-rail page gives all three.
 
 The net report takes the wire capacitance from OpenRCX. On D, EN and Q it
 lies 14% to 27% below Magic's extraction of the merged GDS, less the pins'

@@ -67,6 +67,11 @@ Cells
      - D, CKN, CKNB, CKP, CKPB in, Q out
      - 12 devices, see below
      - 6.24 x 5.04
+   * - ``damask_c2dff_1``
+     - C2MOS flip-flop, Q takes D on CLK rising; see below
+     - D, CKN, CKNB, CKP, CKPB in, Q out
+     - 22 devices, see below
+     - 12.00 x 5.04
    * - ``damask_tap_1``
      - NWell tie to VDD, substrate tie to VSS
      - none but the rails
@@ -166,6 +171,11 @@ oxide and the taller row cost.
      - 7.52
      - ``sg13g2_dlhq_1``
      - 30.84
+   * - ``damask_c2dff_1``
+     - 60.48
+     - 15.70
+     - ``sg13g2_dfrbpq_1``, with reset
+     - 48.99
    * - ``damask_tap_1``
      - 4.84
      - 0.28
@@ -301,6 +311,10 @@ a choice between them.
      - 276.2, 182.9
      - ``sg13g2_nor2_1``
      - 248.7, 172.2
+   * - ``damask_c2dff_1``, from CKN
+     - 475.2, 742.3
+     - ``sg13g2_dfrbpq_1``, from CLK
+     - 296.1, 281.8
 
 The FO4 delay is the mean of rise and fall into four of the cell's own
 inputs, driven by the slew that the cell itself gives into that load. The
@@ -721,6 +735,140 @@ Each share is against the same delay with the mid rail at 0.50 VDD in the
 same run. The other edge of each arc is faster at that band edge. Derate the
 latch's Liberty delays by these shares where the mid rail can sit at a band
 edge: by up to 67% on Q rising and 117% on Q falling at ss.
+
+C2MOS flip-flop
+---------------
+
+``damask_c2dff_1`` is a master-slave flip-flop of two C2MOS latches on the
+split clocks of the half-swing driver. It captures D on CLK rising, when CKN
+and CKP rise to their high levels and CKNB and CKPB fall to their low
+levels. The master is open while CLK = 0 and the slave while CLK = 1. Like
+the latch, it has no HVDD pin, expects all four clock pins from one
+driver's lines of the same names, and holds its timing only there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Level while CLK = 0
+     - Level while CLK = 1
+   * - D
+     - input
+     - any
+     - any
+   * - CKN
+     - input
+     - VSS
+     - HVDD
+   * - CKNB
+     - input
+     - HVDD
+     - VSS
+   * - CKP
+     - input
+     - HVDD
+     - VDD
+   * - CKPB
+     - input
+     - VDD
+     - HVDD
+   * - Q
+     - output
+     - the bit taken at the last rising edge
+     - the same bit
+
+The master's input clocked inverter, gated by CKNB and CKP, drives its
+storage node M, and an internal inverter on M drives both the master's
+feedback, gated by CKN and CKPB, and the slave's input clocked inverter,
+gated by CKN and CKPB. The slave's storage node S feeds an internal
+inverter for its own feedback, gated by CKNB and CKP, and a separate output
+inverter that drives Q. Neither feedback takes Q, so a heavy load on Q
+cannot undo a capture (design review, finding 12). In all four clocked
+inverters the clocked devices sit next to the rails and the data devices
+next to the storage node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - NMOS (w x l, um)
+     - PMOS (w x l, um)
+   * - clocked devices on CKN and CKPB
+     - 1.05 x 0.45
+     - 1.70 x 0.45
+   * - clocked devices on CKNB and CKP
+     - 0.98 x 0.45
+     - 1.70 x 0.45
+   * - data devices of the four clocked inverters
+     - 1.30 x 0.45
+     - 1.45 x 0.40
+   * - internal inverters on M and S
+     - 0.60 x 0.45
+     - 0.80 x 0.40
+   * - output inverter
+     - 0.80 x 0.45
+     - 1.60 x 0.40
+
+The PMOS clocked devices are as wide as the latch's, which nearly fills the
+template's PMOS row, so the NMOS clocked devices set the balance. The
+flip-flop's lines run twice the latch's length side by side, and with the
+latch's 1.15 um NMOS devices the extracted cell gave CKP 0.917 of CKNB's
+charge at the typical corner. With the widths above, each PMOS pin takes
+0.970 to 1.006 of its NMOS partner's charge at the typical corner and 0.980
+to 1.012 at the slow one, over both stored bits and both edges (the
+committed Liberty's capacitance ranges, ``tests/test_sequential.py``).
+
+The figures below come from the committed Liberty, read at a slew of
+0.1 ns and a load of 25 fF, with the constraints and pulses at 0.2 ns. The
+kit's ``sg13g2_dfrbpq_1`` at 1.2 V and 25 C, the nearest kit flip-flop,
+stands beside it. It also has a reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typical, 3.3 V, 27 C
+     - slow, 3.0 V, 125 C
+     - ``sg13g2_dfrbpq_1``, 1.2 V, 25 C
+   * - CKN (CLK) to Q, rise and fall (ps)
+     - 433, 697
+     - 702, 1041
+     - 265, 251
+   * - Setup and hold of D rising (ps)
+     - 277, -277
+     - 444, -442
+     - not compared
+   * - Setup and hold of D falling (ps)
+     - 463, -461
+     - 628, -626
+     - not compared
+   * - Shortest high and low pulse (ps)
+     - 605, 541
+     - 807, 717
+     - not compared
+   * - CKN and D capacitance (fF)
+     - 5.89, 4.65
+     - 5.64, 4.56
+     - 2.77, 1.42
+   * - Energy of Q rise plus fall from CKN (fJ)
+     - 387
+     - 301
+     - 51.2
+   * - Leakage, leakiest state (pW)
+     - 3.75
+     - 412
+     - 511
+   * - Area (um²)
+     - 60.48
+     - 60.48
+     - 48.99
+
+Setup and hold of each data edge are nearly equal and opposite, because the
+master decides when its input inverter closes. The D capacitance is the
+mean of the master open (CLK low) and closed (CLK high), whose ranges run
+from 3.43 to 5.79 fF at the typical corner. The derate bench of the
+latch's section has not been run on the flip-flop.
 
 Timing, power and leakage
 -------------------------

@@ -348,21 +348,129 @@ ngspice control loop, took 10.9 transients a point at the typical corner and
 run now also starts its earlier edge 0.3 ns after the operating point
 instead of at 12 ns, which shortens every transient.
 
-How ``signoff`` checks the latch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The flip-flop's characterisation at both corners took 402 s on two cores
+(``damask lib damask_c2dff_1 --jobs 2`` under ``taskset`` on two cores,
+with another project run using one to three of the other six), 775 s of
+processor time. Its tables took these transients, the same counts as in
+``make lib``. A constraint transient took about 0.5 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Table
+     - ``typ_3p30V_27C``
+     - ``slow_3p00V_125C``
+   * - hold of D rising
+     - 111
+     - 117
+   * - setup of D rising
+     - 67
+     - 62
+   * - hold of D falling
+     - 127
+     - 127
+   * - setup of D falling
+     - 58
+     - 59
+   * - transients a point, over the four tables
+     - 5.7
+     - 5.7
+   * - high pulse taking 0 and 1, 4 points each
+     - 53, 41
+     - 49, 43
+   * - low pulse taking 0 and 1, 4 points each
+     - 51, 43
+     - 46, 46
+
+The slowest runs were the CKN to Q table (89 and 97 s), each data edge's
+setup and hold session (87 to 93 s) and the pulse session (94 and 95 s).
+
+How ``signoff`` checks the latch and the flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``signoff`` moves at most two input pins at once. So CKN and CKP are the
-latch's signal clock pins in ``signoff/cells.toml``, with ``levels`` on
-their own swings and ``legal = "!(CKN ^ CKP)"``, and CKNB and CKPB are
-``bias = "open"`` pins that the configuration's ``fixture`` drives as their
-ideal complements (CKNB = VDD/2 - CKN, CKPB = 3/2 VDD - CKP). In this form
-``signoff`` simulates setup, hold and pulse width of the latch as the
-characteriser takes them. The Verilog model opens on CKN and CKP.
+signal clock pins of the latch and the flip-flop in ``signoff/latch.toml``
+and ``signoff/flipflop.toml``, with ``levels`` on their own swings and ``legal = "!(CKN ^ CKP)"``, and CKNB
+and CKPB are ``bias = "open"`` pins that the configuration's ``fixture``
+drives as their ideal complements (CKNB = VDD/2 - CKN, CKPB = 3/2 VDD -
+CKP). In this form
+``signoff`` simulates setup, hold and pulse width of both cells as the
+characteriser takes them. The latch's Verilog model opens on CKN and CKP,
+and the flip-flop's captures when both rise.
 
 ``signoff`` gives a bias pin no swing, so it does not check the capacitance
 of CKNB and CKPB. ``tests/test_sequential.py`` compares both with a
-pin-charge deck set by hand (``tests/cases/latch_pin_charge.sp``) within
-5%, and fails a doubled value (design review, finding 21).
+pin-charge deck set by hand (``tests/cases/latch_pin_charge.sp`` and
+``tests/cases/flipflop_pin_charge.sp``) within 5%, and fails a doubled
+value (design review, finding 21).
+
+Flip-flops
+----------
+
+A cell whose recipe has a ``[flipflop]`` table is characterised as a
+flip-flop. The table names the clock pin (CKN), the data pin (D), the output
+(Q), the master's storage node (M), the slave's storage node (S) and the
+level of each clock pin while CLK = 1. The flip-flop captures on CLK rising,
+when CKN and CKP rise and CKNB and CKPB fall. Its decks reuse the latch's
+searches, criteria and readers, with these differences.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Liberty
+     - How it is measured
+   * - CKN to Q
+     - ``rising_edge``
+     - CLK falls, D takes the new value, and 2 ns later CLK rises with the
+       table's clock slew into the table's load; Q rises, then falls. There
+       is no D to Q arc.
+   * - Setup and hold
+     - ``setup_rising`` and ``hold_rising`` of D against CKN, 4 x 4 tables
+     - a search of the offset between D's 50% crossing and CLK rising,
+       judged on the master's node M
+   * - Pulse width
+     - ``min_pulse_width`` of CKN, ``rise_constraint`` for the high pulse
+       and ``fall_constraint`` for the low pulse
+     - a high pulse that moves the master's settled new data through the
+       slave, judged on S, and a low pulse that lets the master take new
+       data, which the slave then takes on the rising edge, judged on M; the
+       wider of the two data values
+   * - Clock pin capacitance
+     - ``capacitance`` of each clock pin, with ranges
+     - as for the latch, over the third clock cycle, since a flip-flop
+       holds its bit only after a rising edge
+   * - D capacitance
+     - ``capacitance`` of D, with ranges
+     - charge over the swing of D on its rising and its falling edge, once
+       with CLK low and once with CLK high, at a slew of 0.1 ns, after a
+       first clock cycle that loads 0
+   * - Leakage
+     - one ``leakage_power`` per state
+     - CLK at either level, holding either bit under either D, eight states
+
+The master decides at the rising edge, and the slave only follows it. So
+setup, hold and the low pulse judge M, whose time in the middle of its
+swing grows towards the limit, and Q must still never move back by half
+its swing. Judged on S, the margin of a hold run stepped from -0.12 to
++0.50 across the limit and gave the search nothing to aim by.
+
+A flip-flop closed on a clock level is bistable at its operating point. Its
+setup, hold, pulse and clock-to-output runs therefore start with node sets
+on M and S that hold the old data. With the node sets alone, the first
+operating point at the slow corner met a singular matrix at an inner node
+of a PMOS model and fell back to gmin stepping, which dropped them and
+started Q on the wrong level. These decks tie every node to ground through
+1 Tohm (``.option rshunt=1e12``), which left the clock-to-output delays of
+the slow corner unchanged to 1 fs. The leakage deck does without, since
+the shunts would draw picowatts, and sets M to the level that an open master
+takes from D, because a node set that the master overrides sent the
+operating point into gmin stepping as well.
+
+The slave takes its feedback from the storage node S, as the latch does
+(design review, finding 12). The characteriser repeats the high pulse at a
+clock slew of 0.2 ns with 100 fF on Q and stops if the pulse then needs
+more than the table's value plus the search's resolution.
 
 Runs
 ----

@@ -19,18 +19,19 @@ band is 0.40 to 0.60 VDD from the first clock edge on. The settled band is
 What is built
 -------------
 
-The library holds the row template, fifteen cells so far (the inverters
+The library holds the row template, sixteen cells so far (the inverters
 ``damask_inv_1``, ``damask_inv_2`` and ``damask_inv_4``, ``damask_buf_1``,
 ``damask_nand2_1``, ``damask_nor2_1``, the tie cells ``damask_tiehi`` and
 ``damask_tielo``, ``damask_tap_1``, three fill cells, the half-swing driver
-``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1`` and the C2MOS
-latch ``damask_c2latch_1``), the characteriser, the block flow with
+``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1``, the C2MOS
+latch ``damask_c2latch_1`` and the C2MOS flip-flop ``damask_c2dff_1``), the
+characteriser, the block flow with
 ``hsreg8`` and its extracted clock network, the ``drive``, ``keeper``,
 ``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
 ``blockrail``, ``clockstop``, ``clockstop_dc``, ``ratio`` and ``edges``
 benches, the clock-net check, and the unbalanced-capacitor and
-inner-clock-pair faults. So findings 1, 2, 3, 4, 5, 7, 8, 9, 13, 14, 15, 16,
-17, 19, 22, 23, 24 and 25 are covered, findings 6, 11, 12, 18, 20 and 21 in
+inner-clock-pair faults. So findings 1, 2, 3, 4, 5, 7, 8, 9, 12, 13, 14, 15,
+16, 17, 19, 21, 22, 23, 24 and 25 are covered, findings 6, 11, 18 and 20 in
 part, and the others not yet. The status column names the part whose issue
 brings each test. When you build one of these parts, you build its tests
 with it and update its rows here.
@@ -305,11 +306,14 @@ given in the status column.
        small internal inverter on the storage node, and Q comes from a
        separate output inverter. The setup search also runs at the rated
        load. The C2MOS latch with Liberty arcs builds this rule.
-     - Partly. The latch takes its feedback from an internal inverter on
-       the storage node, and the characteriser repeats the setup search with
-       100 fF on Q (0.290 ns against 0.297 ns at 1 fF, tt 27 C, in
-       ``make lib``). The flip-flop's slave comes with the flip-flop. Pending
-       under ``library:review:case1_latch_feedback``.
+     - Built. The latch and the flip-flop's slave take their feedback
+       from an internal inverter on the storage node. The characteriser
+       repeats the latch's setup search with 100 fF on Q (0.290 ns against
+       0.297 ns at 1 fF, tt 27 C) and the flip-flop's high pulse at a clock
+       slew of 0.2 ns with 100 fF on Q, and stops where the load needs
+       more than the table plus 2 ps. In ``make lib`` the high pulse took
+       0.593 ns against 0.605 ns at 1 fF at tt 27 C, and 0.791 ns against
+       0.807 ns at ss 125 C.
    * - 13
      - The clock-stop bench can pass with a keeper that does not hold the
        mid rail. Rule 4 promises that a stored state survives any stop at
@@ -540,12 +544,14 @@ wave's measured times.
        test fails a doubled value.
      - A pin-charge deck on the extracted latch and flip-flop against their
        Liberty.
-     - Built for the latch. ``tests/cases/latch_pin_charge.sp``, set by
-       hand, drives two latches, one holding each bit, with ideal clock
+     - Built. ``tests/cases/latch_pin_charge.sp`` and
+       ``tests/cases/flipflop_pin_charge.sp``, set by hand, drive two
+       latches or two flip-flops, one holding each bit, with ideal clock
        lines. ``tests/test_sequential.py`` holds the typical Liberty's
-       capacitances of CKNB and CKPB within 5% of it and fails them
-       doubled: CKNB 2.526 fF against 2.542 fF, CKPB 2.512 fF against
-       2.515 fF. The flip-flop's comes with the flip-flop.
+       capacitances of CKNB and CKPB within 5% of them and fails them
+       doubled. Latch: CKNB 2.526 fF against 2.542 fF, CKPB 2.512 fF
+       against 2.515 fF. Flip-flop: CKNB 5.998 fF against 6.009 fF, CKPB
+       5.777 fF against 5.783 fF.
    * - 22
      - The ratio bench's real-load case has no row of its own.
      - medium
@@ -656,6 +662,8 @@ by reading the plan, the lock, ``signoff help`` and the project.
      - Characterisation gets 1,700 s, taken from the whole run's checks,
        and the total stays 6,630 s.
      - Each issue's closing note gives the part's time against its line.
-     - The budget line is the architecture's. The flip-flop and its
-       tables are not built yet, so the part is not timed against its new
-       line. It comes with the flip-flop.
+     - Built. The flip-flop's characterisation at both corners took
+       402 s on two cores, 775 s of processor time, at 5.7 transients a
+       constraint point (characterisation guide, section Cost of the
+       search). The whole library's time against the 1,700 s line is in
+       the closing note of the flip-flop's issue, from CI on two cores.

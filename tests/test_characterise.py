@@ -519,6 +519,30 @@ def test_driver_settings_are_read_from_the_configuration():
     assert set(settings["damask_hsdrv_1"]["levels"]) == {"CKN", "CKNB", "CKP", "CKPB"}
 
 
+def test_sequential_settings_are_read_through_the_configuration_s_includes():
+    settings = decks.read_settings("signoff/damask.toml")
+    assert {"damask_hsdrv_1", "damask_c2latch_1", "damask_c2dff_1"} <= set(settings)
+    assert settings["damask_c2dff_1"]["driven"] == ["CKNB", "CKPB"]
+    assert "damask_c2dff_1" not in decks.read_settings("signoff/central.toml")
+
+
+@pytest.mark.parametrize("include, words", [
+    ('"missing.toml"', "no such configuration"),
+    ("3", "include must name"),
+    ('["SELF"]', "included twice"),
+    ('["OTHER", "OTHER"]', "included twice"),
+    ('"TWIN"', "two \\[\\[cell\\]\\] tables"),
+])
+def test_missing_circular_or_doubled_include_fails(tmp_path, include, words):
+    config, other, twin = tmp_path / "config.toml", tmp_path / "other.toml", tmp_path / "twin.toml"
+    other.write_text("")
+    twin.write_text('[[cell]]\nname = "c"\n')
+    include = include.replace("SELF", str(config)).replace("OTHER", str(other)).replace("TWIN", str(twin))
+    config.write_text(f'include = {include}\n[[cell]]\nname = "c"\n')
+    with pytest.raises(decks.CharacteriseError, match=words):
+        decks.read_settings(config)
+
+
 def test_output_deck_reads_an_ideal_tie_output_by_hand(tmp_path):
     """A tie output of 10 kohm to VDD and 5 fF to VSS reads 5 fF, whatever the resistor conducts"""
     netlist = tmp_path / "tie.spice"

@@ -310,11 +310,14 @@ def test_both_charge_decks_run_the_one_body(deck):
     assert not any(line.lower().startswith((".control", ".tran", "tran ")) for line in lines)
 
 
-@pytest.mark.parametrize("deck", ["charge_routed.sp", "blockrail.sp"])
-def test_network_instance_gives_a_node_to_every_generated_port(deck):
+@pytest.mark.parametrize("deck, subcircuit", [("charge_routed.sp", "hsreg8_clocknet"),
+                                              ("blockrail.sp", "hsreg8_clocknet_flipflops")])
+def test_network_instance_gives_a_node_to_every_generated_port(deck, subcircuit):
+    # The flip-flop network takes the same ports as the latch network
     ports = generated_ports()
+    assert f".subckt {subcircuit} {' '.join(ports)}" in CLOCKNET.read_text().splitlines()
     found = [line.split() for line in (BENCHES / deck).read_text().splitlines() if line.startswith("xnetwork ")]
-    assert len(found) == 1 and found[0][-1] == "hsreg8_clocknet", found
+    assert len(found) == 1 and found[0][-1] == subcircuit, found
     nodes = found[0][1:-1]
     print(f"{deck}: {len(nodes)} nodes for the {len(ports)} ports of {CLOCKNET.name}")
     assert len(nodes) == len(ports), f"{deck} gives {nodes} to the ports {ports}"

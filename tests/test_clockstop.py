@@ -26,7 +26,7 @@ RELEASE = """* typ_3p30V_27C
 
 
 def stop_line(level, bit, hvdd=1.65, **outputs):
-    levels = {name: bit * VDD for name in ("m0", "q0", "m1", "q1", "mg", "qg")} | outputs
+    levels = {name: bit * VDD for name in ("mf0", "q0", "mf1", "q1", "mfg", "qg")} | outputs
     return (f"stop level={level} bit={bit} vdd={VDD} hvdd={hvdd} "
             + " ".join(f"{name}={value}" for name, value in levels.items()))
 
@@ -55,7 +55,7 @@ def states(rail=0.5, lost=0):
     """Four states at one rail in shares of VDD, the first losing the given number of outputs"""
     found = []
     for number, (level, bit) in enumerate([(0, 0), (0, 1), (1, 0), (1, 1)]):
-        stopped = {name: bit * VDD for name in ("m0", "q0", "m1", "q1", "mg", "qg")}
+        stopped = {name: bit * VDD for name in ("mf0", "q0", "mf1", "q1", "mfg", "qg")}
         if number == 0:
             for name in list(stopped)[:lost]:
                 stopped[name] = (1 - bit) * VDD
@@ -114,7 +114,7 @@ def replaced(line):
 
 @pytest.mark.parametrize("line, lost", [
     (stop_line(0, 0, q1=VDD), 1),
-    (stop_line(1, 1, m0=0.0, mg=0.0), 2),
+    (stop_line(1, 1, mf0=0.0, mfg=0.0), 2),
     (stop_line(0, 1, q0=0.76 * VDD), 0),
     (stop_line(0, 1, q0=0.74 * VDD), 1),
     (stop_line(0, 0, q0=0.24 * VDD), 0),
@@ -232,9 +232,9 @@ def test_main_fails_on_a_missing_netlist(tmp_path, monkeypatch, capsys):
 # The bench on the extracted cells
 
 def cells(tmp_path, keeper=True):
-    """The extracted driver, slice and latch in one netlist, the driver's keeper deliberately removed if asked"""
+    """The extracted driver, slice and flip-flop in one netlist, the driver's keeper deliberately removed if asked"""
     parts = []
-    for cell in ("damask_hsdrv_1", "damask_hscap_1", "damask_c2latch_1"):
+    for cell in ("damask_hsdrv_1", "damask_hscap_1", "damask_c2dff_1"):
         path = EXTRACTED / f"{cell}.spice"
         assert path.is_file(), "run make extract first"
         parts.append(path.read_text())

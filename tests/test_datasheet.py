@@ -83,3 +83,22 @@ def test_fo4_from_liberty_matches_a_chain_of_inverters(tmp_path):
     print(f"FO4: Liberty {delay * 1000:.1f} ps at {load * 1000:.2f} fF and {slew * 1000:.1f} ps, "
           f"chain {simulated * 1000:.1f} ps (rise {found['rise'] * 1000:.1f}, fall {found['fall'] * 1000:.1f})")
     assert delay == pytest.approx(simulated, rel=0.1)
+
+
+def test_each_side_of_a_pair_is_read_from_its_own_input_pin(tmp_path):
+    # A flip-flop takes its clock on CKN here and on CLK in the kit; each side is read from its own pin. At
+    # 25 fF the rows give 0.25 and 0.35 ns (0.65 and 0.75 ns on the kit's rise), and at 0.2 ns of input slew,
+    # a quarter of the way along the slews, 0.275 ns (0.675 ns)
+    ours = {"flop": library(tmp_path, rise=((0.1, 0.3), (0.2, 0.4)))}
+    kit_folder = tmp_path / "kit"
+    kit_folder.mkdir()
+    kit = {"kit_flop": library(kit_folder, rise=((0.5, 0.7), (0.6, 0.8)))}
+    lines = datasheet.compare(ours, kit, [("flop", "kit_flop", "Y", ("A", "A"))], [])
+    assert lines[1:] == ["flop: area 1.5000 um2, rise 275.0 ps, fall 275.0 ps",
+                         "kit_flop: area 1.5000 um2, rise 675.0 ps, fall 275.0 ps"]
+    with pytest.raises(DatasheetError, match="0 timing groups from CLK"):
+        datasheet.compare(ours, kit, [("flop", "kit_flop", "Y", ("A", "CLK"))], [])
+
+
+def test_the_flip_flop_stands_beside_the_kit_s_from_its_clock():
+    assert ("damask_c2dff_1", "sg13g2_dfrbpq_1", "Q", ("CKN", "CLK")) in datasheet.PAIRS

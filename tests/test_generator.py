@@ -32,7 +32,8 @@ def region(boxes):
 @pytest.mark.parametrize("name, width", [("damask_inv_1", 1.44), ("damask_nand2_1", 2.40), ("damask_tap_1", 0.96),
                                          ("damask_fill_1", 0.48), ("damask_fill_2", 0.96), ("damask_fill_4", 1.92),
                                          ("damask_inv_2", 2.40), ("damask_inv_4", 4.32), ("damask_buf_1", 2.40),
-                                         ("damask_nor2_1", 2.40), ("damask_tiehi", 1.44), ("damask_tielo", 1.44)])
+                                         ("damask_nor2_1", 2.40), ("damask_tiehi", 1.44), ("damask_tielo", 1.44),
+                                         ("damask_c2dff_1", 12.00)])
 def test_cells_fill_whole_sites(name, width):
     cell = drawn(name)
     print(f"{name} is {cell.width} um wide")

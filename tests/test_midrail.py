@@ -377,15 +377,16 @@ def bench_body(bench):
                      for line, found in zip(lines, included))
 
 
-def run_bench(tmp_path, bench, latch=None):
-    """A bench deck on the ideal driver, slice and latch, with the latch text changed if asked"""
+def run_bench(tmp_path, bench, flip_flop="ideal_flipflop.spice", change=None):
+    """A bench deck on the ideal driver, slice and flip-flop, with the flip-flop text changed if asked"""
     body = bench_body(bench)
     driver_cell = (ROOT / "tests" / "cases" / "ideal_driver.spice").read_text()
-    cells = (ROOT / "tests" / "cases" / "ideal_latch.spice").read_text()
-    if latch:
-        assert latch[0] in cells
-        cells = cells.replace(*latch)
-    return ideal_run(tmp_path, f"{bench} bench on ideal cells", driver_cell, cells, body, vdd=VDD)
+    slices = (ROOT / "tests" / "cases" / "ideal_latch.spice").read_text()
+    cells = (ROOT / "tests" / "cases" / flip_flop).read_text()
+    if change:
+        assert change[0] in cells
+        cells = cells.replace(*change)
+    return ideal_run(tmp_path, f"{bench} bench on ideal cells, {flip_flop}", driver_cell, slices, cells, body, vdd=VDD)
 
 
 def counts(text, name):
@@ -407,31 +408,79 @@ def test_midrail_decks_differ_only_in_their_load(bench):
 
 
 @pytest.mark.parametrize("bench", MIDRAIL_LOADS)
-def test_midrail_counts_no_lost_bit_on_working_latches(tmp_path, bench):
+def test_midrail_counts_no_lost_bit_on_working_flip_flops(tmp_path, bench):
     assert counts(run_bench(tmp_path, bench), "capture_errors") == [0] * 3
 
 
 @pytest.mark.parametrize("bench", MIDRAIL_LOADS)
-def test_midrail_counts_the_bits_of_latches_that_never_open(tmp_path, bench):
-    # Held at 0 the stuck register shows the right bit; held at 1 it misses all 100,
-    # and with new data every cycle it misses every other one
-    assert counts(run_bench(tmp_path, bench, NEVER_OPENS), "capture_errors") == [0, 100, 50]
+def test_midrail_counts_the_bits_of_flip_flops_that_never_open(tmp_path, bench):
+    # Held at 0 the stuck register shows the right bit. Held at 1 both readings
+    # of all 100 cycles are wrong, and with new data every cycle one of the two.
+    assert counts(run_bench(tmp_path, bench, change=NEVER_OPENS), "capture_errors") == [0, 200, 100]
 
 
-def test_clockstop_counts_no_lost_state_on_working_latches(tmp_path):
+@pytest.mark.parametrize("bench", MIDRAIL_LOADS)
+def test_midrail_counts_the_bits_of_flip_flops_that_take_both_edges(tmp_path, bench):
+    # Held data gives no sign. New data every cycle reaches Q at the falling
+    # edge, so each of the 100 readings before a rising edge shows the next bit.
+    assert counts(run_bench(tmp_path, bench, "ideal_flipflop_both_edges.spice"), "capture_errors") == [0, 0, 100]
+
+
+def test_clockstop_counts_no_lost_state_on_working_flip_flops(tmp_path):
     assert counts(run_bench(tmp_path, "clockstop"), "held_errors") == [0] * 4
 
 
-def test_clockstop_counts_latches_that_leak_to_their_turned_data(tmp_path):
+def test_clockstop_counts_flip_flops_that_leak_to_their_turned_data(tmp_path):
     # A closed input that leaks in 100 us lets the data turned over in the stop
     # into both groups' storage nodes
-    assert counts(run_bench(tmp_path, "clockstop", ("roff=1e12", "roff=1e8")), "held_errors") == [2] * 4
+    assert counts(run_bench(tmp_path, "clockstop", change=("roff=1e12", "roff=1e8")), "held_errors") == [2] * 4
 
 
-def test_edges_counts_no_error_on_working_latches(tmp_path):
+def test_edges_counts_no_error_on_working_flip_flops(tmp_path):
     assert counts(run_bench(tmp_path, "edges"), "errors") == [0] * 3
 
 
 def test_edges_counts_every_bit_that_a_stuck_register_drops(tmp_path):
-    # The 20 bits judged hold 10 ones, which a register stuck at 0 loses
-    assert counts(run_bench(tmp_path, "edges", NEVER_OPENS), "errors") == [10] * 3
+    # Each of the three registers is read twice in each of the 20 cycles judged,
+    # and the bits it should show hold 20 ones of the pattern, which registers
+    # stuck at 0 lose
+    assert counts(run_bench(tmp_path, "edges", change=NEVER_OPENS), "errors") == [60] * 3
+
+
+def test_edges_counts_the_bits_of_flip_flops_that_take_both_edges(tmp_path):
+    assert min(counts(run_bench(tmp_path, "edges", "ideal_flipflop_both_edges.spice"), "errors")) > 0
+
+
+def test_edges_delays_the_lines_of_its_skewed_registers(tmp_path):
+    """Each late copy crosses the middle of its swing one skew after the driver's line, the other copies with it
+
+    The ideal driver's edges take a few tens of picoseconds, which the bench's
+    steps of up to 0.2 ns follow only to about 75 ps, so the skew is held to
+    100 ps.
+    """
+    body = bench_body("edges").replace("  linearize ", "\n".join([
+        "  let pmos_middle = 1.5 * half_level",
+        "  let nmos_middle = half_level / 2",
+        "  meas tran pmos_sent when v(ckp)=$&pmos_middle rise=3",
+        "  meas tran pmos_late when v(pmos_late_ckp)=$&pmos_middle rise=3",
+        "  meas tran nmos_sent when v(cknb)=$&nmos_middle rise=3",
+        "  meas tran nmos_late when v(nmos_late_cknb)=$&nmos_middle rise=3",
+        "  meas tran pmos_copy when v(nmos_late_ckp)=$&pmos_middle rise=3",
+        "  meas tran nmos_copy when v(pmos_late_cknb)=$&nmos_middle rise=3",
+        "  let copy_skew = max(abs(pmos_copy - pmos_sent), abs(nmos_copy - nmos_sent))",
+        '  echo "copy_skew = $&copy_skew"',
+        "  let pmos_skew = pmos_late - pmos_sent",
+        "  let nmos_skew = nmos_late - nmos_sent",
+        '  echo "pmos_skew = $&pmos_skew"',
+        '  echo "nmos_skew = $&nmos_skew"',
+        "  linearize "]), 1)
+    driver_cell = (ROOT / "tests" / "cases" / "ideal_driver.spice").read_text()
+    slices = (ROOT / "tests" / "cases" / "ideal_latch.spice").read_text()
+    cells = (ROOT / "tests" / "cases" / "ideal_flipflop.spice").read_text()
+    printed = ideal_run(tmp_path, "edges bench with its skews measured", driver_cell, slices, cells, body, vdd=VDD)
+    skew = re.search(r"^\.param skew=(\d+)p$", body, re.M)
+    assert skew, "edges.sp sets no skew in picoseconds"
+    skew = float(skew[1]) * 1e-12
+    assert counts(printed, "pmos_skew") == pytest.approx([skew] * 3, abs=100e-12)
+    assert counts(printed, "nmos_skew") == pytest.approx([skew] * 3, abs=100e-12)
+    assert max(counts(printed, "copy_skew")) < 5e-12

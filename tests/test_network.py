@@ -1,5 +1,6 @@
 """Clock network writer tests"""
 
+import re
 from collections import Counter
 from pathlib import Path
 
@@ -31,14 +32,20 @@ def variant(tmp_path, *replacements):
     return path
 
 
-def subcircuit(path):
-    """A written network's ports and its elements by kind, values in fF and ohm"""
+def subcircuit(path, name=None):
+    """A written network's ports and its elements by kind, values in fF and ohm
+
+    Without a name the file must hold one subcircuit.
+    """
     lines = path.read_text().splitlines()
     heads = [line for line in lines if line.startswith(".subckt ")]
-    assert len(heads) == 1, f"{path}: {len(heads)} .subckt lines"
-    assert lines[-1] == f".ends {heads[0].split()[1]}"
+    if name is None:
+        assert len(heads) == 1, f"{path}: {len(heads)} .subckt lines"
+        assert lines[-1] == f".ends {heads[0].split()[1]}"
+        name = heads[0].split()[1]
+    head = next(line for line in heads if line.split()[1] == name)
     elements = {"r": [], "cg": [], "cc": [], "x": []}
-    for line in lines[lines.index(heads[0]) + 1:-1]:
+    for line in lines[lines.index(head) + 1:lines.index(f".ends {name}")]:
         name, *fields = line.split()
         kind = next((kind for kind in ("cg", "cc", "r", "x") if name.startswith(kind)), None)
         assert kind, f"{path}: cannot read {line!r}"
@@ -47,7 +54,7 @@ def subcircuit(path):
         else:
             scale = 1.0 if kind == "r" else 1e15
             elements[kind].append((*fields[:2], round(float(fields[2]) * scale, 6)))
-    return heads[0].split()[2:], elements
+    return head.split()[2:], elements
 
 
 def write(tmp_path, spef_path=CASE):
@@ -162,8 +169,66 @@ def test_hsreg8_holds_every_latch_and_slice_once(tmp_path):
                    if cell in ("damask_c2latch_1", "damask_hscap_1"))
     assert len(loads) == 12, f"hsreg8 should hold 8 latches and 4 slices, not {loads}"
     _, ports, path = write(tmp_path, HSREG8)
-    instances = subcircuit(path)[1]["x"]
+    instances = subcircuit(path, "hsreg8_clocknet")[1]["x"]
     print(f"hsreg8: {len(instances)} instances, ports {' '.join(ports)}")
     assert sorted(name for name, *_ in instances) == [f"x{load}" for load in loads]
     assert {fields[-1] for fields in instances} == {"damask_c2latch_1", "damask_hscap_1"}
     assert ports[:6] == ["clk", "ckn", "cknb", "ckp", "ckpb", "hvdd"]
+
+
+# Latch pairs as flip-flops
+
+def crossed(tmp_path):
+    """The two-latch case with the first latch on the clock lines crossed, a master to the second"""
+    swap = {"CKN": "CKNB", "CKNB": "CKN", "CKP": "CKPB", "CKPB": "CKP"}
+    text = re.sub(r"\*12:(CKNB|CKN|CKPB|CKP)\b", lambda found: f"*12:{swap[found[1]]}", CASE.read_text())
+    path = tmp_path / "crossed.spef"
+    path.write_text(text)
+    return path
+
+
+def test_straight_latches_form_no_flip_flop(tmp_path):
+    assert network.pairs(spef.read(CASE), CELLS) == []
+    path = write(tmp_path)[2]
+    assert "flipflops" not in path.read_text()
+
+
+def test_a_master_on_crossed_lines_and_its_slave_form_a_flip_flop(tmp_path):
+    path = crossed(tmp_path)
+    assert network.pairs(spef.read(path), CELLS) == [("first", "second")]
+    name, ports, written = write(tmp_path, path)
+    latches, flip_flops = subcircuit(written, name), subcircuit(written, f"{name}_flipflops")
+    print(f"flip-flop network: {flip_flops[1]['x']}")
+    assert flip_flops[0] == latches[0] == ports
+
+    # The flip-flop takes the master's D and the slave's clock pins and Q
+    assert flip_flops[1]["x"] == [
+        ("xfirst_second", "d", "second_ckn", "second_cknb", "second_ckp", "second_ckpb", "q", "vdd", "vss",
+         "damask_c2dff_1"),
+    ]
+
+    # The wire stays, and the coupling to the net between the latches goes to ground
+    assert Counter(flip_flops[1]["r"]) == Counter(latches[1]["r"])
+    assert ("ckp_1", "middle", 0.5) in latches[1]["cc"]
+    assert Counter(flip_flops[1]["cc"]) == Counter([("ckn_1", "cknb_1", 2.0)])
+    assert Counter(flip_flops[1]["cg"]) == Counter(latches[1]["cg"] + [("ckp_1", "vss", 0.5)])
+
+
+def test_a_master_whose_output_leaves_the_pair_forms_no_flip_flop(tmp_path):
+    # The net between the latches also leaves the block at a port
+    path = crossed(tmp_path)
+    text = path.read_text().replace("*CONN\n*I *12:Q O", "*CONN\n*P MIDDLE O\n*I *12:Q O")
+    assert "*P MIDDLE O" in text
+    path.write_text(text)
+    assert network.pairs(spef.read(path), CELLS) == []
+
+
+def test_hsreg8_latch_pairs_stand_as_four_flip_flops(tmp_path):
+    assert network.pairs(spef.read(HSREG8), CELLS) == [(f"master_{bit}", f"slave_{bit}") for bit in range(4)]
+    _, ports, path = write(tmp_path, HSREG8)
+    flip_flops = subcircuit(path, "hsreg8_clocknet_flipflops")
+    names = sorted((name, fields[-1]) for name, *fields in flip_flops[1]["x"])
+    print(f"hsreg8 flip-flops: {names}")
+    assert flip_flops[0] == ports
+    assert names == sorted([(f"xmaster_{bit}_slave_{bit}", "damask_c2dff_1") for bit in range(4)]
+                           + [(f"xslice_{bit}", "damask_hscap_1") for bit in range(4)])

@@ -1,4 +1,4 @@
-"""Latch characterisation tests"""
+"""Latch and flip-flop characterisation tests"""
 
 import os
 from pathlib import Path
@@ -19,8 +19,23 @@ LEVELS = {"CKN": (0, "vdd/2"), "CKNB": (0, "vdd/2"), "CKP": ("vdd/2", "vdd"), "C
 PORTS = ["D", "CKN", "CKNB", "CKP", "CKPB", "Q", "VDD", "VSS"]
 
 
+FLIPFLOP = sequential.Latch("CKN", "D", "Q", "S", {"CKN": 1, "CKNB": 0, "CKP": 1, "CKPB": 0}, "flipflop", "M")
+FLIPFLOP_NETLIST = """.subckt damask_c2dff_1 D CKN CKNB CKP CKPB Q VDD VSS
+X0 mf m VSS VSS sg13_hv_nmos w=1u l=0.45u
+X1 Q s VSS VSS sg13_hv_nmos w=1u l=0.45u
+.ends
+"""
+
+
 def latch_cell(netlist=Path("latch.spice")):
     return decks.Cell("damask_c2latch_1", PORTS, {"Q": Function("D")}, netlist, dict(LEVELS), {}, {}, LATCH)
+
+
+def flipflop_cell(tmp_path):
+    netlist = tmp_path / "flipflop.spice"
+    netlist.write_text(FLIPFLOP_NETLIST)
+    return decks.Cell("damask_c2dff_1", PORTS, {"Q": Function("D")}, netlist, dict(LEVELS), {}, {}, FLIPFLOP,
+                      ["CKNB", "CKPB"])
 
 
 # Recipe
@@ -53,6 +68,39 @@ def test_garbled_latch_recipe_fails(change, words):
         recipe.parse(LATCH_TABLE.replace(*change))
 
 
+FLIPFLOP_TABLE = """kind = "tracks"
+columns = [["XMN", "XMP"]]
+[flipflop]
+clock = "CKN"
+data = "D"
+output = "Q"
+master = "M"
+storage = "S"
+high = { CKN = 1, CKNB = 0 }
+"""
+
+
+def test_flipflop_recipe_is_read():
+    flop = sequential.from_flipflop(recipe.parse(FLIPFLOP_TABLE).flipflop)
+    assert (flop.flipflop, flop.enable, flop.master, flop.storage, flop.clocks) == (True, "CKN", "M", "S",
+                                                                                   ["CKN", "CKNB"])
+
+
+@pytest.mark.parametrize("change, words", [
+    (('master = "M"\n', ""), "exactly"),
+    (('master = "M"', 'master = "s"'), "two nets"),
+    (("CKN = 1, CKNB = 0", "CKN = 0, CKNB = 1"), "is 1 while CLK = 1"),
+    (("CKNB = 0", "CKNB = true"), "0 or 1"),
+    (("CKNB = 0", "Q = 0"), "lists the data or output"),
+    (("[flipflop]", '[function]\nQ = "D"\n[flipflop]'), "from the flipflop table alone"),
+    (("[flipflop]", '[latch]\nenable = "CKN"\ndata = "D"\noutput = "Q"\nstorage = "S"\nopen = { CKN = 1 }\n'
+                    '[flipflop]'), "from the flipflop table alone"),
+])
+def test_garbled_flipflop_recipe_fails(change, words):
+    with pytest.raises(recipe.RecipeError, match=words):
+        recipe.parse(FLIPFLOP_TABLE.replace(*change))
+
+
 # Levels of the clock pins
 
 def test_clock_pins_sit_on_their_own_swing_when_open_and_closed():
@@ -69,6 +117,42 @@ def test_data_arc_holds_the_clock_open():
     deck = combinational.arc_deck(cell, arcs[0], corner, [(0, 0)], (0.1,), (0.01,), "/pdk")
     for source in ("vckn ckn 0 1.65", "vcknb cknb 0 0", "vckp ckp 0 3.3", "vckpb ckpb 0 1.65"):
         assert source in deck.splitlines()
+
+
+def test_flipflop_has_its_clock_arc_alone(tmp_path):
+    arcs = characterise.cell_arcs(flipflop_cell(tmp_path))
+    assert [(arc.pin, arc.output, arc.kind) for arc in arcs] == [("CKN", "Q", "rising_edge")]
+
+
+CORNER = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
+
+
+@pytest.mark.parametrize("edge, stored", [("rise", "3.3"), ("fall", "0")])
+def test_flipflop_constraint_run_starts_holding_the_old_bit_and_raises_its_clock(tmp_path, edge, stored):
+    deck = sequential.constraint_circuit(flipflop_cell(tmp_path), CORNER, edge, "/pdk").splitlines()
+    assert "vunit unit 0 pwl(0 0 {(tclock - cramp / 2) * 1e-9} 0 {(tclock + cramp / 2) * 1e-9} 1)" in deck
+    assert f".nodeset v(x1.m)={{{stored}}} v(x1.s)={{{stored}}}" in deck
+    assert ".option rshunt=1e12" in deck
+    assert "bckn ckn_drive 0 v = 0 + (1.65) * v(unit)" in deck
+
+
+def test_latch_constraint_run_closes_its_enable_with_no_node_set():
+    deck = sequential.constraint_circuit(latch_cell(CASES / "ideal_latch.spice"), CORNER, "rise", "/pdk")
+    assert "vunit unit 0 pwl(0 1 {(tclock - cramp / 2) * 1e-9} 1 {(tclock + cramp / 2) * 1e-9} 0)" in deck
+    assert ".nodeset" not in deck and "rshunt" not in deck
+
+
+def test_flipflop_pulse_run_pulses_from_either_level(tmp_path):
+    deck = sequential.pulse_circuit(flipflop_cell(tmp_path), CORNER, "/pdk")
+    assert "bunit unit 0 v = 1 - high + (2 * high - 1) * (" in deck
+    assert ".nodeset v(x1.m)={3.3 - old} v(x1.s)={3.3 - old}" in deck
+
+
+def test_flipflop_leakage_sets_an_open_master_on_its_data(tmp_path):
+    deck = sequential.leakage_deck(flipflop_cell(tmp_path), CORNER, "/pdk", "s").splitlines()
+    assert ".nodeset v(x1.s)={(1 - stored) * 3.3}" in deck
+    assert ".nodeset v(x1.m)={(1 - (opened ? stored : data)) * 3.3}" in deck
+    assert sum(line.startswith("echo LEAK") for line in deck) == 8
 
 
 def test_storage_node_must_be_one_net_of_the_netlist(tmp_path):
@@ -122,6 +206,41 @@ def test_latch_leakage_is_read_in_picowatts():
 def test_wrong_state_or_garbled_leakage_fails(lines, words):
     with pytest.raises(CharacteriseError, match=words):
         sequential.latch_leakage("\n".join(lines), 3.3, "deck.sp")
+
+
+FLOP_LEAK = [f"LEAK {k} 3.0e-12 {3.3 if not stored else 1e-9}" for k, (_, _, stored) in
+             enumerate(sequential.FLIPFLOP_STATES)]
+
+
+def test_flipflop_leakage_reads_eight_states_each_on_its_stored_bit():
+    assert sequential.FLIPFLOP_STATES[:2] == ((1, 0, 0), (1, 1, 0)) and len(set(sequential.FLIPFLOP_STATES)) == 8
+    found = sequential.latch_leakage("\n".join(FLOP_LEAK), 3.3, "deck.sp", sequential.FLIPFLOP_STATES)
+    assert found == pytest.approx([3.0] * 8)
+    lost = [*FLOP_LEAK[:5], "LEAK 5 3.0e-12 1e-9", *FLOP_LEAK[6:]]
+    with pytest.raises(CharacteriseError, match="state 5 holds its storage node"):
+        sequential.latch_leakage("\n".join(lost), 3.3, "deck.sp", sequential.FLIPFLOP_STATES)
+    with pytest.raises(CharacteriseError, match="no leakage for states \\[7\\]"):
+        sequential.latch_leakage("\n".join(FLOP_LEAK[:7]), 3.3, "deck.sp", sequential.FLIPFLOP_STATES)
+
+
+def test_flipflop_leakage_conditions_name_the_stored_bit_at_either_clock_level():
+    clocks = {"CKN": 1, "CKP": 1}
+    assert sequential.when((1, 0, 1), "D", clocks, True) == "CKN & CKP & !D & IQ"
+    assert sequential.when((0, 1, 0), "D", clocks, True) == "!CKN & !CKP & D & !IQ"
+
+
+DATA_LINES = ["PIN D 0 1.32e-14 -1.32e-14", "PIN D 1 1.65e-14 -1.65e-14"]
+
+
+def test_flipflop_data_pin_capacitance_is_read_over_both_clock_levels(tmp_path):
+    pins = sequential.parse_pins("\n".join(DATA_LINES), flipflop_cell(tmp_path), 3.3, "deck.sp", ["D"])
+    # 13.2 and 16.5 fC over 3.3 V are 4 and 5 fF
+    assert pins["D"]["rise"] == pytest.approx(0.0045) and pins["D"]["fall_range"] == pytest.approx((0.004, 0.005))
+    with pytest.raises(CharacteriseError, match="cannot read"):
+        sequential.parse_pins("\n".join([*DATA_LINES, "PIN CKN 0 1e-15 -1e-15"]), flipflop_cell(tmp_path), 3.3,
+                              "deck.sp", ["D"])
+    with pytest.raises(CharacteriseError, match="no charge of D holding 1"):
+        sequential.parse_pins(DATA_LINES[0], flipflop_cell(tmp_path), 3.3, "deck.sp", ["D"])
 
 
 def test_leakage_conditions_name_the_clock_the_data_and_the_stored_bit():
@@ -210,6 +329,26 @@ def test_rated_setup_past_the_table_by_its_resolution_stops_the_run(rated, stops
         sequential.check_rated(latch_cell(), 0.300, rated)
 
 
+@pytest.mark.parametrize("rated, stops", [(0.500 + constraints.RESOLUTION - 1e-4, False),
+                                          (0.500 + constraints.RESOLUTION + 1e-4, True)])
+def test_rated_high_pulse_past_the_table_by_its_resolution_stops_the_run(tmp_path, rated, stops):
+    if stops:
+        with pytest.raises(CharacteriseError, match="high pulse of CKN is 0.5 ns at 1 fF but"):
+            sequential.check_rated_pulse(flipflop_cell(tmp_path), 0.500, rated)
+    else:
+        sequential.check_rated_pulse(flipflop_cell(tmp_path), 0.500, rated)
+
+
+def test_flipflop_clock_pins_are_measured_a_cycle_later_than_the_latch_s(tmp_path):
+    flop = sequential.pins_deck(flipflop_cell(tmp_path), CORNER, 0.1, "/pdk").splitlines()
+    latch = sequential.pins_deck(latch_cell(), CORNER, 0.1, "/pdk").splitlines()
+    assert "meas tran up integ i(vckn0) from=12n to=22n" in latch and "tran 0.005n 32n" in latch
+    assert "meas tran up integ i(vckn0) from=32n to=42n" in flop and "tran 0.005n 52n" in flop
+    assert "meas tran up integ i(vcknb1) from=42n to=52n" in flop
+    assert any(line.startswith("vunit unit 0 pwl(0 1 2n 1 2.16667n 0 12n 0") and line.endswith("42.1667n 0)")
+               for line in flop)
+
+
 def test_made_up_node_whose_rated_setup_lies_past_the_bound_stops_the_run(tmp_path):
     with decks.Session(MADE_UP, tmp_path, os.environ["PDK_ROOT"]) as session:
         session.command(f"alterparam extra={2 * constraints.RESOLUTION + 0.0005}")
@@ -273,3 +412,50 @@ def test_cknb_and_ckpb_capacitance_match_a_second_simulation(tmp_path):
                                                         (0.951, 1.0, True), (0.949, 1.0, False), (2.0, 1.0, False)])
 def test_capacitance_agreement_holds_to_five_percent_either_way(stated, measured, expected):
     assert agrees(stated, measured) == expected
+
+
+# The flip-flop against the built library
+
+def test_flipflop_liberty_states_its_edge_constraints_and_both_pulses():
+    assert BUILT_TYPICAL.is_file(), "run make lib first"
+    cell = liberty.read(BUILT_TYPICAL).one("cell", "damask_c2dff_1")
+    group = cell.one("ff", "IQ", "IQN")
+    assert group.attributes["clocked_on"] == "CKN" and group.attributes["next_state"] == "D"
+    kinds = sorted(t.attributes["timing_type"] for t in cell.one("pin", "D").find("timing"))
+    assert kinds == ["hold_rising", "setup_rising"]
+    assert [t.attributes["timing_type"] for t in cell.one("pin", "Q").find("timing")] == ["rising_edge"]
+    pulse = cell.one("pin", "CKN").one("timing")
+    assert pulse.attributes["timing_type"] == "min_pulse_width"
+    assert pulse.one("rise_constraint") and pulse.one("fall_constraint")
+    assert len(cell.find("leakage_power")) == 8
+
+
+def test_flipflop_clock_pin_pairs_take_equal_charge_for_either_stored_bit():
+    # Rule 1 of the mid rail: each PMOS line's charge within 8% of its NMOS partner's, so the worst pairing of
+    # the ranges over both stored bits and both edges must stay inside it
+    for path in (BUILT_TYPICAL, BUILT_TYPICAL.with_name("damask_slow_3p00V_125C.lib")):
+        cell = liberty.read(path).one("cell", "damask_c2dff_1")
+        ranges = {}
+        for pin in LATCH.clocks:
+            group = cell.one("pin", pin)
+            values = [float(v) for edge in ("rise", "fall") for v in group.attributes[f"{edge}_capacitance_range"]]
+            ranges[pin] = (min(values), max(values))
+        for pmos, nmos in (("CKPB", "CKN"), ("CKP", "CKNB")):
+            low, high = ranges[pmos][0] / ranges[nmos][1], ranges[pmos][1] / ranges[nmos][0]
+            print(f"{path.name}: {pmos} over {nmos} from {low:.3f} to {high:.3f}")
+            assert 0.92 <= low and high <= 1.08
+
+
+def test_flipflop_cknb_and_ckpb_capacitance_match_a_second_simulation(tmp_path):
+    # The same check as the latch's (design review, finding 21), on a deck of two flip-flops set by hand
+    assert BUILT_TYPICAL.is_file(), "run make lib first"
+    found = handdeck.measures(tmp_path, "flipflop_pin_charge.sp", EXTRACTED / "damask_c2dff_1.spice")
+    assert found["qzero_end"] < 0.1 and found["qone_end"] > 3.2
+    cell = liberty.read(BUILT_TYPICAL).one("cell", "damask_c2dff_1")
+    for pin in ("CKNB", "CKPB"):
+        # Two flip-flops, one holding each bit, over a swing of 1.65 V, in pF
+        measured = (-found[f"{pin.lower()}_rise"] + found[f"{pin.lower()}_fall"]) / 2 / 2 / 1.65 * 1e12
+        stated = float(cell.one("pin", pin).attributes["capacitance"])
+        print(f"{pin}: Liberty {stated * 1e3:.4g} fF, hand deck {measured * 1e3:.4g} fF")
+        assert agrees(stated, measured)
+        assert not agrees(2 * stated, measured)
