@@ -2,10 +2,11 @@
 .param period=20n level=0.5 wire=100f
 
 * The worst skew between an NMOS and a PMOS line at a latch of the routed
-* hsreg8. In signoff sim of the driver on hsreg8_clocknet with HVDD held at
-* VDD/2, at slow_3p00V_125C and -40, 27 and 125 C, CKP crossed the middle of
-* its swing up to 554 ps after CKNB, and CKPB up to 308 ps before CKN, both at
-* 125 C. Both skewed registers take the larger.
+* hsreg8. In signoff sim signoff/damask.toml skew --corner slow_3p00V_125C
+* --at temp=-40,27,125, CKP crossed the middle of its swing up to 553.8 ps
+* after CKNB, and CKPB up to 307.8 ps before CKN, both at 125 C. Both skewed
+* registers take the larger. doc/midrail.rst gives the figures at each
+* temperature.
 .param skew=554p
 
 * The driver with HVDD held by an ideal source; CLK first rises at 10 ns

@@ -809,34 +809,65 @@ copies made a case take a third longer.
 Skew of the routed lines
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-A deck of the driver on ``hsreg8``'s routed network
-(``build/block/hsreg8/hsreg8_clocknet.sp``), with HVDD held at VDD/2 and the
-data held at 0, ran under ``signoff sim`` at ``slow_3p00V_125C`` and -40, 27
-and 125 C. It read when each line crossed the middle of its swing, on a
-rising and a falling edge of CLK, at each of the 32 clock pins of the eight
-latches and at the driver's outputs. For each latch and edge, the skew of a
-PMOS line against an NMOS line is the PMOS line's time less the NMOS line's.
+The bench ``skew`` (``benches/skew.sp``) runs the driver on ``hsreg8``'s
+routed network (``build/block/hsreg8/hsreg8_clocknet.sp``, which ``make
+block`` writes), with HVDD held at VDD/2 and the data held at 0. It reads
+when each line crosses the middle of its swing, on a rising and a falling edge
+of CLK, at each of the 32 clock pins of the eight latches and at the driver's
+outputs. A master latch takes the lines crossed, so its CKN pin carries CKNB,
+and the post step ``damask.skew`` maps each pin back to its line. For each
+latch and edge, the skew of a PMOS line against an NMOS line is the PMOS
+line's time less the NMOS line's. No spec row judges the bench, so the whole
+run leaves it out and you run it with ``signoff sim``. ``damask.skew`` prints
+these figures, in ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``pmos_late_ps``
+     - the latest PMOS line against an NMOS line at any latch, on either edge
+   * - ``pmos_early_ps``
+     - the earliest PMOS line against an NMOS line at any latch, on either edge
+   * - ``driver_pmos_late_ps``, ``driver_pmos_early_ps``
+     - the same at the driver's outputs
+   * - ``network_part_ps``
+     - the largest difference between a skew at a latch and the same skew at
+       the driver's outputs
+
+On its standard error, which ``signoff`` keeps in ``post.log`` in each run's
+folder, it names the latch, the pair of lines and the edge of the two worst
+skews. The figures below come from ``signoff sim signoff/damask.toml skew
+--corner slow_3p00V_125C --at temp=-40,27,125 -j 3 --out build/signoff/skew``,
+which took 54 s with each of the three points on a core of its own.
 
 .. list-table::
    :header-rows: 1
 
    * - Temperature (C)
-     - Latest PMOS line (ps)
-     - Earliest PMOS line (ps)
+     - ``pmos_late_ps``
+     - ``pmos_early_ps``
+     - ``network_part_ps``
    * - -40
-     - 356, CKP after CKNB on CLK falling
-     - -253, CKPB before CKN on CLK rising
+     - 356.2
+     - -253.4
+     - 1.8
    * - 27
-     - 435, CKP after CKNB on CLK falling
-     - -276, CKPB before CKN on CLK rising
+     - 434.8
+     - -275.9
+     - 1.8
    * - 125
-     - 554, CKP after CKNB on CLK falling
-     - -308, CKPB before CKN on CLK rising
+     - 553.8
+     - -307.8
+     - 1.9
 
-Both signs occur, so the bench has a register for each. Nearly all of the
-skew is the driver's own: at every latch each skew lies within 2 ps of the
-same skew at the driver's outputs. The driver in ``edges`` therefore already
-makes it once, and each skewed register sees it again on top.
+At each temperature the latest PMOS line was CKP after CKNB on CLK falling, at
+``master_0``, and the earliest was CKPB before CKN on CLK rising, at
+``master_2``. Both signs occur, so ``edges`` has a register for each, and both
+take the larger skew, rounded to 554 ps. Nearly all of the skew is the
+driver's own, as ``network_part_ps`` shows. The driver in ``edges`` therefore
+already makes it once, and each skewed register sees it again on top.
 
 The charge benches
 ------------------
