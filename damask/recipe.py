@@ -31,6 +31,17 @@ class Recipe:
     flipflop: dict = field(default_factory=dict)
 
 
+def _levels(table, key, name, source):
+    """The clock levels that a latch or flip-flop table gives under key, 0 or 1 for each clock pin"""
+    levels = table[key]
+    if not isinstance(levels, dict) or not levels or not all(v in (0, 1) and not isinstance(v, bool)
+                                                             for v in levels.values()):
+        raise RecipeError(f"{source}: {name} must give each clock pin 0 or 1")
+    if table["data"] in levels or table["output"] in levels:
+        raise RecipeError(f"{source}: {name} lists the data or output pin")
+    return levels
+
+
 def _latch(data, functions, source):
     """A latch's pins, its storage node and the clock levels that open it"""
     latch = data.get("latch", {})
@@ -42,14 +53,8 @@ def _latch(data, functions, source):
         raise RecipeError(f"{source}: a latch takes its function from the latch table, not from function")
     if not all(isinstance(latch[key], str) and latch[key] for key in LATCH_KEYS[:4]):
         raise RecipeError(f"{source}: latch enable, data, output and storage must name pins and a net")
-    opened = latch["open"]
-    if not isinstance(opened, dict) or not opened or not all(v in (0, 1) and not isinstance(v, bool)
-                                                             for v in opened.values()):
-        raise RecipeError(f"{source}: latch open must give each clock pin 0 or 1")
-    if opened.get(latch["enable"]) != 1:
+    if _levels(latch, "open", "latch open", source).get(latch["enable"]) != 1:
         raise RecipeError(f"{source}: the latch opens with its enable {latch['enable']} at 1")
-    if latch["data"] in opened or latch["output"] in opened:
-        raise RecipeError(f"{source}: latch open lists the data or output pin")
     return dict(latch)
 
 
@@ -66,14 +71,8 @@ def _flipflop(data, functions, source):
         raise RecipeError(f"{source}: flipflop clock, data and output must name pins, master and storage nets")
     if flop["master"].lower() == flop["storage"].lower():
         raise RecipeError(f"{source}: the master and slave storage nodes must be two nets")
-    high = flop["high"]
-    if not isinstance(high, dict) or not high or not all(v in (0, 1) and not isinstance(v, bool)
-                                                         for v in high.values()):
-        raise RecipeError(f"{source}: flipflop high must give each clock pin 0 or 1")
-    if high.get(flop["clock"]) != 1:
+    if _levels(flop, "high", "flipflop high", source).get(flop["clock"]) != 1:
         raise RecipeError(f"{source}: the flip-flop's clock {flop['clock']} is 1 while CLK = 1")
-    if flop["data"] in high or flop["output"] in high:
-        raise RecipeError(f"{source}: flipflop high lists the data or output pin")
     return dict(flop)
 
 

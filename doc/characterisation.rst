@@ -348,11 +348,12 @@ ngspice control loop, took 10.9 transients a point at the typical corner and
 run now also starts its earlier edge 0.3 ns after the operating point
 instead of at 12 ns, which shortens every transient.
 
-The flip-flop's characterisation at both corners took 402 s on two cores
-(``damask lib damask_c2dff_1 --jobs 2`` under ``taskset`` on two cores,
-with another project run using one to three of the other six), 775 s of
-processor time. Its tables took these transients, the same counts as in
-``make lib``. A constraint transient took about 0.5 s.
+The flip-flop's runs at both corners took 541 s of one core in CI on two
+cores (a clean clone, ``.ci/run`` under ``taskset`` on two idle cores,
+where ``make lib`` characterised the library on two workers in 726 s). Its
+tables took these transients, the same counts as in every other run of
+``make lib``, since the search is deterministic. A constraint transient took
+about 0.37 s.
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +383,9 @@ processor time. Its tables took these transients, the same counts as in
      - 51, 43
      - 46, 46
 
-The slowest runs were the CKN to Q table (89 and 97 s), each data edge's
-setup and hold session (87 to 93 s) and the pulse session (94 and 95 s).
+The slowest runs were each data edge's setup and hold session (59 to
+67 s), the pulse session (56 and 70 s) and the CKN to Q table (58 and
+69 s).
 
 How ``signoff`` checks the latch and the flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -662,8 +662,8 @@ by reading the plan, the lock, ``signoff help`` and the project.
      - Characterisation gets 1,700 s, taken from the whole run's checks,
        and the total stays 6,630 s.
      - Each issue's closing note gives the part's time against its line.
-     - Built. The flip-flop's characterisation at both corners took
-       402 s on two cores, 775 s of processor time, at 5.7 transients a
-       constraint point (characterisation guide, section Cost of the
-       search). The whole library's time against the 1,700 s line is in
-       the closing note of the flip-flop's issue, from CI on two cores.
+     - Built. In CI on two cores the flip-flop's runs at both corners
+       took 541 s of one core, at 5.7 transients a constraint point
+       (characterisation guide, section Cost of the search), and the whole
+       library 726 s on two workers, about 1,450 s of one core against the
+       1,700 s line.

@@ -727,11 +727,11 @@ nothing else ran on the machine.
      - How it ran
      - Time
    * - ``midrail``
-     - three points at a time, beside ``midrail_least`` and ``edges``
-     - 81 to 92 s a point
+     - alone, one point at a time
+     - 329 s for the six points
    * - ``midrail_least``
-     - three points at a time, beside ``midrail`` and ``edges``
-     - 61 to 72 s a point
+     - alone, one point at a time
+     - 278 s for the six points
    * - ``blockrail``
      - alone, one point at a time
      - 197 s for the six points
@@ -748,10 +748,12 @@ nothing else ran on the machine.
      - two points at a time, beside the characteriser
      - 20 to 39 s a point
 
-The deck of ``edges`` on the latch pairs took 77 s, so ``drive``,
-``keeper``, ``edges`` and ``derate`` together come to about 248 s of their
-300 s on that measure. ``blockrail`` and ``clockstop_dc`` stay within their
-360 s and 60 s.
+The two mid-rail benches together take 607 s of their 660 s. Gear's
+method costs them about a quarter: one point of ``midrail`` at tt and 27 C
+took 49 s with it and 40 s with the trapezoidal rule. The deck of ``edges``
+on the latch pairs took 77 s, so ``drive``, ``keeper``, ``edges`` and
+``derate`` together come to about 248 s of their 300 s on that measure.
+``blockrail`` and ``clockstop_dc`` stay within their 360 s and 60 s.
 
 Band edges
 ----------
