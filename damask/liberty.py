@@ -106,8 +106,7 @@ def cell_group(figures, area, limits):
              f'{pad}cell_footprint : "{footprint(figures.name)}";',
              f"{pad}cell_leakage_power : {number(worst)};"]
     if latch:
-        states = sequential.FLIPFLOP_STATES if latch.flipflop else sequential.LEAKAGE_STATES
-        conditions = [sequential.when(state, latch.data, latch.named, latch.flipflop) for state in states]
+        conditions = [sequential.when(state, latch.data, latch.named, latch.flipflop) for state in latch.states]
     else:
         conditions = [logic.when(state) for state in logic.states(figures.inputs)]
     for condition, value in zip(conditions, figures.leakage, strict=True):

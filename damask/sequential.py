@@ -90,6 +90,10 @@ class LatchFigures:
     def flipflop(self):
         return self.kind == "flipflop"
 
+    @property
+    def states(self):
+        return FLIPFLOP_STATES if self.flipflop else LEAKAGE_STATES
+
 
 def from_recipe(table):
     return Latch(table["enable"], table["data"], table["output"], table["storage"], dict(table["open"]))
