@@ -8,8 +8,10 @@ CONFIG ?= signoff/damask.toml
 CENTRAL := signoff/central.toml
 SEQUENTIAL := signoff/sequential.toml
 PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
-BLOCK ?= hsreg8
-BLOCK_OUT := build/block/$(BLOCK)
+BLOCKS ?= hsreg8 kojima16
+
+# Blocks whose blockrail bench takes flip-flops modelled by their clocked devices
+MODELLED := kojima16
 
 # Detailed routing runs on a fixed number of threads so that its result does not
 # depend on the machine
@@ -42,32 +44,40 @@ lib: extract
 verilog: lib
 	$(PYTHON) -m damask.cli verilog
 
-# Place and route the block. OpenROAD's tapcell sets an inner row's taps twice
-# the template's tap distance apart, which is the template's tap pitch.
+# Place and route the blocks, each in its own folder. OpenROAD's tapcell sets
+# an inner row's taps twice the template's tap distance apart, which is the
+# template's tap pitch.
 block: verilog
 	@test -d "$(PLATFORM)" || { echo "make: FLOW_HOME holds no platforms/ihp-sg13g2"; exit 1; }
-	mkdir -p $(BLOCK_OUT)
-	distance=$$($(PYTHON) -c 'from damask.template import TEMPLATE; print(TEMPLATE.tap_distance)') && \
-	BLOCK=$(BLOCK) OUT=$(BLOCK_OUT) THREADS=$(ROUTE_THREADS) TAP_DISTANCE=$$distance \
-	  TECH_LEF=$(PLATFORM)/lef/sg13g2_tech.lef CELL_LEF=lef/damask.lef \
-	  LIBERTY=lib/damask_typ_3p30V_27C.lib NETLIST=block/$(BLOCK)/$(BLOCK).v \
-	  RCX_RULES=$(PLATFORM)/rcx_patterns.rules \
-	  openroad -no_init -exit flow/openroad/block.tcl 2>&1 | tee $(BLOCK_OUT)/openroad.log
-	$(PYTHON) flow/klayout/merge.py --def $(BLOCK_OUT)/$(BLOCK).def \
-	  --lef $(PLATFORM)/lef/sg13g2_tech.lef --lef lef/damask.lef --gds-dir build/gds \
-	  --map $(PLATFORM)/sg13g2.map --top $(BLOCK) --out $(BLOCK_OUT)/$(BLOCK).gds
-	$(PYTHON) -m damask.network --spef $(BLOCK_OUT)/$(BLOCK).spef --out $(BLOCK_OUT)/$(BLOCK)_clocknet.sp
+	@distance=$$($(PYTHON) -c 'from damask.template import TEMPLATE; print(TEMPLATE.tap_distance)') && \
+	for block in $(BLOCKS); do \
+	  out=build/block/$$block && mkdir -p $$out && start=$$(date +%s) && \
+	  echo "make: routing $$block" && \
+	  BLOCK=$$block OUT=$$out THREADS=$(ROUTE_THREADS) TAP_DISTANCE=$$distance \
+	    TECH_LEF=$(PLATFORM)/lef/sg13g2_tech.lef CELL_LEF=lef/damask.lef \
+	    LIBERTY=lib/damask_typ_3p30V_27C.lib NETLIST=block/$$block/$$block.v \
+	    RCX_RULES=$(PLATFORM)/rcx_patterns.rules \
+	    openroad -no_init -exit flow/openroad/block.tcl 2>&1 | tee $$out/openroad.log && \
+	  $(PYTHON) flow/klayout/merge.py --def $$out/$$block.def \
+	    --lef $(PLATFORM)/lef/sg13g2_tech.lef --lef lef/damask.lef --gds-dir build/gds \
+	    --map $(PLATFORM)/sg13g2.map --top $$block --out $$out/$$block.gds && \
+	  $(PYTHON) -m damask.network --spef $$out/$$block.spef --out $$out/$${block}_clocknet.sp && \
+	  { [[ " $(MODELLED) " != *" $$block "* ]] || $(PYTHON) -m damask.modelled --spef $$out/$$block.spef \
+	    --extracted build/extracted/damask_c2dff_1.spice --out $$out/$${block}_modelled.sp; } && \
+	  echo "make: $$block took $$(( $$(date +%s) - start )) s" || exit 1; \
+	done
 
-# Simulate the routed block's mid rail from power-up on its extracted clock network
+# Simulate the routed blocks' mid rail from power-up on their extracted clock networks
 blockrail: block extract
 	signoff sim $(CONFIG) blockrail -j $(JOBS)
+	signoff sim $(CONFIG) blockrail_kojima16 -j $(JOBS)
 
 test: block
 	$(PYTHON) -m pytest -q
 
 # Build once, then judge in stages, each timed: the tests, the drawn views and
 # models of the central cells and hsreg8, the models of the sequential cells,
-# then the whole run of every cell
+# then the whole run of every cell and kojima16
 check:
 	@start=$$(date +%s) && $(MAKE) --no-print-directory block && \
 	  echo "make: build took $$(( $$(date +%s) - start )) s"

@@ -26,13 +26,14 @@ The library holds the row template, sixteen cells so far (the inverters
 ``damask_hsdrv_1``, the capacitor slice ``damask_hscap_1``, the C2MOS
 latch ``damask_c2latch_1`` and the C2MOS flip-flop ``damask_c2dff_1``), the
 characteriser, the block flow with
-``hsreg8`` and its extracted clock network, the ``drive``, ``keeper``,
-``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
-``blockrail``, ``clockstop``, ``clockstop_dc``, ``ratio`` and ``edges``
-benches, the clock-net check, and the unbalanced-capacitor and
-inner-clock-pair faults. So findings 1, 2, 3, 4, 5, 7, 8, 9, 12, 13, 14, 15,
-16, 17, 19, 21, 22, 23, 24 and 25 are covered, findings 6, 11, 18 and 20 in
-part, and the others not yet. The status column names the part whose issue
+``hsreg8``, ``kojima16`` and their extracted clock networks, the ``drive``,
+``keeper``, ``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
+``charge_kojima16``, ``blockrail``, ``blockrail_kojima16``, ``clockstop``,
+``clockstop_dc``, ``ratio``, ``edges`` and ``clockpower`` benches, the
+clock-net check, and the unbalanced-capacitor and inner-clock-pair faults.
+So findings 1, 2, 3, 4, 5, 7, 8, 9, 10, 12, 13, 14, 15, 16, 17, 19, 20, 21,
+22, 23, 24 and 25 are covered, findings 6, 11 and 18 in part, and the
+others not yet. The status column names the part whose issue
 brings each test. When you build one of these parts, you build its tests
 with it and update its rows here.
 
@@ -174,9 +175,11 @@ Findings of the design review
      - Partly. ``midrail`` at the rated load and ``midrail_least`` at the
        least load each run 130 cycles with their three cases one after
        another. Each load is two latch instances as wide as the number of
-       flip-flops, so real latches cost no more than modelled ones. The
-       mid-rail page gives the time of each bench on one core, and every
-       CI stage prints its time.
+       flip-flops, so real latches cost no more than modelled ones.
+       ``blockrail_kojima16`` models the 14 flip-flops between the ends of
+       ``kojima16``'s register by their clocked devices, and the two ends
+       are real. The mid-rail page gives the time of each bench on one
+       core, and every CI stage prints its time.
    * - 7
      - A clock stop at 125 C loses stored states.
      - high
@@ -247,7 +250,9 @@ Findings of the design review
        and the capacitor slices.
      - ``signoff run signoff/damask.toml --only routed`` lists no unused
        row cell.
-     - Not built yet. Comes with the ``kojima16`` block of the core wave.
+     - Built. ``kojima16`` holds every row cell, and ``signoff run
+       signoff/damask.toml --only routed`` passes it with DRC and LVS
+       clean and no unused row cell.
    * - 11
      - The characterisation budget is too small.
      - medium
@@ -528,12 +533,18 @@ wave's measured times.
        relative swing of its two lines.
      - ``charge`` rows on ``kojima16``, and a clock-net test with a coupled
        pair that must fail.
-     - Partly. ``damask.clocknets`` weights each coupling by the
-       relative swing of its two lines, and ``tests/test_clocknets.py``
-       refuses the coupled pair of the failing case (150 / 190 = 0.79) and
-       passes ``hsreg8`` at 0.972 and 0.959. ``kojima16`` and its charge
-       rows are not built yet. Pending under
-       ``library:review:finding20_grouped_clock_nets``.
+     - Built. The block flow routes ``kojima16``'s four half-swing lines
+       as a group on Metal2 and Metal3. ``charge_kojima16`` holds HVDD at
+       VDD/2 on the block's extracted network, and its rows
+       ``charge_kojima16_ckpb_ckn`` and ``charge_kojima16_ckp_cknb`` hold
+       each pair within 8% at both corners and -40, 27 and 125 C. In
+       ``signoff sim signoff/damask.toml charge_kojima16`` on this tree
+       CKPB gave 0.991 to 1.011 of CKN's charge and CKP 0.982 to 1.010 of
+       CKNB's. ``damask.clocknets`` weights each coupling by the relative
+       swing of its two lines, and ``tests/test_clocknets.py`` refuses the
+       coupled pair of the failing case (150 / 190 = 0.79) and passes
+       ``kojima16`` at 1.020 and 1.004 and ``hsreg8`` at 0.972 and
+       0.959.
    * - 21
      - The capacitances of CKNB and CKPB become figures that nothing checks.
      - medium

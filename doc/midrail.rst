@@ -741,6 +741,12 @@ nothing else ran on the machine.
    * - ``clockstop_dc``
      - alone
      - 22 s for the ten decks at both corners
+   * - ``blockrail_kojima16``
+     - alone on one core, beside ``charge_kojima16`` on another
+     - 689 s for the six points
+   * - ``charge_kojima16``
+     - alone on one core, beside ``blockrail_kojima16`` on another
+     - 116 s for the six points
    * - ``charge``
      - two points at a time, beside the characteriser
      - 12 to 26 s a point
@@ -753,7 +759,10 @@ method costs them about a quarter: one point of ``midrail`` at tt and 27 C
 took 49 s with it and 40 s with the trapezoidal rule. The deck of ``edges``
 on the latch pairs took 77 s, so ``drive``, ``keeper``, ``edges`` and
 ``derate`` together come to about 248 s of their 300 s on that measure.
-``blockrail`` and ``clockstop_dc`` stay within their 360 s and 60 s.
+``clockstop_dc`` stays within its 60 s. ``blockrail`` and
+``blockrail_kojima16`` together take 886 s against the part's 360 s, and
+the charge benches with the fault entry's rerun of ``charge`` about 388 s
+against 360 s, so both stand on the pending list.
 
 Band edges
 ----------
@@ -895,6 +904,12 @@ at 0, once held at 1 and once new every cycle. Both include one deck body,
      - ``hsreg8``'s routed clock network, with its eight latches and four
        slices at their pin positions (see `The routed block`_); the clock
        enters at the block's CLK pin and every master takes D
+   * - ``charge_kojima16``
+     - ``kojima16``'s routed half-swing network, whose four lines the flow
+       routes as a group, with its latch, 18 slices and 16 flip-flops at
+       their pin positions, the register's first and last stage real and
+       the 14 between modelled by their clocked devices; D enters both
+       real stages
 
 The loads are two benches for the reason the mid-rail benches are: the
 planted fault reruns every point of the row that it fails, and then reruns
@@ -950,7 +965,9 @@ below it came within 3.9%.
 The project's rows hold each pair's ratio within 0.92 to 1.08, every case
 at both corners and at -40, 27 and 125 C: ``charge_ckpb_ckn`` and
 ``charge_ckp_cknb`` on the rated load, ``charge_routed_ckpb_ckn`` and
-``charge_routed_ckp_cknb`` on the routed network.
+``charge_routed_ckp_cknb`` on ``hsreg8``'s routed network, and
+``charge_kojima16_ckpb_ckn`` and ``charge_kojima16_ckp_cknb`` on
+``kojima16``'s.
 
 ``tests/test_charge.py`` runs the deck body on the ideal driver of the
 ratio bench with ideal capacitors beyond its pins. With 150 fF on each PMOS
@@ -1177,6 +1194,94 @@ of up to 2 ns between edges, or a looser truncation limit with them, took a
 tenth or more off a point, but they counted four wrong bits or stopped
 with "timestep too small" at ss and -40 C, so the deck keeps the 1 ns limit
 of ``midrail``.
+
+The kojima16 benches
+~~~~~~~~~~~~~~~~~~~~
+
+``kojima16`` holds a 16-stage register of flip-flops on the driver, with
+18 slices, and its four lines are routed as a group on Metal2 and Metal3
+(the blocks guide, section The block kojima16). Grouped routing puts CKN
+beside CKNB, whose edges oppose (design review, finding 20), so
+``charge_kojima16`` holds the block's network to rule 1, and
+``blockrail_kojima16`` runs it from power-up as ``blockrail`` runs
+``hsreg8``.
+
+Both benches take the network with the register's first and last stages
+real and the 14 stages between modelled by their clocked devices, which
+``damask.modelled`` writes (the blocks guide, section Outputs). With all
+16 flip-flops real, one point of ``charge_kojima16`` at tt and 27 C took
+82 s against 27 s, and one of ``blockrail_kojima16`` ran 1.77 us of its
+2.62 us in 154 s before it stopped with "timestep too small". In
+``blockrail_kojima16`` both real stages and the latch take the bench's
+pattern. Over the last 100
+cycles the bench reads each real stage 5 ns after each rising edge and 5 ns
+before it, and the latch 5 ns after, and counts every wrong reading.
+The deck integrates by Gear's method with the truncation error limit
+``trtol`` at 1, not ngspice's 7. With 7 it stopped with "timestep too
+small" at node ``ckpb`` at -40 C by either method, and with 1 by the
+trapezoidal rule at ss and -40 C.
+``tests/test_blockrail_kojima16.py`` runs the deck on ideal cells: working
+flip-flops give no wrong reading, flip-flops that never open give one for
+every 1 of the pattern that a reading should show (228 over the 100
+cycles), and flip-flops that take both edges give wrong readings too. The
+rows ``blockrail_kojima16_low``, ``blockrail_kojima16_high``,
+``blockrail_kojima16_settled_low``, ``blockrail_kojima16_settled_high`` and
+``blockrail_kojima16_capture`` hold it as ``blockrail``'s rows hold
+``hsreg8``.
+
+The figures below come from ``signoff sim signoff/damask.toml
+charge_kojima16`` and ``signoff sim signoff/damask.toml
+blockrail_kojima16`` on this tree. Each charge range covers the three
+cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Temperature (C)
+     - CKPB / CKN
+     - CKP / CKNB
+     - From power-up (VDD)
+     - Settled (VDD)
+   * - tt, 3.3 V
+     - -40
+     - 0.994 to 1.003
+     - 0.987 to 0.995
+     - 0.479 to 0.516
+     - 0.489 to 0.516
+   * - tt, 3.3 V
+     - 27
+     - 1.000 to 1.003
+     - 0.995 to 1.000
+     - 0.480 to 0.515
+     - 0.489 to 0.515
+   * - tt, 3.3 V
+     - 125
+     - 1.010 to 1.011
+     - 1.007 to 1.010
+     - 0.479 to 0.514
+     - 0.490 to 0.514
+   * - ss, 3.0 V
+     - -40
+     - 0.991 to 0.992
+     - 0.982 to 0.987
+     - 0.479 to 0.511
+     - 0.489 to 0.511
+   * - ss, 3.0 V
+     - 27
+     - 0.997 to 1.000
+     - 0.990 to 0.992
+     - 0.480 to 0.510
+     - 0.489 to 0.510
+   * - ss, 3.0 V
+     - 125
+     - 1.007 to 1.008
+     - 1.000 to 1.001
+     - 0.480 to 0.511
+     - 0.489 to 0.511
+
+The charges predict a settled rail of 0.497 to 0.503 VDD, and the block
+settles between 0.489 and 0.516 VDD, with no wrong reading at any point.
 
 The unbalanced-capacitor fault
 ------------------------------

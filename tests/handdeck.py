@@ -8,11 +8,16 @@ from pathlib import Path
 CASES = Path(__file__).parent / "cases"
 
 
-def measures(tmp_path, case, netlist):
-    """Every figure that a hand-set deck of tests/cases measures on an extracted cell, by name"""
+def measures(tmp_path, case, netlist, more=None):
+    """Every figure that a hand-set deck of tests/cases measures on an extracted cell, by name
+
+    more maps further words of the deck to the text that replaces them.
+    """
     assert netlist.is_file(), "run make extract first"
     deck = (CASES / case).read_text()
     deck = deck.replace("PDK_ROOT", os.environ["PDK_ROOT"]).replace("NETLIST", str(netlist))
+    for word, text in (more or {}).items():
+        deck = deck.replace(word, text)
     (tmp_path / "deck.sp").write_text(deck)
     osdi = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi"
     (tmp_path / ".spiceinit").write_text(f"set num_threads=1\nosdi '{osdi}'\n")

@@ -1,4 +1,4 @@
-"""Block flow tests on hsreg8"""
+"""Block flow tests on hsreg8 and kojima16"""
 
 import os
 import re
@@ -25,8 +25,8 @@ LATCH_WIDTH = 6.24
 NET_PINS = {"D": [("damask_nand2_1", "A")], "EN": [("damask_nand2_1", "B")] * 4, "Q": [("damask_c2latch_1", "Q")]}
 
 
-def report():
-    path = BLOCK / "net_capacitance.txt"
+def report(folder=BLOCK):
+    path = folder / "net_capacitance.txt"
     assert path.is_file(), "run make block first"
     lines = path.read_text().splitlines()
     assert lines[0].split() == ["net", "pins_fF", "wire_fF", "total_fF"]
@@ -37,11 +37,12 @@ def report():
     return rows
 
 
-def test_report_holds_every_signal_net_once():
-    netlist = (ROOT / "block" / "hsreg8" / "hsreg8.v").read_text()
+@pytest.mark.parametrize("name", ["hsreg8", "kojima16"])
+def test_report_holds_every_signal_net_once(name):
+    netlist = (ROOT / "block" / name / f"{name}.v").read_text()
     nets = set(re.findall(r"^\s*(?:input|output|wire)\s+(.+);", netlist, re.M))
     names = {name.strip() for group in nets for name in group.split(",")}
-    assert set(report()) == names
+    assert set(report(ROOT / "build" / "block" / name)) == names
 
 
 def routed_def(path=BLOCK / "hsreg8.def"):
@@ -294,17 +295,49 @@ def test_routed_wire_capacitance_against_magic(tmp_path):
         assert 0.8 * openrcx < routed < 1.8 * openrcx
 
 
-def test_slices_meet_rule_2_for_the_routed_clock_lines():
+@pytest.mark.parametrize("name", ["hsreg8", "kojima16"])
+def test_slices_meet_rule_2_for_the_routed_clock_lines(name):
     from damask import hsclock, netlist
-    rows = report()
+    rows = report(ROOT / "build" / "block" / name)
     pmos_line = max(rows["ckp"][2], rows["ckpb"][2])
     nmos_line = max(rows["ckn"][2], rows["cknb"][2])
     ca, cb = hsclock.slice_capacitance(netlist.read(ROOT / "cells" / "damask_hscap_1.spice"))
-    slices = len(re.findall(r"^\s*damask_hscap_1\s", (ROOT / "block" / "hsreg8" / "hsreg8.v").read_text(), re.M))
+    slices = len(re.findall(r"^\s*damask_hscap_1\s", (ROOT / "block" / name / f"{name}.v").read_text(), re.M))
     needed = hsclock.slices_needed(pmos_line, nmos_line, ca + cb)
     print(f"clock lines {pmos_line:.2f} and {nmos_line:.2f} fF outside the driver need {needed} slices; "
-          f"hsreg8 has {slices}")
+          f"{name} has {slices}")
     assert slices >= needed
+
+
+KOJIMA16 = ROOT / "build" / "block" / "kojima16" / "kojima16.def"
+
+# Rows of kojima16's fixed cells and regions, counted from the bottom of the core
+KOJIMA16_ROWS = {"driver": {3}, "slice_": {1, 3}, "half_flop_": {2, 3, 4}, "latch": {2, 3, 4},
+                 "full_flop_": {5, 6, 7}, "clock_": {5, 6, 7}}
+
+
+def test_kojima16_cells_keep_to_their_rows():
+    cells = placed_cells(KOJIMA16)
+    core_y = min(y for cell, _, y in cells.values())
+    counts = {prefix: 0 for prefix in KOJIMA16_ROWS}
+    for name, (cell, x, y) in sorted(cells.items()):
+        for prefix, rows in KOJIMA16_ROWS.items():
+            if name.startswith(prefix):
+                row = round((y - core_y) / ROW_HEIGHT)
+                print(f"{name} ({cell}): row {row}, {x:.2f} um")
+                assert row in rows, f"{name} lies in row {row}, outside rows {sorted(rows)}"
+                counts[prefix] += 1
+    assert counts == {"driver": 1, "slice_": 18, "half_flop_": 16, "latch": 1, "full_flop_": 16, "clock_": 4}
+
+
+def test_kojima16_driver_sits_in_the_middle_of_its_register():
+    cells = placed_cells(KOJIMA16)
+    _, driver_x, _ = cells["driver"]
+    middle = driver_x + DRIVER_WIDTH / 2
+    flops = [x + 6.0 for name, (_, x, _) in cells.items() if name.startswith("half_flop_")]
+    left = sum(1 for x in flops if x < middle)
+    print(f"driver middle at {middle:.2f} um; {left} half-swing flip-flops to its left, {len(flops) - left} to its right")
+    assert abs(2 * left - len(flops)) <= 4
 
 
 @pytest.mark.parametrize("pmos_line, nmos_line", [(150, 100), (100, 150), (100, 100)])

@@ -293,17 +293,17 @@ def test_rows_refuse_a_pair_9_percent_apart_and_pass_one_7_percent_apart(tmp_pat
 
 # The decks around the body
 
-def generated_ports():
+def generated_ports(clocknet=CLOCKNET, block="hsreg8"):
     """The ports that the generated clock network lists, in order"""
-    assert CLOCKNET.is_file(), f"{CLOCKNET.relative_to(ROOT)} is missing: make block writes it, so run it first"
-    text = CLOCKNET.read_text().splitlines()
+    assert clocknet.is_file(), f"{clocknet.relative_to(ROOT)} is missing: make block writes it, so run it first"
+    text = clocknet.read_text().splitlines()
     assert text[1].endswith("Ports, in order:") and text[2].startswith("* "), text[:3]
     ports = text[2][2:].split()
-    assert f".subckt hsreg8_clocknet {' '.join(ports)}" in text
+    assert f".subckt {block}_clocknet {' '.join(ports)}" in text
     return ports
 
 
-@pytest.mark.parametrize("deck", ["charge.sp", "charge_routed.sp"])
+@pytest.mark.parametrize("deck", ["charge.sp", "charge_routed.sp", "charge_kojima16.sp"])
 def test_both_charge_decks_run_the_one_body(deck):
     lines = (BENCHES / deck).read_text().splitlines()
     assert lines.count(".include charge.inc") == 1
@@ -321,3 +321,17 @@ def test_network_instance_gives_a_node_to_every_generated_port(deck, subcircuit)
     nodes = found[0][1:-1]
     print(f"{deck}: {len(nodes)} nodes for the {len(ports)} ports of {CLOCKNET.name}")
     assert len(nodes) == len(ports), f"{deck} gives {nodes} to the ports {ports}"
+
+
+def test_kojima16_network_instance_gives_a_node_to_every_generated_port():
+    modelled = ROOT / "build" / "block" / "kojima16" / "kojima16_modelled.sp"
+    assert modelled.is_file(), f"{modelled.relative_to(ROOT)} is missing: make block writes it, so run it first"
+    text = modelled.read_text().splitlines()
+    assert text[2].endswith("Ports, in order:") and text[3].startswith("* "), text[:4]
+    ports = text[3][2:].split()
+    assert f".subckt kojima16_clocknet_modelled {' '.join(ports)}" in text
+    found = [line.split() for line in (BENCHES / "charge_kojima16.sp").read_text().splitlines()
+             if line.startswith("xnetwork ")]
+    assert len(found) == 1 and found[0][-1] == "kojima16_clocknet_modelled", found
+    print(f"charge_kojima16.sp: {len(found[0]) - 2} nodes for the {len(ports)} ports of {modelled.name}")
+    assert len(found[0]) - 2 == len(ports)

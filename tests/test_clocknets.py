@@ -8,9 +8,6 @@ from damask import clocknets
 from damask.clocknets import ClockNetError
 
 ROOT = Path(__file__).parent.parent
-BLOCK = ROOT / "build" / "block" / "hsreg8"
-REPORT = BLOCK / "net_capacitance.txt"
-SPEF = BLOCK / "hsreg8.spef"
 
 # The driver's pins and the net each sits on in the hand-written blocks
 DRIVER_PINS = {"CLK": "clk", "CKN": "ckn", "CKNB": "cknb", "CKP": "ckp", "CKPB": "ckpb"}
@@ -260,10 +257,12 @@ def test_command_line(tmp_path, capsys):
     assert "clocknets: ckp switches 30.000 fF against 40.000 fF on cknb" in capsys.readouterr().err
 
 
-def test_routed_hsreg8_clock_lines_balance_within_rule_1():
-    lines = clocknets.read(REPORT, SPEF)
+@pytest.mark.parametrize("name", ["hsreg8", "kojima16"])
+def test_routed_clock_lines_balance_within_rule_1(name):
+    folder = ROOT / "build" / "block" / name
+    lines = clocknets.read(folder / "net_capacitance.txt", folder / f"{name}.spef")
     for line in lines.values():
-        print(f"hsreg8: {clocknets.describe(line)}")
+        print(f"{name}: {clocknets.describe(line)}")
     for pmos, nmos, ratio in clocknets.check(lines):
-        print(f"hsreg8: {pmos} {lines[pmos].switched:.3f} fF against {nmos} {lines[nmos].switched:.3f} fF, "
+        print(f"{name}: {pmos} {lines[pmos].switched:.3f} fF against {nmos} {lines[nmos].switched:.3f} fF, "
               f"ratio {ratio:.4f}")

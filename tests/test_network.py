@@ -232,3 +232,129 @@ def test_hsreg8_latch_pairs_stand_as_four_flip_flops(tmp_path):
     assert flip_flops[0] == ports
     assert names == sorted([(f"xmaster_{bit}_slave_{bit}", "damask_c2dff_1") for bit in range(4)]
                            + [(f"xslice_{bit}", "damask_hscap_1") for bit in range(4)])
+
+
+# The full-swing register's buffer
+
+TWO_FLOPS = ROOT / "tests" / "cases" / "clockpower_two_flops.spef"
+KOJIMA16 = ROOT / "build" / "block" / "kojima16" / "kojima16.spef"
+BUFFER = {"clock_in": "damask_inv_1", "clock_true": "damask_inv_4", "clock_middle": "damask_inv_2",
+          "clock_false": "damask_inv_4"}
+
+
+def renamed(tmp_path, instance_number, cell):
+    """The two-flop case with every pin of one instance naming another cell"""
+    text = re.sub(rf"(\*I \*{instance_number}:\w+ [IO] \*D )\w+", rf"\g<1>{cell}",
+                  TWO_FLOPS.read_text())
+    path = tmp_path / "renamed.spef"
+    path.write_text(text)
+    return path
+
+
+def full_swing_subcircuit(path, name):
+    """A written full-swing network's ports, its elements by kind, and its zero-volt sources"""
+    lines = path.read_text().splitlines()
+    sources = [line.split() for line in lines if line.startswith("v")]
+    assert all(len(source) == 4 and source[3] == "0" for source in sources), sources
+    bare = path.with_name(f"{path.stem}_without_sources.sp")
+    bare.write_text("\n".join(line for line in lines if not line.startswith("v")) + "\n")
+    return (*subcircuit(bare, name), sources)
+
+
+def test_full_swing_network_of_two_flops(tmp_path):
+    name, _, path = write(tmp_path, TWO_FLOPS)
+    ports, elements, sources = full_swing_subcircuit(path, f"{name}_fullswing")
+    print(f"two_flops full-swing ports: {' '.join(ports)}")
+    assert ports == ["clk", "vdd_buffer", "vdd", "vss", "d", "q"]
+
+    # Each inverter on the buffer's supply, its output behind the source of its net
+    instances = {name: fields for name, *fields in elements["x"]}
+    for inverter, cell in BUFFER.items():
+        assert instances[f"x{inverter}"][1:] == [f"{inverter}_y", "vdd_buffer", "vss", cell]
+    assert instances["xclock_in"][0] == "clk"
+    assert sorted(sources) == sorted([["vck", "clock_true_y", "ck", "0"], ["vckb", "clock_false_y", "ckb", "0"],
+                                      ["vclock_n", "clock_in_y", "clock_n", "0"],
+                                      ["vclock_p", "clock_middle_y", "clock_p", "0"]])
+
+    # The flip-flops at their pins, and none on the half-swing lines
+    assert instances["xfirst"] == ["d", "first_ckn", "first_cknb", "first_ckp", "first_ckpb", "middle", "vdd", "vss",
+                                   "damask_c2dff_1"]
+    assert instances["xsecond"][0] == "middle" and instances["xsecond"][5] == "q"
+    assert "xheld" not in instances
+
+
+def test_full_swing_elements_each_once(tmp_path):
+    name, _, path = write(tmp_path, TWO_FLOPS)
+    elements = full_swing_subcircuit(path, f"{name}_fullswing")[1]
+    resistors = [("clock_n", "clock_n_1", 3.0), ("clock_n_1", "clock_true_a", 4.0),
+                 ("clock_n_1", "clock_middle_a", 5.0), ("clock_p", "clock_false_a", 6.0)]
+    for line, first in (("ck", 30), ("ckb", 40)):
+        resistors.append((line, f"{line}_1", float(first)))
+        pins = ("ckn", "ckp") if line == "ck" else ("cknb", "ckpb")
+        resistors += [(f"{line}_1", f"{flop}_{pin}", float(first + 1 + number))
+                      for number, (flop, pin) in enumerate((flop, pin) for flop in ("first", "second") for pin in pins)]
+    assert Counter(elements["r"]) == Counter(resistors)
+
+    # The coupling of ck to the half-swing line CKN goes to ground
+    grounded = {("ck_1", "vss", 0.7), ("ck_1", "vss", 2.0), ("ckb_1", "vss", 1.8), ("clock_n_1", "vss", 0.2)}
+    assert grounded <= set(elements["cg"])
+    assert len(elements["cg"]) == 19
+
+    # Coupling to the other line, to the net between the flip-flops and to CLK stays
+    assert Counter(elements["cc"]) == Counter([("ck_1", "ckb_1", 3.0), ("ck_1", "middle", 0.4),
+                                               ("clk", "clock_n_1", 0.5)])
+
+
+def test_block_without_full_swing_flip_flops_writes_no_full_swing_network(tmp_path):
+    assert network.full_swing(spef.read(CASE), CELLS) is None
+    assert "fullswing" not in write(tmp_path)[2].read_text()
+
+
+def test_half_swing_networks_keep_their_ports_beside_the_full_swing_one(tmp_path):
+    name, ports, path = write(tmp_path, TWO_FLOPS)
+    assert ports == ["clk", "ckn", "cknb", "ckp", "ckpb", "hvdd", "port_clk", "vdd", "vss", "d", "qh", "clock_n"]
+    assert subcircuit(path, name)[0] == ports
+    text = path.read_text()
+    assert text.index(".ends two_flops_clocknet\n") < text.index(".subckt two_flops_clocknet_fullswing")
+
+
+def test_line_driven_by_a_buffer_cell_is_refused(tmp_path):
+    path = renamed(tmp_path, 16, "damask_buf_1")
+    with pytest.raises(NetworkError, match="net ck of the full-swing clock is driven by clock_true, a damask_buf_1, "
+                                           "not a library inverter"):
+        network.full_swing(spef.read(path), CELLS)
+
+
+def test_line_without_a_driver_is_refused(tmp_path):
+    path = tmp_path / "undriven.spef"
+    path.write_text(TWO_FLOPS.read_text().replace("*I *18:Y O *D damask_inv_4\n", "", 1))
+    with pytest.raises(NetworkError, match="net ckb of the full-swing clock has 0 drivers, one expected"):
+        network.full_swing(spef.read(path), CELLS)
+
+
+def test_main_refuses_a_missing_or_garbled_spef(tmp_path, capsys):
+    out = tmp_path / "network.sp"
+    assert network.main(["--spef", str(tmp_path / "absent.spef"), "--out", str(out)]) == 1
+    assert "absent.spef: no SPEF file" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.spef"
+    garbled.write_text(TWO_FLOPS.read_text().replace("*D_NET *12 0.0079", "*D_NET *12 0.0097"))
+    assert network.main(["--spef", str(garbled), "--out", str(out)]) == 1
+    assert "not the 9.700000 fF it states" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_kojima16_full_swing_network_holds_the_buffer_and_its_register(tmp_path):
+    parasitics = spef.read(KOJIMA16)
+    _, _, path = write(tmp_path, KOJIMA16)
+    ports, elements, _ = full_swing_subcircuit(path, "kojima16_clocknet_fullswing")
+    cells = {name: fields[-1] for name, *fields in elements["x"]}
+    print(f"kojima16 full-swing: ports {' '.join(ports)}, {len(cells)} instances")
+    assert ports == ["clk", "vdd_buffer", "vdd", "vss", "qf", "full_0"]
+    expected = {f"x{inverter}": cell for inverter, cell in BUFFER.items()}
+    expected |= {f"x{instance}": "damask_c2dff_1" for instance, cell in parasitics.cells.items()
+                 if instance.startswith("full_flop_")}
+    assert len(expected) == 20
+    assert cells == expected
+
+    # The half-swing network still takes its driver's pins first
+    assert subcircuit(path, "kojima16_clocknet")[0][:6] == ["clk", "ckn", "cknb", "ckp", "ckpb", "hvdd"]

@@ -64,6 +64,35 @@ foreach {name row site} $placements {
   place_inst -name $name -location [list $x $y] -orientation $orient -status FIRM
 }
 
+# Keep each region's instances inside its rows
+if {[info exists regions]} {
+  set design [ord::get_db_block]
+  set units [$design getDbUnitsPerMicron]
+  set core_box [$design getCoreArea]
+  foreach {name first last patterns} $regions {
+    set region [odb::dbRegion_create $design $name]
+    $region setRegionType INCLUSIVE
+    odb::dbBox_create $region [$core_box xMin] [expr {round(($core_y + $first * 5.04) * $units)}] \
+      [$core_box xMax] [expr {round(($core_y + ($last + 1) * 5.04) * $units)}]
+    set group [odb::dbGroup_create $region $name]
+    set members 0
+    foreach inst [$design getInsts] {
+      foreach pattern $patterns {
+        if {[string match $pattern [$inst getName]]} {
+          $group addInst $inst
+          incr members
+          break
+        }
+      }
+    }
+    step "region $name over rows $first to $last holds $members instances"
+    if {$members == 0} {
+      puts stderr "block: region $name matches no instance"
+      exit 1
+    }
+  }
+}
+
 # Build the power grid on the rails
 step "power grid"
 add_global_connection -net VDD -pin_pattern {^VDD$} -power
@@ -92,8 +121,16 @@ filler_placement {damask_fill_4 damask_fill_2 damask_fill_1}
 check_placement -verbose
 
 # Route
+# Route the nets that the settings group as the block's clocks, which the
+# global router keeps to the group's own layers
 step "routing on $threads threads"
-set_routing_layers -signal Metal2-Metal4
+if {[info exists grouped_pins]} {
+  create_clock -name grouped -period 20 [get_pins $grouped_pins]
+  set_routing_layers -signal Metal2-Metal4 -clock $group_layers
+  step "routing the nets of [join $grouped_pins {, }] as a group on $group_layers"
+} else {
+  set_routing_layers -signal Metal2-Metal4
+}
 global_route
 detailed_route -output_drc $out/route_drc.rpt -or_seed 1
 set violations [detailed_route_num_drvs]
