@@ -147,7 +147,9 @@ Metal3, and every other net on Metal2 to Metal4 (`The flow`_).
 .. image:: kojima16.png
    :alt: The routed block kojima16 in KLayout
 
-The figures below come from ``make block`` on this tree.
+The figures below come from ``make block`` on this tree, and the routing
+time from ``.ci/run`` on a clean clone of commit 8abb5eb under ``taskset``
+on two otherwise idle cores.
 
 .. list-table::
    :header-rows: 1
@@ -168,9 +170,9 @@ The figures below come from ``make block`` on this tree.
    * - Signal wire
      - 2,859 um with 395 vias, no routing violation
    * - Routing time
-     - 48 s for the block's whole flow in ``make block`` on two cores
-       (``taskset``, with simulations on other cores), 41 s of it in
-       detailed routing's pin access
+     - 41 s for the block's whole flow in ``make block`` in CI on two
+       cores, 36 s of it in detailed routing's pin access (``hsreg8`` took
+       43 s, 40 s of it in pin access)
 
 Each clock line's capacitance, from the block flow's net report, is given
 below in fF. The clock-net check ``damask.clocknets`` weights each coupling

@@ -560,9 +560,10 @@ wave's measured times.
        latches or two flip-flops, one holding each bit, with ideal clock
        lines. ``tests/test_sequential.py`` holds the typical Liberty's
        capacitances of CKNB and CKPB within 5% of them and fails them
-       doubled. Latch: CKNB 2.526 fF against 2.542 fF, CKPB 2.512 fF
-       against 2.515 fF. Flip-flop: CKNB 5.998 fF against 6.009 fF, CKPB
-       5.777 fF against 5.783 fF.
+       doubled. Latch: CKNB 2.526 fF against 2.541 fF, CKPB 2.512 fF
+       against 2.514 fF. Flip-flop: CKNB 5.998 fF against 6.008 fF, CKPB
+       5.777 fF against 5.781 fF. The decks take steps of up to 20 ps; with
+       5 ps they gave at most 0.002 fF more.
    * - 22
      - The ratio bench's real-load case has no row of its own.
      - medium

@@ -21,7 +21,7 @@ vckpb ckpb 0 pwl(0 1.65 2n 1.65 2.33333n 3.3 12n 3.3 12.33333n 1.65 22n 1.65 22.
 
 * A source takes current into its positive node, so the charge it gives is
 * minus the integral
-.tran 5p 42n
+.tran 20p 42n
 .meas tran cknb_rise integ i(vcknb) from=21n to=32n
 .meas tran cknb_fall integ i(vcknb) from=32n to=42n
 .meas tran ckpb_rise integ i(vckpb) from=21n to=32n

@@ -21,7 +21,7 @@ vckpb ckpb 0 pwl(0 1.65 2n 1.65 2.33333n 3.3 12n 3.3 12.33333n 1.65)
 * A source takes current into its positive node, so the charge it gives is
 * minus the integral. Steps of 5 ps moved no charge by more than 0.03% from
 * steps of 1 ps, at a quarter of the time.
-.tran 5p 22n
+.tran 20p 22n
 .meas tran cknb_rise integ i(vcknb) from=1n to=12n
 .meas tran cknb_fall integ i(vcknb) from=12n to=22n
 .meas tran ckpb_rise integ i(vckpb) from=1n to=12n
