@@ -495,6 +495,9 @@ quarter of the period, at -40, 27 and 125 C at both corners. At ss and 3.0 V
 the slowest edge took 3.32, 3.93 and 4.38 ns at -40, 27 and 125 C
 (``signoff sim signoff/central.toml drive --corner slow_3p00V_125C``). It
 is CKN rising at 0.40 VDD when cold, and CKPB falling at 0.60 VDD when hot.
+The bench times the four edges that follow CLK rising. After CLK falling, CKP
+falls more slowly, and with HVDD at 0.60 VDD at ss, 3.0 V and 125 C it fails
+the 5 ns of ``drive_edge``.
 
 Keeper
 ~~~~~~
