@@ -39,11 +39,13 @@ def cell_arcs(cell):
     return combinational.cell_arcs(cell) + ([sequential.clock_arc(cell)] if cell.latch else [])
 
 
-def measure_arc(cell, arc, corner, slews, loads, folder, pdk_root, points=None):
-    """Run an arc's deck and convert its log into figures per point"""
+def measure_arc(cell, arc, corner, slews, loads, folder, pdk_root, points=None, timing=None):
+    """Run an arc's deck and convert its log into figures per point; a clock arc's pins move as timing gives"""
     points = points or [(i, j) for i in range(len(slews)) for j in range(len(loads))]
     if arc.kind == "rising_edge":
-        deck = sequential.clock_deck(cell, arc, corner, points, slews, loads, pdk_root)
+        if timing is None:
+            raise decks.CharacteriseError(f"{cell.name}: no timing of the clock pins for {arc.name}")
+        deck = sequential.clock_deck(cell, arc, corner, points, slews, loads, pdk_root, timing)
     else:
         deck = combinational.arc_deck(cell, arc, corner, points, slews, loads, pdk_root)
     text = decks.run_deck(deck, folder, pdk_root)
@@ -61,10 +63,15 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
     tasks = [(corner, cell, arc) for corner in corners for cell in cells for arc in cell_arcs(cell)]
     folder = lambda corner, cell, name: Path(out) / corner.name / cell.name / name
 
+    latches = [(corner, cell) for corner in corners for cell in cells if cell.latch]
+    lines = clock_lines(sorted({corner for corner, _ in latches}, key=lambda corner: corner.name),
+                        [cell for _, cell in latches], out, pdk_root, jobs, report)
+
     def run_arc(pool, corner, cell, arc, slews, loads, points, label):
         where = folder(corner, cell, f"{arc.name}.{label}")
         return pool.submit(f"{corner.name} {cell.name} {arc.name} {label}",
-                           lambda: measure_arc(cell, arc, corner, slews, loads, where, pdk_root, points),
+                           lambda: measure_arc(cell, arc, corner, slews, loads, where, pdk_root, points,
+                                               lines.get(corner.name)),
                            lambda result: f"{len(result)} points")
 
     def run_leakage(corner, cell):
@@ -81,7 +88,6 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
         text = decks.run_deck(combinational.output_deck(cell, corner, pdk_root), where, pdk_root)
         return combinational.parse_outputs(text, sorted(cell.functions), where / "deck.sp")
 
-    latches = [(corner, cell) for corner in corners for cell in cells if cell.latch]
     constant = [(corner, cell) for corner in corners for cell in cells if not cell_arcs(cell)]
     with decks.RunPool(jobs, report) as pool:
         first = {task: run_arc(pool, *task, SLEWS, combinational.cell_loads(task[1]), None, "table") for task in tasks}
@@ -89,7 +95,8 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
                                                     lambda corner=corner, cell=cell: run_leakage(corner, cell),
                                                     lambda result: f"{len(result)} states")
                    for corner in corners for cell in cells}
-        timing = {(corner, cell.name): sequential.submit(pool, cell, corner, folder, pdk_root, report)
+        timing = {(corner, cell.name): sequential.submit(pool, cell, corner, folder, pdk_root, report,
+                                                         lines[corner.name])
                   for corner, cell in latches}
         outputs = {(corner, cell.name): pool.submit(f"{corner.name} {cell.name} outputs",
                                                     lambda corner=corner, cell=cell: run_outputs(corner, cell),
@@ -141,6 +148,36 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
                                                     arc_tables, swings, others, timing.get((corner, cell.name)),
                                                     outputs.get((corner, cell.name), {})))
     return figures
+
+
+def clock_lines(corners, latches, out, pdk_root, jobs, report):
+    """The driver's lines at its rated load at each corner, from the extracted views beside the latches'
+    own, before any latch or flip-flop run needs them"""
+    if not latches:
+        return {}
+    extracted = {Path(cell.netlist).parent for cell in latches}
+    if len(extracted) != 1:
+        raise decks.CharacteriseError("the latches' extracted views lie in more than one folder")
+    extracted = extracted.pop()
+    for cell in latches:
+        if cell.latch.clocks != sorted(sequential.LINES) or cell.latch.enable != "CKN":
+            raise decks.CharacteriseError(f"{cell.name}: its clock pins are not the driver's lines")
+
+    def measure(corner):
+        where = Path(out) / corner.name / sequential.DRIVER / "lines"
+        decks.refuse_errors(decks.run_deck(sequential.line_deck(corner, extracted, pdk_root), where, pdk_root),
+                            where / "deck.sp")
+        waves = where / "lines.txt"
+        if not waves.is_file():
+            raise decks.CharacteriseError(f"{where / 'deck.sp'}: ngspice wrote no waveforms")
+        timing = sequential.line_timing(waves.read_text(), waves)
+        report(f"damask: {corner.name} clock lines at the driver's rated load: {sequential.describe_lines(timing)}")
+        return timing
+
+    with decks.RunPool(jobs, report) as pool:
+        futures = {corner.name: pool.submit(f"{corner.name} clock lines", lambda corner=corner: measure(corner))
+                   for corner in corners}
+        return {name: future.result() for name, future in futures.items()}
 
 
 def _groups(cell):

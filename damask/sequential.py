@@ -44,6 +44,26 @@ FLIPFLOP_STATES = tuple((clock, data, stored) for clock in (1, 0) for stored in 
 # and its internal inverter too
 SETTLE = {"latch": 1.0, "flipflop": 2.0}
 
+# The driver's rated load, under which the clock pins are timed: the clock pins
+# of 32 flip-flops and 10 fF of wire on each line, HVDD made on 23 slices, and
+# CLK from an ideal 0.1 ns edge through damask_inv_1 and damask_inv_4 at 50 MHz.
+# The edges of the third cycle are timed.
+DRIVER = "damask_hsdrv_1"
+LINE_CELLS = (DRIVER, "damask_hscap_1", "damask_c2dff_1", "damask_inv_1", "damask_inv_4")
+LINES = ("CKN", "CKNB", "CKP", "CKPB")
+RATED_FLOPS = 32
+RATED_WIRE = 10e-15
+RATED_SLICES = 23
+LINE_PERIOD = 20.0
+LINE_SOURCE_RAMP = 0.1
+TIMED_START = 2.0
+TIMED_CYCLE = 2
+
+# Shares of each line's edge at which its shape is taken, and how long before
+# each edge, in ns, the line counts as settled
+EDGE_SHARES = (0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.95, 0.98)
+LINE_SETTLED = 1.0
+
 @dataclass(frozen=True)
 class Latch:
     """A latch, or a flip-flop of two. For a flip-flop, enable is its clock, open gives the clock levels while
@@ -67,6 +87,38 @@ class Latch:
     @property
     def states(self):
         return FLIPFLOP_STATES if self.flipflop else LEAKAGE_STATES
+
+
+@dataclass(frozen=True)
+class LineTiming:
+    """Each clock pin's edge on CLK rising (True) and falling (False) as points (time, share of the edge), from
+    0 to 1 in the pin's own direction. Time counts from the reference pin's 50% crossing in units of the
+    deck's reference ramp, whose 20% to 80% time is 0.6 of it, as a straight ramp's is. Reference is the CKN
+    line's 20% to 80% time on each CLK edge in ns, or None where no driver gave the edges."""
+    edges: dict
+    reference: dict = None
+
+    @classmethod
+    def together(cls, pins):
+        """Every pin on a straight ramp of its own, with the reference pin's timing"""
+        return cls({(pin, rising): ((-0.5, 0.0), (0.5, 1.0)) for pin in pins for rising in (True, False)})
+
+    def edge(self, pin, rising):
+        if (pin, rising) not in self.edges:
+            raise decks.CharacteriseError(f"no timing of clock pin {pin} on CLK {'rising' if rising else 'falling'}")
+        return self.edges[(pin, rising)]
+
+    def before(self, pins, rising):
+        """How long before the reference pin's 50% crossing the first pin starts to move, in ramps"""
+        return max(0.0, -min(self.edge(pin, rising)[0][0] for pin in pins))
+
+    def after(self, pins, rising):
+        """How long after the reference pin's 50% crossing the last pin stops moving, in ramps"""
+        return max(0.0, max(self.edge(pin, rising)[-1][0] for pin in pins))
+
+    def shortest(self, pins, rising):
+        """The shortest time that a pin takes for its whole edge, in ramps"""
+        return min(self.edge(pin, rising)[-1][0] - self.edge(pin, rising)[0][0] for pin in pins)
 
 
 @dataclass
@@ -144,35 +196,160 @@ def initial_state(cell, level, instance="x1"):
     return [".nodeset " + " ".join(f"v({instance}.{net})={{{_level(level)}}}" for net in nets)]
 
 
-def shunts(cell):
-    """Tie every node to ground through 1 Tohm where a flip-flop starts from node sets. With the node sets
-    alone, the first operating point at the slow corner met a singular matrix at a PMOS model's inner node
-    and fell back to gmin stepping, which drops them. Leakage runs do without, since the shunts draw
-    picowatts from the supply."""
-    return [".option rshunt=1e12"] if cell.latch.flipflop else []
+def shunts():
+    """Tie every node to ground through 1 Tohm in the timing decks. Without them, a flip-flop's first operating
+    point at the slow corner met a singular matrix at a PMOS model's inner node and fell back to gmin
+    stepping, which drops its node sets, and the latch's did at the typical corner once each clock pin had a
+    source of its own. Leakage runs do without, since the shunts draw picowatts from the supply."""
+    return [".option rshunt=1e12"]
 
 
 def _level(level):
     return level if isinstance(level, str) else f"{level:.6g}"
 
 
-def _clock_sources(cell, vdd, lines, unit="unit"):
-    """Clock pins driven from one waveform: 1 opens the latch and 0 closes it"""
+def _clock_sources(cell, vdd, lines):
+    """Clock pins driven each from its own waveform unit_PIN: 1 opens the latch and 0 closes it"""
     for pin in cell.latch.clocks:
         closed, opened = clock_level(cell, pin, 0, vdd), clock_level(cell, pin, 1, vdd)
-        lines += [f"b{pin.lower()} {pin.lower()}_drive 0 v = {closed:.6g} + ({opened - closed:.6g}) * v({unit})",
+        lines += [f"b{pin.lower()} {pin.lower()}_drive 0 v = {closed:.6g} + ({opened - closed:.6g}) * "
+                  f"v(unit_{pin.lower()})",
                   f"v{pin.lower()} {pin.lower()}_drive {pin.lower()} 0"]
 
 
-def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
+def _pwl_points(points, centre, ramp, first, last, scale=""):
+    """PWL time and level pairs of one shaped edge from level first to level last, each time an expression of
+    the edge's centre and the reference ramp"""
+    return [f"{{({centre} + {ramp} * ({time:.6g})){scale}}} {first + (last - first) * share:.6g}"
+            for time, share in points]
+
+
+def _shaped(points, centre, ramp):
+    """A B-source expression rising from 0 to 1 along one shaped edge, centre and ramp in ns"""
+    terms = []
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if high == low:
+            continue
+        length = max(end - start, 1e-6)
+        terms.append(f"({high - low:.6g}) * min(1, max(0, (time - ({centre} + {ramp} * ({start:.6g})) * 1e-9) / "
+                     f"({ramp} * {length:.6g} * 1e-9)))")
+    return "(" + " + ".join(terms) + ")"
+
+
+def line_swing(line, vdd):
+    """A clock line's own half of the supply"""
+    return (0.0, vdd / 2) if line in ("CKN", "CKNB") else (vdd / 2, vdd)
+
+
+def line_deck(corner, extracted, pdk_root):
+    """The driver at its rated load, writing its four lines over the timed cycle to lines.txt"""
+    vdd = corner.vdd
+    lines = [f"* {DRIVER} clock lines at its rated load, at {corner.name}", corner.header(pdk_root)]
+    lines += [f".include {(Path(extracted) / f'{name}.spice').resolve()}" for name in LINE_CELLS]
+    rising = TIMED_START + TIMED_CYCLE * LINE_PERIOD
+    lines += [f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0",
+              f"vclk clk_source 0 pulse(0 {vdd:.6g} {TIMED_START:g}n {LINE_SOURCE_RAMP:g}n {LINE_SOURCE_RAMP:g}n "
+              f"{LINE_PERIOD / 2 - LINE_SOURCE_RAMP:g}n {LINE_PERIOD:g}n)",
+              "xclock1 clk_source clk_mid vdd vss damask_inv_1",
+              "xclock4 clk_mid clk vdd vss damask_inv_4",
+              f"xdriver clk ckn cknb ckp ckpb hvdd vdd vss {DRIVER}",
+              f"xslices hvdd vdd vss damask_hscap_1 m={RATED_SLICES}",
+              f"xflops 0 ckn cknb ckp ckpb flops_q vdd vss damask_c2dff_1 m={RATED_FLOPS}"]
+    lines += [f"cwire_{line.lower()} {line.lower()} 0 {RATED_WIRE:g}" for line in LINES]
+    lines += [".option klu method=gear reltol=1e-4 rshunt=1e12", ".control", "set wr_singlescale",
+              f"tran 0.001n {rising + LINE_PERIOD:g}n {rising - LINE_SETTLED:g}n 0.01n",
+              "wrdata lines.txt " + " ".join(f"v({line.lower()})" for line in LINES),
+              "quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def _first_crossing(times, values, level, after):
+    """The first time after a moment that a rising series reaches a level, by linear interpolation"""
+    for k in range(1, len(times)):
+        if times[k] > after and values[k - 1] < level <= values[k]:
+            return times[k - 1] + (level - values[k - 1]) / (values[k] - values[k - 1]) * (times[k] - times[k - 1])
+    return None
+
+
+def line_timing(text, source, start=None):
+    """Each line's shaped edges against CKN's from the four waveforms that line_deck writes: time in ns, then
+    CKN, CKNB, CKP and CKPB in V. Each edge is taken as a share of the move between the line's settled level
+    before it and before the next edge, at fixed shares, and closed at 0 and 1 by straight lines."""
+    start = TIMED_START + TIMED_CYCLE * LINE_PERIOD if start is None else start
+    times, columns = [], [[] for _ in LINES]
+    for line in text.splitlines():
+        fields = line.split()
+        try:
+            numbers = [float(field) for field in fields]
+        except ValueError:
+            raise decks.CharacteriseError(f"{source}: cannot read {line.strip()!r}") from None
+        if len(numbers) != len(LINES) + 1 or (times and numbers[0] * 1e9 <= times[-1]):
+            raise decks.CharacteriseError(f"{source}: cannot read {line.strip()!r}")
+        times.append(numbers[0] * 1e9)
+        for column, value in zip(columns, numbers[1:]):
+            column.append(value)
+    if not times or times[0] > start - LINE_SETTLED / 2 or times[-1] < start + LINE_PERIOD - LINE_SETTLED / 2:
+        raise decks.CharacteriseError(f"{source}: the waveforms do not cover the timed cycle from {start:g} ns")
+
+    def level(column, moment):
+        k = next(k for k, time in enumerate(times) if time >= moment)
+        return column[k]
+
+    crossings, reference = {}, {}
+    for rising, edge_start in ((True, start), (False, start + LINE_PERIOD / 2)):
+        for pin, column in zip(LINES, columns):
+            old = level(column, edge_start - LINE_SETTLED / 2)
+            new = level(column, edge_start + LINE_PERIOD / 2 - LINE_SETTLED / 2)
+            if abs(new - old) < 0.25 * max(abs(value) for value in column):
+                raise decks.CharacteriseError(f"{source}: {pin} does not move on CLK {'rising' if rising else 'falling'}")
+            shares = [(value - old) / (new - old) for value in column]
+            found = [_first_crossing(times, shares, share, edge_start) for share in EDGE_SHARES]
+            if None in found:
+                raise decks.CharacteriseError(f"{source}: {pin} does not finish its edge on CLK "
+                                              f"{'rising' if rising else 'falling'}")
+            crossings[(pin, rising)] = found
+        middle = crossings[("CKN", rising)][EDGE_SHARES.index(0.5)]
+        reference[rising] = (crossings[("CKN", rising)][EDGE_SHARES.index(0.8)]
+                             - crossings[("CKN", rising)][EDGE_SHARES.index(0.2)])
+        for pin in LINES:
+            found = crossings[(pin, rising)]
+            # Close the edge at 0 and 1 along its first and last segments
+            first = found[0] - EDGE_SHARES[0] * (found[1] - found[0]) / (EDGE_SHARES[1] - EDGE_SHARES[0])
+            last = found[-1] + (1 - EDGE_SHARES[-1]) * (found[-1] - found[-2]) / (EDGE_SHARES[-1] - EDGE_SHARES[-2])
+            points = [(first, 0.0), *zip(found, EDGE_SHARES), (last, 1.0)]
+            crossings[(pin, rising)] = tuple(((time - middle) * (decks.SLEW_HIGH - decks.SLEW_LOW) / reference[rising],
+                                              share) for time, share in points)
+    return LineTiming(crossings, reference)
+
+
+def describe_lines(timing):
+    """One line for the log: each pin's 50% crossing against CKN's in ns and its 20% to 80% time as a share of
+    CKN's, on CLK rising and falling"""
+    parts = []
+    for rising in (True, False):
+        scale = timing.reference[rising] / (decks.SLEW_HIGH - decks.SLEW_LOW)
+        words = []
+        for pin in LINES:
+            points = dict((share, time) for time, share in timing.edge(pin, rising))
+            words.append(f"{pin} {points[0.5] * scale:+.3f} ns x{(points[0.8] - points[0.2]) / 0.6:.2f}")
+        parts.append(f"CLK {'rising' if rising else 'falling'}, CKN 20% to 80% in {timing.reference[rising]:.3f} ns: "
+                     + ", ".join(words))
+    return "; ".join(parts)
+
+
+def clock_deck(cell, arc, corner, points, slews, loads, pdk_root, timing):
     """Enable to output: the latch opens, or the flip-flop's slave opens, on new data, Q rising then falling,
-    at every point"""
+    at every point. CLK falls at t1 and t4 and rises at t3 and t6, where the reference pin crosses 50% of
+    its swing, and each clock pin moves as timing gives."""
     latch, vdd = cell.latch, corner.vdd
     lines, supplies = _header(cell, corner, pdk_root, f"* {cell.name} {arc.pin} to {arc.output}, at {corner.name}")
-    lines += initial_state(cell, vdd) + shunts(cell)
+    lines += initial_state(cell, vdd) + shunts()
     lines.append(".param ramp=0.1n load=1f t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n")
-    lines.append(f"vunit unit 0 pwl(0 1 {{t1}} 1 {{t1 + ramp}} 0 {{t3}} 0 {{t3 + ramp}} 1 {{t4}} 1 {{t4 + ramp}} 0 "
-                 f"{{t6}} 0 {{t6 + ramp}} 1)")
+    for pin in latch.clocks:
+        steps = ["0 1"]
+        for centre, level in (("t1", 0), ("t3", 1), ("t4", 0), ("t6", 1)):
+            steps += _pwl_points(timing.edge(pin, bool(level)), centre, "ramp", 1 - level, level)
+        lines.append(f"vunit_{pin.lower()} unit_{pin.lower()} 0 pwl({' '.join(steps)})")
     _clock_sources(cell, vdd, lines)
     data, output = latch.data.lower(), arc.output.lower()
     lines.append(f"v{data} {data} 0 pwl(0 0 {{t2}} 0 {{t2 + {DATA_RAMP}n}} {vdd:.6g} {{t5}} {vdd:.6g} "
@@ -185,21 +362,29 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root):
     in_threshold = low + (high - low) * decks.DELAY_THRESHOLD
     out_low, out_high = cell.swing(arc.output, vdd)
     out_level = lambda share: out_low + (out_high - out_low) * share
+    pins = latch.clocks
+    rise_before, rise_after = timing.before(pins, True), timing.after(pins, True)
+    fall_before, fall_after = timing.before(pins, False), timing.after(pins, False)
+    shortest = min(timing.shortest(pins, True), timing.shortest(pins, False))
     for i, j in points:
         ramp, span = decks.window(slews[i], loads[j])
-        t1 = decks.START
-        t2 = t1 + ramp + 0.5
-        t3 = t2 + SETTLE[latch.kind]
-        t4 = t3 + span
-        t5 = t4 + ramp + 0.5
-        t6 = t5 + SETTLE[latch.kind]
-        t7 = t6 + span
-        step = max(0.001, min(ramp / 25, span / 400))
+        # Each window opens where the first pin starts to move and lasts the span, longer by what the
+        # pins' whole edge takes beyond one ramp
+        span += max(0.0, rise_before + rise_after - 1) * ramp
+        t1 = decks.START + fall_before * ramp
+        t2 = t1 + fall_after * ramp + 0.5
+        t3 = t2 + SETTLE[latch.kind] + rise_before * ramp
+        t4 = t3 - rise_before * ramp + span + fall_before * ramp
+        t5 = t4 + fall_after * ramp + 0.5
+        t6 = t5 + SETTLE[latch.kind] + rise_before * ramp
+        t7 = t6 - rise_before * ramp + span
+        step = max(0.001, min(ramp * shortest / 25, span / 400))
         lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam load={loads[j]:.6g}p"]
         lines += [f"alterparam t{k}={value:.6g}n" for k, value in enumerate((t1, t2, t3, t4, t5, t6), 1)]
         lines += ["reset", f"tran {step / 10:.6g}n {t7 + 0.01:.6g}n 0 {step:.6g}n"]
         # The enable rises at both edges, opening the latch on new data
-        edges = (("rise", "rise", t3, t4), ("rise", "fall", t6, t7))
+        edges = (("rise", "rise", t3 - rise_before * ramp, t4 - fall_before * ramp),
+                 ("rise", "fall", t6 - rise_before * ramp, t7))
         lines += decks.point_measures(i, j, enable, in_threshold, output, out_level, edges, t7, supplies)
     lines += ["quit", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -224,20 +409,21 @@ def _step(*ramps):
     return max(0.005, min(min(ramps) / 10, 0.05))
 
 
-def constraint_circuit(cell, corner, edge, pdk_root):
+def constraint_circuit(cell, corner, edge, pdk_root, timing):
     """The latch with its enable closing once, or the flip-flop with its clock rising once, and its data pin
-    moving once, each edge timed by a parameter"""
+    moving once, each edge timed by a parameter; each clock pin moves as timing gives"""
     latch, vdd = cell.latch, corner.vdd
     closing = "rising" if latch.flipflop else "falling"
     lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} setup and hold of {latch.data} {edge} against "
                                                f"{latch.enable} {closing}, at {corner.name}")
     lines.append(f".param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load={LIGHT_LOAD:.6g}")
     before, after = (0, 1) if latch.flipflop else (1, 0)
-    lines.append(f"vunit unit 0 pwl(0 {before} {{(tclock - cramp / 2) * 1e-9}} {before} "
-                 f"{{(tclock + cramp / 2) * 1e-9}} {after})")
+    for pin in latch.clocks:
+        steps = _pwl_points(timing.edge(pin, latch.flipflop), "tclock", "cramp", before, after, " * 1e-9")
+        lines.append(f"vunit_{pin.lower()} unit_{pin.lower()} 0 pwl(0 {before} {' '.join(steps)})")
     _clock_sources(cell, vdd, lines)
     old, new = data_levels(edge, vdd)
-    lines += initial_state(cell, vdd - old) + shunts(cell)
+    lines += initial_state(cell, vdd - old) + shunts()
     data = latch.data.lower()
     lines.append(f"v{data} {data} 0 pwl(0 {old:.6g} {{(tdata - dramp / 2) * 1e-9}} {old:.6g} "
                  f"{{(tdata + dramp / 2) * 1e-9}} {new:.6g})")
@@ -246,22 +432,31 @@ def constraint_circuit(cell, corner, edge, pdk_root):
     return "\n".join(lines)
 
 
-def pulse_circuit(cell, corner, pdk_root):
+def pulse_circuit(cell, corner, pdk_root, timing):
     """The latch closed on old data, which then changes, and opened by one pulse of parameter width. A
     flip-flop starts holding the old data with CLK low (high = 1) or high (high = 0), its data changes, and
     one pulse of CLK to the other level and back must bring the new data to Q: a high pulse opens the slave
-    on the master's new data, a low pulse opens the master, whose data the slave then takes."""
+    on the master's new data, a low pulse opens the master, whose data the slave then takes. Each clock pin
+    moves as timing gives."""
     latch, vdd = cell.latch, corner.vdd
     lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} pulse width of {latch.enable}, at {corner.name}")
-    # A pulse shorter than its ramp is a triangle that does not reach the open level
-    lines.append(f".param topen=3 width=1 cramp=0.1 tdata=1 old=0 new={vdd:.6g} high=1 load={LIGHT_LOAD:.6g}")
-    clamp = lambda start: f"min(1, max(0, (time - ({start}) * 1e-9) / (cramp * 1e-9)))"
-    pulse = f"({clamp('topen - cramp / 2')} - {clamp('topen + max(width, 0) - cramp / 2')})"
-    if latch.flipflop:
-        lines.append(f"bunit unit 0 v = 1 - high + (2 * high - 1) * {pulse}")
-        lines += initial_state(cell, f"{vdd:.6g} - old") + shunts(cell)
-    else:
-        lines.append(f"bunit unit 0 v = 1 - {clamp(FIRST_EDGE)} + {pulse}")
+    # A pulse shorter than its ramp is a triangle that does not reach the open level. A pin whose closing
+    # edge comes before its opening one takes no pulse.
+    lines.append(f".param topen=3 width=1 cramp=0.1 tdata=1 old=0 new={vdd:.6g} high=1 first={FIRST_EDGE:g} "
+                 f"load={LIGHT_LOAD:.6g}")
+
+    for pin in latch.clocks:
+        rising, falling = timing.edge(pin, True), timing.edge(pin, False)
+        close = "topen + max(width, 0)"
+        high_pulse = f"max(0, {_shaped(rising, 'topen', 'cramp')} - {_shaped(falling, close, 'cramp')})"
+        if latch.flipflop:
+            # A high pulse opens on CLK rising and a low pulse on CLK falling
+            low_pulse = f"max(0, {_shaped(falling, 'topen', 'cramp')} - {_shaped(rising, close, 'cramp')})"
+            unit = f"high * {high_pulse} + (1 - high) * (1 - {low_pulse})"
+        else:
+            unit = f"1 - {_shaped(falling, 'first', 'cramp')} + {high_pulse}"
+        lines.append(f"bunit_{pin.lower()} unit_{pin.lower()} 0 v = {unit}")
+    lines += initial_state(cell, f"{vdd:.6g} - old") + shunts()
     _clock_sources(cell, vdd, lines)
     data = latch.data.lower()
     lines.append(f"v{data} {data} 0 pwl(0 {{old}} {{(tdata - {DATA_RAMP / 2:.6g}) * 1e-9}} {{old}} "
@@ -281,32 +476,38 @@ def _judged(cell, vdd, storage, times, waves, kept, timescale):
                              (out_low, out_high), 0.0 if high else vdd, (0.0, vdd), timescale)
 
 
-def constraint_run(session, cell, vdd, storage, kind, edge, offset, dramp, cramp, load):
+def constraint_run(session, cell, vdd, storage, kind, edge, offset, dramp, cramp, load, timing):
     """Outcome of one setup or hold run: the data edge offset ns before (setup) or after (hold) the enable's
     closing edge, between their 50% crossings"""
+    pins, rising = cell.latch.clocks, cell.latch.flipflop
     gap = -offset if kind == "setup" else offset
-    clock = max(FIRST_EDGE + cramp / 2, FIRST_EDGE + dramp / 2 - gap)
+    clock = max(FIRST_EDGE + timing.before(pins, rising) * cramp, FIRST_EDGE + dramp / 2 - gap)
     data = clock + gap
-    stop = max(clock + cramp / 2, data + dramp / 2) + JUDGE_AFTER
+    stop = max(clock + timing.after(pins, rising) * cramp, data + dramp / 2) + JUDGE_AFTER
     times, waves = session.transient({"tclock": clock, "tdata": data, "dramp": dramp, "cramp": cramp, "load": load},
-                                     stop, _step(dramp, cramp), _vectors(cell, storage))
+                                     stop, _step(dramp, cramp * timing.shortest(pins, rising)),
+                                     _vectors(cell, storage))
     old, new = data_levels(edge, vdd)
     return _judged(cell, vdd, storage, times, waves, new if kind == "setup" else old, _timescale(dramp, cramp))
 
 
-def pulse_run(session, cell, vdd, storage, new, width, cramp, high=1, load=LIGHT_LOAD):
+def pulse_run(session, cell, vdd, storage, new, width, cramp, timing, high=1, load=LIGHT_LOAD):
     """Outcome of one pulse of the enable, width ns between its 50% crossings, that must take new data; for a
     flip-flop a pulse of its clock to the given level and back. The load on the output is in pF."""
-    data = FIRST_EDGE + cramp + 0.3 + DATA_RAMP / 2
+    pins = cell.latch.clocks
+    opens_rising = bool(high) or not cell.latch.flipflop
+    # The latch closes first at first, where the reference pin crosses 50%
+    first = FIRST_EDGE + timing.before(pins, False) * cramp
+    data = first + timing.after(pins, False) * cramp + 0.3 + DATA_RAMP / 2
     # A flip-flop's master takes the new data before a high pulse, so the pulse times the slave alone
     settle = SETTLE["flipflop"] if cell.latch.flipflop else 0.3
-    opening = data + DATA_RAMP / 2 + settle + cramp / 2
-    stop = opening + max(width, 0) + cramp / 2 + JUDGE_AFTER
+    opening = data + DATA_RAMP / 2 + settle + timing.before(pins, opens_rising) * cramp
+    stop = opening + max(width, 0) + timing.after(pins, not opens_rising) * cramp + JUDGE_AFTER
     levels = (0.0, vdd) if new else (vdd, 0.0)
+    fastest = min(timing.shortest(pins, True), timing.shortest(pins, False))
     times, waves = session.transient({"topen": opening, "width": width, "cramp": cramp, "tdata": data,
-                                      "old": levels[0], "new": levels[1], "high": high, "load": load}, stop,
-                                     _step(cramp),
-                                     _vectors(cell, storage))
+                                      "old": levels[0], "new": levels[1], "high": high, "first": first,
+                                      "load": load}, stop, _step(cramp * fastest), _vectors(cell, storage))
     return _judged(cell, vdd, storage, times, waves, levels[1], _timescale(cramp))
 
 
@@ -322,7 +523,7 @@ def _search(session, label, point, evaluate, prediction, slope):
         raise decks.CharacteriseError(f"{session.source}: {label} at point {point}: {error}") from None
 
 
-def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, report):
+def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, report, timing):
     """Setup and hold tables of one data edge, searched point by point in one ngspice session; on the rising
     edge also setup at the rated load. Hold starts from its neighbours' holds, and setup from minus the hold
     of its point, moved by the sum of setup and hold that its neighbours showed, since both limits come from
@@ -334,12 +535,12 @@ def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, repo
     slopes = {"setup": None, "hold": None}
     sums = {}
     rated = None
-    with decks.Session(constraint_circuit(cell, corner, edge, pdk_root), folder, pdk_root) as session:
+    with decks.Session(constraint_circuit(cell, corner, edge, pdk_root, timing), folder, pdk_root) as session:
         def point_search(kind, point, prediction, load=LIGHT_LOAD):
             dramp, cramp = _ramps(slews[point[0]], slews[point[1]])
             started = time.monotonic()
             result = _search(session, f"{kind} {edge}", point, lambda offset: constraint_run(
-                session, cell, vdd, storage, kind, edge, offset, dramp, cramp, load), prediction, slopes[kind])
+                session, cell, vdd, storage, kind, edge, offset, dramp, cramp, load, timing), prediction, slopes[kind])
             seconds[kind] += time.monotonic() - started
             return result
 
@@ -365,7 +566,7 @@ def constraint_tables(cell, corner, edge, slews, folder, pdk_root, storage, repo
     return found["setup"], found["hold"], {kind: sum(numbers) for kind, numbers in runs.items()}, rated
 
 
-def pulse_tables(cell, corner, slews, folder, pdk_root, judged, report):
+def pulse_tables(cell, corner, slews, folder, pdk_root, judged, report, timing):
     """Shortest pulse that takes each data value, at each enable transition: the latch's open pulse, or a
     flip-flop's high pulse and then its low pulse, each judged on the storage node that judged gives for
     its level"""
@@ -373,7 +574,7 @@ def pulse_tables(cell, corner, slews, folder, pdk_root, judged, report):
     levels = (1, 0) if cell.latch.flipflop else (1,)
     found = {(high, new): {} for high in levels for new in (0, 1)}
     slope = None
-    with decks.Session(pulse_circuit(cell, corner, pdk_root), folder, pdk_root) as session:
+    with decks.Session(pulse_circuit(cell, corner, pdk_root, timing), folder, pdk_root) as session:
         for high in levels:
             for new in (0, 1):
                 started, runs = time.monotonic(), 0
@@ -385,7 +586,7 @@ def pulse_tables(cell, corner, slews, folder, pdk_root, judged, report):
                         prediction = found[(high, 1 - new)][point]
                     result = _search(session, f"pulse {'high' if high else 'low'} {new}", point,
                                      lambda width: pulse_run(session, cell, vdd, judged[high], new, width, cramp,
-                                                             high),
+                                                             timing, high),
                                      prediction, slope)
                     found[(high, new)][point] = result.passing
                     runs += result.runs
@@ -401,8 +602,8 @@ def pulse_tables(cell, corner, slews, folder, pdk_root, judged, report):
             point = (0, RATED_POINT[1])
             cramp, = _ramps(slews[point[1]])
             rated = max(_search(session, f"pulse high {new} at the rated load", point,
-                                lambda width: pulse_run(session, cell, vdd, judged[1], new, width, cramp, 1,
-                                                        RATED_LOAD), found[(1, new)][point], slope).passing
+                                lambda width: pulse_run(session, cell, vdd, judged[1], new, width, cramp, timing,
+                                                        1, RATED_LOAD), found[(1, new)][point], slope).passing
                         for new in (0, 1))
             light = max(found[(1, new)][point] for new in (0, 1))
             report(f"damask: {corner.name} {cell.name} high pulse at point {point}: {rated:.4f} ns with "
@@ -582,11 +783,11 @@ def when(state, data_pin, clocks, flipflop=False):
     return " & ".join(parts)
 
 
-def submit(pool, cell, corner, folder, pdk_root, report):
-    """Queue every constraint, pulse-width and pin-charge run of a latch or flip-flop at one corner. A
-    flip-flop's master decides at the clock edge, so setup, hold and the low pulse judge its storage node,
-    where the margin shrinks smoothly towards the limit; the slave only follows it. The high pulse opens the
-    slave on settled data and judges the slave's node."""
+def submit(pool, cell, corner, folder, pdk_root, report, timing):
+    """Queue every constraint, pulse-width and pin-charge run of a latch or flip-flop at one corner, its clock
+    pins timed as timing gives. A flip-flop's master decides at the clock edge, so setup, hold and the low
+    pulse judge its storage node, where the margin shrinks smoothly towards the limit; the slave only follows
+    it. The high pulse opens the slave on settled data and judges the slave's node."""
     storage = storage_net(cell.netlist, cell.name, cell.latch.storage)
     master = storage_net(cell.netlist, cell.name, cell.latch.master) if cell.latch.flipflop else storage
     slews = CONSTRAINT_SLEWS
@@ -598,9 +799,9 @@ def submit(pool, cell, corner, folder, pdk_root, report):
     futures = {}
     for edge in ("rise", "fall"):
         futures[edge] = timed(f"setup_hold_{edge}", lambda where, edge=edge: constraint_tables(
-            cell, corner, edge, slews, where, pdk_root, master, report))
+            cell, corner, edge, slews, where, pdk_root, master, report, timing))
     futures["pulse"] = timed("pulse", lambda where: pulse_tables(cell, corner, slews, where, pdk_root,
-                                                                 {1: storage, 0: master}, report))
+                                                                 {1: storage, 0: master}, report, timing))
     deck = pins_deck(cell, corner, PIN_SLEW, pdk_root)
     futures["pins"] = timed("clock_pins", lambda where: parse_pins(decks.run_deck(deck, where, pdk_root), cell,
                                                                    corner.vdd, where / "deck.sp"))

@@ -560,9 +560,10 @@ CLK = 1, and crossed (CKN to CKNB, CKNB to CKN, CKP to CKPB, CKPB to CKP)
 for one open while CLK = 0.
 
 The latch expects CKNB and CKPB from the same driver as CKN and CKP. Its
-Liberty and its sign-off take CKNB and CKPB as the complements of CKN and CKP,
-each on its own swing, so the timing holds only where the four pins come
-from one driver's lines.
+Liberty times each clock pin as the driver's line of the same name moves at
+the driver's rated load, so its timing holds for the straight latch on one
+driver's lines. A crossed latch's timing differs (see Timing on the
+driver's lines).
 
 .. list-table::
    :header-rows: 1
@@ -634,8 +635,10 @@ CKP at tt and 27 C, holding 0 or 1, so each PMOS pin takes 0.94 to 1.00 of
 its partner's charge (``signoff sim`` of a pin-charge deck on the extracted
 latch at both corners).
 
-The characteriser drives the four clock pins together, each on its own
-swing, and states the swings in ``input_voltage`` groups. The figures below
+The characteriser drives each clock pin on its own swing, shaped and placed
+as the driver's line at its rated load (characterisation guide, section
+Clock pins on the driver's lines), and states the swings in
+``input_voltage`` groups. The figures below
 come from the committed Liberty, read at a slew of 0.1 ns and a load of
 25 fF, with the constraints at 0.2 ns on both pins. The kit's
 ``sg13g2_dlhq_1`` at 1.2 V and 25 C stands beside it for comparison.
@@ -648,24 +651,24 @@ come from the committed Liberty, read at a slew of 0.1 ns and a load of
      - slow, 3.0 V, 125 C
      - ``sg13g2_dlhq_1``, 1.2 V, 25 C
    * - CKN (GATE) to Q, rise and fall (ps)
-     - 426, 730
-     - 691, 1093
+     - 446, 674
+     - 713, 1066
      - 256, 256
    * - D to Q, rise and fall (ps)
      - 386, 709
      - 653, 1092
      - 282, 251
    * - Setup and hold of D rising (ps)
-     - 297, -279
-     - 470, -430
+     - 297, -276
+     - 461, -424
      - not compared
    * - Setup and hold of D falling (ps)
-     - 556, -546
-     - 784, -770
+     - 603, -597
+     - 820, -818
      - not compared
    * - Shortest open pulse (ps)
-     - 619
-     - 852
+     - 542
+     - 830
      - not compared
    * - CKN and D capacitance (fF)
      - 2.56, 5.82
@@ -673,7 +676,7 @@ come from the committed Liberty, read at a slew of 0.1 ns and a load of
      - 2.28, 2.28
    * - Energy of Q rise plus fall from CKN (fJ)
      - 383
-     - 299
+     - 298
      - 26.7
    * - Leakage, leakiest state (pW)
      - 2.31
@@ -747,7 +750,8 @@ split clocks of the half-swing driver. It captures D on CLK rising, when CKN
 and CKP rise to their high levels and CKNB and CKPB fall to their low
 levels. The master is open while CLK = 0 and the slave while CLK = 1. Like
 the latch, it has no HVDD pin, expects all four clock pins from one
-driver's lines of the same names, and holds its timing only there.
+driver's lines of the same names, and its Liberty times the pins as those
+lines move at the driver's rated load.
 
 .. list-table::
    :header-rows: 1
@@ -835,28 +839,28 @@ stands beside it. It also has a reset.
      - slow, 3.0 V, 125 C
      - ``sg13g2_dfrbpq_1``, 1.2 V, 25 C
    * - CKN (CLK) to Q, rise and fall (ps)
-     - 433, 697
-     - 702, 1041
+     - 453, 641
+     - 724, 1013
      - 265, 251
    * - Setup and hold of D rising (ps)
-     - 277, -277
-     - 444, -442
+     - 356, -353
+     - 514, -513
      - not compared
    * - Setup and hold of D falling (ps)
-     - 463, -461
-     - 628, -626
+     - 430, -428
+     - 610, -609
      - not compared
    * - Shortest high and low pulse (ps)
-     - 605, 541
-     - 807, 717
+     - 526, 585
+     - 782, 887
      - not compared
    * - CKN and D capacitance (fF)
      - 5.89, 4.65
      - 5.64, 4.56
      - 2.77, 1.42
    * - Energy of Q rise plus fall from CKN (fJ)
-     - 387
-     - 301
+     - 386
+     - 299
      - 51.2
    * - Leakage, leakiest state (pW)
      - 3.75
@@ -872,6 +876,177 @@ master decides when its input inverter closes. The D capacitance is the
 mean of the master open (CLK low) and closed (CLK high), whose ranges run
 from 3.43 to 5.79 fF at the typical corner. The derate bench of the
 latch's section has not been run on the flip-flop.
+
+Timing on the driver's lines
+----------------------------
+
+The ``seqtiming`` bench checks the Liberty of the flip-flop and the latch
+against the cells on the driver's own lines. The extracted driver drives its
+rated load, the clock pins of about 32 flip-flops and 10 fF of wire on each
+line, with HVDD made on 23 slices and CLK from an ideal 0.1 ns edge through
+``damask_inv_1`` and ``damask_inv_4`` at 50 MHz. On the same lines sit four
+flip-flops, four latches connected straight and four crossed, as
+``hsreg8``'s master takes them, each with D through a ``damask_inv_1`` and
+25 fF on Q. The bench searches each cell's setup and hold of D rising and
+falling together, by bisection to 1.2 ps, and times CKN to Q on earlier
+edges. A setup or hold run passes where Q ends on the wanted bit and
+crosses half its swing at most once. The bench reads the committed Liberty
+at the slews that the run gives, and a figure matches where it lies within
+the larger of 5% and 2 ps of the table's. A crossed latch is read against
+its CKN pin, which carries the CKNB line.
+
+The figures below come from the whole run of ``signoff run
+signoff/damask.toml`` on the tree that wrote the committed Liberty. The run
+gave D slews of 40 to 62 ps and CKN slews of 0.45 to 0.65 ns on CLK falling
+and 0.76 to 1.14 ns on CLK rising.
+
+.. list-table:: Flip-flop
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt, bench
+     - tt, Liberty
+     - ss, bench
+     - ss, Liberty
+   * - Setup of D rising
+     - 756
+     - 785
+     - 1217
+     - 1264
+   * - Setup of D falling
+     - 573
+     - 599
+     - 897
+     - 908
+   * - Hold of D rising
+     - -758
+     - -794
+     - -1224
+     - -1256
+   * - Hold of D falling
+     - -565
+     - -594
+     - -887
+     - -907
+   * - CKN to Q rise
+     - 767
+     - 770
+     - 1312
+     - 1309
+   * - CKN to Q fall
+     - 548
+     - 552
+     - 1150
+     - 1148
+   * - Largest gap, in allowed gaps
+     - 0.99
+     -
+     - 0.75
+     -
+
+.. list-table:: Latch, straight
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt, bench
+     - tt, Liberty
+     - ss, bench
+     - ss, Liberty
+   * - Setup of D rising
+     - 397
+     - 395
+     - 651
+     - 659
+   * - Setup of D falling
+     - 747
+     - 771
+     - 1129
+     - 1137
+   * - Hold of D rising
+     - -395
+     - -374
+     - -649
+     - -631
+   * - Hold of D falling
+     - -736
+     - -765
+     - -1112
+     - -1136
+   * - CKN to Q rise
+     - 764
+     - 767
+     - 1309
+     - 1300
+   * - CKN to Q fall
+     - 584
+     - 588
+     - 1205
+     - 1205
+   * - Largest gap, in allowed gaps
+     - 1.12
+     -
+     - 0.56
+     -
+
+.. list-table:: Latch, crossed
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt, bench
+     - tt, Liberty
+     - ss, bench
+     - ss, Liberty
+   * - Setup of D rising
+     - 408
+     - 399
+     - 663
+     - 666
+   * - Setup of D falling
+     - 293
+     - 778
+     - 440
+     - 1146
+   * - Hold of D rising
+     - -402
+     - -379
+     - -650
+     - -638
+   * - Hold of D falling
+     - -292
+     - -774
+     - -439
+     - -1146
+   * - CKN to Q rise
+     - 791
+     - 799
+     - 1369
+     - 1378
+   * - CKN to Q fall
+     - 1027
+     - 571
+     - 1901
+     - 1220
+   * - Largest gap, in allowed gaps
+     - 15.99
+     -
+     - 12.34
+     -
+
+The flip-flop and the straight latch match the Liberty, except the straight
+latch's hold of D rising at the typical corner. That hold is 21 ps shorter
+on the lines than in the table, 1.12 allowed gaps, on the safe side. The
+table is searched with 1 fF on Q, where a late D edge sends Q a larger
+glitch, and it is read between clock slews of 0.2 and 0.8 ns. The crossed
+latch's D-falling setup and hold and its Q fall do not match. Crossed, the
+latch's CKN pin carries the CKNB line, which leads CKN on CLK rising, where
+the table takes its CKN pin as the line that crosses last. A timer on the
+committed Liberty therefore overstates the crossed latch's setup of D
+falling by 0.49 ns (typical) and 0.71 ns (slow), understates its hold of D
+falling by as much, and understates its CLK-falling delay to Q falling by
+0.46 ns (typical) and 0.68 ns (slow). Both rows stand on
+``signoff/pending``. The bench took about 146 s of one core at each corner
+(``signoff sim`` of the bench at both corners side by side, with other runs
+on the machine).
 
 Timing, power and leakage
 -------------------------

@@ -186,8 +186,9 @@ A cell whose recipe has a ``[latch]`` table is characterised as a latch. The
 table names the enable pin (CKN), the data pin (D), the output (Q), the
 schematic's storage node (S) and the level of each clock pin that opens the
 latch. The recipe's ``[swing]`` table gives each clock pin its own swing.
-The four clock pins move together in every run, as the driver's lines do,
-and all times are taken from CKN.
+Each clock pin moves as the driver's line of the same name does at the
+driver's rated load (see Clock pins on the driver's lines), and all times
+are taken from CKN's 50% crossing.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +221,81 @@ and all times are taken from CKN.
        either D, each closed state started from its bit by a node set
 
 The constraint indices are 0.05, 0.2, 0.8 and 3.2 ns on both axes.
+
+Clock pins on the driver's lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The latch and the flip-flop take their four clock pins from one
+``damask_hsdrv_1``, and the driver does not move its lines together. It
+makes CKNB and CKPB from CLK and CKN and CKP from the output of its input
+inverter, and the weak edges of each half-swing stage take longer than the
+strong ones. So before any latch or flip-flop run, ``make lib`` runs the
+extracted driver at its rated load at each corner and takes each line's
+edges from it. The run is the deck that ``sequential.line_deck`` writes:
+
+* CLK comes from an ideal 0.1 ns edge at 50 MHz through ``damask_inv_1``
+  and ``damask_inv_4``;
+* each line carries the clock pins of 32 extracted ``damask_c2dff_1`` and
+  10 fF of wire;
+* HVDD is made on 23 ``damask_hscap_1`` slices;
+* the third cycle's edges are taken.
+
+Each line's edge on CLK rising and on CLK falling becomes a shape: the times
+at which it passes 2, 5, 10, 20, 35, 50, 65, 80, 90, 95 and 98% of its move
+between its settled levels, closed at 0 and 100% along the first and last
+segments. Times count from CKN's 50% crossing on the same CLK edge. Every
+latch and flip-flop deck drives each clock pin with its line's shape on its
+own swing, stretched in time by the table's clock slew over CKN's own 20% to
+80% time at the rated load. At the rated load's clock slew the pins thus
+move as the driver moves them. The log names each line's 50% crossing
+against CKN's and its 20% to 80% time against CKN's. In the run of ``make
+lib`` that wrote the committed Liberty these were as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Corner
+     - CKN 20% to 80%
+     - CKNB
+     - CKP
+     - CKPB
+   * - CLK rising
+     - typical
+     - 0.739 ns
+     - -0.386 ns, x0.61
+     - +0.139 ns, x1.20
+     - -0.396 ns, x0.59
+   * - CLK rising
+     - slow
+     - 1.100 ns
+     - -0.626 ns, x0.58
+     - +0.180 ns, x1.27
+     - -0.418 ns, x0.80
+   * - CLK falling
+     - typical
+     - 0.443 ns
+     - -0.001 ns, x1.93
+     - +0.064 ns, x0.98
+     - +0.102 ns, x2.10
+   * - CLK falling
+     - slow
+     - 0.639 ns
+     - +0.026 ns, x2.02
+     - +0.324 ns, x1.35
+     - +0.146 ns, x2.26
+
+On CLK rising CKNB and CKPB cross their midpoints 0.39 to 0.63 ns before
+CKN. The flip-flop's master closes its NMOS side on CKNB, so its setup of D
+rising grows by about that much, and its slave opens its PMOS side on CKPB,
+so Q falls earlier. The tables hold for cells whose pins take the driver's
+lines of the same names. A latch on crossed lines, as ``hsreg8``'s master
+takes them, sees other offsets, which its Liberty does not describe (cell
+datasheet, section Timing on the driver's lines).
+
+Where each pin has a source of its own, the latch's first operating point
+at the typical corner met a singular matrix, so the latch's timing decks
+tie every node to ground through 1 Tohm, as the flip-flop's do.
 
 When a constraint point passes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -289,103 +365,70 @@ point with 100 fF on Q, the rated load, and stops if that needs more than
 the table's value plus the search's resolution of 2 ps. Hold is not
 repeated, since a heavier Q only filters a glitch, so the light load gives
 the longer hold (design review, finding 19). In the run of ``make lib``
-that wrote the committed Liberty, the rated load needed 0.290 ns against the
-table's 0.297 ns at the typical corner, and 0.457 ns against 0.470 ns at
+that wrote the committed Liberty, the rated load needed 0.289 ns against the
+table's 0.298 ns at the typical corner, and 0.447 ns against 0.461 ns at
 the slow one, because the storage node, not Q, feeds the feedback.
 
 Cost of the search
 ~~~~~~~~~~~~~~~~~~
 
 ``make lib`` prints the number of transients and the time of each
-constraint table. In the run of the latch alone on two cores (``damask lib
-damask_c2latch_1 --jobs 2`` under ``taskset`` on two otherwise idle cores),
-the tables took these transients. ``make lib`` gives the same counts, since
-the search is deterministic.
+constraint table, and the counts are the same in every run, since the search
+is deterministic. The run of ``make lib`` that wrote the committed Liberty
+(eight workers) gave these counts.
 
 .. list-table::
    :header-rows: 1
 
    * - Table
-     - ``typ_3p30V_27C``
-     - ``slow_3p00V_125C``
+     - latch, ``typ_3p30V_27C``
+     - latch, ``slow_3p00V_125C``
+     - flip-flop, ``typ_3p30V_27C``
+     - flip-flop, ``slow_3p00V_125C``
    * - hold of D rising
-     - 89
      - 97
+     - 115
+     - 123
+     - 119
    * - setup of D rising
-     - 77
-     - 85
+     - 79
+     - 90
+     - 70
+     - 62
    * - hold of D falling
-     - 109
-     - 112
+     - 124
+     - 133
+     - 150
+     - 141
    * - setup of D falling
-     - 85
-     - 73
+     - 76
+     - 77
+     - 63
+     - 57
    * - transients a point, over the four tables
-     - 5.6
-     - 5.7
-   * - pulse width taking 0, 4 points
-     - 50
-     - 44
-   * - pulse width taking 1, 4 points
-     - 42
-     - 47
+     - 5.9
+     - 6.5
+     - 6.3
+     - 5.9
+   * - pulse taking 0 and 1, 4 points each
+     - 44, 49
+     - 61, 52
+     - high 49, 43; low 50, 54
+     - high 55, 46; low 54, 60
 
 The architecture asks for three transients a point or fewer, and this
 stands open on ``signoff/pending``. ``make lib`` also prints each point's
 transients. In that run the nine points of a table that have three searched
-neighbours took 4.2 a point at the typical corner and 4.1 at the slow one,
-the six other points of the first row and column 6.9 and 6.8, and the first
-point of a table, which starts from the first bracket, 5 to 21. Near a setup
-limit the margin steps from one side to the other within the resolution,
-because the latch hangs between its states only over a small fraction of a
-picosecond, so the last runs halve the bracket.
+neighbours took 4.8 to 5.9 a point, the six other points of the first row
+and column 6.2 to 7.1, and the first point of a table, which starts from
+the first bracket, 3 to 21. Near a setup limit the margin steps from one
+side to the other within the resolution, because the latch hangs between
+its states only over a small fraction of a picosecond, so the last runs
+halve the bracket.
 
-The latch's characterisation at both corners took 184 s on two cores in
-that run. The same command on the tree before this search, run just before
-it on the same two cores, took 445 s. That search halved a bracket in an
-ngspice control loop, took 10.9 transients a point at the typical corner and
-11.5 at the slow one, and 100 and 102 for the pulse widths. Each constraint
-run now also starts its earlier edge 0.3 ns after the operating point
-instead of at 12 ns, which shortens every transient.
-
-The flip-flop's runs at both corners took 541 s of one core in CI on two
-cores (a clean clone, ``.ci/run`` under ``taskset`` on two idle cores,
-where ``make lib`` characterised the library on two workers in 726 s). Its
-tables took these transients, the same counts as in every other run of
-``make lib``, since the search is deterministic. A constraint transient took
-about 0.37 s.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Table
-     - ``typ_3p30V_27C``
-     - ``slow_3p00V_125C``
-   * - hold of D rising
-     - 111
-     - 117
-   * - setup of D rising
-     - 67
-     - 62
-   * - hold of D falling
-     - 127
-     - 127
-   * - setup of D falling
-     - 58
-     - 59
-   * - transients a point, over the four tables
-     - 5.7
-     - 5.7
-   * - high pulse taking 0 and 1, 4 points each
-     - 53, 41
-     - 49, 43
-   * - low pulse taking 0 and 1, 4 points each
-     - 51, 43
-     - 46, 46
-
-The slowest runs were each data edge's setup and hold session (59 to
-67 s), the pulse session (56 and 70 s) and the CKN to Q table (58 and
-69 s).
+The slowest sessions of that run were the flip-flop's pulse session (82 and
+92 s), its setup and hold sessions (55 to 66 s) and its CKN to Q table (48
+and 50 s), each on one worker beside seven others.
 
 How ``signoff`` checks the latch and the flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -395,10 +438,21 @@ signal clock pins of the latch and the flip-flop in ``signoff/latch.toml``
 and ``signoff/flipflop.toml``, with ``levels`` on their own swings and ``legal = "!(CKN ^ CKP)"``, and CKNB
 and CKPB are ``bias = "open"`` pins that the configuration's ``fixture``
 drives as their ideal complements (CKNB = VDD/2 - CKN, CKPB = 3/2 VDD -
-CKP). In this form
-``signoff`` simulates setup, hold and pulse width of both cells as the
-characteriser takes them. The latch's Verilog model opens on CKN and CKP,
-and the flip-flop's captures when both rise.
+CKP). The latch's Verilog model opens on CKN and CKP, and the flip-flop's
+captures when both rise.
+
+A fixture only follows the pins that ``signoff`` moves, so it cannot make
+CKNB and CKPB lead CKN as the driver's lines do, and ``signoff`` moves CKN
+on a straight ramp. Its ``arcs`` check therefore simulates both cells on
+four pins that move together, which the tables no longer describe, and
+fails them: in ``signoff run signoff/sequential.toml --only models`` on
+the tree that wrote the committed Liberty, 12 of 78 items, among them the
+flip-flop's CKN to Q fall at a clock slew of 0.2 ns, 439 ps in the table
+against 552 ps in its run. These items stand on ``signoff/pending`` under
+reasons that begin with ``tool:``. The ``seqtiming`` bench stands in for
+them. It compares the tables with both cells on the driver's own lines (cell
+datasheet, section Timing on the driver's lines). ``signoff``'s ``liberty``
+and ``logic`` checks still judge both cells.
 
 ``signoff`` gives a bias pin no swing, so it does not check the capacitance
 of CKNB and CKPB. ``tests/test_sequential.py`` compares both with a

@@ -29,8 +29,9 @@ characteriser, the block flow with
 ``hsreg8``, ``kojima16`` and their extracted clock networks, the ``drive``,
 ``keeper``, ``midrail``, ``midrail_least``, ``charge``, ``charge_routed``,
 ``charge_kojima16``, ``blockrail``, ``blockrail_kojima16``, ``clockstop``,
-``clockstop_dc``, ``ratio``, ``edges`` and ``clockpower`` benches, the
-clock-net check, and the unbalanced-capacitor and inner-clock-pair faults.
+``clockstop_dc``, ``ratio``, ``edges``, ``clockpower`` and ``seqtiming``
+benches, the clock-net check, and the unbalanced-capacitor, inner-clock-pair
+and pins-together faults.
 So findings 1, 2, 3, 4, 5, 7, 8, 9, 10, 12, 13, 14, 15, 16, 17, 19, 20, 21,
 22, 23, 24 and 25 are covered, findings 6, 11 and 18 in part, and the
 others not yet. The status column names the part whose issue
@@ -679,3 +680,17 @@ by reading the plan, the lock, ``signoff help`` and the project.
        (characterisation guide, section Cost of the search), and the whole
        library 726 s on two workers, about 1,450 s of one core against the
        1,700 s line.
+
+Found after the reviews
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20
+
+   * - Finding
+     - Status
+   * - The sequential tables took four clock pins moving together, but CKNB
+       and CKPB lead CKN by 0.39 to 0.63 ns.
+     - Built. Each pin takes its line's shape, and ``seqtiming`` checks the
+       tables.

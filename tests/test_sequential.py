@@ -13,6 +13,7 @@ from damask.function import Function
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 BUILT_TYPICAL = ROOT / "build" / "lib" / "damask_typ_3p30V_27C.lib"
+BUILT_LINES = ROOT / "build" / "characterise" / "typ_3p30V_27C" / "damask_hsdrv_1" / "lines" / "lines.txt"
 EXTRACTED = ROOT / "build" / "extracted"
 LATCH = sequential.Latch("CKN", "D", "Q", "S", {"CKN": 1, "CKNB": 0, "CKP": 1, "CKPB": 0})
 LEVELS = {"CKN": (0, "vdd/2"), "CKNB": (0, "vdd/2"), "CKP": ("vdd/2", "vdd"), "CKPB": ("vdd/2", "vdd")}
@@ -125,27 +126,125 @@ def test_flipflop_has_its_clock_arc_alone(tmp_path):
 
 
 CORNER = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
+TOGETHER = sequential.LineTiming.together(sequential.LINES)
+
+# Made-up lines, each on a straight ramp: on CLK rising CKNB crosses 50% four
+# ramps before CKN with an edge 0.6 ramps long and CKP one ramp after it; on
+# CLK falling CKPB crosses two ramps after CKN with an edge two ramps long
+def ramp(centre, length=1.0):
+    return ((centre - length / 2, 0.0), (centre + length / 2, 1.0))
+
+
+SKEWED = sequential.LineTiming({
+    ("CKN", True): ramp(0), ("CKNB", True): ramp(-4, 0.6), ("CKP", True): ramp(1), ("CKPB", True): ramp(0),
+    ("CKN", False): ramp(0), ("CKNB", False): ramp(0), ("CKP", False): ramp(0), ("CKPB", False): ramp(2, 2),
+})
 
 
 @pytest.mark.parametrize("edge, stored", [("rise", "3.3"), ("fall", "0")])
 def test_flipflop_constraint_run_starts_holding_the_old_bit_and_raises_its_clock(tmp_path, edge, stored):
-    deck = sequential.constraint_circuit(flipflop_cell(tmp_path), CORNER, edge, "/pdk").splitlines()
-    assert "vunit unit 0 pwl(0 0 {(tclock - cramp / 2) * 1e-9} 0 {(tclock + cramp / 2) * 1e-9} 1)" in deck
+    deck = sequential.constraint_circuit(flipflop_cell(tmp_path), CORNER, edge, "/pdk", TOGETHER).splitlines()
+    assert ("vunit_ckn unit_ckn 0 pwl(0 0 {(tclock + cramp * (-0.5)) * 1e-9} 0 "
+            "{(tclock + cramp * (0.5)) * 1e-9} 1)") in deck
     assert f".nodeset v(x1.m)={{{stored}}} v(x1.s)={{{stored}}}" in deck
     assert ".option rshunt=1e12" in deck
-    assert "bckn ckn_drive 0 v = 0 + (1.65) * v(unit)" in deck
+    assert "bckn ckn_drive 0 v = 0 + (1.65) * v(unit_ckn)" in deck
 
 
-def test_latch_constraint_run_closes_its_enable_with_no_node_set():
-    deck = sequential.constraint_circuit(latch_cell(CASES / "ideal_latch.spice"), CORNER, "rise", "/pdk")
-    assert "vunit unit 0 pwl(0 1 {(tclock - cramp / 2) * 1e-9} 1 {(tclock + cramp / 2) * 1e-9} 0)" in deck
-    assert ".nodeset" not in deck and "rshunt" not in deck
+def test_flipflop_constraint_run_moves_each_pin_on_its_own_edge_of_clk_rising(tmp_path):
+    deck = sequential.constraint_circuit(flipflop_cell(tmp_path), CORNER, "rise", "/pdk", SKEWED).splitlines()
+    assert ("vunit_cknb unit_cknb 0 pwl(0 0 {(tclock + cramp * (-4.3)) * 1e-9} 0 "
+            "{(tclock + cramp * (-3.7)) * 1e-9} 1)") in deck
+    assert ("vunit_ckpb unit_ckpb 0 pwl(0 0 {(tclock + cramp * (-0.5)) * 1e-9} 0 "
+            "{(tclock + cramp * (0.5)) * 1e-9} 1)") in deck
+
+
+def test_latch_constraint_run_closes_its_enable_on_clk_falling_with_no_node_set():
+    deck = sequential.constraint_circuit(latch_cell(CASES / "ideal_latch.spice"), CORNER, "rise", "/pdk", SKEWED)
+    assert ("vunit_ckpb unit_ckpb 0 pwl(0 1 {(tclock + cramp * (1)) * 1e-9} 1 "
+            "{(tclock + cramp * (3)) * 1e-9} 0)") in deck
+    assert ".nodeset" not in deck and "rshunt=1e12" in deck
 
 
 def test_flipflop_pulse_run_pulses_from_either_level(tmp_path):
-    deck = sequential.pulse_circuit(flipflop_cell(tmp_path), CORNER, "/pdk")
-    assert "bunit unit 0 v = 1 - high + (2 * high - 1) * (" in deck
+    deck = sequential.pulse_circuit(flipflop_cell(tmp_path), CORNER, "/pdk", SKEWED)
+    assert "bunit_ckn unit_ckn 0 v = high * max(0, " in deck
+    assert "(1 - high) * (1 - max(0, " in deck
+    assert "(time - (topen + cramp * (-4.3)) * 1e-9) / (cramp * 0.6 * 1e-9)" in deck
     assert ".nodeset v(x1.m)={3.3 - old} v(x1.s)={3.3 - old}" in deck
+
+
+def test_clock_deck_opens_each_window_where_the_first_pin_moves(tmp_path):
+    cell = flipflop_cell(tmp_path)
+    deck = sequential.clock_deck(cell, sequential.clock_arc(cell), CORNER, [(0, 0)], (0.06,), (0.001,), "/pdk",
+                                 SKEWED)
+    lines = deck.splitlines()
+    t3 = float(next(line for line in lines if line.startswith("alterparam t3=")).split("=")[1].rstrip("n"))
+    trigger = next(line for line in lines if line.startswith("meas tran delay1"))
+    assert f"td={t3 - 4.3 * 0.1:.6g}n" in trigger
+    assert "{(t3 + ramp * (-4.3))} 0 {(t3 + ramp * (-3.7))} 1" in deck
+
+
+# Timing of the driver's lines
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_line_timing_takes_the_first_start_and_last_end_in_either_order(order):
+    pins = ["CKN", "CKNB", "CKP"][::order]
+    assert SKEWED.before(pins, True) == pytest.approx(4.3)
+    assert SKEWED.after(pins, True) == pytest.approx(1.5)
+    assert SKEWED.shortest(pins, True) == pytest.approx(0.6)
+    assert SKEWED.before(["CKPB"], False) == 0.0
+
+
+def test_line_timing_of_a_missing_pin_fails():
+    with pytest.raises(CharacteriseError, match="no timing of clock pin CKX"):
+        SKEWED.edge("CKX", True)
+
+
+def made_up_lines(step=0.01):
+    """Waveforms of the four lines over the timed cycle, as line_deck writes them: straight ramps, CKN's
+    taking 1 ns from 42.5 ns on CLK rising and from 52.5 ns on CLK falling. CKNB moves 0.4 ns earlier in
+    half the time on CLK rising, CKP 0.2 ns later, and CKPB 0.3 ns later in twice the time on CLK falling."""
+    def ramp_at(time, start, length):
+        return min(1.0, max(0.0, (time - start) / length))
+
+    rows = []
+    for k in range(int(round(22.0 / step)) + 1):
+        time = 41.0 + k * step
+        ckn = 1.65 * (ramp_at(time, 42.5, 1.0) - ramp_at(time, 52.5, 1.0))
+        cknb = 1.65 * (1 - ramp_at(time, 42.35, 0.5) + ramp_at(time, 52.5, 1.0))
+        ckp = 1.65 + 1.65 * (ramp_at(time, 42.7, 1.0) - ramp_at(time, 52.5, 1.0))
+        ckpb = 3.3 - 1.65 * (ramp_at(time, 42.5, 1.0) - ramp_at(time, 52.3, 2.0))
+        rows.append(f"{time * 1e-9:.9e} {ckn:.6f} {cknb:.6f} {ckp:.6f} {ckpb:.6f}")
+    return "\n".join(rows) + "\n"
+
+
+def test_line_timing_is_read_against_ckn_on_each_edge():
+    timing = sequential.line_timing(made_up_lines(), "lines.txt")
+    assert timing.reference == pytest.approx({True: 0.6, False: 0.6})
+    half = lambda pin, rising: dict((share, time) for time, share in timing.edge(pin, rising))
+    assert half("CKN", True)[0.5] == pytest.approx(0.0, abs=1e-3)
+    assert half("CKNB", True)[0.5] == pytest.approx(-0.4, abs=1e-3)
+    assert half("CKNB", True)[0.8] - half("CKNB", True)[0.2] == pytest.approx(0.3, abs=1e-3)
+    assert half("CKP", True)[0.5] == pytest.approx(0.2, abs=1e-3)
+    assert half("CKPB", False)[0.5] == pytest.approx(0.3, abs=1e-3)
+    assert timing.edge("CKN", True)[0] == pytest.approx((-0.5, 0.0), abs=1e-3)
+    assert timing.edge("CKN", True)[-1] == pytest.approx((0.5, 1.0), abs=1e-3)
+    assert "CKNB -0.400 ns x0.50" in sequential.describe_lines(timing)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace(" 0.000000 ", " bogus "), "cannot read"),
+    (lambda text: "\n".join(line.rsplit(" ", 1)[0] for line in text.splitlines()), "cannot read"),
+    (lambda text: "\n".join(text.splitlines()[:1500]), "do not cover"),
+    (lambda text: "", "do not cover"),
+    (lambda text: "\n".join(reversed(text.splitlines())), "cannot read"),
+    (lambda text: "\n".join(" ".join(line.split()[:3] + ["3.3", line.split()[4]]) for line in text.splitlines()),
+     "CKP does not move"),
+])
+def test_garbled_line_waveforms_fail(change, words):
+    with pytest.raises(CharacteriseError, match=words):
+        sequential.line_timing(change(made_up_lines()), "lines.txt")
 
 
 def test_flipflop_leakage_sets_an_open_master_on_its_data(tmp_path):
@@ -273,7 +372,7 @@ x1 q made_up
 def made_up_search(session, prediction=None, load=sequential.LIGHT_LOAD, slope=None):
     cell = latch_cell()
     evaluate = lambda offset: sequential.constraint_run(session, cell, 3.3, "s", "setup", "rise", offset, 0.1, 0.1,
-                                                        load)
+                                                        load, TOGETHER)
     return sequential._search(session, "setup rise", (0, 0), evaluate, prediction, slope)
 
 
@@ -361,9 +460,31 @@ def test_made_up_node_whose_rated_setup_lies_past_the_bound_stops_the_run(tmp_pa
 
 # Against the built library
 
+def hand_clock_pins(timing):
+    """The four clock pins of the hand-set deck, each edge shaped as the driver's line and placed against
+    CKN's 50% crossing. CKN's edges, straight ramps of 0.333 ns for a 20% to 80% time of 0.2 ns, would begin
+    at 1 and 10 ns on CLK falling and at 4 and 13 ns on CLK rising."""
+    ramp = 0.2 / 0.6
+    levels = {"CKN": (1.65, 0.0), "CKNB": (0.0, 1.65), "CKP": (3.3, 1.65), "CKPB": (1.65, 3.3)}
+    lines = []
+    for pin, (opened, closed) in levels.items():
+        points = [f"0 {opened}"]
+        for start, rising in ((1.0, False), (4.0, True), (10.0, False), (13.0, True)):
+            before, after = (closed, opened) if rising else (opened, closed)
+            for time, share in timing.edge(pin, rising):
+                points.append(f"{start + ramp / 2 + ramp * time:.5f}n {before + (after - before) * share:.5f}")
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
+    return "\n".join(lines)
+
+
 def test_latch_clock_to_q_matches_a_deck_set_by_hand(tmp_path):
     assert BUILT_TYPICAL.is_file(), "run make lib first"
-    hand = handdeck.delays(tmp_path, "latch_clock_delay.sp", EXTRACTED / "damask_c2latch_1.spice")
+    assert BUILT_LINES.is_file(), "run make lib first"
+    timing = sequential.line_timing(BUILT_LINES.read_text(), BUILT_LINES)
+    print(f"driver's lines at typ_3p30V_27C: {sequential.describe_lines(timing)}")
+    found = handdeck.measures(tmp_path, "latch_clock_delay.sp", EXTRACTED / "damask_c2latch_1.spice",
+                              {"CLOCK_PINS": hand_clock_pins(timing)})
+    hand = {edge: found[edge] * 1e9 for edge in ("rise", "fall")}
 
     pin = liberty.read(BUILT_TYPICAL).one("cell", "damask_c2latch_1").one("pin", "Q")
     timing = next(t for t in pin.find("timing") if t.attributes["related_pin"] == "CKN")
@@ -459,3 +580,15 @@ def test_flipflop_cknb_and_ckpb_capacitance_match_a_second_simulation(tmp_path):
         print(f"{pin}: Liberty {stated * 1e3:.4g} fF, hand deck {measured * 1e3:.4g} fF")
         assert agrees(stated, measured)
         assert not agrees(2 * stated, measured)
+
+
+def test_clock_lines_refuse_cells_off_the_drivers_lines(tmp_path):
+    other = sequential.Latch("CKN", "D", "Q", "S", {"CKN": 1, "CKNB": 0})
+    cell = decks.Cell("damask_c2latch_1", PORTS, {"Q": Function("D")}, tmp_path / "latch.spice", dict(LEVELS), {},
+                      {}, other)
+    with pytest.raises(CharacteriseError, match="not the driver's lines"):
+        characterise.clock_lines([CORNER], [cell], tmp_path, "/pdk", 1, print)
+    elsewhere = latch_cell(tmp_path / "one" / "latch.spice"), latch_cell(tmp_path / "two" / "latch.spice")
+    with pytest.raises(CharacteriseError, match="more than one folder"):
+        characterise.clock_lines([CORNER], list(elsewhere), tmp_path, "/pdk", 1, print)
+    assert characterise.clock_lines([CORNER], [], tmp_path, "/pdk", 1, print) == {}

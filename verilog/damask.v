@@ -34,7 +34,7 @@ module damask_c2dff_1 (Q, CKN, CKNB, CKP, CKPB, D);
     state <= D;
   assign Q = state;
   specify
-    (CKN => Q) = (0.475, 0.742);
+    (CKN => Q) = (0.514, 0.629);
   endspecify
 endmodule
 `endcelldefine
@@ -57,7 +57,7 @@ module damask_c2latch_1 (Q, CKN, CKNB, CKP, CKPB, D);
       state = D;
   assign Q = state;
   specify
-    (CKN => Q) = (0.468, 0.775);
+    (CKN => Q) = (0.507, 0.662);
     (D => Q) = (0.388, 0.720);
   endspecify
 endmodule

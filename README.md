@@ -67,7 +67,7 @@ The committed `lef/damask.lef`, `lib/*.lib` and `verilog/damask.v` are generated
 
 | folder | contents |
 |---|---|
-| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and sequential parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations, the SPEF reader, the writers of a block's clock networks for the benches, with real or modelled flip-flops, the clock-net check, and the figures of the charge and skew benches and the post step that runs them and the ratio bench, and the command of the clock stop at DC, which writes and runs its own decks at five process corners |
+| `damask/` | the Python package: template, schematic and recipe readers, cell geometry under the layout of column and track cells, Magic writer and runner, outline step, LEF writer, characteriser with its decks and runs under its combinational and sequential parts, constraint search, Liberty and Verilog writers, half-swing clock sizing, the mid-rail equations, the SPEF reader, the writers of a block's clock networks for the benches, with real or modelled flip-flops, the clock-net check, and the figures of the charge and skew benches and the post step that runs them and the ratio bench, the command of the clock stop at DC, which writes and runs its own decks at five process corners, and the command of the sequential-timing bench, which searches setup and hold on the driver's own lines |
 | `cells/` | schematic (`.spice`), recipe with layout and function (`.toml`) and Verilog model (`.v`) of each cell |
 | `signoff/` | the three sign-off configurations (`central.toml` for the central cells and `hsreg8`, `sequential.toml` for the latch and the flip-flop, `damask.toml` for every cell, `kojima16`, the benches and the planted faults), the settings of the driver and slice (`cells.toml`), the latch (`latch.toml`) and the flip-flop (`flipflop.toml`) and the clock-power bench (`clockpower.toml`) that they include, the locked limits and the pending list |
 | `benches/` | ngspice benches that `signoff` runs at the corners, and the body of the clock-stop decks at DC |
