@@ -94,14 +94,9 @@ class LineTiming:
     """Each clock pin's edge on CLK rising (True) and falling (False) as points (time, share of the edge), from
     0 to 1 in the pin's own direction. Time counts from the reference pin's 50% crossing in units of the
     deck's reference ramp, whose 20% to 80% time is 0.6 of it, as a straight ramp's is. Reference is the CKN
-    line's 20% to 80% time on each CLK edge in ns, or None where no driver gave the edges."""
+    line's 20% to 80% time on each CLK edge in ns."""
     edges: dict
     reference: dict = None
-
-    @classmethod
-    def together(cls, pins):
-        """Every pin on a straight ramp of its own, with the reference pin's timing"""
-        return cls({(pin, rising): ((-0.5, 0.0), (0.5, 1.0)) for pin in pins for rising in (True, False)})
 
     def edge(self, pin, rising):
         if (pin, rising) not in self.edges:
@@ -234,11 +229,6 @@ def _shaped(points, centre, ramp):
         terms.append(f"({high - low:.6g}) * min(1, max(0, (time - ({centre} + {ramp} * ({start:.6g})) * 1e-9) / "
                      f"({ramp} * {length:.6g} * 1e-9)))")
     return "(" + " + ".join(terms) + ")"
-
-
-def line_swing(line, vdd):
-    """A clock line's own half of the supply"""
-    return (0.0, vdd / 2) if line in ("CKN", "CKNB") else (vdd / 2, vdd)
 
 
 def line_deck(corner, extracted, pdk_root):

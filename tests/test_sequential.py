@@ -126,7 +126,9 @@ def test_flipflop_has_its_clock_arc_alone(tmp_path):
 
 
 CORNER = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
-TOGETHER = sequential.LineTiming.together(sequential.LINES)
+# Every pin on a straight ramp with the reference pin's timing
+TOGETHER = sequential.LineTiming({(pin, rising): ((-0.5, 0.0), (0.5, 1.0)) for pin in sequential.LINES
+                                  for rising in (True, False)})
 
 # Made-up lines, each on a straight ramp: on CLK rising CKNB crosses 50% four
 # ramps before CKN with an edge 0.6 ramps long and CKP one ramp after it; on
