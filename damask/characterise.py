@@ -151,8 +151,8 @@ def characterise(cells, corners, out, pdk_root, jobs=1, report=print):
 
 
 def clock_lines(corners, latches, out, pdk_root, jobs, report):
-    """The driver's lines at its rated load at each corner, from the extracted views beside the latches'
-    own, before any latch or flip-flop run needs them"""
+    """The driver's lines at its light and its rated load at each corner, from the extracted views beside the
+    latches' own, before any latch or flip-flop run needs them"""
     if not latches:
         return {}
     extracted = {Path(cell.netlist).parent for cell in latches}
@@ -163,21 +163,23 @@ def clock_lines(corners, latches, out, pdk_root, jobs, report):
         if cell.latch.clocks != sorted(sequential.LINES) or cell.latch.enable != "CKN":
             raise decks.CharacteriseError(f"{cell.name}: its clock pins are not the driver's lines")
 
-    def measure(corner):
-        where = Path(out) / corner.name / sequential.DRIVER / "lines"
-        decks.refuse_errors(decks.run_deck(sequential.line_deck(corner, extracted, pdk_root), where, pdk_root),
-                            where / "deck.sp")
+    def measure(corner, load):
+        where = Path(out) / corner.name / sequential.DRIVER / f"lines_{load}"
+        deck = sequential.line_deck(corner, extracted, pdk_root, load)
+        decks.refuse_errors(decks.run_deck(deck, where, pdk_root), where / "deck.sp")
         waves = where / "lines.txt"
         if not waves.is_file():
             raise decks.CharacteriseError(f"{where / 'deck.sp'}: ngspice wrote no waveforms")
         timing = sequential.line_timing(waves.read_text(), waves)
-        report(f"damask: {corner.name} clock lines at the driver's rated load: {sequential.describe_lines(timing)}")
+        report(f"damask: {corner.name} clock lines at the driver's {load} load: {sequential.describe_lines(timing)}")
         return timing
 
     with decks.RunPool(jobs, report) as pool:
-        futures = {corner.name: pool.submit(f"{corner.name} clock lines", lambda corner=corner: measure(corner))
-                   for corner in corners}
-        return {name: future.result() for name, future in futures.items()}
+        futures = {(corner.name, load): pool.submit(f"{corner.name} clock lines at the {load} load",
+                                                    lambda corner=corner, load=load: measure(corner, load))
+                   for corner in corners for load in sequential.LINE_LOADS}
+        return {corner.name: sequential.Lines(futures[(corner.name, "light")].result(),
+                                              futures[(corner.name, "rated")].result()) for corner in corners}
 
 
 def _groups(cell):

@@ -1,5 +1,6 @@
 """Sequential timing on the driver's own lines"""
 
+import argparse
 import os
 import sys
 from dataclasses import dataclass
@@ -17,12 +18,15 @@ SOURCE_RAMP = 0.1
 STOP = 81.0
 STEP = 0.05
 
-# Load of each line: flip-flops beside the cells under test, so that the
-# lines carry the clock pins of about 32 flip-flops, and wire in F
-LOAD_FLOPS = 25
+# Wire on each line and load on each cell's Q, in F
 WIRE = 10e-15
-SLICES = 23
 Q_LOAD = 25e-15
+
+# The toggling load flip-flops' data moves in the middle of CLK high, 5 ns
+# from both clock edges, with a period of two clock periods. It starts high so
+# that their Q falls at the searched rising edge, where CKN slews slower than
+# where Q rises (0.95 against 0.78 ns at typ_3p30V_27C).
+TOGGLE = RISING[0] + PERIOD / 4
 
 # Search window of a data edge around its clock edge, in ns, and the steps
 # of the bisection after both ends have been run
@@ -35,7 +39,9 @@ SHARE = 0.05
 FLOOR = 0.002
 
 KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
+CHECKS = ("setup", "hold")
 FIGURES = KINDS + ("clock_rise", "clock_fall")
+LINES = ("ckn", "cknb", "ckp", "ckpb")
 
 
 class SeqtimingError(Exception):
@@ -69,6 +75,35 @@ class Configuration:
 CONFIGURATIONS = (Configuration("flipflop", "damask_c2dff_1", False, True),
                   Configuration("latch", "damask_c2latch_1", False, False),
                   Configuration("latch_crossed", "damask_c2latch_1", True, False))
+
+
+@dataclass(frozen=True)
+class Load:
+    """What the driver's lines carry: one driver for every cell under test or one for each configuration and
+    check, the flip-flops beside the cells on each driver, its slices, and whether those flip-flops take new
+    data every cycle"""
+    name: str
+    shared: bool
+    flops: int
+    slices: int
+    toggling: bool
+
+
+# The rated load puts the clock pins of about 32 flip-flops on each line.
+# The light one is hsreg8's: each driver carries one flip-flop and the setup
+# or the hold pair of one configuration, three clock pins and the wire, about
+# 28 fF a line under the flip-flops and 21 fF under the latches. Each pair's
+# data edges go to opposite levels near one clock edge, so that what they
+# couple into the lines pulls both ways.
+LOADS = {load.name: load for load in (Load("rated", True, 25, 23, False),
+                                      Load("light", False, 1, 4, True),
+                                      Load("toggling", True, 25, 23, True))}
+
+
+def load_named(name):
+    if name not in LOADS:
+        raise SeqtimingError(f"no load {name!r}; the loads are {', '.join(LOADS)}")
+    return LOADS[name]
 
 
 def data_wave(configuration, kind):
@@ -113,23 +148,56 @@ def label(configuration, kind):
     return f"{configuration.name}_{kind}"
 
 
-def deck(header, netlist, vdd):
-    """The driver on its slices, its lines loaded with flip-flops and wire, and every cell under test"""
-    lines = ["* Sequential timing on the driver's own lines", header.strip(), f".include {Path(netlist).resolve()}"]
+def drivers(load):
+    """The label of each driver: an empty one for the shared driver, or one for each configuration and check"""
+    return [""] if load.shared else [label(c, check) for c in CONFIGURATIONS for check in CHECKS]
+
+
+def driver_of(load, configuration, kind):
+    """Label of the driver whose lines a cell under test takes"""
+    return "" if load.shared else label(configuration, kind.split("_")[0])
+
+
+def per_driver(base, driver):
+    """A net or instance of the driver of this label: the shared driver's as it is, or another's with the label
+    added"""
+    return f"{base}_{driver}" if driver else base
+
+
+def driver_lines(load, driver):
+    """One driver with CLK through its own inverters, its slices, its load flip-flops and the wire of its lines"""
+    def own(base):
+        return per_driver(base, driver)
+
+    nets = " ".join(own(line) for line in LINES)
+    data = "toggle" if load.toggling else "0"
+    lines = [f"{own('xclock1')} clk_source {own('clk_mid')} vdd vss damask_inv_1",
+             f"{own('xclock4')} {own('clk_mid')} {own('clk')} vdd vss damask_inv_4",
+             f"{own('xdriver')} {own('clk')} {nets} {own('hvdd')} vdd vss damask_hsdrv_1",
+             f"{own('xslices')} {own('hvdd')} vdd vss damask_hscap_1 m={load.slices}",
+             f"{own('xload')} {data} {nets} {own('load_q')} vdd vss damask_c2dff_1 m={load.flops}"]
+    lines += [f"{own(f'cwire_{line}')} {own(line)} 0 {WIRE:g}" for line in LINES]
+    return lines
+
+
+def deck(header, netlist, vdd, load):
+    """The drivers on their slices, their lines loaded with flip-flops and wire, and every cell under test"""
+    lines = [f"* Sequential timing on the driver's own lines, {load.name} load", header.strip(),
+             f".include {Path(netlist).resolve()}"]
     parameters = " ".join(f"t_{label(c, k)}=70" for c, k in cells_under_test())
     lines += [f".param {parameters}",
               "vvdd vdd 0 {vdd}", "vvss vss 0 0",
               f"vclk clk_source 0 pulse(0 {{vdd}} {RISING[0]:g}n {SOURCE_RAMP:g}n {SOURCE_RAMP:g}n "
-              f"{PERIOD / 2 - SOURCE_RAMP:g}n {PERIOD:g}n)",
-              "xclock1 clk_source clk_mid vdd vss damask_inv_1",
-              "xclock4 clk_mid clk vdd vss damask_inv_4",
-              "xdriver clk ckn cknb ckp ckpb hvdd vdd vss damask_hsdrv_1",
-              f"xslices hvdd vdd vss damask_hscap_1 m={SLICES}",
-              f"xload 0 ckn cknb ckp ckpb load_q vdd vss damask_c2dff_1 m={LOAD_FLOPS}"]
-    lines += [f"cwire_{line} {line} 0 {WIRE:g}" for line in ("ckn", "cknb", "ckp", "ckpb")]
+              f"{PERIOD / 2 - SOURCE_RAMP:g}n {PERIOD:g}n)"]
+    if load.toggling:
+        lines.append(f"vtoggle toggle 0 pulse({{vdd}} 0 {TOGGLE:g}n {SOURCE_RAMP:g}n {SOURCE_RAMP:g}n "
+                     f"{PERIOD - SOURCE_RAMP:g}n {2 * PERIOD:g}n)")
+    for driver in drivers(load):
+        lines += driver_lines(load, driver)
     for configuration, kind in cells_under_test():
         name = label(configuration, kind)
-        pins = "cknb ckn ckpb ckp" if configuration.crossed else "ckn cknb ckp ckpb"
+        ckn, cknb, ckp, ckpb = (per_driver(line, driver_of(load, configuration, kind)) for line in LINES)
+        pins = f"{cknb} {ckn} {ckpb} {ckp}" if configuration.crossed else f"{ckn} {cknb} {ckp} {ckpb}"
         lines += [source_line(name, data_wave(configuration, kind), f"t_{name}", vdd),
                   f"xdata_{name} src_{name} d_{name} vdd vss damask_inv_1",
                   f"x_{name} d_{name} {pins} q_{name} vdd vss {configuration.cell}",
@@ -139,8 +207,12 @@ def deck(header, netlist, vdd):
     return "\n".join(lines)
 
 
-def vectors():
-    names = ["v(ckn)", "v(cknb)", "v(ckp)", "v(ckpb)", "v(hvdd)"]
+def vectors(load):
+    names = []
+    for driver in drivers(load):
+        names += [f"v({per_driver(net, driver)})" for net in LINES + ("hvdd",)]
+        if load.toggling:
+            names.append(f"v({per_driver('load_q', driver)})")
     for configuration, kind in cells_under_test():
         names += [f"v(d_{label(configuration, kind)})", f"v(q_{label(configuration, kind)})"]
     return names
@@ -191,19 +263,32 @@ def level_at(times, values, moment):
     return values[-1]
 
 
+def toggled(times, values, vdd, what):
+    """Raise unless a load flip-flop's Q crossed half its swing once in each clock cycle from the second CLK
+    rising edge to the end of the run"""
+    for index, start in enumerate(RISING[1:], 1):
+        stop = RISING[index + 1] if index + 1 < len(RISING) else STOP
+        moves = sum(len(crossings(times, values, vdd / 2, edge, start, stop)) for edge in ("rise", "fall"))
+        if moves != 1:
+            raise SeqtimingError(f"{what} crosses half its swing {moves} times between {start:g} and {stop:g} ns, "
+                                 f"where the load toggles once")
+
+
 def swing(line, vdd):
     return (0.0, vdd / 2) if line in ("ckn", "cknb") else (vdd / 2, vdd)
 
 
-def reference_edge(configuration, times, waves, vdd, edge, start):
-    """Crossing in ns and slew of the line at the cell's CKN pin on an edge after start"""
+def reference_edge(configuration, driver, times, waves, vdd, edge, start):
+    """Crossing in ns and slew of the line at a cell's CKN pin, on the driver of this label, on an edge after
+    start"""
     line = configuration.reference
     low, high = swing(line, vdd)
-    values = waves[f"v({line})"]
+    vector = f"v({per_driver(line, driver)})"
+    values = waves[vector]
     # The pin's edge follows CLK, or its complement on a crossed cell's CKN pin
     pin_edge = edge if not configuration.crossed else ("fall" if edge == "rise" else "rise")
-    crossing = first_crossing(times, values, (low + high) / 2, pin_edge, start, start + PERIOD / 2, f"v({line})")
-    return crossing, slew(times, values, low, high, pin_edge, start, start + PERIOD / 2, f"v({line})")
+    crossing = first_crossing(times, values, (low + high) / 2, pin_edge, start, start + PERIOD / 2, vector)
+    return crossing, slew(times, values, low, high, pin_edge, start, start + PERIOD / 2, vector)
 
 
 def outcome(configuration, kind, times, waves, vdd, moved):
@@ -222,7 +307,7 @@ def outcome(configuration, kind, times, waves, vdd, moved):
     return (q > vdd / 2) == bool(wanted) and moves <= 1
 
 
-def clock_to_q(configuration, times, waves, vdd):
+def clock_to_q(configuration, load, times, waves, vdd):
     """Clock pin to Q rise and fall of the setup_rise cell on its earlier edges, with their clock slews, in ns.
     The flip-flop's Q rises at the second rising edge and falls at the third. The latch opens on old Q at the
     third and fourth rising edges, the crossed latch at the second and third falling edges."""
@@ -235,19 +320,20 @@ def clock_to_q(configuration, times, waves, vdd):
         edges = (("fall", FALLING[1]), ("rise", FALLING[2]))
     found = {}
     low, high = swing(configuration.reference, vdd)
-    values = waves[f"v({configuration.reference})"]
+    vector = f"v({per_driver(configuration.reference, driver_of(load, configuration, 'setup_rise'))})"
+    values = waves[vector]
     for q_edge, start in edges:
         stop = start + PERIOD / 2
-        pin = first_crossing(times, values, (low + high) / 2, "rise", start, stop, f"v({configuration.reference})")
-        pin_slew = slew(times, values, low, high, "rise", start, stop, f"v({configuration.reference})")
+        pin = first_crossing(times, values, (low + high) / 2, "rise", start, stop, vector)
+        pin_slew = slew(times, values, low, high, "rise", start, stop, vector)
         q = first_crossing(times, waves[f"v(q_{name})"], vdd / 2, q_edge, start, stop + PERIOD / 2, f"v(q_{name})")
         found[f"clock_{q_edge}"] = (q - pin, pin_slew)
     return found
 
 
-def search(session, vdd, report=print):
+def search(session, vdd, load, report=print):
     """Setup and hold of every cell under test, searched together: each run sets every cell's data edge at the
-    middle of its own bracket"""
+    middle of its own bracket. A toggling load is checked on both ends of the window."""
     brackets, references = {}, {}
     ends = {}
     for end in ("early", "late"):
@@ -255,7 +341,11 @@ def search(session, vdd, report=print):
         for configuration, kind in cells_under_test():
             estimate = configuration.searched + 1.0
             parameters[f"t_{label(configuration, kind)}"] = estimate - EARLY if end == "early" else estimate + LATE
-        times, waves = session.transient(parameters, STOP, STEP, vectors())
+        times, waves = session.transient(parameters, STOP, STEP, vectors(load))
+        if load.toggling:
+            for driver in drivers(load):
+                vector = f"v({per_driver('load_q', driver)})"
+                toggled(times, waves[vector], vdd, vector)
         ends[end] = (parameters, times, waves)
     figures = {}
     for configuration, kind in cells_under_test():
@@ -271,7 +361,7 @@ def search(session, vdd, report=print):
     last = {name: references[name] for name in brackets}
     for step in range(STEPS):
         parameters = {f"t_{name}": (bracket["passing"] + bracket["failing"]) / 2 for name, bracket in brackets.items()}
-        times, waves = session.transient(parameters, STOP, STEP, vectors())
+        times, waves = session.transient(parameters, STOP, STEP, vectors(load))
         for configuration, kind in cells_under_test():
             name = label(configuration, kind)
             if outcome(configuration, kind, times, waves, vdd, parameters[f"t_{name}"]):
@@ -284,7 +374,8 @@ def search(session, vdd, report=print):
         name = label(configuration, kind)
         _, times, waves = last[name]
         edge = "rise" if configuration.name != "latch" else "fall"
-        clock, clock_slew = reference_edge(configuration, times, waves, vdd, edge, configuration.searched)
+        clock, clock_slew = reference_edge(configuration, driver_of(load, configuration, kind), times, waves, vdd,
+                                           edge, configuration.searched)
         data_edge = "rise" if kind.endswith("rise") else "fall"
         start = configuration.searched - EARLY - 1.0
         data = first_crossing(times, waves[f"v(d_{name})"], vdd / 2, data_edge, start, start + EARLY + LATE + 3.0,
@@ -295,7 +386,7 @@ def search(session, vdd, report=print):
         figures[name] = (value, data_slew, clock_slew)
     _, times, waves = ends["early"]
     for configuration in CONFIGURATIONS:
-        for key, value in clock_to_q(configuration, times, waves, vdd).items():
+        for key, value in clock_to_q(configuration, load, times, waves, vdd).items():
             figures[f"{configuration.name}_{key}"] = value
     return figures
 
@@ -359,7 +450,16 @@ def compare(figures, cells):
 
 
 def main(argv=None):
-    """Write the deck in the run folder that signoff gives, search, and compare with the committed Liberty"""
+    """Write the deck of one load in the run folder that signoff gives, search, and compare with the committed
+    Liberty"""
+    parser = argparse.ArgumentParser(prog="seqtiming", description="Sequential timing on the driver's own lines")
+    parser.add_argument("--load", default="rated", help=f"load of the driver's lines: {', '.join(LOADS)}")
+    arguments = parser.parse_args(argv)
+    try:
+        load = load_named(arguments.load)
+    except SeqtimingError as error:
+        print(f"seqtiming: {error}", file=sys.stderr)
+        return 2
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD", "PDK_ROOT")
     unset = [name for name in names if not os.environ.get(name)]
     if unset:
@@ -371,10 +471,12 @@ def main(argv=None):
         lib = root / "lib" / f"damask_{os.environ['SIGNOFF_CORNER']}.lib"
         cells = cells_of(lib)
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        text = deck(header, os.environ["SIGNOFF_NETLIST"], vdd)
-        print(f"seqtiming: {os.environ['SIGNOFF_CORNER']}, {len(cells_under_test())} cells under test", flush=True)
+        text = deck(header, os.environ["SIGNOFF_NETLIST"], vdd, load)
+        sharing = "one driver" if load.shared else f"{len(drivers(load))} drivers"
+        print(f"seqtiming: {os.environ['SIGNOFF_CORNER']}, {load.name} load, {len(cells_under_test())} cells under "
+              f"test on {sharing}", flush=True)
         with decks.Session(text, Path(os.environ["SIGNOFF_DIR"]) / "search", os.environ["PDK_ROOT"]) as session:
-            figures = search(session, vdd)
+            figures = search(session, vdd, load)
         lines = compare(figures, cells)
     except (OSError, ValueError, decks.CharacteriseError, liberty.LibertyError, SeqtimingError) as error:
         print(f"seqtiming: {error}", file=sys.stderr)

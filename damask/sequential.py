@@ -44,16 +44,16 @@ FLIPFLOP_STATES = tuple((clock, data, stored) for clock in (1, 0) for stored in 
 # and its internal inverter too
 SETTLE = {"latch": 1.0, "flipflop": 2.0}
 
-# The driver's rated load, under which the clock pins are timed: the clock pins
-# of 32 flip-flops and 10 fF of wire on each line, HVDD made on 23 slices, and
-# CLK from an ideal 0.1 ns edge through damask_inv_1 and damask_inv_4 at 50 MHz.
-# The edges of the third cycle are timed.
+# The driver's loads under which the clock pins are timed, as flip-flops on each
+# line and slices on HVDD: the light load of hsreg8 and the rated load. Each
+# line also carries 10 fF of wire, and CLK comes from an ideal 0.1 ns edge
+# through damask_inv_1 and damask_inv_4 at 50 MHz. The edges of the third cycle
+# are timed.
 DRIVER = "damask_hsdrv_1"
 LINE_CELLS = (DRIVER, "damask_hscap_1", "damask_c2dff_1", "damask_inv_1", "damask_inv_4")
 LINES = ("CKN", "CKNB", "CKP", "CKPB")
-RATED_FLOPS = 32
+LINE_LOADS = {"light": (3, 4), "rated": (32, 23)}
 RATED_WIRE = 10e-15
-RATED_SLICES = 23
 LINE_PERIOD = 20.0
 LINE_SOURCE_RAMP = 0.1
 TIMED_START = 2.0
@@ -63,6 +63,10 @@ TIMED_CYCLE = 2
 # each edge, in ns, the line counts as settled
 EDGE_SHARES = (0.02, 0.05, 0.1, 0.2, 0.35, 0.5, 0.65, 0.8, 0.9, 0.95, 0.98)
 LINE_SETTLED = 1.0
+
+# Parameters of a timing deck that place the clock pins' edges, with their
+# values at the rated load
+PLACING = "blend_rise=1 blend_fall=1 below_rise=0 below_fall=0 above_rise=0 above_fall=0"
 
 @dataclass(frozen=True)
 class Latch:
@@ -103,17 +107,91 @@ class LineTiming:
             raise decks.CharacteriseError(f"no timing of clock pin {pin} on CLK {'rising' if rising else 'falling'}")
         return self.edges[(pin, rising)]
 
-    def before(self, pins, rising):
+
+
+def _halfway(points, pin):
+    """Time of an edge's 50% point, between the points around it"""
+    for (start, low), (end, high) in zip(points, points[1:]):
+        if low <= 0.5 <= high and high > low:
+            return start + (0.5 - low) / (high - low) * (end - start)
+    raise decks.CharacteriseError(f"{pin}'s edge does not pass 50%")
+
+
+@dataclass(frozen=True)
+class Lines:
+    """The clock pins' edges at the light and the rated load. Between the two loads' reference ramps each
+    point of an edge moves linearly in time with the ramp, from where it lies at the light load to where it
+    lies at the rated load. Below the light ramp the light load's shape is stretched, and above the rated ramp
+    the rated load's, each moved so that the pin's 50% crossing carries on along the same line. A pin's lead
+    over CKN thus follows the driver's load rather than a fixed share of CKN's ramp. A deck writes each point
+    as the ramp times a blend of the two shapes in ramps, plus the ramp short of the light one or beyond the
+    rated one times the pin's move there."""
+    light: LineTiming
+    rated: LineTiming
+
+    def edge(self, pin, rising):
+        """Points (time at the light load, time at the rated load, move below, move above, share), times in
+        ramps"""
+        light, rated = self.light.edge(pin, rising), self.rated.edge(pin, rising)
+        if [share for _, share in light] != [share for _, share in rated]:
+            raise decks.CharacteriseError(f"the two loads give {pin} on different shares of its edge")
+        below, above = self.moves(pin, rising)
+        return tuple((first, second, below, above, share) for (first, share), (second, _) in zip(light, rated))
+
+    def ramps(self, rising):
+        """The light and the rated load's reference ramps in ns"""
+        share = decks.SLEW_HIGH - decks.SLEW_LOW
+        low, high = (timing.reference[rising] / share for timing in (self.light, self.rated))
+        if high <= low:
+            raise decks.CharacteriseError("the rated load's reference ramp is not longer than the light load's")
+        return low, high
+
+    def moves(self, pin, rising):
+        """How far a pin's 50% crossing moves, in ramps, for each ramp short of the light one and beyond the
+        rated one: the slope of its lead between the two loads less its lead in ramps at that load"""
+        low, high = self.ramps(rising)
+        middle = [_halfway(timing.edge(pin, rising), pin) for timing in (self.light, self.rated)]
+        slope = (high * middle[1] - low * middle[0]) / (high - low)
+        return slope - middle[0], slope - middle[1]
+
+    def blend(self, ramp, rising):
+        """Weight of the rated load's shape for a reference ramp in ns"""
+        low, high = self.ramps(rising)
+        if ramp <= low:
+            return 0.0
+        if ramp >= high:
+            return 1.0
+        return (ramp - low) / (high - low) * high / ramp
+
+    def parameters(self, ramp):
+        """The deck parameters that place both edges for a reference ramp in ns"""
+        found = {}
+        for rising, edge in ((True, "rise"), (False, "fall")):
+            low, high = self.ramps(rising)
+            found[f"blend_{edge}"] = self.blend(ramp, rising)
+            found[f"below_{edge}"] = min(0.0, ramp - low)
+            found[f"above_{edge}"] = max(0.0, ramp - high)
+        return found
+
+    def placed(self, pin, rising, ramp):
+        """A pin's edge as (time, share) points in ramps, placed for a reference ramp in ns"""
+        edge = "rise" if rising else "fall"
+        values = self.parameters(ramp)
+        blend, below, above = (values[f"{name}_{edge}"] for name in ("blend", "below", "above"))
+        return tuple(((1 - blend) * light + blend * rated + (below * move_below + above * move_above) / ramp, share)
+                     for light, rated, move_below, move_above, share in self.edge(pin, rising))
+
+    def before(self, pins, rising, ramp):
         """How long before the reference pin's 50% crossing the first pin starts to move, in ramps"""
-        return max(0.0, -min(self.edge(pin, rising)[0][0] for pin in pins))
+        return max(0.0, -min(self.placed(pin, rising, ramp)[0][0] for pin in pins))
 
-    def after(self, pins, rising):
+    def after(self, pins, rising, ramp):
         """How long after the reference pin's 50% crossing the last pin stops moving, in ramps"""
-        return max(0.0, max(self.edge(pin, rising)[-1][0] for pin in pins))
+        return max(0.0, max(self.placed(pin, rising, ramp)[-1][0] for pin in pins))
 
-    def shortest(self, pins, rising):
+    def shortest(self, pins, rising, ramp):
         """The shortest time that a pin takes for its whole edge, in ramps"""
-        return min(self.edge(pin, rising)[-1][0] - self.edge(pin, rising)[0][0] for pin in pins)
+        return min(self.placed(pin, rising, ramp)[-1][0] - self.placed(pin, rising, ramp)[0][0] for pin in pins)
 
 
 @dataclass
@@ -212,29 +290,50 @@ def _clock_sources(cell, vdd, lines):
                   f"v{pin.lower()} {pin.lower()}_drive {pin.lower()} 0"]
 
 
-def _pwl_points(points, centre, ramp, first, last, scale=""):
+def _blended(light, rated, blend):
+    return f"((1 - {blend}) * ({light:.6g}) + {blend} * ({rated:.6g}))"
+
+
+def _edge_names(rising):
+    """The deck parameters that place the points of an edge on CLK rising or falling"""
+    edge = "rise" if rising else "fall"
+    return f"blend_{edge}", f"below_{edge}", f"above_{edge}"
+
+
+def _placed(light, rated, move_below, move_above, ramp, rising):
+    blend, below, above = _edge_names(rising)
+    return f"{ramp} * {_blended(light, rated, blend)} + {below} * ({move_below:.6g}) + {above} * ({move_above:.6g})"
+
+
+def _pwl_points(points, centre, ramp, rising, first, last, scale=""):
     """PWL time and level pairs of one shaped edge from level first to level last, each time an expression of
-    the edge's centre and the reference ramp"""
-    return [f"{{({centre} + {ramp} * ({time:.6g})){scale}}} {first + (last - first) * share:.6g}"
-            for time, share in points]
+    the edge's centre, the reference ramp and the parameters that place the edge"""
+    return [f"{{({centre} + {_placed(*point[:4], ramp, rising)}){scale}}} {first + (last - first) * point[4]:.6g}"
+            for point in points]
 
 
-def _shaped(points, centre, ramp):
+def _shaped(points, centre, ramp, rising):
     """A B-source expression rising from 0 to 1 along one shaped edge, centre and ramp in ns"""
+    blend = _edge_names(rising)[0]
     terms = []
-    for (start, low), (end, high) in zip(points, points[1:]):
+    for (start_light, start_rated, move_below, move_above, low), (end_light, end_rated, _, _, high) in \
+            zip(points, points[1:]):
         if high == low:
             continue
-        length = max(end - start, 1e-6)
-        terms.append(f"({high - low:.6g}) * min(1, max(0, (time - ({centre} + {ramp} * ({start:.6g})) * 1e-9) / "
-                     f"({ramp} * {length:.6g} * 1e-9)))")
+        start = _placed(start_light, start_rated, move_below, move_above, ramp, rising)
+        length = f"max({_blended(end_light - start_light, end_rated - start_rated, blend)}, 1e-6)"
+        terms.append(f"({high - low:.6g}) * min(1, max(0, (time - ({centre} + {start}) * 1e-9) / "
+                     f"({ramp} * {length} * 1e-9)))")
     return "(" + " + ".join(terms) + ")"
 
 
-def line_deck(corner, extracted, pdk_root):
-    """The driver at its rated load, writing its four lines over the timed cycle to lines.txt"""
+def line_deck(corner, extracted, pdk_root, load="rated"):
+    """The driver at one of its timed loads, writing its four lines over the timed cycle to lines.txt"""
+    if load not in LINE_LOADS:
+        raise decks.CharacteriseError(f"no load {load} of the driver; there are {', '.join(LINE_LOADS)}")
+    flops, slices = LINE_LOADS[load]
     vdd = corner.vdd
-    lines = [f"* {DRIVER} clock lines at its rated load, at {corner.name}", corner.header(pdk_root)]
+    lines = [f"* {DRIVER} clock lines at its {load} load, at {corner.name}", corner.header(pdk_root)]
     lines += [f".include {(Path(extracted) / f'{name}.spice').resolve()}" for name in LINE_CELLS]
     rising = TIMED_START + TIMED_CYCLE * LINE_PERIOD
     lines += [f"vvdd vdd 0 {vdd:.6g}", "vvss vss 0 0",
@@ -243,8 +342,8 @@ def line_deck(corner, extracted, pdk_root):
               "xclock1 clk_source clk_mid vdd vss damask_inv_1",
               "xclock4 clk_mid clk vdd vss damask_inv_4",
               f"xdriver clk ckn cknb ckp ckpb hvdd vdd vss {DRIVER}",
-              f"xslices hvdd vdd vss damask_hscap_1 m={RATED_SLICES}",
-              f"xflops 0 ckn cknb ckp ckpb flops_q vdd vss damask_c2dff_1 m={RATED_FLOPS}"]
+              f"xslices hvdd vdd vss damask_hscap_1 m={slices}",
+              f"xflops 0 ckn cknb ckp ckpb flops_q vdd vss damask_c2dff_1 m={flops}"]
     lines += [f"cwire_{line.lower()} {line.lower()} 0 {RATED_WIRE:g}" for line in LINES]
     lines += [".option klu method=gear reltol=1e-4 rshunt=1e12", ".control", "set wr_singlescale",
               f"tran 0.001n {rising + LINE_PERIOD:g}n {rising - LINE_SETTLED:g}n 0.01n",
@@ -334,11 +433,11 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root, timing):
     latch, vdd = cell.latch, corner.vdd
     lines, supplies = _header(cell, corner, pdk_root, f"* {cell.name} {arc.pin} to {arc.output}, at {corner.name}")
     lines += initial_state(cell, vdd) + shunts()
-    lines.append(".param ramp=0.1n load=1f t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n")
+    lines.append(".param ramp=0.1n load=1f t1=1n t2=2n t3=3n t4=4n t5=5n t6=6n " + PLACING)
     for pin in latch.clocks:
         steps = ["0 1"]
         for centre, level in (("t1", 0), ("t3", 1), ("t4", 0), ("t6", 1)):
-            steps += _pwl_points(timing.edge(pin, bool(level)), centre, "ramp", 1 - level, level)
+            steps += _pwl_points(timing.edge(pin, bool(level)), centre, "ramp", bool(level), 1 - level, level)
         lines.append(f"vunit_{pin.lower()} unit_{pin.lower()} 0 pwl({' '.join(steps)})")
     _clock_sources(cell, vdd, lines)
     data, output = latch.data.lower(), arc.output.lower()
@@ -353,11 +452,11 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root, timing):
     out_low, out_high = cell.swing(arc.output, vdd)
     out_level = lambda share: out_low + (out_high - out_low) * share
     pins = latch.clocks
-    rise_before, rise_after = timing.before(pins, True), timing.after(pins, True)
-    fall_before, fall_after = timing.before(pins, False), timing.after(pins, False)
-    shortest = min(timing.shortest(pins, True), timing.shortest(pins, False))
     for i, j in points:
         ramp, span = decks.window(slews[i], loads[j])
+        rise_before, rise_after = timing.before(pins, True, ramp), timing.after(pins, True, ramp)
+        fall_before, fall_after = timing.before(pins, False, ramp), timing.after(pins, False, ramp)
+        shortest = min(timing.shortest(pins, True, ramp), timing.shortest(pins, False, ramp))
         # Each window opens where the first pin starts to move and lasts the span, longer by what the
         # pins' whole edge takes beyond one ramp
         span += max(0.0, rise_before + rise_after - 1) * ramp
@@ -370,6 +469,8 @@ def clock_deck(cell, arc, corner, points, slews, loads, pdk_root, timing):
         t7 = t6 - rise_before * ramp + span
         step = max(0.001, min(ramp * shortest / 25, span / 400))
         lines += [f"alterparam ramp={ramp:.6g}n", f"alterparam load={loads[j]:.6g}p"]
+        lines += [f"alterparam {name}={value:.6g}{'' if name.startswith('blend') else 'n'}"
+                  for name, value in timing.parameters(ramp).items()]
         lines += [f"alterparam t{k}={value:.6g}n" for k, value in enumerate((t1, t2, t3, t4, t5, t6), 1)]
         lines += ["reset", f"tran {step / 10:.6g}n {t7 + 0.01:.6g}n 0 {step:.6g}n"]
         # The enable rises at both edges, opening the latch on new data
@@ -406,10 +507,11 @@ def constraint_circuit(cell, corner, edge, pdk_root, timing):
     closing = "rising" if latch.flipflop else "falling"
     lines, _ = _header(cell, corner, pdk_root, f"* {cell.name} setup and hold of {latch.data} {edge} against "
                                                f"{latch.enable} {closing}, at {corner.name}")
-    lines.append(f".param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load={LIGHT_LOAD:.6g}")
+    lines.append(f".param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load={LIGHT_LOAD:.6g} {PLACING}")
     before, after = (0, 1) if latch.flipflop else (1, 0)
     for pin in latch.clocks:
-        steps = _pwl_points(timing.edge(pin, latch.flipflop), "tclock", "cramp", before, after, " * 1e-9")
+        steps = _pwl_points(timing.edge(pin, latch.flipflop), "tclock", "cramp", latch.flipflop, before, after,
+                            " * 1e-9")
         lines.append(f"vunit_{pin.lower()} unit_{pin.lower()} 0 pwl(0 {before} {' '.join(steps)})")
     _clock_sources(cell, vdd, lines)
     old, new = data_levels(edge, vdd)
@@ -433,18 +535,20 @@ def pulse_circuit(cell, corner, pdk_root, timing):
     # A pulse shorter than its ramp is a triangle that does not reach the open level. A pin whose closing
     # edge comes before its opening one takes no pulse.
     lines.append(f".param topen=3 width=1 cramp=0.1 tdata=1 old=0 new={vdd:.6g} high=1 first={FIRST_EDGE:g} "
-                 f"load={LIGHT_LOAD:.6g}")
+                 f"load={LIGHT_LOAD:.6g} {PLACING}")
 
     for pin in latch.clocks:
         rising, falling = timing.edge(pin, True), timing.edge(pin, False)
         close = "topen + max(width, 0)"
-        high_pulse = f"max(0, {_shaped(rising, 'topen', 'cramp')} - {_shaped(falling, close, 'cramp')})"
+        up = lambda centre: _shaped(rising, centre, "cramp", True)
+        down = lambda centre: _shaped(falling, centre, "cramp", False)
+        high_pulse = f"max(0, {up('topen')} - {down(close)})"
         if latch.flipflop:
             # A high pulse opens on CLK rising and a low pulse on CLK falling
-            low_pulse = f"max(0, {_shaped(falling, 'topen', 'cramp')} - {_shaped(rising, close, 'cramp')})"
+            low_pulse = f"max(0, {down('topen')} - {up(close)})"
             unit = f"high * {high_pulse} + (1 - high) * (1 - {low_pulse})"
         else:
-            unit = f"1 - {_shaped(falling, 'first', 'cramp')} + {high_pulse}"
+            unit = f"1 - {down('first')} + {high_pulse}"
         lines.append(f"bunit_{pin.lower()} unit_{pin.lower()} 0 v = {unit}")
     lines += initial_state(cell, f"{vdd:.6g} - old") + shunts()
     _clock_sources(cell, vdd, lines)
@@ -471,11 +575,12 @@ def constraint_run(session, cell, vdd, storage, kind, edge, offset, dramp, cramp
     closing edge, between their 50% crossings"""
     pins, rising = cell.latch.clocks, cell.latch.flipflop
     gap = -offset if kind == "setup" else offset
-    clock = max(FIRST_EDGE + timing.before(pins, rising) * cramp, FIRST_EDGE + dramp / 2 - gap)
+    clock = max(FIRST_EDGE + timing.before(pins, rising, cramp) * cramp, FIRST_EDGE + dramp / 2 - gap)
     data = clock + gap
-    stop = max(clock + timing.after(pins, rising) * cramp, data + dramp / 2) + JUDGE_AFTER
-    times, waves = session.transient({"tclock": clock, "tdata": data, "dramp": dramp, "cramp": cramp, "load": load},
-                                     stop, _step(dramp, cramp * timing.shortest(pins, rising)),
+    stop = max(clock + timing.after(pins, rising, cramp) * cramp, data + dramp / 2) + JUDGE_AFTER
+    parameters = {"tclock": clock, "tdata": data, "dramp": dramp, "cramp": cramp, "load": load,
+                  **timing.parameters(cramp)}
+    times, waves = session.transient(parameters, stop, _step(dramp, cramp * timing.shortest(pins, rising, cramp)),
                                      _vectors(cell, storage))
     old, new = data_levels(edge, vdd)
     return _judged(cell, vdd, storage, times, waves, new if kind == "setup" else old, _timescale(dramp, cramp))
@@ -487,17 +592,18 @@ def pulse_run(session, cell, vdd, storage, new, width, cramp, timing, high=1, lo
     pins = cell.latch.clocks
     opens_rising = bool(high) or not cell.latch.flipflop
     # The latch closes first at first, where the reference pin crosses 50%
-    first = FIRST_EDGE + timing.before(pins, False) * cramp
-    data = first + timing.after(pins, False) * cramp + 0.3 + DATA_RAMP / 2
+    first = FIRST_EDGE + timing.before(pins, False, cramp) * cramp
+    data = first + timing.after(pins, False, cramp) * cramp + 0.3 + DATA_RAMP / 2
     # A flip-flop's master takes the new data before a high pulse, so the pulse times the slave alone
     settle = SETTLE["flipflop"] if cell.latch.flipflop else 0.3
-    opening = data + DATA_RAMP / 2 + settle + timing.before(pins, opens_rising) * cramp
-    stop = opening + max(width, 0) + timing.after(pins, not opens_rising) * cramp + JUDGE_AFTER
+    opening = data + DATA_RAMP / 2 + settle + timing.before(pins, opens_rising, cramp) * cramp
+    stop = opening + max(width, 0) + timing.after(pins, not opens_rising, cramp) * cramp + JUDGE_AFTER
     levels = (0.0, vdd) if new else (vdd, 0.0)
-    fastest = min(timing.shortest(pins, True), timing.shortest(pins, False))
+    fastest = min(timing.shortest(pins, True, cramp), timing.shortest(pins, False, cramp))
     times, waves = session.transient({"topen": opening, "width": width, "cramp": cramp, "tdata": data,
                                       "old": levels[0], "new": levels[1], "high": high, "first": first,
-                                      "load": load}, stop, _step(cramp * fastest), _vectors(cell, storage))
+                                      "load": load, **timing.parameters(cramp)}, stop, _step(cramp * fastest),
+                                     _vectors(cell, storage))
     return _judged(cell, vdd, storage, times, waves, levels[1], _timescale(cramp))
 
 

@@ -312,7 +312,7 @@ a choice between them.
      - ``sg13g2_nor2_1``
      - 248.7, 172.2
    * - ``damask_c2dff_1``, from CKN
-     - 475.2, 742.3
+     - 511.1, 552.4
      - ``sg13g2_dfrbpq_1``, from CLK
      - 296.1, 281.8
 
@@ -560,10 +560,11 @@ CLK = 1, and crossed (CKN to CKNB, CKNB to CKN, CKP to CKPB, CKPB to CKP)
 for one open while CLK = 0.
 
 The latch expects CKNB and CKPB from the same driver as CKN and CKP. Its
-Liberty times each clock pin as the driver's line of the same name moves at
-the driver's rated load, so its timing holds for the straight latch on one
-driver's lines. A crossed latch's timing differs (see Timing on the
-driver's lines).
+Liberty times each clock pin as the driver's line of the same name moves
+between the driver's light and rated load. At the rated load its timing
+holds for the straight latch on one driver's lines. At ``hsreg8``'s load,
+with toggling loads and for a crossed latch it misses by the figures in
+Timing on the driver's lines.
 
 .. list-table::
    :header-rows: 1
@@ -636,8 +637,8 @@ its partner's charge (``signoff sim`` of a pin-charge deck on the extracted
 latch at both corners).
 
 The characteriser drives each clock pin on its own swing, shaped and placed
-as the driver's line at its rated load (characterisation guide, section
-Clock pins on the driver's lines), and states the swings in
+as the driver's line for the table's clock slew (characterisation guide,
+section Clock pins on the driver's lines), and states the swings in
 ``input_voltage`` groups. The figures below
 come from the committed Liberty, read at a slew of 0.1 ns and a load of
 25 fF, with the constraints at 0.2 ns on both pins. The kit's
@@ -651,32 +652,32 @@ come from the committed Liberty, read at a slew of 0.1 ns and a load of
      - slow, 3.0 V, 125 C
      - ``sg13g2_dlhq_1``, 1.2 V, 25 C
    * - CKN (GATE) to Q, rise and fall (ps)
-     - 446, 674
-     - 713, 1066
+     - 445, 575
+     - 713, 938
      - 256, 256
    * - D to Q, rise and fall (ps)
      - 386, 709
      - 653, 1092
      - 282, 251
    * - Setup and hold of D rising (ps)
-     - 297, -276
-     - 461, -424
+     - 304, -287
+     - 483, -452
      - not compared
    * - Setup and hold of D falling (ps)
-     - 603, -597
-     - 820, -818
+     - 708, -692
+     - 1037, -1013
      - not compared
    * - Shortest open pulse (ps)
-     - 542
-     - 830
+     - 575
+     - 940
      - not compared
    * - CKN and D capacitance (fF)
      - 2.56, 5.82
      - 2.43, 5.57
      - 2.28, 2.28
    * - Energy of Q rise plus fall from CKN (fJ)
-     - 383
-     - 298
+     - 384
+     - 300
      - 26.7
    * - Leakage, leakiest state (pW)
      - 2.31
@@ -751,7 +752,9 @@ and CKP rise to their high levels and CKNB and CKPB fall to their low
 levels. The master is open while CLK = 0 and the slave while CLK = 1. Like
 the latch, it has no HVDD pin, expects all four clock pins from one
 driver's lines of the same names, and its Liberty times the pins as those
-lines move at the driver's rated load.
+lines move between the driver's light and rated load. Its timing holds at
+the rated load and misses at ``hsreg8``'s load and with toggling loads by
+the figures in Timing on the driver's lines.
 
 .. list-table::
    :header-rows: 1
@@ -839,28 +842,28 @@ stands beside it. It also has a reset.
      - slow, 3.0 V, 125 C
      - ``sg13g2_dfrbpq_1``, 1.2 V, 25 C
    * - CKN (CLK) to Q, rise and fall (ps)
-     - 453, 641
-     - 724, 1013
+     - 452, 542
+     - 722, 885
      - 265, 251
    * - Setup and hold of D rising (ps)
-     - 356, -353
-     - 514, -513
+     - 516, -515
+     - 781, -781
      - not compared
    * - Setup and hold of D falling (ps)
-     - 430, -428
-     - 610, -609
+     - 480, -479
+     - 708, -707
      - not compared
    * - Shortest high and low pulse (ps)
-     - 526, 585
-     - 782, 887
+     - 560, 723
+     - 892, 1137
      - not compared
    * - CKN and D capacitance (fF)
      - 5.89, 4.65
      - 5.64, 4.56
      - 2.77, 1.42
    * - Energy of Q rise plus fall from CKN (fJ)
-     - 386
-     - 299
+     - 388
+     - 301
      - 51.2
    * - Leakage, leakiest state (pW)
      - 3.75
@@ -880,173 +883,153 @@ latch's section has not been run on the flip-flop.
 Timing on the driver's lines
 ----------------------------
 
-The ``seqtiming`` bench checks the Liberty of the flip-flop and the latch
-against the cells on the driver's own lines. The extracted driver drives its
-rated load, the clock pins of about 32 flip-flops and 10 fF of wire on each
-line, with HVDD made on 23 slices and CLK from an ideal 0.1 ns edge through
-``damask_inv_1`` and ``damask_inv_4`` at 50 MHz. On the same lines sit four
-flip-flops, four latches connected straight and four crossed, as
-``hsreg8``'s master takes them, each with D through a ``damask_inv_1`` and
-25 fF on Q. The bench searches each cell's setup and hold of D rising and
-falling together, by bisection to 1.2 ps, and times CKN to Q on earlier
-edges. A setup or hold run passes where Q ends on the wanted bit and
-crosses half its swing at most once. The bench reads the committed Liberty
-at the slews that the run gives, and a figure matches where it lies within
-the larger of 5% and 2 ps of the table's. A crossed latch is read against
-its CKN pin, which carries the CKNB line.
+The ``seqtiming`` benches check the Liberty of the flip-flop and the latch
+against the cells on the driver's own lines. CLK comes from an ideal 0.1 ns
+edge through ``damask_inv_1`` and ``damask_inv_4`` at 50 MHz, each line
+carries 10 fF of wire, and the extracted driver makes HVDD on its slices.
+Four flip-flops, four latches connected straight and four crossed, as
+``hsreg8``'s master takes them, sit on the lines, each with D through a
+``damask_inv_1`` and 25 fF on Q. Each bench searches every cell's setup and
+hold of D rising and falling together, by bisection to 1.2 ps, and times
+CKN to Q on earlier edges. A setup or hold run passes where Q ends on the
+wanted bit and crosses half its swing at most once. The bench reads the
+committed Liberty at the slews that the run gives, and a figure matches
+where it lies within the larger of 5% and 2 ps of the table's. A crossed
+latch is read against its CKN pin, which carries the CKNB line.
 
-The figures below come from the whole run of ``signoff run
-signoff/damask.toml`` on the tree that wrote the committed Liberty. The run
-gave D slews of 40 to 62 ps and CKN slews of 0.45 to 0.65 ns on CLK falling
-and 0.76 to 1.14 ns on CLK rising.
-
-.. list-table:: Flip-flop
+.. list-table::
    :header-rows: 1
 
-   * - Figure (ps)
-     - tt, bench
-     - tt, Liberty
-     - ss, bench
-     - ss, Liberty
-   * - Setup of D rising
-     - 756
-     - 785
-     - 1217
-     - 1264
-   * - Setup of D falling
-     - 573
-     - 599
-     - 897
-     - 908
-   * - Hold of D rising
-     - -758
-     - -794
-     - -1224
-     - -1256
-   * - Hold of D falling
-     - -565
-     - -594
-     - -887
-     - -907
-   * - CKN to Q rise
-     - 767
-     - 770
-     - 1312
-     - 1309
-   * - CKN to Q fall
-     - 548
-     - 552
-     - 1150
-     - 1148
-   * - Largest gap, in allowed gaps
-     - 0.99
-     -
-     - 0.75
-     -
+   * - Bench
+     - Load on each line
+     - Slices
+   * - ``seqtiming``
+     - the rated load: one driver, the twelve cells and 25 flip-flops
+       holding 0, about 32 clock pins
+     - 23
+   * - ``seqtiming_light``
+     - ``hsreg8``'s load: six drivers, each carrying two cells of one
+       kind and one flip-flop taking new data every cycle, about 28 fF under
+       the flip-flops and 21 fF under the latches
+     - 4 on each driver
+   * - ``seqtiming_toggling``
+     - the rated load, its 25 flip-flops taking the other bit at every CLK
+       rising edge, Q falling at the searched one
+     - 23
 
-.. list-table:: Latch, straight
+The table below gives each cell's largest gap from the Liberty over its
+setup, hold and CKN to Q, in allowed gaps, from ``signoff sim`` of each
+bench at each corner on the tree that wrote the committed Liberty. A row
+misses above 1.
+
+.. list-table::
    :header-rows: 1
 
-   * - Figure (ps)
-     - tt, bench
-     - tt, Liberty
-     - ss, bench
-     - ss, Liberty
-   * - Setup of D rising
-     - 397
-     - 395
-     - 651
-     - 659
-   * - Setup of D falling
-     - 747
-     - 771
-     - 1129
-     - 1137
-   * - Hold of D rising
-     - -395
-     - -374
-     - -649
-     - -631
-   * - Hold of D falling
-     - -736
-     - -765
-     - -1112
-     - -1136
-   * - CKN to Q rise
-     - 764
-     - 767
-     - 1309
-     - 1300
-   * - CKN to Q fall
-     - 584
-     - 588
-     - 1205
-     - 1205
-   * - Largest gap, in allowed gaps
-     - 1.12
-     -
-     - 0.56
-     -
+   * - Bench
+     - Corner
+     - Flip-flop
+     - Latch, straight
+     - Latch, crossed
+   * - ``seqtiming``
+     - typical
+     - 0.94
+     - 0.67
+     - 14.69
+   * - ``seqtiming``
+     - slow
+     - 0.59
+     - 0.45
+     - 12.15
+   * - ``seqtiming_light``
+     - typical
+     - 1.83
+     - 2.01
+     - 14.49
+   * - ``seqtiming_light``
+     - slow
+     - 1.85
+     - 2.07
+     - 12.66
+   * - ``seqtiming_toggling``
+     - typical
+     - 2.30
+     - 1.05
+     - 12.56
+   * - ``seqtiming_toggling``
+     - slow
+     - 2.69
+     - 0.69
+     - 12.52
 
-.. list-table:: Latch, crossed
+At the rated load with the flip-flops holding their data, the flip-flop and
+the straight latch match the Liberty at both corners. Elsewhere the Liberty
+misses by these figures, which stand on ``signoff/pending``:
+
+.. list-table::
    :header-rows: 1
 
-   * - Figure (ps)
-     - tt, bench
-     - tt, Liberty
-     - ss, bench
-     - ss, Liberty
-   * - Setup of D rising
-     - 408
-     - 399
-     - 663
-     - 666
-   * - Setup of D falling
-     - 293
-     - 778
-     - 440
-     - 1146
-   * - Hold of D rising
-     - -402
-     - -379
-     - -650
-     - -638
-   * - Hold of D falling
-     - -292
-     - -774
-     - -439
-     - -1146
-   * - CKN to Q rise
-     - 791
-     - 799
-     - 1369
-     - 1378
-   * - CKN to Q fall
-     - 1027
-     - 571
-     - 1901
-     - 1220
-   * - Largest gap, in allowed gaps
-     - 15.99
-     -
-     - 12.34
-     -
+   * - Case
+     - Figure
+     - Typical, bench and Liberty (ps)
+     - Slow, bench and Liberty (ps)
+   * - flip-flop, light load
+     - hold of D falling
+     - -418, -460
+     - -655, -721
+   * - straight latch, light load
+     - setup of D rising
+     - 237, 264
+     - 412, 460
+   * - straight latch, light load
+     - hold of D falling
+     - -632, -670
+     - -973, -1030
+   * - flip-flop, toggling load
+     - setup of D rising
+     - 762, 857
+     - 1234, 1422
+   * - flip-flop, toggling load
+     - hold of D rising
+     - -763, -862
+     - -1240, -1432
+   * - straight latch, toggling load
+     - CKN to Q rise
+     - 872, 828
+     - 1434, 1467
+   * - crossed latch, rated load
+     - setup of D falling
+     - 293, 747
+     - 440, 1121
+   * - crossed latch, rated load
+     - CLK falling to Q falling
+     - 1027, 592
+     - 1901, 1248
 
-The flip-flop and the straight latch match the Liberty, except the straight
-latch's hold of D rising at the typical corner. That hold is 21 ps shorter
-on the lines than in the table, 1.12 allowed gaps, on the safe side. The
-table is searched with 1 fF on Q, where a late D edge sends Q a larger
-glitch, and it is read between clock slews of 0.2 and 0.8 ns. The crossed
-latch's D-falling setup and hold and its Q fall do not match. Crossed, the
-latch's CKN pin carries the CKNB line, which leads CKN on CLK rising, where
-the table takes its CKN pin as the line that crosses last. A timer on the
-committed Liberty therefore overstates the crossed latch's setup of D
-falling by 0.49 ns (typical) and 0.71 ns (slow), understates its hold of D
-falling by as much, and understates its CLK-falling delay to Q falling by
-0.46 ns (typical) and 0.68 ns (slow). Both rows stand on
-``signoff/pending``. The bench took about 146 s of one core at each corner
-(``signoff sim`` of the bench at both corners side by side, with other runs
-on the machine).
+The tables place each clock pin between the driver's light and rated load
+by CKN's slew (characterisation guide, section Clock pins on the driver's
+lines). These cases fall outside that:
+
+* At ``hsreg8``'s load each line carries two cells under test and a
+  flip-flop taking new data, where the light deck has three flip-flops
+  holding theirs, and a latch's clock pins load the lines less than a
+  flip-flop's. A timer allows the flip-flop up to 66 ps and the latch up to
+  57 ps less hold of D falling than they need, and asks the latch up to
+  48 ps more setup of D rising.
+* Where the flip-flops on the lines take new data, CKN slews 0.95 ns
+  instead of 0.76 ns at the typical corner, while CKNB and CKPB lead CKN as
+  much as with the data held. The tables read a longer lead for the slower
+  slew, so a timer asks up to 0.19 ns more setup of D rising than the
+  flip-flop needs and allows it up to 0.19 ns less hold than it needs.
+* Crossed, the latch's CKN pin carries the CKNB line, which leads CKN on
+  CLK rising, where the table takes its CKN pin as the line that crosses
+  last. A timer on the committed Liberty overstates the crossed latch's
+  setup of D falling by about 0.45 ns (typical) and 0.68 ns (slow),
+  understates its hold of D falling by as much, and understates its
+  CLK-falling delay to Q falling by 0.43 to 0.65 ns. Time a crossed latch
+  by hand from these figures until the driver moves its lines together.
+
+Each bench took 2.5 to 6 minutes of one core at each corner (``signoff
+sim``, one bench at a time beside the others).
 
 Timing, power and leakage
 -------------------------

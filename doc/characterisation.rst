@@ -186,9 +186,10 @@ A cell whose recipe has a ``[latch]`` table is characterised as a latch. The
 table names the enable pin (CKN), the data pin (D), the output (Q), the
 schematic's storage node (S) and the level of each clock pin that opens the
 latch. The recipe's ``[swing]`` table gives each clock pin its own swing.
-Each clock pin moves as the driver's line of the same name does at the
-driver's rated load (see Clock pins on the driver's lines), and all times
-are taken from CKN's 50% crossing.
+Each clock pin moves as the driver's line of the same name does, placed by
+the table's clock slew between the driver's light and rated load (see Clock
+pins on the driver's lines), and all times are taken from CKN's 50%
+crossing.
 
 .. list-table::
    :header-rows: 1
@@ -229,15 +230,19 @@ The latch and the flip-flop take their four clock pins from one
 ``damask_hsdrv_1``, and the driver does not move its lines together. It
 makes CKNB and CKPB from CLK and CKN and CKP from the output of its input
 inverter, and the weak edges of each half-swing stage take longer than the
-strong ones. So before any latch or flip-flop run, ``make lib`` runs the
-extracted driver at its rated load at each corner and takes each line's
-edges from it. The run is the deck that ``sequential.line_deck`` writes:
+strong ones. Part of each line's lead over CKN is the input inverter's own
+delay, which hardly changes with the load, and part grows with the load. So
+before any latch or flip-flop run, ``make lib`` runs the extracted driver at
+two loads at each corner and takes each line's edges from both. The runs
+are the decks that ``sequential.line_deck`` writes:
 
 * CLK comes from an ideal 0.1 ns edge at 50 MHz through ``damask_inv_1``
   and ``damask_inv_4``;
-* each line carries the clock pins of 32 extracted ``damask_c2dff_1`` and
-  10 fF of wire;
-* HVDD is made on 23 ``damask_hscap_1`` slices;
+* each line carries 10 fF of wire and the clock pins of extracted
+  ``damask_c2dff_1``, 3 of them at the light load, as in ``hsreg8``, and 32
+  at the rated load;
+* HVDD is made on 4 ``damask_hscap_1`` slices at the light load and 23 at
+  the rated load;
 * the third cycle's edges are taken.
 
 Each line's edge on CLK rising and on CLK falling becomes a shape: the times
@@ -245,47 +250,90 @@ at which it passes 2, 5, 10, 20, 35, 50, 65, 80, 90, 95 and 98% of its move
 between its settled levels, closed at 0 and 100% along the first and last
 segments. Times count from CKN's 50% crossing on the same CLK edge. Every
 latch and flip-flop deck drives each clock pin with its line's shape on its
-own swing, stretched in time by the table's clock slew over CKN's own 20% to
-80% time at the rated load. At the rated load's clock slew the pins thus
-move as the driver moves them. The log names each line's 50% crossing
-against CKN's and its 20% to 80% time against CKN's. In the run of ``make
-lib`` that wrote the committed Liberty these were as below.
+own swing, placed by the table's clock slew:
+
+* between CKN's 20% to 80% times at the two loads, each point of an edge
+  moves linearly in time with the clock slew, from where it lies at the
+  light load to where it lies at the rated load;
+* below the light load's and above the rated load's, the nearer load's
+  shape is stretched by the clock slew over CKN's own 20% to 80% time
+  there, and moved so that each pin's 50% crossing carries on along the
+  line between the two loads.
+
+At either load's clock slew the pins thus move as the driver moves them, and
+between the two each lead over CKN follows the load. The log names each
+line's 50% crossing against CKN's and its 20% to 80% time against CKN's. In
+the run of ``make lib`` that wrote the committed Liberty these were as
+below.
 
 .. list-table::
    :header-rows: 1
 
    * - Edge
      - Corner
+     - Load
      - CKN 20% to 80%
      - CKNB
      - CKP
      - CKPB
    * - CLK rising
      - typical
+     - light
+     - 0.143 ns
+     - -0.255 ns, x0.60
+     - -0.028 ns, x1.17
+     - -0.182 ns, x0.75
+   * - CLK rising
+     - typical
+     - rated
      - 0.739 ns
      - -0.386 ns, x0.61
      - +0.139 ns, x1.20
      - -0.396 ns, x0.59
    * - CLK rising
      - slow
+     - light
+     - 0.218 ns
+     - -0.392 ns, x0.59
+     - -0.056 ns, x1.24
+     - -0.203 ns, x0.99
+   * - CLK rising
+     - slow
+     - rated
      - 1.100 ns
      - -0.626 ns, x0.58
      - +0.180 ns, x1.27
      - -0.418 ns, x0.80
    * - CLK falling
      - typical
+     - light
+     - 0.111 ns
+     - -0.119 ns, x1.72
+     - +0.137 ns, x0.99
+     - -0.152 ns, x1.43
+   * - CLK falling
+     - typical
+     - rated
      - 0.443 ns
      - -0.001 ns, x1.93
      - +0.064 ns, x0.98
      - +0.102 ns, x2.10
    * - CLK falling
      - slow
+     - light
+     - 0.168 ns
+     - -0.186 ns, x1.73
+     - +0.274 ns, x1.22
+     - -0.242 ns, x1.49
+   * - CLK falling
+     - slow
+     - rated
      - 0.639 ns
      - +0.026 ns, x2.02
      - +0.324 ns, x1.35
      - +0.146 ns, x2.26
 
-On CLK rising CKNB and CKPB cross their midpoints 0.39 to 0.63 ns before
+On CLK rising CKNB and CKPB cross their midpoints 0.18 to 0.63 ns before
 CKN. The flip-flop's master closes its NMOS side on CKNB, so its setup of D
 rising grows by about that much, and its slave opens its PMOS side on CKPB,
 so Q falls earlier. The tables hold for cells whose pins take the driver's
@@ -386,49 +434,49 @@ is deterministic. The run of ``make lib`` that wrote the committed Liberty
      - flip-flop, ``typ_3p30V_27C``
      - flip-flop, ``slow_3p00V_125C``
    * - hold of D rising
-     - 97
-     - 115
-     - 123
-     - 119
+     - 110
+     - 124
+     - 107
+     - 100
    * - setup of D rising
-     - 79
-     - 90
-     - 70
+     - 84
+     - 92
+     - 57
      - 62
    * - hold of D falling
+     - 120
      - 124
-     - 133
-     - 150
-     - 141
+     - 145
+     - 132
    * - setup of D falling
-     - 76
      - 77
-     - 63
-     - 57
+     - 90
+     - 66
+     - 65
    * - transients a point, over the four tables
+     - 6.1
+     - 6.7
      - 5.9
-     - 6.5
-     - 6.3
-     - 5.9
+     - 5.6
    * - pulse taking 0 and 1, 4 points each
-     - 44, 49
-     - 61, 52
-     - high 49, 43; low 50, 54
-     - high 55, 46; low 54, 60
+     - 47, 44
+     - 57, 46
+     - high 46, 42; low 42, 54
+     - high 56, 52; low 55, 55
 
 The architecture asks for three transients a point or fewer, and this
 stands open on ``signoff/pending``. ``make lib`` also prints each point's
 transients. In that run the nine points of a table that have three searched
-neighbours took 4.8 to 5.9 a point, the six other points of the first row
-and column 6.2 to 7.1, and the first point of a table, which starts from
-the first bracket, 3 to 21. Near a setup limit the margin steps from one
+neighbours took 3.3 to 8.7 a point, the six other points of the first row
+and column 3.3 to 9.7, and the first point of a table, which starts from
+the first bracket, 3 to 22. Near a setup limit the margin steps from one
 side to the other within the resolution, because the latch hangs between
 its states only over a small fraction of a picosecond, so the last runs
 halve the bracket.
 
-The slowest sessions of that run were the flip-flop's pulse session (82 and
-92 s), its setup and hold sessions (55 to 66 s) and its CKN to Q table (48
-and 50 s), each on one worker beside seven others.
+The slowest sessions of that run were the flip-flop's pulse session (88
+and 116 s), its setup and hold sessions (41 to 52 s) and its CKN to Q table
+(41 s at each corner), each on one worker beside seven others.
 
 How ``signoff`` checks the latch and the flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -446,8 +494,8 @@ CKNB and CKPB lead CKN as the driver's lines do, and ``signoff`` moves CKN
 on a straight ramp. Its ``arcs`` check therefore simulates both cells on
 four pins that move together, which the tables no longer describe, and
 fails them: in ``signoff run signoff/sequential.toml --only models`` on
-the tree that wrote the committed Liberty, 12 of 78 items, among them the
-flip-flop's CKN to Q fall at a clock slew of 0.2 ns, 439 ps in the table
+the tree that wrote the committed Liberty, 14 of 78 items, among them the
+flip-flop's CKN to Q fall at a clock slew of 0.2 ns, 362 ps in the table
 against 552 ps in its run. These items stand on ``signoff/pending`` under
 reasons that begin with ``tool:``. The ``seqtiming`` bench stands in for
 them. It compares the tables with both cells on the driver's own lines (cell

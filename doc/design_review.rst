@@ -694,3 +694,8 @@ Found after the reviews
        and CKPB lead CKN by 0.39 to 0.63 ns.
      - Built. Each pin takes its line's shape, and ``seqtiming`` checks the
        tables.
+   * - The lines' lead over CKN hardly shrinks at a lighter load and does
+       not grow with data-dependent slews, and crossed latches see other
+       leads.
+     - In part. Pins are placed between a light and the rated load, and three
+       loads are benched.

@@ -13,7 +13,8 @@ from damask.function import Function
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 BUILT_TYPICAL = ROOT / "build" / "lib" / "damask_typ_3p30V_27C.lib"
-BUILT_LINES = ROOT / "build" / "characterise" / "typ_3p30V_27C" / "damask_hsdrv_1" / "lines" / "lines.txt"
+BUILT_DRIVER = ROOT / "build" / "characterise" / "typ_3p30V_27C" / "damask_hsdrv_1"
+BUILT_LINES = {load: BUILT_DRIVER / f"lines_{load}" / "lines.txt" for load in sequential.LINE_LOADS}
 EXTRACTED = ROOT / "build" / "extracted"
 LATCH = sequential.Latch("CKN", "D", "Q", "S", {"CKN": 1, "CKNB": 0, "CKP": 1, "CKPB": 0})
 LEVELS = {"CKN": (0, "vdd/2"), "CKNB": (0, "vdd/2"), "CKP": ("vdd/2", "vdd"), "CKPB": ("vdd/2", "vdd")}
@@ -126,9 +127,12 @@ def test_flipflop_has_its_clock_arc_alone(tmp_path):
 
 
 CORNER = decks.Corner("typ_3p30V_27C", "tt", 3.3, 27)
-# Every pin on a straight ramp with the reference pin's timing
-TOGETHER = sequential.LineTiming({(pin, rising): ((-0.5, 0.0), (0.5, 1.0)) for pin in sequential.LINES
-                                  for rising in (True, False)})
+# Every pin on a straight ramp with the reference pin's timing, at a light load
+# whose CKN takes 0.3 ns from 20% to 80% and a rated load whose CKN takes 0.6 ns
+LIGHT = {True: 0.3, False: 0.3}
+RATED = {True: 0.6, False: 0.6}
+ALIGNED = {(pin, rising): ((-0.5, 0.0), (0.5, 1.0)) for pin in sequential.LINES for rising in (True, False)}
+TOGETHER = sequential.Lines(sequential.LineTiming(ALIGNED, LIGHT), sequential.LineTiming(ALIGNED, RATED))
 
 # Made-up lines, each on a straight ramp: on CLK rising CKNB crosses 50% four
 # ramps before CKN with an edge 0.6 ramps long and CKP one ramp after it; on
@@ -137,17 +141,29 @@ def ramp(centre, length=1.0):
     return ((centre - length / 2, 0.0), (centre + length / 2, 1.0))
 
 
-SKEWED = sequential.LineTiming({
+SKEWED_EDGES = {
     ("CKN", True): ramp(0), ("CKNB", True): ramp(-4, 0.6), ("CKP", True): ramp(1), ("CKPB", True): ramp(0),
     ("CKN", False): ramp(0), ("CKNB", False): ramp(0), ("CKP", False): ramp(0), ("CKPB", False): ramp(2, 2),
-})
+}
+SKEWED = sequential.Lines(sequential.LineTiming(SKEWED_EDGES, LIGHT), sequential.LineTiming(SKEWED_EDGES, RATED))
+
+# At the light load CKNB leads CKN by one ramp on CLK rising, and at the rated
+# load by two ramps
+LEADING = sequential.Lines(sequential.LineTiming({**ALIGNED, ("CKNB", True): ramp(-1)}, LIGHT),
+                           sequential.LineTiming({**ALIGNED, ("CKNB", True): ramp(-2)}, RATED))
+
+
+def blended(centre, ramp_name, blend, light, rated, scale="", below=0, above=0):
+    edge = blend.split("_")[1]
+    return (f"{{({centre} + {ramp_name} * ((1 - {blend}) * ({light}) + {blend} * ({rated})) + below_{edge} * ({below}) "
+            f"+ above_{edge} * ({above})){scale}}}")
 
 
 @pytest.mark.parametrize("edge, stored", [("rise", "3.3"), ("fall", "0")])
 def test_flipflop_constraint_run_starts_holding_the_old_bit_and_raises_its_clock(tmp_path, edge, stored):
     deck = sequential.constraint_circuit(flipflop_cell(tmp_path), CORNER, edge, "/pdk", TOGETHER).splitlines()
-    assert ("vunit_ckn unit_ckn 0 pwl(0 0 {(tclock + cramp * (-0.5)) * 1e-9} 0 "
-            "{(tclock + cramp * (0.5)) * 1e-9} 1)") in deck
+    assert (f"vunit_ckn unit_ckn 0 pwl(0 0 {blended('tclock', 'cramp', 'blend_rise', -0.5, -0.5, ' * 1e-9')} 0 "
+            f"{blended('tclock', 'cramp', 'blend_rise', 0.5, 0.5, ' * 1e-9')} 1)") in deck
     assert f".nodeset v(x1.m)={{{stored}}} v(x1.s)={{{stored}}}" in deck
     assert ".option rshunt=1e12" in deck
     assert "bckn ckn_drive 0 v = 0 + (1.65) * v(unit_ckn)" in deck
@@ -155,16 +171,16 @@ def test_flipflop_constraint_run_starts_holding_the_old_bit_and_raises_its_clock
 
 def test_flipflop_constraint_run_moves_each_pin_on_its_own_edge_of_clk_rising(tmp_path):
     deck = sequential.constraint_circuit(flipflop_cell(tmp_path), CORNER, "rise", "/pdk", SKEWED).splitlines()
-    assert ("vunit_cknb unit_cknb 0 pwl(0 0 {(tclock + cramp * (-4.3)) * 1e-9} 0 "
-            "{(tclock + cramp * (-3.7)) * 1e-9} 1)") in deck
-    assert ("vunit_ckpb unit_ckpb 0 pwl(0 0 {(tclock + cramp * (-0.5)) * 1e-9} 0 "
-            "{(tclock + cramp * (0.5)) * 1e-9} 1)") in deck
+    assert (f"vunit_cknb unit_cknb 0 pwl(0 0 {blended('tclock', 'cramp', 'blend_rise', -4.3, -4.3, ' * 1e-9')} 0 "
+            f"{blended('tclock', 'cramp', 'blend_rise', -3.7, -3.7, ' * 1e-9')} 1)") in deck
+    assert (f"vunit_ckpb unit_ckpb 0 pwl(0 0 {blended('tclock', 'cramp', 'blend_rise', -0.5, -0.5, ' * 1e-9')} 0 "
+            f"{blended('tclock', 'cramp', 'blend_rise', 0.5, 0.5, ' * 1e-9')} 1)") in deck
 
 
 def test_latch_constraint_run_closes_its_enable_on_clk_falling_with_no_node_set():
     deck = sequential.constraint_circuit(latch_cell(CASES / "ideal_latch.spice"), CORNER, "rise", "/pdk", SKEWED)
-    assert ("vunit_ckpb unit_ckpb 0 pwl(0 1 {(tclock + cramp * (1)) * 1e-9} 1 "
-            "{(tclock + cramp * (3)) * 1e-9} 0)") in deck
+    assert (f"vunit_ckpb unit_ckpb 0 pwl(0 1 {blended('tclock', 'cramp', 'blend_fall', 1, 1, ' * 1e-9')} 1 "
+            f"{blended('tclock', 'cramp', 'blend_fall', 3, 3, ' * 1e-9')} 0)") in deck
     assert ".nodeset" not in deck and "rshunt=1e12" in deck
 
 
@@ -172,7 +188,9 @@ def test_flipflop_pulse_run_pulses_from_either_level(tmp_path):
     deck = sequential.pulse_circuit(flipflop_cell(tmp_path), CORNER, "/pdk", SKEWED)
     assert "bunit_ckn unit_ckn 0 v = high * max(0, " in deck
     assert "(1 - high) * (1 - max(0, " in deck
-    assert "(time - (topen + cramp * (-4.3)) * 1e-9) / (cramp * 0.6 * 1e-9)" in deck
+    assert ("(time - (topen + cramp * ((1 - blend_rise) * (-4.3) + blend_rise * (-4.3)) + below_rise * (0) + "
+            "above_rise * (0)) * 1e-9) / (cramp * max(((1 - blend_rise) * (0.6) + blend_rise * (0.6)), 1e-6) * "
+            "1e-9)") in deck
     assert ".nodeset v(x1.m)={3.3 - old} v(x1.s)={3.3 - old}" in deck
 
 
@@ -184,18 +202,89 @@ def test_clock_deck_opens_each_window_where_the_first_pin_moves(tmp_path):
     t3 = float(next(line for line in lines if line.startswith("alterparam t3=")).split("=")[1].rstrip("n"))
     trigger = next(line for line in lines if line.startswith("meas tran delay1"))
     assert f"td={t3 - 4.3 * 0.1:.6g}n" in trigger
-    assert "{(t3 + ramp * (-4.3))} 0 {(t3 + ramp * (-3.7))} 1" in deck
+    first, last = (blended("t3", "ramp", "blend_rise", time, time) for time in (-4.3, -3.7))
+    assert f"{first} 0 {last} 1" in deck
+
+
+def test_clock_deck_blends_the_two_loads_at_each_points_ramp(tmp_path):
+    cell = flipflop_cell(tmp_path)
+    ramps = [decks.window(slew, 0.001)[0] for slew in (0.1, 0.4, 0.7)]
+    deck = sequential.clock_deck(cell, sequential.clock_arc(cell), CORNER, [(0, 0), (1, 0), (2, 0)], (0.1, 0.4, 0.7),
+                                 (0.001,), "/pdk", LEADING)
+    blends = [float(line.split("=")[1]) for line in deck.splitlines() if line.startswith("alterparam blend_rise=")]
+    assert blends == pytest.approx([LEADING.blend(ramp, True) for ramp in ramps], abs=1e-5)
+    assert f"{blended('t3', 'ramp', 'blend_rise', -1.5, -2.5, below=-2, above=-1)} 0" in deck
+
+
+# Blend of the light and the rated load
+
+@pytest.mark.parametrize("slew", [0.1, 0.29, 0.31, 0.45, 0.59, 0.61, 3.0])
+def test_blend_takes_the_light_shape_below_the_light_ramp_and_the_rated_one_above(slew):
+    ramp = slew / (decks.SLEW_HIGH - decks.SLEW_LOW)
+    share = (ramp - 0.5) / (1.0 - 0.5)
+    expected = 0.0 if ramp <= 0.5 else 1.0 if ramp >= 1.0 else share * 1.0 / ramp
+    below, above = min(0.0, ramp - 0.5), max(0.0, ramp - 1.0)
+    assert LEADING.blend(ramp, True) == pytest.approx(expected)
+    assert LEADING.parameters(ramp) == pytest.approx({"blend_rise": expected, "blend_fall": expected,
+                                                      "below_rise": below, "below_fall": below,
+                                                      "above_rise": above, "above_fall": above})
+
+
+@pytest.mark.parametrize("slew, lead", [(0.06, 0.7), (0.15, 0.25), (0.3, -0.5), (0.45, -1.25), (0.6, -2.0),
+                                        (0.9, -3.5)])
+def test_lead_follows_one_line_through_both_loads_and_beyond(slew, lead):
+    start, end = LEADING.edge("CKNB", True)
+    assert start[2:4] == pytest.approx((-2, -1))
+    middle = [(first + second) / 2 for first, second in zip(start[:2], end[:2])]
+    assert middle == pytest.approx([-1, -2])
+    ramp = slew / 0.6
+    placed = LEADING.placed("CKNB", True, ramp)
+    assert ramp * (placed[0][0] + placed[-1][0]) / 2 == pytest.approx(lead)
+
+
+@pytest.mark.parametrize("pins", [["CKN", "CKNB"], ["CKNB", "CKN"]])
+def test_window_follows_the_pins_as_placed_for_the_ramp(pins):
+    lines = sequential.Lines(sequential.LineTiming({**ALIGNED, ("CKNB", True): ramp(-1)}, LIGHT),
+                             sequential.LineTiming({**ALIGNED, ("CKNB", True): ramp(-2, 1.2)}, RATED))
+    # At twice the rated ramp CKNB's 50% crossing lies 5.0 ns before CKN's and its edge starts 1.2 ns earlier
+    assert lines.before(pins, True, 2.0) == pytest.approx((5.0 + 1.2) / 2.0)
+    assert lines.shortest(pins, True, 2.0) == pytest.approx(1.0)
+    assert lines.after(pins, True, 2.0) == pytest.approx(0.5)
+    # At the light ramp the light shape stands as it is
+    assert lines.before(pins, True, 0.5) == pytest.approx(1.5)
+
+
+def test_a_pin_that_never_passes_half_its_edge_fails():
+    stuck = {**ALIGNED, ("CKP", True): ((-0.5, 0.0), (0.5, 0.4))}
+    lines = sequential.Lines(sequential.LineTiming(stuck, LIGHT), sequential.LineTiming(stuck, RATED))
+    with pytest.raises(CharacteriseError, match="does not pass 50%"):
+        lines.edge("CKP", True)
+
+
+def test_blend_refuses_a_rated_ramp_no_longer_than_the_light_one():
+    lines = sequential.Lines(sequential.LineTiming(ALIGNED, RATED), sequential.LineTiming(ALIGNED, LIGHT))
+    with pytest.raises(CharacteriseError, match="not longer"):
+        lines.blend(0.5, True)
+    with pytest.raises(CharacteriseError, match="not longer"):
+        sequential.Lines(sequential.LineTiming(ALIGNED, RATED), sequential.LineTiming(ALIGNED, RATED)).blend(0.5, True)
+
+
+def test_blend_refuses_loads_taken_on_different_shares():
+    other = {**ALIGNED, ("CKP", True): ((-0.5, 0.0), (0.0, 0.4), (0.5, 1.0))}
+    lines = sequential.Lines(sequential.LineTiming(ALIGNED, LIGHT), sequential.LineTiming(other, RATED))
+    with pytest.raises(CharacteriseError, match="different shares"):
+        lines.edge("CKP", True)
 
 
 # Timing of the driver's lines
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_line_timing_takes_the_first_start_and_last_end_in_either_order(order):
+def test_window_takes_the_first_start_and_last_end_in_either_order(order):
     pins = ["CKN", "CKNB", "CKP"][::order]
-    assert SKEWED.before(pins, True) == pytest.approx(4.3)
-    assert SKEWED.after(pins, True) == pytest.approx(1.5)
-    assert SKEWED.shortest(pins, True) == pytest.approx(0.6)
-    assert SKEWED.before(["CKPB"], False) == 0.0
+    assert SKEWED.before(pins, True, 0.7) == pytest.approx(4.3)
+    assert SKEWED.after(pins, True, 0.7) == pytest.approx(1.5)
+    assert SKEWED.shortest(pins, True, 0.7) == pytest.approx(0.6)
+    assert SKEWED.before(["CKPB"], False, 0.7) == 0.0
 
 
 def test_line_timing_of_a_missing_pin_fails():
@@ -360,7 +449,8 @@ def test_clock_pins_that_the_fixture_drives_are_read_from_the_configuration(tmp_
 # The search on a made-up storage node, in an ngspice session
 
 MADE_UP = """* made-up latch whose storage node takes the new data where it came early enough
-.param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load=0.001 threshold=0.3 extra=0 stuck=0
+.param tclock=1 tdata=1 dramp=0.1 cramp=0.1 load=0.001 threshold=0.3 extra=0 stuck=0 blend_rise=1 blend_fall=1
++ below_rise=0 below_fall=0 above_rise=0 above_fall=0
 .subckt made_up q
 bs s 0 v = (stuck == 0 && tclock - tdata > threshold + (load > 0.05 ? extra : 0)) ? 0 : 3.3
 rs s 0 1k
@@ -464,8 +554,9 @@ def test_made_up_node_whose_rated_setup_lies_past_the_bound_stops_the_run(tmp_pa
 
 def hand_clock_pins(timing):
     """The four clock pins of the hand-set deck, each edge shaped as the driver's line and placed against
-    CKN's 50% crossing. CKN's edges, straight ramps of 0.333 ns for a 20% to 80% time of 0.2 ns, would begin
-    at 1 and 10 ns on CLK falling and at 4 and 13 ns on CLK rising."""
+    CKN's 50% crossing, placed for CKN's ramp as the characteriser places them. CKN's edges, straight ramps of 0.333 ns
+    for a 20% to 80% time of 0.2 ns, would begin at 1 and 10 ns on CLK falling and at 4 and 13 ns on CLK
+    rising."""
     ramp = 0.2 / 0.6
     levels = {"CKN": (1.65, 0.0), "CKNB": (0.0, 1.65), "CKP": (3.3, 1.65), "CKPB": (1.65, 3.3)}
     lines = []
@@ -473,7 +564,7 @@ def hand_clock_pins(timing):
         points = [f"0 {opened}"]
         for start, rising in ((1.0, False), (4.0, True), (10.0, False), (13.0, True)):
             before, after = (closed, opened) if rising else (opened, closed)
-            for time, share in timing.edge(pin, rising):
+            for time, share in timing.placed(pin, rising, ramp):
                 points.append(f"{start + ramp / 2 + ramp * time:.5f}n {before + (after - before) * share:.5f}")
         lines.append(f"v{pin.lower()} {pin.lower()} 0 pwl({' '.join(points)})")
     return "\n".join(lines)
@@ -481,9 +572,11 @@ def hand_clock_pins(timing):
 
 def test_latch_clock_to_q_matches_a_deck_set_by_hand(tmp_path):
     assert BUILT_TYPICAL.is_file(), "run make lib first"
-    assert BUILT_LINES.is_file(), "run make lib first"
-    timing = sequential.line_timing(BUILT_LINES.read_text(), BUILT_LINES)
-    print(f"driver's lines at typ_3p30V_27C: {sequential.describe_lines(timing)}")
+    assert all(path.is_file() for path in BUILT_LINES.values()), "run make lib first"
+    shapes = {load: sequential.line_timing(path.read_text(), path) for load, path in BUILT_LINES.items()}
+    for load, shape in shapes.items():
+        print(f"driver's lines at typ_3p30V_27C, {load} load: {sequential.describe_lines(shape)}")
+    timing = sequential.Lines(shapes["light"], shapes["rated"])
     found = handdeck.measures(tmp_path, "latch_clock_delay.sp", EXTRACTED / "damask_c2latch_1.spice",
                               {"CLOCK_PINS": hand_clock_pins(timing)})
     hand = {edge: found[edge] * 1e9 for edge in ("rise", "fall")}

@@ -34,7 +34,7 @@ module damask_c2dff_1 (Q, CKN, CKNB, CKP, CKPB, D);
     state <= D;
   assign Q = state;
   specify
-    (CKN => Q) = (0.514, 0.629);
+    (CKN => Q) = (0.511, 0.552);
   endspecify
 endmodule
 `endcelldefine
@@ -57,7 +57,7 @@ module damask_c2latch_1 (Q, CKN, CKNB, CKP, CKPB, D);
       state = D;
   assign Q = state;
   specify
-    (CKN => Q) = (0.507, 0.662);
+    (CKN => Q) = (0.505, 0.585);
     (D => Q) = (0.388, 0.720);
   endspecify
 endmodule
