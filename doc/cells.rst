@@ -1028,8 +1028,8 @@ lines). These cases fall outside that:
   CLK-falling delay to Q falling by 0.43 to 0.65 ns. Time a crossed latch
   by hand from these figures until the driver moves its lines together.
 
-Each bench took 2.5 to 6 minutes of one core at each corner (``signoff
-sim``, one bench at a time beside the others).
+Each bench took 2.3 to 7.8 minutes of one core at each corner in the CI run
+on two cores that checked the committed Liberty, beside the other benches.
 
 Timing, power and leakage
 -------------------------
