@@ -53,7 +53,7 @@ DRIVER = "damask_hsdrv_1"
 LINE_CELLS = (DRIVER, "damask_hscap_1", "damask_c2dff_1", "damask_inv_1", "damask_inv_4")
 LINES = ("CKN", "CKNB", "CKP", "CKPB")
 LINE_LOADS = {"light": (3, 4), "rated": (32, 23)}
-RATED_WIRE = 10e-15
+LINE_WIRE = 10e-15
 LINE_PERIOD = 20.0
 LINE_SOURCE_RAMP = 0.1
 TIMED_START = 2.0
@@ -344,7 +344,7 @@ def line_deck(corner, extracted, pdk_root, load="rated"):
               f"xdriver clk ckn cknb ckp ckpb hvdd vdd vss {DRIVER}",
               f"xslices hvdd vdd vss damask_hscap_1 m={slices}",
               f"xflops 0 ckn cknb ckp ckpb flops_q vdd vss damask_c2dff_1 m={flops}"]
-    lines += [f"cwire_{line.lower()} {line.lower()} 0 {RATED_WIRE:g}" for line in LINES]
+    lines += [f"cwire_{line.lower()} {line.lower()} 0 {LINE_WIRE:g}" for line in LINES]
     lines += [".option klu method=gear reltol=1e-4 rshunt=1e12", ".control", "set wr_singlescale",
               f"tran 0.001n {rising + LINE_PERIOD:g}n {rising - LINE_SETTLED:g}n 0.01n",
               "wrdata lines.txt " + " ".join(f"v({line.lower()})" for line in LINES),
