@@ -694,8 +694,7 @@ Found after the reviews
        and CKPB lead CKN by 0.39 to 0.63 ns.
      - Built. Each pin takes its line's shape, and ``seqtiming`` checks the
        tables.
-   * - The lines' lead over CKN hardly shrinks at a lighter load and does
-       not grow with data-dependent slews, and crossed latches see other
-       leads.
-     - In part. Pins are placed between a light and the rated load, and three
-       loads are benched.
+   * - The lines' lead over CKN hardly changes with load or data, and
+       crossed latches see other leads.
+     - In part. Pins sit between two loads, and three loads are benched.
+       Three driver repairs broke rows that hold, so none was kept.
